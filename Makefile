@@ -3,7 +3,7 @@
 TOOLS := ngspice magic netgen klayout xschem signoff tclsh
 KIT ?= sky130
 
-.PHONY: all tools gds signoff test clean
+.PHONY: all tools gds signoff test tables gmid-rebuild clean
 
 all: signoff
 
@@ -14,9 +14,35 @@ tools:
 
 include designs/ota/sky130/layout.mk
 
+# gm/ID tables
+# One rule per device and corner, so that make -j shares the cores among the
+# ngspice runs. GMID_DIR=build/gmid rebuilds them beside the committed ones.
+GMID_DIR ?= data/gmid
+GMID_KITS := sky130 sg13g2
+GMID_SOURCES := bin/ravgm lib/ravgm/kit.tcl lib/ravgm/sweep.tcl
+GMID_TABLES :=
+
+define gmid_table
+$(GMID_DIR)/$(1)/$(2)_$(3).tsv: kits/$(1).tcl $(GMID_SOURCES)
+	tclsh bin/ravgm sweep --kit $(1) --device $(2) --corner $(3) --out $(GMID_DIR)
+GMID_TABLES += $(GMID_DIR)/$(1)/$(2)_$(3).tsv
+endef
+
+$(foreach kit,$(GMID_KITS),\
+  $(foreach device,$(shell tclsh bin/ravgm kit --kit $(kit) --devices 2>/dev/null),\
+    $(foreach corner,$(shell tclsh bin/ravgm kit --kit $(kit) --corners 2>/dev/null),\
+      $(eval $(call gmid_table,$(kit),$(device),$(corner))))))
+
+tables: $(GMID_TABLES)
+	@test -n "$(GMID_TABLES)" || { echo "no gm/ID table is listed: bin/ravgm kit failed" >&2; exit 1; }
+
+# Rebuild the tables beside the committed ones, for sign-off's rebuilt check
+gmid-rebuild:
+	$(MAKE) GMID_DIR=build/gmid tables
+
 gds: tools build/gds/ota.gds build/gds/ota_cc.gds
 
-signoff: gds
+signoff: gds gmid-rebuild
 	signoff run signoff/ota_$(KIT).toml
 
 test: tools

@@ -1,0 +1,55 @@
+# SG13G2 kit
+
+kit signoff ihp-sg13g2
+kit supply {nominal 1.2 low 1.08 high 1.32}
+kit finger_width 5.0
+
+# The models are not width-scalable past about 10 um a finger, and ngspice
+# gives no warning, so a wider finger is refused.
+kit finger_max 10.0
+
+# Model loading
+# The kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK.
+kit models {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_<process>}
+kit spiceinit {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
+kit environment {PDK ihp-sg13g2}
+
+# Sign-off corners and the headroom crossings
+corner tt           {process tt temp 27  vdd 1.2}
+corner ss_hot_low   {process ss temp 125 vdd 1.08}
+corner ff_cold_high {process ff temp -40 vdd 1.32}
+corner sf           {process sf temp 27  vdd 1.2}
+corner fs           {process fs temp 27  vdd 1.2}
+corner ss_cold_low  {process ss temp -40 vdd 1.08}
+corner ff_hot_high  {process ff temp 125 vdd 1.32}
+
+# Sweep grid
+# VGS and VDS are magnitudes, so a PMOS is swept with its gate and drain below its source.
+kit vgs {0 1.35 0.025}
+kit vds {0.15 0.35 0.6 1.2}
+kit vsb {0 0.4}
+
+# Operating-point quantities of PSP 103
+# PSP reports the overlap capacitances apart from the intrinsic ones, and
+# gives cgs and cgd already as positive values.
+kit quantities {
+    id    {+ids}
+    gm    {+gm}
+    gds   {+gds}
+    vth   {+vth}
+    vdsat {+vdss}
+    cgg   {+cgg +cgsol +cgdol}
+    cgs   {+cgs +cgsol}
+    cgd   {+cgd +cgdol}
+    cdd   {+cdd +cgdol +cjd}
+}
+
+# Devices
+# The subcircuit works out the drain and source areas when none are given.
+set instance {x<name> <d> <g> <s> <b> <model> w=<w>u l=<l>u ng=1}
+set probe {@n.x<name>.n<model>[<quantity>]}
+
+device sg13_lv_nmos [dict create model sg13_lv_nmos polarity n \
+    lengths {0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]
+device sg13_lv_pmos [dict create model sg13_lv_pmos polarity p \
+    lengths {0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]

@@ -1,0 +1,54 @@
+# SKY130 kit
+
+kit signoff sky130
+kit supply {nominal 1.8 low 1.62 high 1.98}
+kit finger_width 5.0
+
+# Model loading
+# The combined library loads several times faster than libs.tech/ngspice.
+kit models {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <process>}
+kit spiceinit {$PDK_ROOT/sky130A/libs.tech/combined/spinit}
+kit environment {}
+
+# Sign-off corners and the headroom crossings
+corner tt           {process tt temp 27  vdd 1.8}
+corner ss_hot_low   {process ss temp 125 vdd 1.62}
+corner ff_cold_high {process ff temp -40 vdd 1.98}
+corner sf           {process sf temp 27  vdd 1.8}
+corner fs           {process fs temp 27  vdd 1.8}
+corner ss_cold_low  {process ss temp -40 vdd 1.62}
+corner ff_hot_high  {process ff temp 125 vdd 1.98}
+
+# Sweep grid
+# VGS and VDS are magnitudes, so a PMOS is swept with its gate and drain below its source.
+kit vgs {0 2.0 0.025}
+kit vds {0.2 0.5 0.9 1.8}
+kit vsb {0 0.6}
+
+# Operating-point quantities of BSIM4
+# The capacitances add the overlap and junction terms that BSIM4 reports apart
+# from the intrinsic ones. BSIM4 gives cgs and cgd as dQg/dV, so they are negated.
+kit quantities {
+    id    {+id}
+    gm    {+gm}
+    gds   {+gds}
+    vth   {+vth}
+    vdsat {+vdsat}
+    cgg   {+cgg +cgso +cgdo +cgbo}
+    cgs   {-cgs +cgso}
+    cgd   {-cgd +cgdo}
+    cdd   {+cdd +cgdo +capbd}
+}
+
+# Devices
+# Lengths and widths are in um, as the library's scale option sets. The drain
+# and source areas are those of one finger with 0.29 um of diffusion beside the gate.
+set instance {x<name> <d> <g> <s> <b> <model> w=<w> l=<l> nf=1 ad='0.29*<w>' as='0.29*<w>' pd='2*(<w>+0.29)' ps='2*(<w>+0.29)'}
+set probe {@m.x<name>.m<model>[<quantity>]}
+
+device nfet_01v8 [dict create model sky130_fd_pr__nfet_01v8 polarity n \
+    lengths {0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]
+device pfet_01v8 [dict create model sky130_fd_pr__pfet_01v8 polarity p \
+    lengths {0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]
+device pfet_01v8_lvt [dict create model sky130_fd_pr__pfet_01v8_lvt polarity p \
+    lengths {0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]

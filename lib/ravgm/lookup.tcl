@@ -1,0 +1,266 @@
+# gm/ID table lookup
+
+namespace eval ravgm::gmid {
+    variable values {vgs gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth}
+    variable names {l L vds VDS vsb VSB vgs VGS gm_id gm/ID}
+    variable units {l um vds V vsb V vgs V gm_id 1/V}
+    variable tables
+    array set tables {}
+}
+
+# Load a table and return its handle
+# The handle is the table's path. A table is read once and kept.
+proc ravgm::table {kit device corner {folder ""}} {
+    if {$folder eq ""} {
+        set folder [file join $ravgm::kit::root data gmid]
+    }
+    set data [ravgm::kit::load $kit]
+    ravgm::kit::device $kit $device
+    ravgm::kit::corner $kit $corner
+    set path [file normalize [ravgm::sweep::path $folder $kit $device $corner]]
+    if {[info exists ravgm::gmid::tables($path)]} {
+        return $path
+    }
+    if {![file isfile $path]} {
+        error "no table of $device at corner $corner: $path is missing; make it with 'ravgm sweep --kit $kit --device $device --corner $corner'"
+    }
+    set table [ravgm::gmid::Read $path]
+    set header [dict get $table header]
+    foreach {key wanted} [list kit $kit device $device corner $corner] {
+        if {[dict get $header $key] ne $wanted} {
+            error "$path holds $key [dict get $header $key], not $wanted"
+        }
+    }
+    set width [dict get $header finger_width]
+    set wanted [dict get $data finger_width]
+    if {![string is double -strict $width] || abs($width - $wanted) > 1e-6 * $wanted} {
+        error "$path was swept at a finger width of $width um, but kit $kit draws fingers of $wanted um"
+    }
+    dict set table supply [dict get $data supply nominal]
+    set ravgm::gmid::tables($path) $table
+    return $path
+}
+
+# Read a table file into its header, axes and blocks
+# A block holds the rows of one L, VDS and VSB, in order of VGS.
+proc ravgm::gmid::Read {path} {
+    variable values
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header {}
+    set columns {}
+    set points {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[regexp {^#\s*(\w+):\s*(.*?)\s*$} $line -> key value]} {
+            dict set header $key $value
+            continue
+        }
+        if {[string index $line 0] eq "#"} continue
+        if {![llength $columns]} {
+            set columns [split $line \t]
+            foreach name [concat {l vds vsb} $values] {
+                if {$name ni $columns} {
+                    error "$path has no column $name"
+                }
+            }
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $columns]} {
+            error "$path line $number: garbled row of [llength $fields] fields where the header has [llength $columns]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path line $number: garbled value '$field'"
+            }
+        }
+        lappend points $fields
+    }
+    foreach key {kit device corner finger_width} {
+        if {![dict exists $header $key]} {
+            error "$path has no '$key' in its header"
+        }
+    }
+    if {![llength $points]} {
+        error "$path holds no rows"
+    }
+
+    # Sort the rows onto the grid
+    set place {}
+    foreach name $columns {
+        dict set place $name [lsearch -exact $columns $name]
+    }
+    set axes {}
+    foreach axis {l vds vsb vgs} {
+        set column [dict get $place $axis]
+        dict set axes $axis [lsort -real -unique [lmap point $points {lindex $point $column}]]
+    }
+    set blocks {}
+    foreach point $points {
+        set key [lmap axis {l vds vsb} {lsearch -exact -real [dict get $axes $axis] [lindex $point [dict get $place $axis]]}]
+        dict lappend blocks $key [lmap name $values {lindex $point [dict get $place $name]}]
+    }
+    set count [llength [dict get $axes vgs]]
+    set wanted [expr {[llength [dict get $axes l]] * [llength [dict get $axes vds]] * [llength [dict get $axes vsb]]}]
+    if {[dict size $blocks] != $wanted} {
+        error "$path is not a full grid: [dict size $blocks] of $wanted L, VDS and VSB points are present"
+    }
+    dict for {key rows} $blocks {
+        set rows [lsort -real -index 0 $rows]
+        set same [expr {[llength $rows] == $count}]
+        foreach row $rows vgs [dict get $axes vgs] {
+            if {!$same || [lindex $row 0] != $vgs} {
+                error "$path is not a full grid: the block of L, VDS and VSB index $key lacks VGS = $vgs V"
+            }
+        }
+        dict set blocks $key $rows
+    }
+    return [dict create path $path header $header axes $axes blocks $blocks]
+}
+
+# Find the two grid points around a value
+# Returns the lower index, the upper index and the fraction of the way from one to the other.
+proc ravgm::gmid::Bracket {axis value name} {
+    variable names
+    variable units
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    set slack [expr {1e-9 * max(1.0, abs($high - $low))}]
+    if {$value < $low - $slack || $value > $high + $slack} {
+        error [format "%s = %g %s is outside the table's range of %g to %g %s" \
+            [dict get $names $name] $value [dict get $units $name] $low $high [dict get $units $name]]
+    }
+    set last [expr {[llength $axis] - 1}]
+    for {set index 0} {$index < $last} {incr index} {
+        if {$value <= [lindex $axis $index+1] + $slack} break
+    }
+    set lower [lindex $axis $index]
+    if {abs($value - $lower) <= $slack || $index == $last} {
+        return [list $index $index 0.0]
+    }
+    set upper [lindex $axis $index+1]
+    if {abs($value - $upper) <= $slack} {
+        return [list [expr {$index + 1}] [expr {$index + 1}] 0.0]
+    }
+    return [list $index [expr {$index + 1}] [expr {($value - $lower) / double($upper - $lower)}]]
+}
+
+# Blend two rows of numbers
+proc ravgm::gmid::Blend {first second fraction} {
+    if {$fraction == 0} {
+        return $first
+    }
+    return [lmap a $first b $second {expr {$a + ($b - $a) * $fraction}}]
+}
+
+# Interpolate one block at a VGS
+proc ravgm::gmid::AtVgs {rows vgs axis} {
+    lassign [Bracket $axis $vgs vgs] lower upper fraction
+    return [Blend [lindex $rows $lower] [lindex $rows $upper] $fraction]
+}
+
+# Interpolate one block at a gm/ID
+# Only the rows from the largest gm/ID towards strong inversion are searched,
+# because the curve falls again in deep weak inversion.
+proc ravgm::gmid::AtGmid {rows target where} {
+    set column [lmap row $rows {lindex $row 1}]
+    set peak 0
+    set count [llength $column]
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $column $index] > [lindex $column $peak]} {
+            set peak $index
+        }
+    }
+    set most [lindex $column $peak]
+    set least [lindex $column end]
+    if {$target > $most * (1 + 1e-9) || $target < $least * (1 - 1e-9)} {
+        error [format "gm/ID = %g 1/V is outside the table's range of %g to %g 1/V at %s" $target $least $most $where]
+    }
+    set target [expr {min(max($target, $least), $most)}]
+    for {set index $peak} {$index < $count - 1} {incr index} {
+        set upper [lindex $column $index]
+        set lower [lindex $column $index+1]
+        if {$target <= $upper && $target >= $lower} {
+            set fraction [expr {$upper == $lower ? 0.0 : ($upper - $target) / double($upper - $lower)}]
+            return [Blend [lindex $rows $index] [lindex $rows $index+1] $fraction]
+        }
+    }
+    return [lindex $rows end]
+}
+
+# Look up a quantity, or all of them as a dict
+# Known values are given by name: l, vds and vsb, and either gm_id or vgs.
+# VDS defaults to half the kit's nominal supply and VSB to 0.
+proc ravgm::lookup {table quantity args} {
+    variable gmid::values
+    if {![info exists gmid::tables($table)]} {
+        error "no table is loaded as '$table'; load it with ravgm::table"
+    }
+    set data $gmid::tables($table)
+    if {[llength $args] % 2} {
+        error "the known values must come in pairs of name and value"
+    }
+    set known [dict create vds [expr {[dict get $data supply] / 2.0}] vsb 0.0]
+    foreach {name value} $args {
+        if {$name ni {l vds vsb vgs gm_id}} {
+            error "unknown name '$name'; the known values are l, vds, vsb and gm_id or vgs"
+        }
+        if {![string is double -strict $value]} {
+            error "$name = '$value' is not a number"
+        }
+        dict set known $name $value
+    }
+    if {![dict exists $known l]} {
+        error "no length given: name l in um"
+    }
+    if {[dict exists $known vgs] == [dict exists $known gm_id]} {
+        error "give exactly one of vgs and gm_id"
+    }
+    if {$quantity ne "all" && $quantity ni $values} {
+        error "unknown quantity '$quantity'; the table holds [join $values {, }]"
+    }
+
+    # Blend the eight blocks around the point
+    set axes [dict get $data axes]
+    set parts {}
+    foreach axis {l vds vsb} {
+        lappend parts [gmid::Bracket [dict get $axes $axis] [dict get $known $axis] $axis]
+    }
+    set rows {}
+    foreach l [lrange [lindex $parts 0] 0 1] {
+        foreach vds [lrange [lindex $parts 1] 0 1] {
+            foreach vsb [lrange [lindex $parts 2] 0 1] {
+                set block [dict get $data blocks [list $l $vds $vsb]]
+                if {[dict exists $known vgs]} {
+                    lappend rows [gmid::AtVgs $block [dict get $known vgs] [dict get $axes vgs]]
+                } else {
+                    set where [format "L = %g um, VDS = %g V, VSB = %g V" \
+                        [lindex [dict get $axes l] $l] [lindex [dict get $axes vds] $vds] [lindex [dict get $axes vsb] $vsb]]
+                    lappend rows [gmid::AtGmid $block [dict get $known gm_id] $where]
+                }
+            }
+        }
+    }
+    foreach part [lreverse $parts] {
+        set fraction [lindex $part 2]
+        set merged {}
+        foreach {first second} $rows {
+            lappend merged [gmid::Blend $first $second $fraction]
+        }
+        set rows $merged
+    }
+    set result [lindex $rows 0]
+    if {$quantity ne "all"} {
+        return [lindex $result [lsearch -exact $values $quantity]]
+    }
+    set answer {}
+    foreach name $values value $result {
+        dict set answer $name $value
+    }
+    return $answer
+}

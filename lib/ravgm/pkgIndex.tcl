@@ -1,0 +1,7 @@
+# Package index of ravgm
+package ifneeded ravgm 0.1 [list apply {{dir} {
+    foreach file {kit sweep lookup} {
+        source [file join $dir $file.tcl]
+    }
+    package provide ravgm 0.1
+}} $dir]

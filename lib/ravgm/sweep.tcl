@@ -1,0 +1,307 @@
+# gm/ID sweeps
+
+namespace eval ravgm::sweep {
+    variable ngspice ngspice
+    variable columns {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth}
+    variable units {l um vgs V vds V vsb V gm_id 1/V id_w uA/um gm_gds V/V ft GHz
+        cgg_w fF/um cgs_w fF/um cgd_w fF/um cdd_w fF/um vdsat V vth V}
+}
+
+# Name the table of a device at a corner
+proc ravgm::sweep::path {out kit device corner} {
+    return [file join $out $kit ${device}_$corner.tsv]
+}
+
+# List the VGS points of a kit's grid
+proc ravgm::sweep::steps {kit} {
+    lassign [dict get [ravgm::kit::load $kit] vgs] start stop step
+    set points {}
+    for {set index 0} {$index <= round(($stop - $start) / $step)} {incr index} {
+        lappend points [expr {$start + $index * $step}]
+    }
+    return $points
+}
+
+# Name the probe of each raw quantity of each length
+# The result maps an instance number to a dict of quantity and probe.
+proc ravgm::sweep::Probes {kit device} {
+    set entry [ravgm::kit::device $kit $device]
+    set names {}
+    foreach {quantity terms} [dict get [ravgm::kit::load $kit] quantities] {
+        foreach term $terms {
+            set name [string range $term 1 end]
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    set probes {}
+    set index 0
+    foreach length [dict get $entry lengths] {
+        incr index
+        foreach name $names {
+            dict set probes $index $name \
+                [string map [list <name> $index <model> [dict get $entry model] <quantity> $name] [dict get $entry probe]]
+        }
+    }
+    return $probes
+}
+
+# Write the deck of one device at one corner
+# One instance per length shares the gate, drain and body sources, so the
+# models load once for the whole table. A PMOS has its gate, drain and body
+# voltages mirrored about its source.
+proc ravgm::sweep::deck {kit device corner} {
+    set data [ravgm::kit::load $kit]
+    set entry [ravgm::kit::device $kit $device]
+    set place [ravgm::kit::corner $kit $corner]
+    set model [dict get $entry model]
+    set sign [expr {[dict get $entry polarity] eq "p" ? -1 : 1}]
+    set width [dict get $data finger_width]
+    lassign [dict get $data vgs] start stop step
+
+    set lines [list "* gm/ID sweep of $device at $corner ($kit)"]
+    lappend lines [string map [list <process> [dict get $place process]] [ravgm::kit::expand [dict get $data models]]]
+    lappend lines ".temp [dict get $place temp]" "vg g 0 0" "vd d 0 0" "vb b 0 0"
+    set index 0
+    foreach length [dict get $entry lengths] {
+        incr index
+        lappend lines [string map [list <name> $index <d> d <g> g <s> 0 <b> b <model> $model <w> $width <l> $length] \
+            [dict get $entry instance]]
+    }
+    set probes [concat {*}[lmap names [dict values [Probes $kit $device]] {dict values $names}]]
+
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "save [join $probes]"
+    set run 0
+    foreach vsb [dict get $data vsb] {
+        foreach vds [dict get $data vds] {
+            incr run
+            lappend lines "alter vb dc = [expr {-$sign * $vsb}]" "alter vd dc = [expr {$sign * $vds}]" \
+                "dc vg [expr {$sign * $start}] [expr {$sign * $stop}] [expr {$sign * $step}]" \
+                "wrdata sweep_$run.txt [join $probes]" "echo progress $run vsb $vsb vds $vds"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Read the ngspice version
+proc ravgm::sweep::version {} {
+    variable ngspice
+    if {[catch {exec {*}$ngspice -v 2>@1} text] && ![regexp {ngspice-\S+} $text]} {
+        error "ngspice could not be run to read its version: $text"
+    }
+    if {![regexp {(ngspice-[^\s:]+)} $text -> version]} {
+        error "ngspice -v printed no version"
+    }
+    return $version
+}
+
+# Run a deck of a kit in its own folder and return the log
+# Lines that start with "progress" are shown as the run goes.
+proc ravgm::sweep::simulate {kit folder text {label ""}} {
+    variable ngspice
+    set data [ravgm::kit::load $kit]
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set source [open [ravgm::kit::expand [dict get $data spiceinit]]]
+    set init [read $source]
+    close $source
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel $init
+    puts $channel "set num_threads=1"
+    close $channel
+
+    # Set the kit's environment for this run only
+    set saved {}
+    foreach {name value} [dict get $data environment] {
+        dict set saved $name [expr {[info exists ::env($name)] ? $::env($name) : ""}]
+        set ::env($name) $value
+    }
+    set here [pwd]
+    cd $folder
+    set failed [catch {
+        set pipe [open |[list {*}$ngspice -b deck.sp 2>@1] r]
+        set log {}
+        while {[gets $pipe line] >= 0} {
+            append log $line \n
+            if {[regexp {^progress \d+ vsb (\S+) vds (\S+)} $line -> vsb vds]} {
+                puts "  $label: VSB $vsb V, VDS $vds V swept"
+                flush stdout
+            }
+        }
+        close $pipe
+    } message]
+    cd $here
+    dict for {name value} $saved {
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    if {![info exists log]} {
+        set log ""
+    }
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $log
+    close $channel
+
+    # Take the first error line of the log, or else the exit status
+    set pattern {(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|unknown subckt|could not find|no convergence}
+    set faults [lsearch -all -inline -regexp [split $log \n] $pattern]
+    if {[llength $faults]} {
+        error "ngspice failed on $folder/deck.sp: [string trim [lindex $faults 0]]"
+    }
+    if {$failed} {
+        error "ngspice failed on $folder/deck.sp: [string trim $message]"
+    }
+    return $log
+}
+
+# Read one wrdata file into a dict of columns
+proc ravgm::sweep::Columns {file names points} {
+    if {![file isfile $file]} {
+        error "ngspice printed no data: $file is missing"
+    }
+    set channel [open $file]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [lindex $lines 0]
+    set rows [lrange $lines 1 end]
+    if {[llength $rows] != $points} {
+        error "ngspice printed [llength $rows] points in $file where the sweep has $points"
+    }
+    set found {}
+    foreach name [concat [list v-sweep] $names] {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "ngspice printed no column $name in $file"
+        }
+        dict set found $name [lmap row $rows {
+            set value [lindex $row $index]
+            if {![string is double -strict $value]} {
+                error "garbled value '$value' in $file"
+            }
+            set value
+        }]
+    }
+    return $found
+}
+
+# Sweep one device at one corner and write its table
+proc ravgm::sweep::table {kit device corner out {folder ""}} {
+    variable columns
+    variable units
+    set data [ravgm::kit::load $kit]
+    set entry [ravgm::kit::device $kit $device]
+    set place [ravgm::kit::corner $kit $corner]
+    if {$folder eq ""} {
+        set folder [file join $ravgm::kit::root build sweep $kit ${device}_$corner]
+    }
+    set target [path $out $kit $device $corner]
+
+    # Remove the old outputs first, so that a failed run leaves no table
+    file delete -force $folder $target
+    file mkdir $folder [file dirname $target]
+    set version [version]
+    puts "sweep $kit $device $corner: [llength [dict get $entry lengths]] lengths in $folder"
+    flush stdout
+    simulate $kit $folder [deck $kit $device $corner] "$kit $device $corner"
+    set rows [Rows $kit $device $folder]
+
+    # Write to a scratch file and rename it, so that no half-written table is left
+    set model [dict get $entry model]
+    set lines [list \
+        "# gm/ID table of $device ($model) at corner $corner" \
+        "# Generated by ravgm sweep, do not edit. Remake it with the command below." \
+        "# kit: $kit" \
+        "# device: $device" \
+        "# model: $model" \
+        "# polarity: [dict get $entry polarity]" \
+        "# corner: $corner" \
+        "# process: [dict get $place process]" \
+        "# temperature: [dict get $place temp]" \
+        "# supply: [dict get $place vdd]" \
+        "# finger_width: [dict get $data finger_width]" \
+        "# ngspice: $version" \
+        "# command: ravgm sweep --kit $kit --device $device --corner $corner" \
+        "# units: [join [lmap {name unit} $units {set _ "$name $unit"}] {, }]" \
+        [join $columns \t]]
+    set scratch $target.part
+    set channel [open $scratch w]
+    puts $channel [join $lines \n]
+    foreach row $rows {
+        puts $channel [join $row \t]
+    }
+    close $channel
+    file rename -force $scratch $target
+    puts "sweep $kit $device $corner: wrote [llength $rows] rows to $target"
+    flush stdout
+    return $target
+}
+
+# Turn each run's raw quantities into the table's rows
+proc ravgm::sweep::Rows {kit device folder} {
+    set data [ravgm::kit::load $kit]
+    set entry [ravgm::kit::device $kit $device]
+    set width [dict get $data finger_width]
+    set points [llength [steps $kit]]
+    set quantities [dict get $data quantities]
+    set probes [Probes $kit $device]
+    set names [concat {*}[lmap names [dict values $probes] {dict values $names}]]
+    set rows {}
+    set run 0
+    foreach vsb [dict get $data vsb] {
+        foreach vds [dict get $data vds] {
+            incr run
+            set found [Columns [file join $folder sweep_$run.txt] $names $points]
+            set gates [dict get $found v-sweep]
+            set index 0
+            foreach length [dict get $entry lengths] {
+                incr index
+                for {set point 0} {$point < $points} {incr point} {
+                    set value {}
+                    foreach {quantity terms} $quantities {
+                        set sum 0.0
+                        foreach term $terms {
+                            set part [lindex [dict get $found [dict get $probes $index [string range $term 1 end]]] $point]
+                            set sum [expr {[string index $term 0] eq "-" ? $sum - $part : $sum + $part}]
+                        }
+                        dict set value $quantity $sum
+                    }
+                    lappend rows [Row $length [expr {abs([lindex $gates $point])}] $vds $vsb $value $width \
+                        "$device L $length um, VDS $vds V, VSB $vsb V"]
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+# Work out one row of the table from the device's quantities
+proc ravgm::sweep::Row {length vgs vds vsb value width where} {
+    set id [expr {abs([dict get $value id])}]
+    foreach quantity {id gds cgg} {
+        if {[dict get $value $quantity] == 0} {
+            error "ngspice gave $quantity = 0 for $where at VGS $vgs V, so gm/ID cannot be formed"
+        }
+    }
+    set twopi [expr {2 * acos(-1)}]
+    set row [list [format %g $length] [format %g $vgs] [format %g $vds] [format %g $vsb]]
+    foreach figure [list \
+        [expr {[dict get $value gm] / $id}] \
+        [expr {$id * 1e6 / $width}] \
+        [expr {[dict get $value gm] / [dict get $value gds]}] \
+        [expr {[dict get $value gm] / ($twopi * [dict get $value cgg]) / 1e9}] \
+        [expr {[dict get $value cgg] * 1e15 / $width}] \
+        [expr {[dict get $value cgs] * 1e15 / $width}] \
+        [expr {[dict get $value cgd] * 1e15 / $width}] \
+        [expr {[dict get $value cdd] * 1e15 / $width}] \
+        [dict get $value vdsat] \
+        [dict get $value vth]] {
+        lappend row [format %.4g $figure]
+    }
+    return $row
+}

@@ -1,0 +1,527 @@
+# gm/ID tables and their lookup
+package require tcltest 2.5
+namespace import ::tcltest::test ::tcltest::cleanupTests
+::tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases $root/tests/cases
+lappend auto_path $root/lib
+package require ravgm
+
+# Write a small table of nfet_01v8 at tt whose columns are straight lines
+# gm/ID rises over the first two VGS points and falls after them, as a real
+# curve does between deep weak inversion and strong inversion. The edit is a
+# command prefix that gets the list of lines and returns it changed.
+proc smallTable {name {edit {}}} {
+    set folder $::root/build/tests/gmid/$name
+    file delete -force $folder
+    file mkdir $folder/sky130
+    set lines {
+        "# gm/ID table of nfet_01v8 (sky130_fd_pr__nfet_01v8) at corner tt"
+        "# kit: sky130"
+        "# device: nfet_01v8"
+        "# corner: tt"
+        "# finger_width: 5.0"
+    }
+    lappend lines [join {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth} \t]
+    foreach l {0.5 1 2} {
+        foreach vds {0.45 0.9} {
+            foreach vsb {0 0.6} {
+                foreach vgs {0 0.1 0.2 0.3 0.4} base {20 26 22 18 14} {
+                    lappend lines [join [list $l $vgs $vds $vsb \
+                        [expr {$base + $l}] \
+                        [expr {1 + 2 * $l + 10 * $vds + 100 * $vsb + $vgs}] \
+                        [expr {100 - 10 * $l - 5 * $vds - $vgs}] \
+                        [expr {1 + $l}] [expr {2 + $l}] 1.5 0.3 [expr {0.5 + $vds}] \
+                        [expr {0.05 + 0.1 * $vgs}] [expr {0.5 + 0.1 * $vsb}]] \t]
+                }
+            }
+        }
+    }
+    if {[llength $edit]} {
+        set lines [{*}$edit $lines]
+    }
+    set channel [open $folder/sky130/nfet_01v8_tt.tsv w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+# Edits of the small table
+proc reverseRows {lines} {
+    return [concat [lrange $lines 0 5] [lreverse [lrange $lines 6 end]]]
+}
+
+proc replaceLine {index text lines} {
+    return [lreplace $lines $index $index $text]
+}
+
+proc dropLine {index lines} {
+    return [lreplace $lines $index $index]
+}
+
+proc mapText {map lines} {
+    return [split [string map $map [join $lines \n]] \n]
+}
+
+proc near {value expected {tolerance 1e-9}} {
+    if {abs($value - $expected) > $tolerance * max(1.0, abs($expected))} {
+        return "$value, expected $expected"
+    }
+    return ok
+}
+
+# Interpolation on the small table
+test gmid-1.1 {a lookup between grid points is exact for a column that rises on every axis} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    near [ravgm::lookup $table id_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 38.65
+} -result ok
+
+test gmid-1.2 {a lookup between grid points is exact for a column that falls on every axis} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    near [ravgm::lookup $table gm_gds l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 89.35
+} -result ok
+
+test gmid-1.3 {rows written in the opposite order give the same answers} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable reversed reverseRows]]
+    list [near [ravgm::lookup $table id_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 38.65] \
+        [near [ravgm::lookup $table gm_gds l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 89.35] \
+        [near [ravgm::lookup $table vgs l 1 vds 0.45 gm_id 21] 0.25]
+} -result {ok ok ok}
+
+test gmid-1.4 {a gm/ID lookup takes the falling side of the curve, not the rising one} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    set answer [ravgm::lookup $table all l 1 vds 0.45 vsb 0 gm_id 21]
+    list [near [dict get $answer vgs] 0.25] [near [dict get $answer id_w] 7.75] [near [dict get $answer gm_id] 21]
+} -result {ok ok ok}
+
+test gmid-1.5 {a gm/ID lookup between lengths blends the two lengths at their own VGS} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    set answer [ravgm::lookup $table all l 0.75 vds 0.45 vsb 0 gm_id 21]
+    list [near [dict get $answer vgs] 0.24375] [near [dict get $answer id_w] 7.24375]
+} -result {ok ok}
+
+test gmid-1.6 {VDS defaults to half the nominal supply and VSB to zero} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    near [ravgm::lookup $table id_w l 1 vgs 0.1] [expr {1 + 2 + 9 + 0.1}]
+} -result ok
+
+test gmid-1.7 {the grid points at both ends of every axis are inside the table} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    list [near [ravgm::lookup $table id_w l 0.5 vds 0.45 vsb 0 vgs 0] 6.5] \
+        [near [ravgm::lookup $table id_w l 2 vds 0.9 vsb 0.6 vgs 0.4] 74.4] \
+        [near [ravgm::lookup $table vgs l 1 vds 0.9 gm_id 27] 0.1] \
+        [near [ravgm::lookup $table vgs l 1 vds 0.9 gm_id 15] 0.4]
+} -result {ok ok ok ok}
+
+# Lookups just past each end of each axis
+set past {
+    2.1  {l 0.4999 vgs 0.1}          {L = 0.4999 um is outside the table's range of 0.5 to 2 um}
+    2.2  {l 2.0001 vgs 0.1}          {L = 2.0001 um is outside the table's range of 0.5 to 2 um}
+    2.3  {l 1 vds 0.4499 vgs 0.1}    {VDS = 0.4499 V is outside the table's range of 0.45 to 0.9 V}
+    2.4  {l 1 vds 0.9001 vgs 0.1}    {VDS = 0.9001 V is outside the table's range of 0.45 to 0.9 V}
+    2.5  {l 1 vsb -0.0001 vgs 0.1}   {VSB = -0.0001 V is outside the table's range of 0 to 0.6 V}
+    2.6  {l 1 vsb 0.6001 vgs 0.1}    {VSB = 0.6001 V is outside the table's range of 0 to 0.6 V}
+    2.7  {l 1 vgs -0.0001}           {VGS = -0.0001 V is outside the table's range of 0 to 0.4 V}
+    2.8  {l 1 vgs 0.4001}            {VGS = 0.4001 V is outside the table's range of 0 to 0.4 V}
+    2.9  {l 1 gm_id 27.01}           {gm/ID = 27.01 1/V is outside the table's range of 15 to 27 1/V at L = 1 um, VDS = 0.9 V, VSB = 0 V}
+    2.10 {l 1 gm_id 14.99}           {gm/ID = 14.99 1/V is outside the table's range of 15 to 27 1/V at L = 1 um, VDS = 0.9 V, VSB = 0 V}
+}
+foreach {number known message} $past {
+    test gmid-$number "a lookup at $known is refused" -body {
+        ravgm::lookup [ravgm::table sky130 nfet_01v8 tt [smallTable plain]] all {*}$known
+    } -returnCodes error -result $message
+}
+
+# Bad tables and bad requests
+test gmid-3.1 {a garbled value names the file and line} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable garbled {mapText {"\t26.5\t" "\t26..5\t"}}]
+} -returnCodes error -match glob -result {*nfet_01v8_tt.tsv line 8: garbled value '26..5'}
+
+test gmid-3.2 {a row with a field missing names the file and line} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable short {replaceLine 9 "0.5\t0.3\t0.45\t0\t18.5"}]
+} -returnCodes error -match glob -result {*nfet_01v8_tt.tsv line 10: garbled row of 5 fields where the header has 14}
+
+test gmid-3.3 {a table with a grid point missing is refused} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable gap {dropLine 8}]
+} -returnCodes error -match glob -result {*is not a full grid*}
+
+test gmid-3.4 {a table of another finger width is refused} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable narrow {mapText {"finger_width: 5.0" "finger_width: 2.5"}}]
+} -returnCodes error -match glob -result {*was swept at a finger width of 2.5 um, but kit sky130 draws fingers of 5.0 um}
+
+test gmid-3.5 {a table whose header has no finger width is refused} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable nowidth {dropLine 4}]
+} -returnCodes error -match glob -result {*has no 'finger_width' in its header}
+
+test gmid-3.6 {a table of another device under this device's name is refused} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable other {mapText {"device: nfet_01v8" "device: pfet_01v8"}}]
+} -returnCodes error -match glob -result {*holds device pfet_01v8, not nfet_01v8}
+
+test gmid-3.7 {a missing table is named, with the command that makes it} -body {
+    ravgm::table sky130 nfet_01v8 ss_hot_low [smallTable plain]
+} -returnCodes error -match glob -result {no table of nfet_01v8 at corner ss_hot_low: *nfet_01v8_ss_hot_low.tsv is missing; make it with 'ravgm sweep --kit sky130 --device nfet_01v8 --corner ss_hot_low'}
+
+test gmid-3.8 {a table with no rows is refused} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable empty {apply {{lines} {lrange $lines 0 5}}}]
+} -returnCodes error -match glob -result {*holds no rows}
+
+test gmid-3.9 {the kit nokit is refused with the names of the kits} -body {
+    ravgm::table nokit nfet_01v8 tt
+} -returnCodes error -result {unknown kit 'nokit'; the kits are: sg13g2, sky130}
+
+test gmid-3.10 {an unknown device of a kit is refused} -body {
+    ravgm::table sky130 sg13_lv_nmos tt
+} -returnCodes error -match glob -result {kit sky130 has no device 'sg13_lv_nmos'*}
+
+test gmid-3.11 {an unknown corner of a kit is refused} -body {
+    ravgm::table sg13g2 sg13_lv_nmos ss
+} -returnCodes error -match glob -result {kit sg13g2 has no corner 'ss'*}
+
+test gmid-3.12 {a lookup with both VGS and gm/ID is refused} -body {
+    ravgm::lookup [ravgm::table sky130 nfet_01v8 tt [smallTable plain]] all l 1 vgs 0.1 gm_id 20
+} -returnCodes error -result {give exactly one of vgs and gm_id}
+
+test gmid-3.13 {a lookup with a value that is not a number is refused} -body {
+    ravgm::lookup [ravgm::table sky130 nfet_01v8 tt [smallTable plain]] all l 1u vgs 0.1
+} -returnCodes error -result {l = '1u' is not a number}
+
+test gmid-3.14 {a lookup of an unknown quantity is refused} -body {
+    ravgm::lookup [ravgm::table sky130 nfet_01v8 tt [smallTable plain]] gm l 1 vgs 0.1
+} -returnCodes error -match glob -result {unknown quantity 'gm'*}
+
+# Fingers
+test gmid-4.1 {a single 100 um finger on SG13G2 is refused (R5)} -body {
+    ravgm::kit::finger sg13g2 100 1
+} -returnCodes error -result {a finger of 100 um is wider than the 10 um that the sg13g2 models hold}
+
+test gmid-4.2 {a finger just wider than 10 um on SG13G2 is refused for its width} -body {
+    ravgm::kit::finger sg13g2 10.01 1
+} -returnCodes error -result {a finger of 10.01 um is wider than the 10 um that the sg13g2 models hold}
+
+test gmid-4.3 {a 10 um finger on SG13G2 is inside the models but not the kit's finger width} -body {
+    ravgm::kit::finger sg13g2 10 1
+} -returnCodes error -result {a finger of 10 um is not the kit's finger width of 5 um}
+
+test gmid-4.4 {eight fingers of 5 um pass on both kits} -body {
+    list [ravgm::kit::finger sg13g2 40 8] [ravgm::kit::finger sky130 40 8]
+} -result {5.0 5.0}
+
+test gmid-4.5 {a finger count that is not a whole number is refused} -body {
+    ravgm::kit::finger sky130 40 7.5
+} -returnCodes error -result {finger count '7.5' is not a whole number of at least 1}
+
+# Sweeps that fail
+proc failedSweep {name stub} {
+    set out $::root/build/tests/gmid/$name
+    file delete -force $out
+    file mkdir $out/sky130
+    set old [ravgm::sweep::path $out sky130 nfet_01v8 tt]
+    set channel [open $old w]
+    puts $channel "old table"
+    close $channel
+    set saved $ravgm::sweep::ngspice
+    set ravgm::sweep::ngspice [list sh $::cases/$stub]
+    set code [catch {ravgm::sweep::table sky130 nfet_01v8 tt $out $out/run} message]
+    set ravgm::sweep::ngspice $saved
+    return [list $code $message [glob -nocomplain -directory $out/sky130 *]]
+}
+
+test gmid-5.1 {an ngspice run that fails stops the sweep and leaves no table} -body {
+    lassign [failedSweep fails ngspice_error] code message left
+    list $code [string match "ngspice failed on *deck.sp*unknown subckt*" $message] $left
+} -result {1 1 {}}
+
+test gmid-5.2 {an ngspice run that prints no data stops the sweep and leaves no table} -body {
+    lassign [failedSweep silent ngspice_silent] code message left
+    list $code [string match "ngspice printed no data: *sweep_1.txt is missing" $message] $left
+} -result {1 1 {}}
+
+test gmid-5.3 {a sweep without PDK_ROOT stops before it runs ngspice} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set out $::root/build/tests/gmid/nopdk
+    set code [catch {ravgm::sweep::table sg13g2 sg13_lv_nmos tt $out $out/run} message]
+    set ::env(PDK_ROOT) $saved
+    list $code $message
+} -result {1 {PDK_ROOT is not set, so the kit's models cannot be found}}
+
+# The committed tables
+# Every table of every kit is there, and its header says what made it.
+foreach kit [ravgm::kit::names] {
+    test gmid-6.$kit "every table of $kit is committed with its header and grid" -body {
+        set data [ravgm::kit::load $kit]
+        set problems {}
+        foreach device [ravgm::kit::devices $kit] {
+            set entry [ravgm::kit::device $kit $device]
+            foreach corner [ravgm::kit::corners $kit] {
+                set place [ravgm::kit::corner $kit $corner]
+                set table [ravgm::table $kit $device $corner]
+                set header [dict get $ravgm::gmid::tables($table) header]
+                set axes [dict get $ravgm::gmid::tables($table) axes]
+                set wanted [list kit $kit device $device corner $corner temperature [dict get $place temp] \
+                    supply [dict get $place vdd] finger_width [dict get $data finger_width] \
+                    command "ravgm sweep --kit $kit --device $device --corner $corner"]
+                foreach {key value} $wanted {
+                    if {![dict exists $header $key] || [dict get $header $key] != $value} {
+                        lappend problems "$device $corner: $key is not $value"
+                    }
+                }
+                if {![regexp {^ngspice-\d+} [dict get $header ngspice]]} {
+                    lappend problems "$device $corner: no ngspice version"
+                }
+                set vgs [dict get $axes vgs]
+                if {[lindex $vgs 1] - [lindex $vgs 0] > 0.025 + 1e-9
+                        || [lindex [dict get $axes l] 0] != [lindex [dict get $entry lengths] 0]
+                        || [lindex [dict get $axes l] end] != 8
+                        || [llength [dict get $axes vds]] < 3 || [llength [dict get $axes vsb]] < 2} {
+                    lappend problems "$device $corner: the grid is short of the sweep's plan"
+                }
+            }
+        }
+        join $problems \n
+    } -result ""
+}
+
+# Weak inversion by hand
+# In weak inversion ID grows as exp(VGS / (n UT)), so two neighbouring rows
+# give n from the slope of ln(ID/W), and gm/ID must lie near 1/(n UT). The
+# rows are the first ones at L = 1 um with ID/W above 1 nA/um, at half the
+# nominal supply and VSB = 0.
+set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+foreach kit [ravgm::kit::names] {
+    foreach device [ravgm::kit::devices $kit] {
+        test gmid-7.$device "gm/ID of $device in weak inversion lies within 10 percent of 1/(n UT)" -body {
+            set table [ravgm::table $kit $device tt]
+            set data $ravgm::gmid::tables($table)
+            set axes [dict get $data axes]
+            set key [list [lsearch -real [dict get $axes l] 1] \
+                [lsearch -real [dict get $axes vds] [expr {[dict get $data supply] / 2}]] 0]
+            set rows [dict get $data blocks $key]
+            set index [lsearch -index 2 -real -bisect $rows 1e-3]
+            lassign [lindex $rows $index+1] vgs1 gmid1 idw1
+            lassign [lindex $rows $index+2] vgs2 gmid2 idw2
+            set slope [expr {log($idw2 / $idw1) / ($vgs2 - $vgs1)}]
+            set factor [expr {1 / ($slope * $thermal)}]
+            set expected [expr {1 / ($factor * $thermal)}]
+            set found [expr {($gmid1 + $gmid2) / 2}]
+            puts [format "%s: n = %.3f, 1/(n UT) = %.2f /V, gm/ID = %.2f /V at ID/W = %.3g uA/um" \
+                $device $factor $expected $found $idw1]
+            list [expr {$factor > 1.0 && $factor < 2.0}] [expr {abs($found / $expected - 1) < 0.1}]
+        } -result {1 1}
+    }
+}
+
+# Fresh operating points
+# A point is a device written as the OTA netlist writes it (eight fingers of
+# the kit's finger width) or as one finger like the sweep's, biased at the
+# table's VGS for a gm/ID, at half the nominal supply with VSB = 0. The deck
+# reads the drain current from the drain source, gm from a 2 mV step of the
+# gate, gds from a 20 mV step of the drain, and the capacitances from the
+# currents at 1 MHz with an ac source on the gate, the drain or the source in
+# turn. None of these comes from the model's own operating-point figures.
+set written {
+    sky130 {x<n> <d> <g> <s> <b> sky130_fd_pr__<device> w=<w> l=<l> nf=<nf>}
+    sg13g2 {x<n> <d> <g> <s> <b> <device> w=<w>u l=<l>u ng=<nf>}
+}
+
+proc freshPoints {kit points} {
+    set data [ravgm::kit::load $kit]
+    set supply [dict get $data supply nominal]
+    set lines [list "* fresh operating points of $kit devices" \
+        [string map [list <process> tt] [ravgm::kit::expand [dict get $data models]]] ".temp 27"]
+    set sources {}
+    set number 0
+    foreach {device l gmid width fingers} $points {
+        incr number
+        set entry [ravgm::kit::device $kit $device]
+        set vgs [ravgm::lookup [ravgm::table $kit $device tt] vgs l $l gm_id $gmid]
+        set sense [expr {[dict get $entry polarity] eq "n" ? 1 : -1}]
+        set source [expr {$sense > 0 ? 0 : $supply}]
+        set gate [expr {$source + $sense * $vgs}]
+        set drain [expr {$source + $sense * $supply / 2}]
+        lappend sources $number $gate $drain $sense
+        foreach {name node value} [list s s $source g g $gate d d $drain b b $source] {
+            lappend lines "v$name$number $node$number 0 dc $value ac 0"
+        }
+        if {$fingers == 1} {
+            set form [dict get $entry instance]
+            set model [dict get $entry model]
+        } else {
+            set form [dict get $::written $kit]
+            set model ""
+        }
+        lappend lines [string map [list <name> $number <n> $number <d> d$number <g> g$number <s> s$number \
+            <b> b$number <device> $device <model> $model <w> $width <l> $l <nf> $fingers] $form]
+    }
+
+    # Three operating points, then the ac currents
+    lappend lines ".control"
+    foreach {step gateStep drainStep} {0 0 0 1 0.002 0 2 0 0.02} {
+        foreach {number gate drain sense} $sources {
+            lappend lines "alter vg$number dc = [expr {$gate + $sense * $gateStep}]" \
+                "alter vd$number dc = [expr {$drain + $sense * $drainStep}]"
+        }
+        lappend lines "op"
+        foreach {number gate drain sense} $sources {
+            lappend lines "let id${number}_$step = abs(i(vd$number))" "print id${number}_$step"
+        }
+    }
+    foreach {number gate drain sense} $sources {
+        lappend lines "alter vg$number dc = $gate" "alter vd$number dc = $drain"
+    }
+    set omega "(2 * pi * 1e6)"
+    foreach {driven readings} [list g {cgg "-imag(i(vg<n>))"} d {cgd "imag(i(vg<n>))" cdd "-imag(i(vd<n>))"} \
+            s {cgs "imag(i(vg<n>))"}] {
+        foreach {number gate drain sense} $sources {
+            lappend lines "alter v$driven$number acmag = 1"
+        }
+        lappend lines "ac lin 1 1e6 1e6"
+        foreach {number gate drain sense} $sources {
+            lappend lines "alter v$driven$number acmag = 0"
+            foreach {name reading} $readings {
+                lappend lines "let $name$number = [string map [list <n> $number] $reading] / $omega" "print $name$number"
+            }
+        }
+    }
+    lappend lines ".endc" ".end"
+
+    set folder $::root/build/tests/gmid/fresh_$kit
+    file delete -force $folder
+    file mkdir $folder
+    set log [ravgm::sweep::simulate $kit $folder [join $lines \n]\n]
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z]+)(\d+)(_\d)? = (\S+)$} $line -> name number step value]} {
+            dict set found $number $name$step $value
+        }
+    }
+    set figures {}
+    set number 0
+    foreach {device l gmid width fingers} $points {
+        incr number
+        set reading [dict get $found $number]
+        set current [dict get $reading id_0]
+        dict set figures $number [dict create \
+            id_w [expr {$current * 1e6 / $width}] \
+            gm_id [expr {([dict get $reading id_1] - $current) / 0.002 / (([dict get $reading id_1] + $current) / 2)}] \
+            gm_gds [expr {([dict get $reading id_1] - $current) / 0.002 / (([dict get $reading id_2] - $current) / 0.02)}] \
+            cgg_w [expr {[dict get $reading cgg] * 1e15 / $width}] \
+            cgs_w [expr {[dict get $reading cgs] * 1e15 / $width}] \
+            cgd_w [expr {[dict get $reading cgd] * 1e15 / $width}] \
+            cdd_w [expr {[dict get $reading cdd] * 1e15 / $width}]]
+    }
+    return $figures
+}
+
+# Hold a value against a wanted one within a fraction
+proc within {value wanted fraction} {
+    return [expr {abs($value / double($wanted) - 1) <= $fraction}]
+}
+
+# Compare the table with fresh points and list what differs by more than the fraction
+proc freshCompare {kit points names fraction} {
+    set figures [freshPoints $kit $points]
+    set problems {}
+    set number 0
+    foreach {device l gmid width fingers} $points {
+        incr number
+        set table [ravgm::lookup [ravgm::table $kit $device tt] all l $l gm_id $gmid]
+        foreach name $names {
+            set value [dict get $figures $number $name]
+            set wanted [dict get $table $name]
+            set line [format "%s L %g um, %d x %g um, gm/ID %g: %s %.4g where the table gives %.4g" \
+                $device $l $fingers [expr {double($width) / $fingers}] $gmid $name $value $wanted]
+            puts $line
+            if {![within $value $wanted $fraction]} {
+                lappend problems $line
+            }
+        }
+    }
+    return [join $problems \n]
+}
+
+test gmid-8.1 {the comparison passes 4.9 percent and fails 5.1 percent, above and below} -body {
+    list [within 1.049 1 0.05] [within 0.951 1 0.05] [within 1.051 1 0.05] [within 0.949 1 0.05]
+} -result {1 1 0 0}
+
+test gmid-8.2 {SKY130 tables give ID/W and gm/ID of 8 fingers of 5 um within 5 percent (R5)} -body {
+    freshCompare sky130 {
+        nfet_01v8 1 15 40 8   nfet_01v8 0.5 8 40 8
+        pfet_01v8 1 15 40 8   pfet_01v8 0.5 8 40 8
+        pfet_01v8_lvt 1 15 40 8   pfet_01v8_lvt 0.5 8 40 8
+    } {id_w gm_id} 0.05
+} -result ""
+
+test gmid-8.3 {SG13G2 tables give ID/W and gm/ID of 8 fingers of 5 um within 5 percent (R5)} -body {
+    freshCompare sg13g2 {
+        sg13_lv_nmos 1 15 40 8   sg13_lv_nmos 0.5 8 40 8
+        sg13_lv_pmos 1 15 40 8   sg13_lv_pmos 0.5 8 40 8
+    } {id_w gm_id} 0.05
+} -result ""
+
+test gmid-8.4 {the same comparison tells a single 100 um finger on SG13G2 from the table} -body {
+    string match "*sg13_lv_pmos L 1 um, 1 x 100 um, gm/ID 15: id_w*" \
+        [freshCompare sg13g2 {sg13_lv_pmos 1 15 100 1} {id_w gm_id} 0.05]
+} -result 1
+
+# gm/gds and the capacitances of one finger against a second simulation
+foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_lv_nmos sg13_lv_pmos}} {
+    test gmid-9.$kit "$kit tables give gm/gds and every capacitance of one finger within 10 percent" -body {
+        set points {}
+        foreach device $devices {
+            lappend points $device 1 15 5 1 $device 0.5 8 5 1
+        }
+        freshCompare $kit $points {gm_gds cgg_w cgs_w cgd_w cdd_w} 0.1
+    } -result ""
+}
+
+# fT, VTH and VDSsat by hand
+# fT is gm / (2 pi Cgg), formed from the table's own gm/ID, ID/W and Cgg/W in
+# one row near gm/ID = 15 /V, so that no interpolation comes between them.
+# At VGS = VTH a device sits in moderate inversion, where gm/ID has fallen to
+# between 0.4 and 0.9 of its weak-inversion peak. At gm/ID = 5 /V a device of
+# L = 1 um is in strong inversion, where the square law gives VDSsat = 2 / (gm/ID);
+# velocity saturation and moderate inversion lower it, so 0.5 to 1.25 of that
+# is allowed.
+foreach kit [ravgm::kit::names] {
+    foreach device [ravgm::kit::devices $kit] {
+        test gmid-10.$device "fT, VTH and VDSsat of $device agree with hand relations" -body {
+            set table [ravgm::table $kit $device tt]
+            set near [ravgm::lookup $table vgs l 1 gm_id 15]
+            set point [ravgm::lookup $table all l 1 vgs [expr {round($near / 0.025) * 0.025}]]
+            set hand [expr {[dict get $point gm_id] * [dict get $point id_w] / (2 * acos(-1) * [dict get $point cgg_w])}]
+            set peak [ravgm::lookup $table gm_id l 1 vgs 0.1]
+            set atThreshold [ravgm::lookup $table gm_id l 1 vgs [dict get $point vth]]
+            set strong [ravgm::lookup $table all l 1 gm_id 5]
+            puts [format "%s: fT %.4g GHz, by hand %.4g GHz; gm/ID at VTH %.3g of %.3g /V; VDSsat %.3f V at gm/ID 5 /V" \
+                $device [dict get $point ft] $hand $atThreshold $peak [dict get $strong vdsat]]
+            list [within [dict get $point ft] $hand 0.002] \
+                [expr {$atThreshold > 0.4 * $peak && $atThreshold < 0.9 * $peak}] \
+                [expr {[dict get $strong vdsat] > 0.5 * 2 / 5.0 && [dict get $strong vdsat] < 1.25 * 2 / 5.0}]
+        } -result {1 1 1}
+    }
+}
+
+# Command line
+test gmid-11.1 {ravgm lookup prints one quantity as name = number} -body {
+    exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
+        --l 0.75 --vds 0.6 --vsb 0.3 --vgs 0.15 --quantity id_w --tables [smallTable plain]
+} -result {id_w = 38.65}
+
+test gmid-11.2 {ravgm lookup prints every quantity at a gm/ID} -body {
+    set output [exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
+        --l 1 --vds 0.45 --gm_id 21 --tables [smallTable plain]]
+    list [llength [split $output \n]] [regexp -line {^vgs = 0.25$} $output]
+} -result {11 1}
+
+test gmid-11.3 {ravgm stops with a message and exit code 1 on the kit nokit} -body {
+    list [catch {exec tclsh $root/bin/ravgm sweep --kit nokit 2>@1} message] [lindex [split $message \n] 0]
+} -result {1 {ravgm sweep: unknown kit 'nokit'; the kits are: sg13g2, sky130}}
+
+test gmid-11.4 {ravgm lookup stops on a point outside the table} -body {
+    list [catch {exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
+        --l 3 --vgs 0.1 --tables [smallTable plain] 2>@1} message] [lindex [split $message \n] 0]
+} -result {1 {ravgm lookup: L = 3 um is outside the table's range of 0.5 to 2 um}}
+
+cleanupTests
