@@ -8,10 +8,12 @@ set cases $root/tests/cases
 lappend auto_path $root/lib
 package require ravgm
 
-# Write a small table of nfet_01v8 at tt whose columns are straight lines
-# gm/ID rises over the first two VGS points and falls after them, as a real
-# curve does between deep weak inversion and strong inversion. The edit is a
-# command prefix that gets the list of lines and returns it changed.
+# Write a small table of nfet_01v8 at tt whose columns a lookup reproduces exactly
+# ID/W goes as 1/L and fT as 1/L^2, as the lookup assumes between lengths,
+# Cgg/W rises along every axis and gm/gds falls along every axis. gm/ID rises
+# over the first two VGS points and falls after them, as a real curve does
+# between deep weak inversion and strong inversion. The edit is a command
+# prefix that gets the list of lines and returns it changed.
 proc smallTable {name {edit {}}} {
     set folder $::root/build/tests/gmid/$name
     file delete -force $folder
@@ -30,9 +32,10 @@ proc smallTable {name {edit {}}} {
                 foreach vgs {0 0.1 0.2 0.3 0.4} base {20 26 22 18 14} {
                     lappend lines [join [list $l $vgs $vds $vsb \
                         [expr {$base + $l}] \
-                        [expr {1 + 2 * $l + 10 * $vds + 100 * $vsb + $vgs}] \
-                        [expr {100 - 10 * $l - 5 * $vds - $vgs}] \
-                        [expr {1 + $l}] [expr {2 + $l}] 1.5 0.3 [expr {0.5 + $vds}] \
+                        [expr {(1 + 10 * $vds + 100 * $vsb + $vgs) / $l}] \
+                        [expr {100 - 10 * $l - 5 * $vds - 10 * $vsb - $vgs}] \
+                        [expr {1 / ($l * $l)}] \
+                        [expr {2 + $l + $vds + $vsb + $vgs}] 1.5 0.3 [expr {0.5 + $vds}] \
                         [expr {0.05 + 0.1 * $vgs}] [expr {0.5 + 0.1 * $vsb}]] \t]
                 }
             }
@@ -72,44 +75,51 @@ proc near {value expected {tolerance 1e-9}} {
 }
 
 # Interpolation on the small table
-test gmid-1.1 {a lookup between grid points is exact for a column that rises on every axis} -body {
+test gmid-1.1 {a lookup between grid points is exact for a column that rises along every axis} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
-    near [ravgm::lookup $table id_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 38.65
+    near [ravgm::lookup $table cgg_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 3.8
 } -result ok
 
-test gmid-1.2 {a lookup between grid points is exact for a column that falls on every axis} -body {
+test gmid-1.2 {a lookup between grid points is exact for a column that falls along every axis} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
-    near [ravgm::lookup $table gm_gds l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 89.35
+    near [ravgm::lookup $table gm_gds l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 86.35
 } -result ok
 
-test gmid-1.3 {rows written in the opposite order give the same answers} -body {
+test gmid-1.3 {ID/W as 1/L and fT as 1/L^2 come back exactly between lengths} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    list [near [ravgm::lookup $table id_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] [expr {37.15 / 0.75}]] \
+        [near [ravgm::lookup $table ft l 0.75 vds 0.6 vsb 0.3 vgs 0.15] [expr {1 / 0.5625}]] \
+        [near [ravgm::lookup $table id_w l 1.5 vds 0.45 vsb 0 vgs 0.4] [expr {5.9 / 1.5}]]
+} -result {ok ok ok}
+
+test gmid-1.4 {rows written in the opposite order give the same answers} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable reversed reverseRows]]
-    list [near [ravgm::lookup $table id_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 38.65] \
-        [near [ravgm::lookup $table gm_gds l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 89.35] \
+    list [near [ravgm::lookup $table cgg_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 3.8] \
+        [near [ravgm::lookup $table gm_gds l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 86.35] \
         [near [ravgm::lookup $table vgs l 1 vds 0.45 gm_id 21] 0.25]
 } -result {ok ok ok}
 
-test gmid-1.4 {a gm/ID lookup takes the falling side of the curve, not the rising one} -body {
+test gmid-1.5 {a gm/ID lookup takes the falling side of the curve, not the rising one} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
     set answer [ravgm::lookup $table all l 1 vds 0.45 vsb 0 gm_id 21]
-    list [near [dict get $answer vgs] 0.25] [near [dict get $answer id_w] 7.75] [near [dict get $answer gm_id] 21]
+    list [near [dict get $answer vgs] 0.25] [near [dict get $answer id_w] 5.75] [near [dict get $answer gm_id] 21]
 } -result {ok ok ok}
 
-test gmid-1.5 {a gm/ID lookup between lengths blends the two lengths at their own VGS} -body {
+test gmid-1.6 {a gm/ID lookup between lengths blends the two lengths at their own VGS} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
     set answer [ravgm::lookup $table all l 0.75 vds 0.45 vsb 0 gm_id 21]
-    list [near [dict get $answer vgs] 0.24375] [near [dict get $answer id_w] 7.24375]
+    list [near [dict get $answer vgs] 0.24375] [near [dict get $answer id_w] [expr {5.74375 / 0.75}]]
 } -result {ok ok}
 
-test gmid-1.6 {VDS defaults to half the nominal supply and VSB to zero} -body {
+test gmid-1.7 {VDS defaults to half the nominal supply and VSB to zero} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
-    near [ravgm::lookup $table id_w l 1 vgs 0.1] [expr {1 + 2 + 9 + 0.1}]
+    near [ravgm::lookup $table id_w l 1 vgs 0.1] 10.1
 } -result ok
 
-test gmid-1.7 {the grid points at both ends of every axis are inside the table} -body {
+test gmid-1.8 {the grid points at both ends of every axis are inside the table} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
-    list [near [ravgm::lookup $table id_w l 0.5 vds 0.45 vsb 0 vgs 0] 6.5] \
-        [near [ravgm::lookup $table id_w l 2 vds 0.9 vsb 0.6 vgs 0.4] 74.4] \
+    list [near [ravgm::lookup $table id_w l 0.5 vds 0.45 vsb 0 vgs 0] 11] \
+        [near [ravgm::lookup $table id_w l 2 vds 0.9 vsb 0.6 vgs 0.4] 35.2] \
         [near [ravgm::lookup $table vgs l 1 vds 0.9 gm_id 27] 0.1] \
         [near [ravgm::lookup $table vgs l 1 vds 0.9 gm_id 15] 0.4]
 } -result {ok ok ok ok}
@@ -476,6 +486,23 @@ foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_l
     } -result ""
 }
 
+# Lookups between lengths against fresh points
+# ID/W and Cgg/W are held within 10 percent, which a straight line in L would
+# miss for ID/W. gm/gds is printed and not held, because the SKY130 models are
+# binned in L and bend it between the table's lengths.
+foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_lv_nmos sg13_lv_pmos}} {
+    test gmid-9.between_$kit "$kit lookups between lengths give ID/W and Cgg/W within 10 percent" -body {
+        set points {}
+        foreach device $devices {
+            foreach l {0.6 1.25 3 6} {
+                lappend points $device $l 15 5 1
+            }
+        }
+        set shown [freshCompare $kit $points {gm_gds} 1e9]
+        freshCompare $kit $points {id_w cgg_w} 0.1
+    } -result ""
+}
+
 # fT, VTH and VDSsat by hand
 # fT is gm / (2 pi Cgg), formed from the table's own gm/ID, ID/W and Cgg/W in
 # one row near gm/ID = 15 /V, so that no interpolation comes between them.
@@ -506,8 +533,8 @@ foreach kit [ravgm::kit::names] {
 # Command line
 test gmid-11.1 {ravgm lookup prints one quantity as name = number} -body {
     exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
-        --l 0.75 --vds 0.6 --vsb 0.3 --vgs 0.15 --quantity id_w --tables [smallTable plain]
-} -result {id_w = 38.65}
+        --l 0.75 --vds 0.6 --vsb 0.3 --vgs 0.15 --quantity cgg_w --tables [smallTable plain]
+} -result {cgg_w = 3.8}
 
 test gmid-11.2 {ravgm lookup prints every quantity at a gm/ID} -body {
     set output [exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \

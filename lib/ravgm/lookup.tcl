@@ -4,6 +4,12 @@ namespace eval ravgm::gmid {
     variable values {vgs gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth}
     variable names {l L vds VDS vsb VSB vgs VGS gm_id gm/ID}
     variable units {l um vds V vsb V vgs V gm_id 1/V}
+
+    # Powers of L that make a column nearly flat in L at a fixed gm/ID
+    # ID/W goes as 1/L and fT as 1/L^2, so ID/W times L and fT times L^2 are
+    # blended across lengths, which a straight line between lengths of 2 and
+    # 4 um would miss by over 10 percent.
+    variable scaling {id_w 1 ft 2}
     variable tables
     array set tables {}
 }
@@ -158,6 +164,18 @@ proc ravgm::gmid::Blend {first second fraction} {
     return [lmap a $first b $second {expr {$a + ($b - $a) * $fraction}}]
 }
 
+# Blend the rows of two lengths
+proc ravgm::gmid::Across {rows lengths length fraction} {
+    variable values
+    variable scaling
+    set powers [lmap name $values {expr {[dict exists $scaling $name] ? [dict get $scaling $name] : 0}}]
+    set scaled [lmap row $rows l $lengths {
+        lmap value $row power $powers {expr {$value * $l ** $power}}
+    }]
+    set blended [Blend {*}$scaled $fraction]
+    return [lmap value $blended power $powers {expr {$value / double($length) ** $power}}]
+}
+
 # Interpolate one block at a VGS
 proc ravgm::gmid::AtVgs {rows vgs axis} {
     lassign [Bracket $axis $vgs vgs] lower upper fraction
@@ -246,7 +264,7 @@ proc ravgm::lookup {table quantity args} {
             }
         }
     }
-    foreach part [lreverse $parts] {
+    foreach part [lreverse [lrange $parts 1 end]] {
         set fraction [lindex $part 2]
         set merged {}
         foreach {first second} $rows {
@@ -254,7 +272,9 @@ proc ravgm::lookup {table quantity args} {
         }
         set rows $merged
     }
-    set result [lindex $rows 0]
+    lassign [lindex $parts 0] lower upper fraction
+    set lengths [list [lindex [dict get $axes l] $lower] [lindex [dict get $axes l] $upper]]
+    set result [gmid::Across $rows $lengths [dict get $known l] $fraction]
     if {$quantity ne "all"} {
         return [lindex $result [lsearch -exact $values $quantity]]
     }
