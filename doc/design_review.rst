@@ -3,9 +3,11 @@ Design review
 
 The plan of ravgm was reviewed once before any design work (findings R1 to
 R8), and a second review of the plan raised four more cases (S1 to S4). The
-table gives each finding, the fix, and the test or run that covers it in this
-repository. A pending row is named where the cover is not written yet; such a
-row stays in ``signoff/pending`` until it is.
+amplifier as built was then reviewed (A1 to A5), and so was the SG13G2 output
+cascode before it is built (B1 to B5). The table gives each finding, the fix,
+and the test or run that covers it in this repository. A pending row is named
+where the cover is not written yet; such a row stays in ``signoff/pending``
+until it is.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +73,17 @@ row stays in ``signoff/pending`` until it is.
        gives no warning.
      - medium
      - Every device is drawn and simulated in 5 um fingers with an integer
-       finger count.
-     - ``layout.tcl`` stops on any device whose width is not 5 um times nf.
-       The table test against a fresh operating point is not written yet
-       (ravgm:sweep:finger_width).
+       finger count. Every gm/ID table is swept at the kit's finger width and
+       records it, the lookup refuses a table of another width, and the kit
+       refuses a finger wider than 10 um on SG13G2.
+     - ``tests/gmid.test``: gmid-8.2 and gmid-8.3 hold each table's ID/W and
+       gm/ID against a fresh operating point of eight fingers of 5 um at two
+       bias points of every device, within 5 percent (worst 1.3 percent);
+       gmid-8.4 shows that the same comparison tells a single 100 um
+       sg13_lv_pmos finger from the table; gmid-4.1 and gmid-4.2 refuse a
+       single finger of 100 um and of 10.01 um on SG13G2; gmid-3.4 refuses a
+       table swept at 2.5 um. ``layout.tcl`` stops on any device whose width
+       is not 5 um times nf.
    * - R6
      - 90 dB at ss_hot_low conflicts with a short feedback pair.
      - medium
@@ -132,5 +141,89 @@ row stays in ``signoff/pending`` until it is.
      - medium
      - The sweep must write tables at every process and temperature that the
        headroom check names, and the sizer must stop when one is missing.
-     - Not written yet (ravgm:sweep:sky130, ravgm:sweep:sg13g2,
-       ravgm:size:headroom).
+     - The sweep writes tables at ss, -40 C (ss_cold_low) and ff, 125 C
+       (ff_hot_high) beside the sign-off corners on both kits, and
+       ``tests/gmid.test`` cases gmid-6.sky130 and gmid-6.sg13g2 hold every
+       table of each kit committed with its corner's temperature and supply.
+       The lookup stops with the table's name when one is missing
+       (gmid-3.7). The sizer's own stop is not written yet
+       (ravgm:size:headroom).
+   * - A1
+     - On SG13G2, n2 is the drain of the sink Ms and the gate of the feedback
+       pair, and the diode M7 moves it by more than the room between the
+       headroom of Ms at ff, 125 C and that of Mf5 at ss, -40 C, 1.08 V.
+     - high
+     - The sizer checks both limits on the same candidate, longer diodes
+       narrow n2's spread, and the op bench prints ``sink_mv``, held by a row
+       at both temperatures.
+     - The tables of both crossings exist (S4). The sizer's refusal cases are
+       not written yet (ravgm:size:headroom), nor are ``sink_mv`` and its rows.
+   * - A2
+     - A fault in the GBW equation stops the sizer, so the agreement test
+       never sees it and never names GBW.
+     - high
+     - The agreement test reads the committed sizing and netlist and never
+       sizes again, and the fault has no build step that sizes.
+     - Not written yet (ravgm:agreement, ravgm:fault:gbw_cc_doubled).
+   * - A3
+     - A pole-zero analysis of the transistor netlist returns extra poles,
+       stops at its iteration limit and changes with one bias node, so it
+       cannot judge the nodal model.
+     - high
+     - The nodal model gains d1 and pbias, its roots are held against .pz on
+       linear macromodels only, and on the transistor netlist its loop gain
+       is held against the ac bench point by point.
+     - Not written yet (ravgm:size:nodal, ravgm:agreement).
+   * - A4
+     - Each microampere of the feedback tail costs 7.5 uA of supply, and the
+       SG13G2 bias mirrors spread with VDS.
+     - medium
+     - The budget uses 7.5 uA per microampere of Mf5, and the sizer takes the
+       supply current from the tables at every corner and crossing.
+     - Row supply_current of ``signoff/ota_sky130.toml`` after extraction.
+       The sizer's refusal case is not written yet (ravgm:size:headroom), and
+       the SG13G2 block is not built (ota_sg13g2:spec:supply_current).
+   * - A5
+     - On SG13G2 the amplifier as built reaches 78 to 86 dB at ss_hot_low,
+       short of 90 dB.
+     - high
+     - An NMOS cascode Mo2c on the output mirror Mo2 with a stacked bias
+       branch.
+     - Not built yet (ota_sg13g2:spec:dc_gain).
+   * - B1
+     - At the high MIM corner no Cc meets both the cc row and the phase margin
+       at ff_cold_high on SG13G2.
+     - high
+     - The Cc window uses each corner's own capacitor corner and the extracted
+       wiring.
+     - Not built yet (ota_sg13g2:spec:cc, ota_sg13g2:spec:phase_margin).
+   * - B2
+     - The local Miller loop keeps no gain margin for layout, and the follower
+       oscillates at 50 pF with a little wiring.
+     - high
+     - A2 and A3 stay at 3 to 4, the robustness cases carry the wiring
+       allowance, and each block holds one 0 dB crossing and 20 percent
+       overshoot at 50 pF after extraction.
+     - Not written yet (ravgm:size:robustness, ota_sg13g2:spec:gain_margin).
+   * - B3
+     - The study's sizing uses fingers narrower than 5 um, whose ID/W a 5 um
+       table misses by more than 5 percent, and an L beyond the model's range.
+     - high
+     - The kit file lists the finger widths that the sizer may use, each with
+       its own table and R5 test, and the model's length range.
+     - The kit files list one finger width, 5 um, and the R5 tests cover it
+       (see R5). The narrow widths, their tables and the length range are not
+       written yet; they come with the SG13G2 sizing (ota_sg13g2:spec).
+   * - B4
+     - With Mo2 cascoded, the paper's A0 with Rf = ro(Mo2) in parallel with
+       ro(Mo4) is ten times low, and B differs between the two sides.
+     - medium
+     - Rf uses the cascoded output conductance, and gf and the slew use each
+       side's ratio.
+     - Not written yet (ravgm:size:paper).
+   * - B5
+     - The supply current reaches 303 uA at ff, 125 C, 1.32 V on SG13G2.
+     - medium
+     - The bias mirrors that feed the output get the VDS of their diode, or a
+       cascode, and the crossing is held as a row.
+     - Not built yet (ota_sg13g2:spec:supply_current).

@@ -6,10 +6,21 @@ ravgm sizes a three-stage CMOS OTA with a differential feedback stage and one sm
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the SKY130 OTA's layout (build/gds) and runs `signoff run signoff/ota_sky130.toml` on it |
+| `make` | builds the SKY130 OTA's layout (build/gds), rebuilds the gm/ID tables into build/gmid and runs `signoff run signoff/ota_sky130.toml` |
 | `make test` | runs the tests (`tclsh tests/all.tcl`) |
 
-Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` runs the tests, builds the layout and runs sign-off, and prints the time of each step.
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` runs the tests, rebuilds the gm/ID tables, builds the layout and runs sign-off, and prints the time of each step.
+
+## The sizing tool
+
+`bin/ravgm` is plain Tcl 8.6, and its package (lib/ravgm) loads in tclsh, xschem and Magic. So far it sweeps the gm/ID tables of both kits and looks up a point in them:
+
+    make -j tables                                   # remakes data/gmid/KIT/DEVICE_CORNER.tsv
+    bin/ravgm sweep --kit sg13g2 --corner tt          # the tables of one corner
+    bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt --l 1 --gm_id 15
+    bin/ravgm kit --kit sky130                        # devices, corners, supply and finger width
+
+The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid and finger width. doc/gmid.md describes the tables, the lookup and their accuracy.
 
 ## Tools
 
@@ -23,8 +34,11 @@ The OTA uses sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__
 
 | folder | contents |
 | --- | --- |
+| bin, lib/ravgm | the ravgm command and its Tcl package |
+| kits | the data of each kit |
+| data/gmid | the gm/ID tables, made by `make tables` |
 | designs/ota/sky130 | the OTA netlist (ota.spice), the Miller capacitor cell (ota_cc.spice), the first sizing script and the Magic layout script |
 | designs/ota/benches | the ngspice testbenches that signoff runs |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tcltest suites, their own inputs (tests/cases) and planted faults (tests/faults) |
-| doc | datasheet, design review table, crossing runs and CI time |
+| doc | datasheet, gm/ID tables, design review table, crossing runs and CI time |

@@ -1,0 +1,96 @@
+# gm/ID tables
+
+ravgm sizes every device from tables of its kit's transistors, swept with ngspice at each corner and temperature that sizing and the headroom checks need. Each table holds one device at one corner, as a single finger of the kit's finger width of 5 um, and answers lookups in tclsh, xschem and Magic.
+
+## Devices and grid
+
+| kit | device | lengths (um) | VGS (V) | VDS (V) | VSB (V) |
+| --- | --- | --- | --- | --- | --- |
+| sky130 | nfet_01v8, pfet_01v8 | 0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.2 0.5 0.9 1.8 | 0 0.6 |
+| sky130 | pfet_01v8_lvt | 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.2 0.5 0.9 1.8 | 0 0.6 |
+| sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 1.35 in 25 mV | 0.15 0.35 0.6 1.2 | 0 0.4 |
+
+Voltages are magnitudes, so a PMOS table is read with positive VGS, VDS and VSB. The shortest length of each device is the smallest that its kit allows. A SKY130 finger has drain and source areas of 0.29 um times its width, as the kit's xschem symbols give them. An SG13G2 finger takes the areas that the kit's subcircuit works out.
+
+| corner | process | SKY130 | SG13G2 | used for |
+| --- | --- | --- | --- | --- |
+| tt | tt | 27 C, 1.8 V | 27 C, 1.2 V | sizing |
+| ss_hot_low | ss | 125 C, 1.62 V | 125 C, 1.08 V | sign-off corner |
+| ff_cold_high | ff | -40 C, 1.98 V | -40 C, 1.32 V | sign-off corner |
+| sf, fs | sf, fs | 27 C, 1.8 V | 27 C, 1.2 V | sign-off corners |
+| ss_cold_low | ss | -40 C, 1.62 V | -40 C, 1.08 V | headroom of the feedback tail Mf5 |
+| ff_hot_high | ff | 125 C, 1.98 V | 125 C, 1.32 V | headroom of the stage 2 sink Ms |
+
+The supply of a corner is recorded in the table's header. It does not change the table, because VGS and VDS span the highest supply at every corner.
+
+## Columns
+
+| column | unit | content |
+| --- | --- | --- |
+| l, vgs, vds, vsb | um, V | the grid point |
+| gm_id | 1/V | gm / ID |
+| id_w | uA/um | ID per um of width |
+| gm_gds | V/V | intrinsic gain gm / gds |
+| ft | GHz | gm / (2 pi Cgg) |
+| cgg_w | fF/um | gate capacitance, intrinsic and overlap |
+| cgs_w, cgd_w | fF/um | gate-source and gate-drain capacitance, intrinsic and overlap |
+| cdd_w | fF/um | drain capacitance: intrinsic, gate-drain overlap and drain junction |
+| vdsat | V | the model's saturation voltage (vdsat of BSIM4, vdss of PSP) |
+| vth | V | the model's threshold voltage |
+
+The kit file states how each capacitance is formed from the model's operating-point figures, because BSIM4 (SKY130) and PSP (SG13G2) report them with different signs and split the overlap terms differently.
+
+## Making the tables
+
+You rebuild every table with `make -j tables`, which runs one ngspice deck per device and corner, so that make's job count shares the cores. One deck holds every length of its device, and the models load once for the whole table. The same sweep runs by hand with
+
+    bin/ravgm sweep --kit sky130 --device nfet_01v8 --corner ss_cold_low
+
+where `--device` and `--corner` may be left out to sweep the whole kit. Each run works in build/sweep/KIT/DEVICE_CORNER, which holds the deck, the .spiceinit, the log and the raw data, and which is emptied before the run starts. The old table is deleted first, and the new one is written to a scratch file and renamed, so a failed run leaves no table. `--out FOLDER` writes the tables elsewhere. It is left out of the command that the header records, so that a table rebuilt elsewhere equals the committed one.
+
+`make gmid-rebuild` builds all 35 tables into build/gmid, and sign-off holds them equal to the committed ones (the rebuilt check of signoff/ota_sky130.toml, which covers both kits). On eight cores `make -j8 tables` took 17 s.
+
+## Looking up
+
+In Tcl, inside tclsh, xschem or Magic:
+
+    lappend auto_path /path/to/ravgm/lib
+    package require ravgm
+    set nfet [ravgm::table sky130 nfet_01v8 tt]
+    ravgm::lookup $nfet id_w l 1 gm_id 15
+
+The answer is 1.549 uA/um. The known values are given by name: `l` in um, `vds` and `vsb` in V, and either `gm_id` or `vgs`. VDS defaults to half the kit's nominal supply and VSB to 0. The quantity `all` returns a dict of every column and the VGS of the point. From the shell:
+
+    bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt --l 1 --gm_id 15
+
+prints each quantity as `name = number`.
+
+Between grid points the lookup interpolates along VDS, VSB and VGS in straight lines. Across lengths it blends ID/W times L and fT times L squared, which are nearly flat in L at a fixed gm/ID, and the other columns as they are. A gm/ID lookup searches from the curve's peak towards strong inversion, because gm/ID falls again in deep weak inversion. A point outside the table is an error that names the axis and its range. Nothing is extrapolated.
+
+The lookup refuses a table whose finger width is not the kit's, and the kit refuses a finger wider than 10 um on SG13G2, whose models are not width-scalable beyond that and give no warning.
+
+## Accuracy
+
+The figures below were printed by `tclsh tests/gmid.test` on commit 2e51f04. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain and the capacitances from ac currents at 1 MHz.
+
+| comparison | worst difference |
+| --- | --- |
+| ID/W of 8 fingers of 5 um at L = 1 and 0.5 um (R5) | 1.3 % (pfet_01v8_lvt, L = 1 um) |
+| gm/ID of the same devices (R5) | 1.3 % (nfet_01v8, L = 0.5 um) |
+| gm/gds of one finger at a table length | 2.3 % |
+| Cgg, Cgs, Cgd and Cdd of one finger at a table length | 1.7 % (Cgd of pfet_01v8_lvt, 0.02 fF/um) |
+| ID/W between lengths (0.6, 1.25, 3 and 6 um) | 9.7 % high (pfet_01v8_lvt, 0.6 um) |
+| Cgg/W between lengths | 1.6 % |
+| gm/gds between lengths, printed and not held | 14 % low (nfet_01v8, 0.6 um), 10.5 % low (pfet_01v8, 6 um) |
+
+gm/gds between lengths is poor on SKY130 because the models are binned in L (bins at 0.5, 1, 2, 4 and 8 um on nfet_01v8), which bends the curve between the table's lengths. Size on the table's own lengths where the intrinsic gain matters.
+
+A single 100 um finger of sg13_lv_pmos at the bias of gm/ID = 15 carries 0.0013 uA/um where the table gives 0.49 uA/um, which is the failure that the finger limit on SG13G2 guards against.
+
+In weak inversion gm/ID lies within 0.1 % of 1/(n UT), with n read from the slope of the same table's ID/W at L = 1 um: 1.48 on nfet_01v8, 1.79 on pfet_01v8, 1.69 on pfet_01v8_lvt, 1.23 on sg13_lv_nmos and sg13_lv_pmos.
+
+## What the tables leave out
+
+- Cdd/W holds the drain junction of one finger with diffusion of its own. A device of several fingers shares drains between them and has less, so the sizer must add the junction of the drawn geometry itself.
+- VDS has four points. Between 0.9 and 1.8 V on SKY130, gm/gds is a straight line.
+- BSIM4 reads a VDSsat of about 45 mV in weak inversion, below the 4 UT (about 100 mV) that a weak-inversion device needs to saturate. A headroom rule built on the table's VDSsat must allow for that.
