@@ -78,7 +78,9 @@ until it is.
        refuses a finger wider than 10 um on SG13G2.
      - ``tests/gmid.test``: gmid-8.2 and gmid-8.3 hold each table's ID/W and
        gm/ID against a fresh operating point of eight fingers of 5 um at two
-       bias points of every device, within 5 percent (worst 1.3 percent);
+       bias points of every device at tt, within 5 percent, and gmid-8.5 and
+       gmid-8.6 do the same at the largest VSB and at ss_hot_low and
+       ff_cold_high (worst 2.2 percent, ``doc/gmid.md``);
        gmid-8.4 shows that the same comparison tells a single 100 um
        sg13_lv_pmos finger from the table; gmid-4.1 and gmid-4.2 refuse a
        single finger of 100 um and of 10.01 um on SG13G2; gmid-3.4 refuses a

@@ -26,7 +26,7 @@ corner ff_hot_high  {process ff temp 125 vdd 1.32}
 # Sweep grid
 # VGS and VDS are magnitudes, so a PMOS is swept with its gate and drain below its source.
 kit vgs {0 1.35 0.025}
-kit vds {0.15 0.35 0.6 1.2}
+kit vds {0.15 0.35 0.6 1.35}
 kit vsb {0 0.4}
 
 # Operating-point quantities of PSP 103

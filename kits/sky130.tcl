@@ -22,7 +22,7 @@ corner ff_hot_high  {process ff temp 125 vdd 1.98}
 # Sweep grid
 # VGS and VDS are magnitudes, so a PMOS is swept with its gate and drain below its source.
 kit vgs {0 2.0 0.025}
-kit vds {0.2 0.5 0.9 1.8}
+kit vds {0.2 0.5 0.9 2.0}
 kit vsb {0 0.6}
 
 # Operating-point quantities of BSIM4

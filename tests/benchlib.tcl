@@ -2,6 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases $root/tests/cases
+lappend auto_path $root/lib
+package require ravgm
 set ngspice ngspice
 
 # List the figures that each bench prints
@@ -59,8 +61,7 @@ proc simulate {run text} {
     puts $channel $output
     close $channel
 
-    set pattern {(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter|unable to open|warning from checkvalid|unknown subckt}
-    set faults [lsearch -all -inline -regexp [split $output \n] $pattern]
+    set faults [ravgm::sweep::faults $output]
     if {$code || [llength $faults]} {
         set shown [expr {[llength $faults] ? [lindex $faults 0] : [lindex [split $output \n] end]}]
         error "ngspice failed in $folder: [string trim $shown]"

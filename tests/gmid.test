@@ -12,9 +12,10 @@ package require ravgm
 # ID/W goes as 1/L and fT as 1/L^2, as the lookup assumes between lengths,
 # Cgg/W rises along every axis and gm/gds falls along every axis. gm/ID rises
 # over the first two VGS points and falls after them, as a real curve does
-# between deep weak inversion and strong inversion. The edit is a command
-# prefix that gets the list of lines and returns it changed.
-proc smallTable {name {edit {}}} {
+# between deep weak inversion and strong inversion, unless other values of
+# gm/ID at L = 0 are given. The edit is a command prefix that gets the list of
+# lines and returns it changed.
+proc smallTable {name {edit {}} {bases {20 26 22 18 14}}} {
     set folder $::root/build/tests/gmid/$name
     file delete -force $folder
     file mkdir $folder/sky130
@@ -29,7 +30,7 @@ proc smallTable {name {edit {}}} {
     foreach l {0.5 1 2} {
         foreach vds {0.45 0.9} {
             foreach vsb {0 0.6} {
-                foreach vgs {0 0.1 0.2 0.3 0.4} base {20 26 22 18 14} {
+                foreach vgs {0 0.1 0.2 0.3 0.4} base $bases {
                     lappend lines [join [list $l $vgs $vds $vsb \
                         [expr {$base + $l}] \
                         [expr {(1 + 10 * $vds + 100 * $vsb + $vgs) / $l}] \
@@ -124,6 +125,25 @@ test gmid-1.8 {the grid points at both ends of every axis are inside the table} 
         [near [ravgm::lookup $table vgs l 1 vds 0.9 gm_id 15] 0.4]
 } -result {ok ok ok ok}
 
+# A curve with a second hump, as the SKY130 PMOS curves have
+# gm/ID at L = 1 um runs 21, 27, 16, 18 and 15 /V, and at 0.5 um half a unit lower.
+set hump {20 26 15 17 14}
+
+test gmid-1.9 {below the hump's top a gm/ID lookup takes the crossing nearest strong inversion} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable hump {} $hump]]
+    near [ravgm::lookup $table vgs l 1 vds 0.45 gm_id 17] [expr {0.3 + 0.1 / 3}]
+} -result ok
+
+test gmid-1.10 {above the hump's top a gm/ID lookup takes the only crossing, before the hump} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable hump {} $hump]]
+    near [ravgm::lookup $table vgs l 1 vds 0.45 gm_id 20] [expr {0.1 + 0.07 / 1.1}]
+} -result ok
+
+test gmid-1.11 {a gm/ID that lies after the hump at one length and before it at the other is refused} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable hump {} $hump]]
+    ravgm::lookup $table vgs l 0.75 vds 0.45 gm_id 17.8
+} -returnCodes error -result {gm/ID = 17.8 1/V lies on the last falling branch at L = 1 um, VDS = 0.45 V, VSB = 0 V but before the curve's second hump at L = 0.5 um, VDS = 0.45 V, VSB = 0 V, so the points cannot be blended}
+
 # Lookups just past each end of each axis
 set past {
     2.1  {l 0.4999 vgs 0.1}          {L = 0.4999 um is outside the table's range of 0.5 to 2 um}
@@ -200,6 +220,62 @@ test gmid-3.14 {a lookup of an unknown quantity is refused} -body {
     ravgm::lookup [ravgm::table sky130 nfet_01v8 tt [smallTable plain]] gm l 1 vgs 0.1
 } -returnCodes error -match glob -result {unknown quantity 'gm'*}
 
+# Kit files that cannot be read
+# Each case is a kit file in a scratch tree that takes the place of kits/.
+proc brokenKit {name text} {
+    set top $::root/build/tests/gmid/kits_$name
+    file delete -force $top
+    file mkdir $top/kits
+    set channel [open $top/kits/$name.tcl w]
+    puts $channel $text
+    close $channel
+    set saved $ravgm::kit::root
+    set ravgm::kit::root $top
+    set code [catch {ravgm::kit::load $name} message]
+    set ravgm::kit::root $saved
+    return [list $code $message]
+}
+
+set whole [apply {{} {
+    set channel [open $::root/kits/sky130.tcl]
+    set text [read $channel]
+    close $channel
+    return $text
+}}]
+
+test gmid-3.15 {a copy of the SKY130 kit file in another tree reads as a kit} -body {
+    lassign [brokenKit copied $whole] code data
+    list $code [dict get $data finger_width] [llength [dict get $data corners]]
+} -result {0 5.0 14}
+
+test gmid-3.16 {a kit file with a garbled line names the file} -body {
+    brokenKit garbled [string map {"kit finger_width 5.0" "kit finger_width \{5.0"} $whole]
+} -match glob -result {1 {kit file */kits/garbled.tcl: *}}
+
+test gmid-3.17 {a kit file without its finger width is refused} -body {
+    brokenKit nowidth [string map {"kit finger_width 5.0" ""} $whole]
+} -match glob -result {1 {kit file */kits/nowidth.tcl sets no 'finger_width'}}
+
+test gmid-3.18 {a kit file that names a corner twice is refused} -body {
+    brokenKit twice "$whole\ncorner tt {process tt temp 27 vdd 1.8}"
+} -match glob -result {1 {kit file */kits/twice.tcl: tt is given twice}}
+
+test gmid-3.19 {a kit file that runs a command of its own is refused} -body {
+    brokenKit command "$whole\nexec true"
+} -match glob -result {1 {kit file */kits/command.tcl: invalid command name "exec"}}
+
+test gmid-3.20 {a lookup at NaN is refused} -body {
+    ravgm::lookup [ravgm::table sky130 nfet_01v8 tt [smallTable plain]] all l NaN vgs 0.1
+} -returnCodes error -result {l = 'NaN' is not a number}
+
+test gmid-3.21 {a table that holds NaN is refused} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable nan {mapText {"\t26.5\t" "\tNaN\t"}}]
+} -returnCodes error -match glob -result {*nfet_01v8_tt.tsv line 8: garbled value 'NaN'}
+
+test gmid-3.22 {a table with a row given twice names the grid point} -body {
+    ravgm::table sky130 nfet_01v8 tt [smallTable twice {apply {{lines} {linsert $lines 7 [lindex $lines 6]}}}]
+} -returnCodes error -match glob -result {*is not a full grid: L = 0.5 um, VDS = 0.45 V, VSB = 0 V has 6 VGS points where the table has 5}
+
 # Fingers
 test gmid-4.1 {a single 100 um finger on SG13G2 is refused (R5)} -body {
     ravgm::kit::finger sg13g2 100 1
@@ -247,14 +323,31 @@ test gmid-5.2 {an ngspice run that prints no data stops the sweep and leaves no 
     list $code [string match "ngspice printed no data: *sweep_1.txt is missing" $message] $left
 } -result {1 1 {}}
 
-test gmid-5.3 {a sweep without PDK_ROOT stops before it runs ngspice} -body {
-    set saved $::env(PDK_ROOT)
-    unset ::env(PDK_ROOT)
+test gmid-5.3 {an error line in a run that exits 0 stops the sweep and leaves no table} -body {
+    lassign [failedSweep zero ngspice_error_exit0] code message left
+    list $code [string match "ngspice failed on *deck.sp: Error: no such device or model name vb" $message] $left
+} -result {1 1 {}}
+
+test gmid-5.4 {a sweep without PDK_ROOT stops before it loads any model} -body {
+    set saved [array get ::env PDK_ROOT]
+    unset -nocomplain ::env(PDK_ROOT)
     set out $::root/build/tests/gmid/nopdk
     set code [catch {ravgm::sweep::table sg13g2 sg13_lv_nmos tt $out $out/run} message]
-    set ::env(PDK_ROOT) $saved
-    list $code $message
-} -result {1 {PDK_ROOT is not set, so the kit's models cannot be found}}
+    array set ::env $saved
+    list $code $message [glob -nocomplain -directory $out/sg13g2 *]
+} -result {1 {PDK_ROOT is not set, so the kit's models cannot be found} {}}
+
+proc sameNumbers {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {abs($a - $b) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
 
 # The committed tables
 # Every table of every kit is there, and its header says what made it.
@@ -281,11 +374,14 @@ foreach kit [ravgm::kit::names] {
                     lappend problems "$device $corner: no ngspice version"
                 }
                 set vgs [dict get $axes vgs]
-                if {[lindex $vgs 1] - [lindex $vgs 0] > 0.025 + 1e-9
-                        || [lindex [dict get $axes l] 0] != [lindex [dict get $entry lengths] 0]
-                        || [lindex [dict get $axes l] end] != 8
+                set high [dict get $data supply high]
+                if {[lindex $vgs 1] - [lindex $vgs 0] > 0.025 + 1e-9 || [lindex $vgs end] < $high
+                        || [lindex [dict get $axes vds] end] < $high
+                        || ![sameNumbers [dict get $axes l] [dict get $entry lengths]] || [lindex [dict get $axes l] end] != 8
+                        || ![sameNumbers [dict get $axes vds] [dict get $data vds]]
+                        || ![sameNumbers [dict get $axes vsb] [dict get $data vsb]]
                         || [llength [dict get $axes vds]] < 3 || [llength [dict get $axes vsb]] < 2} {
-                    lappend problems "$device $corner: the grid is short of the sweep's plan"
+                    lappend problems "$device $corner: the grid is not the kit's, or falls short of the plan or the highest supply"
                 }
             }
         }
@@ -295,9 +391,10 @@ foreach kit [ravgm::kit::names] {
 
 # Weak inversion by hand
 # In weak inversion ID grows as exp(VGS / (n UT)), so two neighbouring rows
-# give n from the slope of ln(ID/W), and gm/ID must lie near 1/(n UT). The
-# rows are the first ones at L = 1 um with ID/W above 1 nA/um, at half the
-# nominal supply and VSB = 0.
+# give n from the slope of ln(ID/W), and gm/ID must lie near 1/(n UT). This
+# holds the model's gm against the table's own current, and n between 1 and 2
+# holds the VGS axis. The rows are the first ones at L = 1 um with ID/W above
+# 1 nA/um, at half the nominal supply and VSB = 0.
 set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
 foreach kit [ravgm::kit::names] {
     foreach device [ravgm::kit::devices $kit] {
@@ -325,9 +422,9 @@ foreach kit [ravgm::kit::names] {
 # Fresh operating points
 # A point is a device written as the OTA netlist writes it (eight fingers of
 # the kit's finger width) or as one finger like the sweep's, biased at the
-# table's VGS for a gm/ID, at half the nominal supply with VSB = 0. The deck
-# reads the drain current from the drain source, gm from a 2 mV step of the
-# gate, gds from a 20 mV step of the drain, and the capacitances from the
+# table's VGS for a gm/ID, at half the nominal supply and the given VSB. The
+# deck reads the drain current from the drain source, gm from a 2 mV step of
+# the gate, gds from a 20 mV step of the drain, and the capacitances from the
 # currents at 1 MHz with an ac source on the gate, the drain or the source in
 # turn. None of these comes from the model's own operating-point figures.
 set written {
@@ -335,24 +432,27 @@ set written {
     sg13g2 {x<n> <d> <g> <s> <b> <device> w=<w>u l=<l>u ng=<nf>}
 }
 
-proc freshPoints {kit points} {
+proc freshPoints {kit points corner} {
     set data [ravgm::kit::load $kit]
+    set place [ravgm::kit::corner $kit $corner]
     set supply [dict get $data supply nominal]
-    set lines [list "* fresh operating points of $kit devices" \
-        [string map [list <process> tt] [ravgm::kit::expand [dict get $data models]]] ".temp 27"]
+    set lines [list "* fresh operating points of $kit devices at $corner" \
+        [string map [list <process> [dict get $place process]] [ravgm::kit::expand [dict get $data models]]] \
+        ".temp [dict get $place temp]"]
     set sources {}
     set number 0
-    foreach {device l gmid width fingers} $points {
+    foreach {device l gmid width fingers vsb} $points {
         incr number
         set entry [ravgm::kit::device $kit $device]
-        set vgs [ravgm::lookup [ravgm::table $kit $device tt] vgs l $l gm_id $gmid]
+        set vgs [ravgm::lookup [ravgm::table $kit $device $corner] vgs l $l gm_id $gmid vsb $vsb]
         set sense [expr {[dict get $entry polarity] eq "n" ? 1 : -1}]
-        set source [expr {$sense > 0 ? 0 : $supply}]
+        set source [expr {$sense > 0 ? $vsb : $supply - $vsb}]
         set gate [expr {$source + $sense * $vgs}]
         set drain [expr {$source + $sense * $supply / 2}]
+        set body [expr {$source - $sense * $vsb}]
         lappend sources $number $gate $drain $sense
-        foreach {name node value} [list s s $source g g $gate d d $drain b b $source] {
-            lappend lines "v$name$number $node$number 0 dc $value ac 0"
+        foreach {name value} [list s $source g $gate d $drain b $body] {
+            lappend lines "v$name$number $name$number 0 dc $value ac 0"
         }
         if {$fingers == 1} {
             set form [dict get $entry instance]
@@ -396,7 +496,7 @@ proc freshPoints {kit points} {
     }
     lappend lines ".endc" ".end"
 
-    set folder $::root/build/tests/gmid/fresh_$kit
+    set folder $::root/build/tests/gmid/fresh_${kit}_$corner
     file delete -force $folder
     file mkdir $folder
     set log [ravgm::sweep::simulate $kit $folder [join $lines \n]\n]
@@ -408,7 +508,7 @@ proc freshPoints {kit points} {
     }
     set figures {}
     set number 0
-    foreach {device l gmid width fingers} $points {
+    foreach {device l gmid width fingers vsb} $points {
         incr number
         set reading [dict get $found $number]
         set current [dict get $reading id_0]
@@ -430,18 +530,18 @@ proc within {value wanted fraction} {
 }
 
 # Compare the table with fresh points and list what differs by more than the fraction
-proc freshCompare {kit points names fraction} {
-    set figures [freshPoints $kit $points]
+proc freshCompare {kit points names fraction {corner tt}} {
+    set figures [freshPoints $kit $points $corner]
     set problems {}
     set number 0
-    foreach {device l gmid width fingers} $points {
+    foreach {device l gmid width fingers vsb} $points {
         incr number
-        set table [ravgm::lookup [ravgm::table $kit $device tt] all l $l gm_id $gmid]
+        set table [ravgm::lookup [ravgm::table $kit $device $corner] all l $l gm_id $gmid vsb $vsb]
         foreach name $names {
             set value [dict get $figures $number $name]
             set wanted [dict get $table $name]
-            set line [format "%s L %g um, %d x %g um, gm/ID %g: %s %.4g where the table gives %.4g" \
-                $device $l $fingers [expr {double($width) / $fingers}] $gmid $name $value $wanted]
+            set line [format "%s at %s, L %g um, %d x %g um, gm/ID %g, VSB %g V: %s %.4g where the table gives %.4g" \
+                $device $corner $l $fingers [expr {double($width) / $fingers}] $gmid $vsb $name $value $wanted]
             puts $line
             if {![within $value $wanted $fraction]} {
                 lappend problems $line
@@ -457,30 +557,51 @@ test gmid-8.1 {the comparison passes 4.9 percent and fails 5.1 percent, above an
 
 test gmid-8.2 {SKY130 tables give ID/W and gm/ID of 8 fingers of 5 um within 5 percent (R5)} -body {
     freshCompare sky130 {
-        nfet_01v8 1 15 40 8   nfet_01v8 0.5 8 40 8
-        pfet_01v8 1 15 40 8   pfet_01v8 0.5 8 40 8
-        pfet_01v8_lvt 1 15 40 8   pfet_01v8_lvt 0.5 8 40 8
+        nfet_01v8 1 15 40 8 0   nfet_01v8 0.5 8 40 8 0
+        pfet_01v8 1 15 40 8 0   pfet_01v8 0.5 8 40 8 0
+        pfet_01v8_lvt 1 15 40 8 0   pfet_01v8_lvt 0.5 8 40 8 0
     } {id_w gm_id} 0.05
 } -result ""
 
 test gmid-8.3 {SG13G2 tables give ID/W and gm/ID of 8 fingers of 5 um within 5 percent (R5)} -body {
     freshCompare sg13g2 {
-        sg13_lv_nmos 1 15 40 8   sg13_lv_nmos 0.5 8 40 8
-        sg13_lv_pmos 1 15 40 8   sg13_lv_pmos 0.5 8 40 8
+        sg13_lv_nmos 1 15 40 8 0   sg13_lv_nmos 0.5 8 40 8 0
+        sg13_lv_pmos 1 15 40 8 0   sg13_lv_pmos 0.5 8 40 8 0
     } {id_w gm_id} 0.05
 } -result ""
 
 test gmid-8.4 {the same comparison tells a single 100 um finger on SG13G2 from the table} -body {
-    string match "*sg13_lv_pmos L 1 um, 1 x 100 um, gm/ID 15: id_w*" \
-        [freshCompare sg13g2 {sg13_lv_pmos 1 15 100 1} {id_w gm_id} 0.05]
+    string match "*sg13_lv_pmos at tt, L 1 um, 1 x 100 um, gm/ID 15, VSB 0 V: id_w*" \
+        [freshCompare sg13g2 {sg13_lv_pmos 1 15 100 1 0} {id_w gm_id} 0.05]
 } -result 1
+
+test gmid-8.5 {tables give ID/W and gm/ID at the largest VSB of every device within 5 percent} -body {
+    set problems {}
+    foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_lv_nmos sg13_lv_pmos}} {
+        set vsb [lindex [dict get [ravgm::kit::load $kit] vsb] end]
+        set points [concat {*}[lmap device $devices {list $device 1 12 40 8 $vsb}]]
+        lappend problems [freshCompare $kit $points {id_w gm_id} 0.05]
+    }
+    string trim [join $problems \n]
+} -result ""
+
+test gmid-8.6 {tables at the slow hot and fast cold corners give ID/W and gm/ID within 5 percent} -body {
+    set problems {}
+    foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_lv_nmos sg13_lv_pmos}} {
+        foreach corner {ss_hot_low ff_cold_high} {
+            set points [concat {*}[lmap device $devices {list $device 1 12 40 8 0}]]
+            lappend problems [freshCompare $kit $points {id_w gm_id} 0.05 $corner]
+        }
+    }
+    string trim [join $problems \n]
+} -result ""
 
 # gm/gds and the capacitances of one finger against a second simulation
 foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_lv_nmos sg13_lv_pmos}} {
     test gmid-9.$kit "$kit tables give gm/gds and every capacitance of one finger within 10 percent" -body {
         set points {}
         foreach device $devices {
-            lappend points $device 1 15 5 1 $device 0.5 8 5 1
+            lappend points $device 1 15 5 1 0 $device 0.5 8 5 1 0
         }
         freshCompare $kit $points {gm_gds cgg_w cgs_w cgd_w cdd_w} 0.1
     } -result ""
@@ -495,7 +616,7 @@ foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_l
         set points {}
         foreach device $devices {
             foreach l {0.6 1.25 3 6} {
-                lappend points $device $l 15 5 1
+                lappend points $device $l 15 5 1 0
             }
         }
         set shown [freshCompare $kit $points {gm_gds} 1e9]

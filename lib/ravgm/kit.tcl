@@ -3,7 +3,6 @@
 namespace eval ravgm::kit {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable loaded {}
-    namespace export load
 }
 
 # List the kits that have a file in kits/

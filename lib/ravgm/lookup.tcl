@@ -14,6 +14,12 @@ namespace eval ravgm::gmid {
     array set tables {}
 }
 
+# Tell whether a text is a finite number
+# string is double also takes NaN and Inf, which no table or point may hold.
+proc ravgm::gmid::Number {text} {
+    return [regexp {^\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$} $text]
+}
+
 # Load a table and return its handle
 # The handle is the table's path. A table is read once and kept.
 proc ravgm::table {kit device corner {folder ""}} {
@@ -39,7 +45,7 @@ proc ravgm::table {kit device corner {folder ""}} {
     }
     set width [dict get $header finger_width]
     set wanted [dict get $data finger_width]
-    if {![string is double -strict $width] || abs($width - $wanted) > 1e-6 * $wanted} {
+    if {![ravgm::gmid::Number $width] || abs($width - $wanted) > 1e-6 * $wanted} {
         error "$path was swept at a finger width of $width um, but kit $kit draws fingers of $wanted um"
     }
     dict set table supply [dict get $data supply nominal]
@@ -81,7 +87,7 @@ proc ravgm::gmid::Read {path} {
             error "$path line $number: garbled row of [llength $fields] fields where the header has [llength $columns]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![Number $field]} {
                 error "$path line $number: garbled value '$field'"
             }
         }
@@ -118,10 +124,15 @@ proc ravgm::gmid::Read {path} {
     }
     dict for {key rows} $blocks {
         set rows [lsort -real -index 0 $rows]
-        set same [expr {[llength $rows] == $count}]
+        lassign $key l vds vsb
+        set where [format "L = %g um, VDS = %g V, VSB = %g V" [lindex [dict get $axes l] $l] \
+            [lindex [dict get $axes vds] $vds] [lindex [dict get $axes vsb] $vsb]]
+        if {[llength $rows] != $count} {
+            error "$path is not a full grid: $where has [llength $rows] VGS points where the table has $count"
+        }
         foreach row $rows vgs [dict get $axes vgs] {
-            if {!$same || [lindex $row 0] != $vgs} {
-                error "$path is not a full grid: the block of L, VDS and VSB index $key lacks VGS = $vgs V"
+            if {[lindex $row 0] != $vgs} {
+                error "$path is not a full grid: $where lacks VGS = $vgs V"
             }
         }
         dict set blocks $key $rows
@@ -183,32 +194,30 @@ proc ravgm::gmid::AtVgs {rows vgs axis} {
 }
 
 # Interpolate one block at a gm/ID
-# Only the rows from the largest gm/ID towards strong inversion are searched,
-# because the curve falls again in deep weak inversion.
+# The crossing nearest strong inversion is taken, because gm/ID falls again in
+# deep weak inversion and the SKY130 PMOS curves have a second hump. The
+# result is the row and whether the crossing lies on the last falling branch,
+# after the curve's last maximum.
 proc ravgm::gmid::AtGmid {rows target where} {
     set column [lmap row $rows {lindex $row 1}]
-    set peak 0
-    set count [llength $column]
-    for {set index 1} {$index < $count} {incr index} {
-        if {[lindex $column $index] > [lindex $column $peak]} {
-            set peak $index
-        }
-    }
-    set most [lindex $column $peak]
+    set last [expr {[llength $column] - 1}]
+    set most [tcl::mathfunc::max {*}$column]
     set least [lindex $column end]
     if {$target > $most * (1 + 1e-9) || $target < $least * (1 - 1e-9)} {
         error [format "gm/ID = %g 1/V is outside the table's range of %g to %g 1/V at %s" $target $least $most $where]
     }
     set target [expr {min(max($target, $least), $most)}]
-    for {set index $peak} {$index < $count - 1} {incr index} {
-        set upper [lindex $column $index]
-        set lower [lindex $column $index+1]
-        if {$target <= $upper && $target >= $lower} {
-            set fraction [expr {$upper == $lower ? 0.0 : ($upper - $target) / double($upper - $lower)}]
-            return [Blend [lindex $rows $index] [lindex $rows $index+1] $fraction]
-        }
+    set top $last
+    while {$top > 0 && [lindex $column $top-1] >= [lindex $column $top]} {
+        incr top -1
     }
-    return [lindex $rows end]
+    for {set index [expr {$last - 1}]} {$index >= 0} {incr index -1} {
+        if {[lindex $column $index] >= $target && [lindex $column $index+1] <= $target} break
+    }
+    set upper [lindex $column $index]
+    set lower [lindex $column $index+1]
+    set fraction [expr {$upper == $lower ? 0.0 : ($upper - $target) / double($upper - $lower)}]
+    return [list [Blend [lindex $rows $index] [lindex $rows $index+1] $fraction] [expr {$index >= $top}]]
 }
 
 # Look up a quantity, or all of them as a dict
@@ -228,7 +237,7 @@ proc ravgm::lookup {table quantity args} {
         if {$name ni {l vds vsb vgs gm_id}} {
             error "unknown name '$name'; the known values are l, vds, vsb and gm_id or vgs"
         }
-        if {![string is double -strict $value]} {
+        if {![gmid::Number $value]} {
             error "$name = '$value' is not a number"
         }
         dict set known $name $value
@@ -245,6 +254,7 @@ proc ravgm::lookup {table quantity args} {
 
     # Blend the eight blocks around the point
     set axes [dict get $data axes]
+    set branches {}
     set parts {}
     foreach axis {l vds vsb} {
         lappend parts [gmid::Bracket [dict get $axes $axis] [dict get $known $axis] $axis]
@@ -256,13 +266,21 @@ proc ravgm::lookup {table quantity args} {
                 set block [dict get $data blocks [list $l $vds $vsb]]
                 if {[dict exists $known vgs]} {
                     lappend rows [gmid::AtVgs $block [dict get $known vgs] [dict get $axes vgs]]
-                } else {
-                    set where [format "L = %g um, VDS = %g V, VSB = %g V" \
-                        [lindex [dict get $axes l] $l] [lindex [dict get $axes vds] $vds] [lindex [dict get $axes vsb] $vsb]]
-                    lappend rows [gmid::AtGmid $block [dict get $known gm_id] $where]
+                    continue
                 }
+                set where [format "L = %g um, VDS = %g V, VSB = %g V" \
+                    [lindex [dict get $axes l] $l] [lindex [dict get $axes vds] $vds] [lindex [dict get $axes vsb] $vsb]]
+                lassign [gmid::AtGmid $block [dict get $known gm_id] $where] row branch
+                lappend rows $row
+                dict set branches $branch $where
             }
         }
+    }
+
+    # Refuse to blend points from both sides of a second hump
+    if {[dict size $branches] > 1} {
+        error [format "gm/ID = %g 1/V lies on the last falling branch at %s but before the curve's second hump at %s, so the points cannot be blended" \
+            [dict get $known gm_id] [dict get $branches 1] [dict get $branches 0]]
     }
     foreach part [lreverse [lrange $parts 1 end]] {
         set fraction [lindex $part 2]

@@ -97,6 +97,14 @@ proc ravgm::sweep::version {} {
     return $version
 }
 
+# List the lines of an ngspice log that make its results worthless
+# ngspice -b exits 0 after many errors, such as an alter of a missing source,
+# and writes its data all the same, so the log is read line by line.
+proc ravgm::sweep::faults {log} {
+    set pattern {(?i)^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter|unable to open|warning from checkvalid|unknown subckt|could not find|no convergence}
+    return [lsearch -all -inline -regexp [split $log \n] $pattern]
+}
+
 # Run a deck of a kit in its own folder and return the log
 # Lines that start with "progress" are shown as the run goes.
 proc ravgm::sweep::simulate {kit folder text {label ""}} {
@@ -116,7 +124,7 @@ proc ravgm::sweep::simulate {kit folder text {label ""}} {
     # Set the kit's environment for this run only
     set saved {}
     foreach {name value} [dict get $data environment] {
-        dict set saved $name [expr {[info exists ::env($name)] ? $::env($name) : ""}]
+        dict set saved $name [array get ::env $name]
         set ::env($name) $value
     }
     set here [pwd]
@@ -134,12 +142,9 @@ proc ravgm::sweep::simulate {kit folder text {label ""}} {
         close $pipe
     } message]
     cd $here
-    dict for {name value} $saved {
-        if {$value eq ""} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
+    dict for {name old} $saved {
+        unset -nocomplain ::env($name)
+        array set ::env $old
     }
     if {![info exists log]} {
         set log ""
@@ -149,8 +154,7 @@ proc ravgm::sweep::simulate {kit folder text {label ""}} {
     close $channel
 
     # Take the first error line of the log, or else the exit status
-    set pattern {(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|unknown subckt|could not find|no convergence}
-    set faults [lsearch -all -inline -regexp [split $log \n] $pattern]
+    set faults [faults $log]
     if {[llength $faults]} {
         error "ngspice failed on $folder/deck.sp: [string trim [lindex $faults 0]]"
     }
@@ -230,13 +234,19 @@ proc ravgm::sweep::table {kit device corner out {folder ""}} {
         "# units: [join [lmap {name unit} $units {set _ "$name $unit"}] {, }]" \
         [join $columns \t]]
     set scratch $target.part
-    set channel [open $scratch w]
-    puts $channel [join $lines \n]
-    foreach row $rows {
-        puts $channel [join $row \t]
+    if {[catch {
+        set channel [open $scratch w]
+        puts $channel [join $lines \n]
+        foreach row $rows {
+            puts $channel [join $row \t]
+        }
+        close $channel
+        file rename -force $scratch $target
+    } message]} {
+        catch {close $channel}
+        file delete -force $scratch
+        error "could not write $target: $message"
     }
-    close $channel
-    file rename -force $scratch $target
     puts "sweep $kit $device $corner: wrote [llength $rows] rows to $target"
     flush stdout
     return $target
@@ -285,7 +295,7 @@ proc ravgm::sweep::Row {length vgs vds vsb value width where} {
     set id [expr {abs([dict get $value id])}]
     foreach quantity {id gds cgg} {
         if {[dict get $value $quantity] == 0} {
-            error "ngspice gave $quantity = 0 for $where at VGS $vgs V, so gm/ID cannot be formed"
+            error "ngspice gave $quantity = 0 for $where at VGS $vgs V, so the table's ratios cannot be formed"
         }
     }
     set twopi [expr {2 * acos(-1)}]

@@ -6,11 +6,11 @@ ravgm sizes every device from tables of its kit's transistors, swept with ngspic
 
 | kit | device | lengths (um) | VGS (V) | VDS (V) | VSB (V) |
 | --- | --- | --- | --- | --- | --- |
-| sky130 | nfet_01v8, pfet_01v8 | 0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.2 0.5 0.9 1.8 | 0 0.6 |
-| sky130 | pfet_01v8_lvt | 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.2 0.5 0.9 1.8 | 0 0.6 |
-| sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 1.35 in 25 mV | 0.15 0.35 0.6 1.2 | 0 0.4 |
+| sky130 | nfet_01v8, pfet_01v8 | 0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.2 0.5 0.9 2.0 | 0 0.6 |
+| sky130 | pfet_01v8_lvt | 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.2 0.5 0.9 2.0 | 0 0.6 |
+| sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 1.35 in 25 mV | 0.15 0.35 0.6 1.35 | 0 0.4 |
 
-Voltages are magnitudes, so a PMOS table is read with positive VGS, VDS and VSB. The shortest length of each device is the smallest that its kit allows. A SKY130 finger has drain and source areas of 0.29 um times its width, as the kit's xschem symbols give them. An SG13G2 finger takes the areas that the kit's subcircuit works out.
+Voltages are magnitudes, so you read a PMOS table with positive VGS, VDS and VSB. The shortest length of each device is the smallest that its kit allows. A SKY130 finger has drain and source areas of 0.29 um times its width, as the kit's xschem symbols give them. An SG13G2 finger takes the areas that the kit's subcircuit works out.
 
 | corner | process | SKY130 | SG13G2 | used for |
 | --- | --- | --- | --- | --- |
@@ -21,7 +21,7 @@ Voltages are magnitudes, so a PMOS table is read with positive VGS, VDS and VSB.
 | ss_cold_low | ss | -40 C, 1.62 V | -40 C, 1.08 V | headroom of the feedback tail Mf5 |
 | ff_hot_high | ff | 125 C, 1.98 V | 125 C, 1.32 V | headroom of the stage 2 sink Ms |
 
-The supply of a corner is recorded in the table's header. It does not change the table, because VGS and VDS span the highest supply at every corner.
+The supply of a corner is recorded in the table's header. It does not change the table, because VGS and VDS reach past the highest supply at every corner.
 
 ## Columns
 
@@ -34,7 +34,7 @@ The supply of a corner is recorded in the table's header. It does not change the
 | ft | GHz | gm / (2 pi Cgg) |
 | cgg_w | fF/um | gate capacitance, intrinsic and overlap |
 | cgs_w, cgd_w | fF/um | gate-source and gate-drain capacitance, intrinsic and overlap |
-| cdd_w | fF/um | drain capacitance: intrinsic, gate-drain overlap and drain junction |
+| cdd_w | fF/um | drain capacitance, intrinsic, gate-drain overlap and drain junction |
 | vdsat | V | the model's saturation voltage (vdsat of BSIM4, vdss of PSP) |
 | vth | V | the model's threshold voltage |
 
@@ -65,32 +65,35 @@ The answer is 1.549 uA/um. The known values are given by name: `l` in um, `vds` 
 
 prints each quantity as `name = number`.
 
-Between grid points the lookup interpolates along VDS, VSB and VGS in straight lines. Across lengths it blends ID/W times L and fT times L squared, which are nearly flat in L at a fixed gm/ID, and the other columns as they are. A gm/ID lookup searches from the curve's peak towards strong inversion, because gm/ID falls again in deep weak inversion. A point outside the table is an error that names the axis and its range. Nothing is extrapolated.
+Between grid points the lookup interpolates along VDS, VSB and VGS in straight lines. Across lengths it blends ID/W times L and fT times L squared, which are nearly flat in L at a fixed gm/ID, and the other columns as they are. A point outside the table is an error that names the axis and its range. Nothing is extrapolated.
+
+A gm/ID lookup takes the crossing nearest strong inversion, because gm/ID falls again in deep weak inversion. The SKY130 PMOS curves also have a second hump in moderate inversion (pfet_01v8 at L = 1 um, VDS = 0.2 V and ff_cold_high dips to 20.8 /V and rises to 21.4 /V before it falls for good). Below the hump's top you get the point after the hump. Above it you get the only crossing, before the hump. Where the grid points around your point fall on different sides of a hump, the lookup refuses to blend them, and you should move L, VDS or VSB onto the grid or choose another gm/ID.
 
 The lookup refuses a table whose finger width is not the kit's, and the kit refuses a finger wider than 10 um on SG13G2, whose models are not width-scalable beyond that and give no warning.
 
 ## Accuracy
 
-The figures below were printed by `tclsh tests/gmid.test` on commit 2e51f04. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain and the capacitances from ac currents at 1 MHz.
+The figures below were printed by `tclsh tests/gmid.test` on the commit that added this text. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain and the capacitances from ac currents at 1 MHz. A difference is the fresh value over the table's, less one.
 
 | comparison | worst difference |
 | --- | --- |
-| ID/W of 8 fingers of 5 um at L = 1 and 0.5 um (R5) | 1.3 % (pfet_01v8_lvt, L = 1 um) |
+| ID/W of 8 fingers of 5 um at L = 1 and 0.5 um, at VSB = 0 and the largest VSB, at tt, ss_hot_low and ff_cold_high (R5) | 2.2 % (pfet_01v8_lvt, ff_cold_high) |
 | gm/ID of the same devices (R5) | 1.3 % (nfet_01v8, L = 0.5 um) |
 | gm/gds of one finger at a table length | 2.3 % |
 | Cgg, Cgs, Cgd and Cdd of one finger at a table length | 1.7 % (Cgd of pfet_01v8_lvt, 0.02 fF/um) |
-| ID/W between lengths (0.6, 1.25, 3 and 6 um) | 9.7 % high (pfet_01v8_lvt, 0.6 um) |
+| ID/W between lengths (0.6, 1.25, 3 and 6 um) | 8.8 % (pfet_01v8_lvt, 0.6 um, the table reads high) |
 | Cgg/W between lengths | 1.6 % |
-| gm/gds between lengths, printed and not held | 14 % low (nfet_01v8, 0.6 um), 10.5 % low (pfet_01v8, 6 um) |
+| gm/gds between lengths, printed and not held | 17 % (nfet_01v8, 0.6 um, the table reads low) |
 
 gm/gds between lengths is poor on SKY130 because the models are binned in L (bins at 0.5, 1, 2, 4 and 8 um on nfet_01v8), which bends the curve between the table's lengths. Size on the table's own lengths where the intrinsic gain matters.
 
-A single 100 um finger of sg13_lv_pmos at the bias of gm/ID = 15 carries 0.0013 uA/um where the table gives 0.49 uA/um, which is the failure that the finger limit on SG13G2 guards against.
+A single 100 um finger of sg13_lv_pmos at the bias of gm/ID = 15 /V carries 0.0013 uA/um where the table gives 0.49 uA/um, which is the failure that the finger limit on SG13G2 guards against.
 
-In weak inversion gm/ID lies within 0.1 % of 1/(n UT), with n read from the slope of the same table's ID/W at L = 1 um: 1.48 on nfet_01v8, 1.79 on pfet_01v8, 1.69 on pfet_01v8_lvt, 1.23 on sg13_lv_nmos and sg13_lv_pmos.
+In weak inversion the model's gm/ID lies within 0.1 % of the slope of ln(ID/W) in the same table at L = 1 um, which holds gm against the current. The slope gives n of 1.48 on nfet_01v8, 1.79 on pfet_01v8, 1.69 on pfet_01v8_lvt and 1.23 on sg13_lv_nmos and sg13_lv_pmos, all between 1 and 2 as they must be. fT equals gm / (2 pi Cgg) formed from the same row, gm/ID at VGS = VTH lies between 0.4 and 0.9 of its weak-inversion peak, and VDSsat at gm/ID = 5 /V lies between 0.5 and 1.25 times 2 / (gm/ID), on every device at tt.
 
 ## What the tables leave out
 
 - Cdd/W holds the drain junction of one finger with diffusion of its own. A device of several fingers shares drains between them and has less, so the sizer must add the junction of the drawn geometry itself.
-- VDS has four points. Between 0.9 and 1.8 V on SKY130, gm/gds is a straight line.
+- VDS has four points, so gm/gds between 0.9 and 2.0 V on SKY130 is a straight line.
 - BSIM4 reads a VDSsat of about 45 mV in weak inversion, below the 4 UT (about 100 mV) that a weak-inversion device needs to saturate. A headroom rule built on the table's VDSsat must allow for that.
+- Some rows hold small negative values, as the models give them. Cgd of pfet_01v8 at L = 0.15 um is slightly negative in saturation at several corners (down to -0.035 fF/um at ff_hot_high). gm/ID of sg13_lv_pmos, and of sg13_lv_nmos at ss_cold_low, turns negative at VGS of 0.15 V and below, where the current is a leakage current.
