@@ -75,6 +75,18 @@ proc near {value expected {tolerance 1e-9}} {
     return ok
 }
 
+proc sameNumbers {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {abs($a - $b) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Interpolation on the small table
 test gmid-1.1 {a lookup between grid points is exact for a column that rises along every axis} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
@@ -336,18 +348,6 @@ test gmid-5.4 {a sweep without PDK_ROOT stops before it loads any model} -body {
     array set ::env $saved
     list $code $message [glob -nocomplain -directory $out/sg13g2 *]
 } -result {1 {PDK_ROOT is not set, so the kit's models cannot be found} {}}
-
-proc sameNumbers {first second} {
-    if {[llength $first] != [llength $second]} {
-        return 0
-    }
-    foreach a $first b $second {
-        if {abs($a - $b) > 1e-9} {
-            return 0
-        }
-    }
-    return 1
-}
 
 # The committed tables
 # Every table of every kit is there, and its header says what made it.

@@ -48,7 +48,7 @@ You rebuild every table with `make -j tables`, which runs one ngspice deck per d
 
 where `--device` and `--corner` may be left out to sweep the whole kit. Each run works in build/sweep/KIT/DEVICE_CORNER, which holds the deck, the .spiceinit, the log and the raw data, and which is emptied before the run starts. The old table is deleted first, and the new one is written to a scratch file and renamed, so a failed run leaves no table. `--out FOLDER` writes the tables elsewhere. It is left out of the command that the header records, so that a table rebuilt elsewhere equals the committed one.
 
-`make gmid-rebuild` builds all 35 tables into build/gmid, and sign-off holds them equal to the committed ones (the rebuilt check of signoff/ota_sky130.toml, which covers both kits). On eight cores `make -j8 tables` took 17 s.
+`make gmid-rebuild` builds all 35 tables into build/gmid, and sign-off holds them equal to the committed ones (the rebuilt check of signoff/ota_sky130.toml, which covers both kits). In the CI run of commit 4d18f07 on two cores this took 41 s (doc/ci-time.md).
 
 ## Looking up
 
@@ -73,7 +73,7 @@ The lookup refuses a table whose finger width is not the kit's, and the kit refu
 
 ## Accuracy
 
-The figures below were printed by `tclsh tests/gmid.test` on the commit that added this text. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain and the capacitances from ac currents at 1 MHz. A difference is the fresh value over the table's, less one.
+The figures below were printed by `tclsh tests/gmid.test` on commit 4d18f07. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain and the capacitances from ac currents at 1 MHz. A difference is the fresh value over the table's, less one.
 
 | comparison | worst difference |
 | --- | --- |
