@@ -75,6 +75,10 @@ proc near {value expected {tolerance 1e-9}} {
     return ok
 }
 
+test gmid-5.5 {a value of nan in the data that ngspice wrote stops the sweep} -body {
+    ravgm::sweep::Columns $::cases/wrdata_nan.txt {@m.x1.msky130_fd_pr__nfet_01v8[gm]} 2
+} -returnCodes error -match glob -result {garbled value 'nan' in *wrdata_nan.txt}
+
 proc sameNumbers {first second} {
     if {[llength $first] != [llength $second]} {
         return 0

@@ -185,7 +185,7 @@ proc ravgm::sweep::Columns {file names points} {
         }
         dict set found $name [lmap row $rows {
             set value [lindex $row $index]
-            if {![string is double -strict $value]} {
+            if {![ravgm::gmid::Number $value]} {
                 error "garbled value '$value' in $file"
             }
             set value
