@@ -44,6 +44,37 @@ kit quantities {
     cdd   {+cdd +cgdol +cjd}
 }
 
+# Small-signal values of a device in the OTA
+# PSP gives its matrix as positive values off the diagonal, and has no
+# gate-bulk overlap. cdb is the drain's self-capacitance less its gate part,
+# and csb is the bulk's row plus the source junction.
+kit opmodel {
+    id   {+ids}
+    gm   {+gm}
+    gds  {+gds}
+    gmbs {+gmb}
+    cgs  {+cgs +cgsol}
+    cgd  {+cgd +cgdol}
+    cgb  {+cgb}
+    cdb  {+cdd +cjd -cgd}
+    csb  {+cbs +cjs}
+}
+# The rest of the drain and source rows of the charge matrix, as
+# transcapacitances from the gate, drain or source voltage. PSP's matrix is
+# negated off the diagonal, so each term is the BSIM4 one with that sign.
+kit optrans {
+    dg {+cgd -cdg}
+    ds {-cds}
+    sg {+cgs -csg}
+    sd {-csd}
+    ss {+css -cgs -cbs}
+}
+# The path is that of the instance in the follower, such as xdut.xm2.
+kit opprobe {@n.<path>.n<model>[<quantity>]}
+
+# The model line loads no capacitor models, so a Miller capacitor must be a C element.
+kit capacitors {}
+
 # Devices
 # The subcircuit works out the drain and source areas when none are given.
 set instance {x<name> <d> <g> <s> <b> <model> w=<w>u l=<l>u ng=1}

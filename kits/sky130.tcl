@@ -40,6 +40,41 @@ kit quantities {
     cdd   {+cdd +cgdo +capbd}
 }
 
+# Small-signal values of a device in the OTA
+# Each capacitance is taken between two terminals. Those of the gate come from
+# the gate's row of the BSIM4 matrix, which is negative off the diagonal, plus
+# the overlaps. cdb is the drain's self-capacitance less its gate part, and
+# csb is the bulk's row plus the source junction.
+kit opmodel {
+    id   {+id}
+    gm   {+gm}
+    gds  {+gds}
+    gmbs {+gmbs}
+    cgs  {-cgs +cgso}
+    cgd  {-cgd +cgdo}
+    cgb  {-cgb +cgbo}
+    cdb  {+cdd +capbd +cgd}
+    csb  {+capbs -cbs}
+}
+# The drain and source rows of the BSIM4 matrix are not those of the
+# two-terminal capacitances above, so the rest of each row is given apart as a
+# transcapacitance, from the gate, drain or source voltage into the drain or
+# source. In saturation cdg far exceeds cgd, and leaving it out puts the input
+# pair's right-half-plane zero at infinity.
+kit optrans {
+    dg {+cdg -cgd}
+    ds {+cds}
+    sg {+csg -cgs}
+    sd {+csd}
+    ss {+css +cgs +cbs}
+}
+# The path is that of the instance in the follower, such as xdut.xm2.
+kit opprobe {@m.<path>.m<model>[<quantity>]}
+
+# The MIM model is a subcircuit around one capacitor c1, and the path is that
+# of the MIM instance in the follower, such as xdut.xcc.xc1.
+kit capacitors {sky130_fd_pr__cap_mim_m3_1 {@c.<path>.c1[capacitance]}}
+
 # Devices
 # Lengths and widths are in um, as the library's scale option sets. The drain
 # and source areas are those of one finger with 0.29 um of diffusion beside the gate.

@@ -11,6 +11,7 @@ if {[llength $files] == 0} {
 set passed 0
 set failed 0
 set known 0
+set misses {}
 
 foreach file $files {
     set name [file tail $file]
@@ -26,6 +27,9 @@ foreach file $files {
     while {[gets $channel line] >= 0} {
         puts $line
         flush stdout
+        if {[regexp {^\+\+\+\+ (\S+) SKIPPED: knownBug$} $line -> name]} {
+            lappend misses $name
+        }
         if {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} $line -> total pass skip fail]} {
             set counts [list $total $pass $skip $fail]
         } elseif {[string match "Number of tests skipped for each constraint:*" $line]} {
@@ -64,6 +68,7 @@ foreach file $files {
 
 if {$known > 0} {
     puts "known misses (constraint knownBug, not run): $known"
+    puts "  [join $misses {, }]"
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,439 @@
+# Nodal model, roots, Routh array and stability rules
+package require tcltest 2.5
+namespace import ::tcltest::test ::tcltest::cleanupTests
+::tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases $root/tests/cases
+lappend auto_path $root/lib
+package require ravgm
+
+set scratch $root/build/tests/nodal
+file delete -force $scratch
+file mkdir $scratch
+set pi [expr {acos(-1)}]
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model {name} {
+    return [ravgm::nodal::figures [ravgm::nodal::loop [ravgm::nodal::netlist [slurp $::cases/$name.spice]]]]
+}
+
+# Match every found root to a wanted one and return the worst relative error
+proc rootError {wanted found} {
+    if {[llength $wanted] != [llength $found]} {
+        return "found [llength $found] roots, wanted [llength $wanted]"
+    }
+    set worst 0.0
+    foreach root $wanted {
+        lassign $root wr wi
+        set best Inf
+        set index -1
+        set k 0
+        foreach other $found {
+            lassign $other fr fi
+            set error [expr {hypot($fr - $wr, $fi - $wi) / hypot($wr, $wi)}]
+            if {$error < $best} {
+                set best $error
+                set index $k
+            }
+            incr k
+        }
+        set found [lreplace $found $index $index]
+        set worst [expr {max($worst, $best)}]
+    }
+    return $worst
+}
+
+# Roots
+test nodal-1.1 {every root of well-conditioned polynomials to 1e-9} -body {
+    set sets {
+        {{-1 0} {-10 5} {-10 -5} {-100 0} {-1e3 0} {-2e4 3e4} {-2e4 -3e4} {1e6 0} {-5e7 0}}
+        {{-441 0} {-4.55e7 0} {-1.64e8 0} {-2.54e8 3.78e7} {-2.54e8 -3.78e7} {-1.24e8 2.66e8}
+         {-1.24e8 -2.66e8} {-7e8 0} {-1.7e9 0} {-3e9 0} {-3.7e9 0} {-5.4e9 0}}
+        {{1.49e9 0} {-4.5e7 0} {-1.42e9 1.76e9} {-1.42e9 -1.76e9} {-9.8e11 0}}
+    }
+    set results {}
+    foreach wanted $sets {
+        set error [rootError $wanted [ravgm::nodal::roots [ravgm::nodal::expand $wanted 3.5e-20]]]
+        puts "  roots of a degree [llength $wanted] polynomial: worst relative error $error"
+        lappend results [expr {$error < 1e-9}]
+    }
+    set results
+} -result {1 1 1}
+
+test nodal-1.2 {a garbled coefficient stops the root finder} -body {
+    ravgm::nodal::roots {1 2 abc}
+} -returnCodes error -result {polynomial coefficient 'abc' is not a finite number}
+
+# Routh array
+test nodal-2.1 {a polynomial with every root on the left passes} -body {
+    set r [ravgm::nodal::routh [ravgm::nodal::expand {{-1 0} {-2 3} {-2 -3} {-1e6 0}}]]
+    list [dict get $r verdict] [dict get $r changes]
+} -result {stable 0}
+
+test nodal-2.2 {a known pair of right-half-plane roots gives two sign changes} -body {
+    set r [ravgm::nodal::routh [ravgm::nodal::expand {{-1 0} {1 2} {1 -2}}]]
+    list [dict get $r verdict] [dict get $r changes]
+} -result {unstable 2}
+
+test nodal-2.3 {a zero in the first column is undecided} -body {
+    # s^4 + s^3 + 2 s^2 + 2 s + 3: the s^2 row starts with 2 - 2 = 0
+    set r [ravgm::nodal::routh {3 2 2 1 1}]
+    list [dict get $r verdict] [dict get $r zero_row]
+} -result {undecided 2}
+
+test nodal-2.4 {a row of zeros from roots on the imaginary axis is undecided} -body {
+    # (s + 1)(s^2 + 2) = s^3 + s^2 + 2 s + 2
+    dict get [ravgm::nodal::routh {2 2 1 1}] verdict
+} -result undecided
+
+test nodal-2.5 {the sign changes count the right-half-plane roots} -body {
+    set roots {{-3 0} {2 0} {0.5 4} {0.5 -4} {-7 1} {-7 -1}}
+    dict get [ravgm::nodal::routh [ravgm::nodal::expand $roots]] changes
+} -result 3
+
+# Element lists
+test nodal-3.1 {R, C and G lines with SPICE scale suffixes} -body {
+    set elements [ravgm::nodal::netlist "* title\nr1 a 0 2meg\nc1 a b 1.5p\ng1 b 0 a 0 10u\n.end\nr9 x 0 1"]
+    lmap element $elements {lreplace $element end-1 end-1 [format %.6g [lindex $element end-1]]}
+} -result {{g a 0 5e-07 r1} {c a b 1.5e-12 c1} {gm b 0 a 0 1e-05 g1}}
+
+test nodal-3.2 {lines that cannot be read stop with their number} -body {
+    set results {}
+    foreach text {"l1 a 0 1u" "r1 a 0 1kk2" "r1 a 0 abc" "c1 a 0 -1p" "r1 a 0 0" "g1 a 0 b 1m" ""} {
+        catch {ravgm::nodal::netlist $text} message
+        lappend results $message
+    }
+    join $results \n
+} -result {line 1: only R, C and G elements can be read, not 'l1'
+line 1: '1kk2' is not a number
+line 1: 'abc' is not a number
+line 1: c1 has a negative value (-1e-12)
+line 1: r1 is a short
+line 1: 'g1 a 0 b 1m' is not 'name node node node node value'
+the netlist holds no R, C or G element}
+
+test nodal-3.3 {a node with no DC path to ground stops with its name} -body {
+    set elements [ravgm::nodal::netlist "g1 a 0 inn 0 1m\nr1 a 0 1k\nc1 a out 1p\nc2 out 0 1p"]
+    ravgm::nodal::loop $elements
+} -returnCodes error -result {node out has no DC path to ground}
+
+# One pole, by hand
+# gm 100 uS into 1 MOhm and 1 pF: T(0) = 100 (40 dB) and a pole at
+# 1 / (2 pi R C) = 159.155 kHz. |T| = 1 where (w R C)^2 = 100^2 - 1, at
+# 15.9147 MHz, with a phase of -atan(99.995) = -89.427 degrees.
+test nodal-4.1 {one pole by hand} -body {
+    set f [ravgm::nodal::figures [ravgm::nodal::loop [ravgm::nodal::netlist "g1 out 0 inn 0 100u\nr1 out 0 1meg\nc1 out 0 1p"]]]
+    list [format %.4f [dict get $f dc_db]] [format %.4f [dict get $f gbw_mhz]] [format %.3f [dict get $f pm_deg]] \
+        [dict get $f crossings] [format %.4g [lindex [dict get $f poles] 0 0]] [dict get $f routh verdict]
+} -result {40.0000 15.9147 90.573 1 -1e+06 stable}
+
+# Two poles, by hand
+# Two stages of 100 uS into 1 MOhm, one with 1 pF (pole at 1e6 rad/s) and
+# one with 10 fF (pole at 1e8 rad/s): T(0) = 1e4. With y = (w / 1e6)^2,
+# (1 + y)(1 + y / 1e4) = 1e8 gives y = 995012.7, so the crossing is at
+# 9.97503e8 rad/s (158.758 MHz) with a margin of
+# 180 - atan(997.503) - atan(9.97503) = 5.7822 degrees. The phase reaches
+# -180 degrees only at infinite frequency, so the gain margin is the distance
+# at 10 GHz, 80 - 10 log10(1 + 62832^2) - 10 log10(1 + 628.32^2) = -71.93 dB.
+# The follower's denominator s^2 + 1.01e8 s + 1e14 * 10001 has a damping of
+# 1.01e8 / (2 sqrt(1.0001e18)) = 0.050497.
+test nodal-4.2 {two poles by hand} -body {
+    set text "g1 a 0 inn 0 -100u\nr1 a 0 1meg\nc1 a 0 1p\ng2 out 0 a 0 100u\nr2 out 0 1meg\nc2 out 0 10f"
+    set f [ravgm::nodal::figures [ravgm::nodal::loop [ravgm::nodal::netlist $text]]]
+    list [format %.3f [dict get $f gbw_mhz]] [format %.4f [dict get $f pm_deg]] [dict get $f crossings] \
+        [format %.2f [dict get $f gm_db]] [llength [dict get $f notes]] [format %.5f [dict get $f damping]]
+} -result {158.758 5.7822 1 71.93 1 0.05050}
+
+# The plan's macromodel (review finding R3)
+test nodal-5.1 {A2 = A3 = 30 reads 90 degrees but has open-loop poles on the right} -body {
+    set f [model plan_r3_a30]
+    set verdicts [ravgm::nodal::rules {} $f {case {pm_deg 90 gm_db 20 crossings 1 damping 1}}]
+    puts "  first crossing [format %.2f [dict get $f gbw_mhz]] MHz, [format %.1f [dict get $f pm_deg]] degrees"
+    list [expr {[dict get $f pm_deg] > 85}] [llength [dict get $f rhp_poles]] \
+        [lmap v $verdicts {if {[dict get $v rule] ni {routh local_loop}} continue; dict get $v verdict}]
+} -result {1 2 {fail fail}}
+
+test nodal-5.2 {A2 = A3 = 3 is stable near 71 degrees at 6.2 MHz} -body {
+    set f [model plan_r3_a3]
+    set verdicts [ravgm::nodal::rules {} $f {case {pm_deg 70 gm_db 17 crossings 1 damping 0.97}}]
+    puts "  first crossing [format %.3f [dict get $f gbw_mhz]] MHz, [format %.2f [dict get $f pm_deg]] degrees"
+    list [expr {abs([dict get $f pm_deg] - 71) < 1}] [expr {abs([dict get $f gbw_mhz] - 6.2) < 0.1}] \
+        [llength [dict get $f rhp_poles]] \
+        [lmap v $verdicts {if {[dict get $v rule] ni {routh local_loop}} continue; dict get $v verdict}]
+} -result {1 1 0 {pass pass}}
+
+test nodal-5.3 {three 0 dB crossings fail though the first reads a large margin} -body {
+    set f [model loop_three_crossings]
+    puts "  crossings at [lmap x [dict get $f crossing_mhz] {format %.2f $x}] MHz, first at [format %.1f [dict get $f pm_deg]] degrees"
+    list [dict get $f crossings] [expr {[dict get $f pm_deg] > 60}] [expr {"crossings" in [ravgm::nodal::judge $f]}]
+} -result {3 1 1}
+
+# Limits of the rules
+proc robust {args} {
+    set results {}
+    set k 0
+    foreach {pm gm crossings damping} $args {
+        dict set results "case [incr k]" [dict create pm_deg $pm gm_db $gm crossings $crossings damping $damping]
+    }
+    return $results
+}
+
+proc verdicts {results} {
+    set nominal {routh {verdict stable changes 0 zero_row {}} rhp_poles {}}
+    set line {}
+    foreach verdict [ravgm::nodal::rules {} $nominal $results] {
+        if {[string match robust_* [dict get $verdict rule]]} {
+            lappend line [dict get $verdict verdict]
+        }
+    }
+    return $line
+}
+
+test nodal-6.1 {just past each limit} -body {
+    list [verdicts [robust 59.9 6.1 1 0.41]] [verdicts [robust 60.1 5.9 1 0.41]] \
+        [verdicts [robust 60.1 6.1 1 0.39]] [verdicts [robust 60.1 6.1 2 0.41]] \
+        [verdicts [robust 60.1 6.1 1 0.41]] [verdicts [robust 60.1 6.1 1 {}]]
+} -result {{fail pass pass pass} {pass fail pass pass} {pass pass pass fail} {pass pass fail pass} {pass pass pass pass} {pass pass pass pass}}
+
+test nodal-6.2 {the worst case is found in both orders} -body {
+    set one [robust 61 7 1 0.5 59.9 8 3 0.39]
+    set two [robust 59.9 8 3 0.39 61 7 1 0.5]
+    list [ravgm::nodal::worst $one pm_deg] [ravgm::nodal::worst $two pm_deg] \
+        [ravgm::nodal::worst $one gm_db] [ravgm::nodal::worst $two gm_db] \
+        [ravgm::nodal::worst $one crossings] [ravgm::nodal::worst $two crossings] \
+        [ravgm::nodal::worst $one damping] [ravgm::nodal::worst $two damping]
+} -result {{{case 2} 59.9} {{case 1} 59.9} {{case 1} 7} {{case 2} 7} {{case 2} 3} {{case 1} 3} {{case 2} 0.39} {{case 1} 0.39}}
+
+test nodal-6.3 {no crossing is the worst margin, no complex pair the best damping} -body {
+    set results [robust 61 7 1 {} {} 8 0 0.5]
+    list [ravgm::nodal::worst $results pm_deg] [ravgm::nodal::worst $results damping] [verdicts $results]
+} -result {{{case 2} {}} {{case 2} 0.5} {fail pass fail pass}}
+
+# Bad values of the OTA
+proc broken {edit} {
+    set values [ravgm::nodal::values $::cases/macro_ota.tcl]
+    eval $edit
+    set path $::scratch/broken.tcl
+    set channel [open $path w]
+    puts $channel $values
+    close $channel
+    catch {ravgm::nodal::analyse [ravgm::nodal::values $path]} message
+    return $message
+}
+
+test nodal-7.1 {a missing device or value stops with its name} -body {
+    list [broken {dict unset values devices m7 gds}] [broken {dict unset values devices mo3}] \
+        [broken {dict unset values cc}]
+} -result {{device m7 has no gds} {no values for device mo3} {no cc is given}}
+
+test nodal-7.2 {a negative or garbled capacitance stops with its name} -body {
+    list [broken {dict set values devices m8 cgd -6e-15}] [broken {dict set values devices mf1 cgs 17fF}]
+} -result {{cgd of m8 is negative (-6e-15)} {cgs of mf1 is not a number (17fF)}}
+
+test nodal-7.3 {zero conductance on out leaves it floating} -body {
+    broken {dict set values devices mo2 gds 0; dict set values devices mo4 gds 0}
+} -result {node out has no DC path to ground (zero: gds of mo2, gds of mo4)}
+
+test nodal-7.4 {an empty file and an unknown kit stop} -body {
+    set empty $scratch/empty.tcl
+    set channel [open $empty w]
+    puts $channel "# nothing"
+    close $channel
+    set values [ravgm::nodal::values $cases/macro_ota.tcl]
+    dict set values kit nokit
+    set wrong $scratch/nokit.tcl
+    set channel [open $wrong w]
+    puts $channel $values
+    close $channel
+    list [catch {ravgm::nodal::values $empty} first] $first [catch {ravgm::nodal::values $wrong} second] \
+        [string match "*names the unknown kit 'nokit'*" $second] [catch {ravgm::nodal::values $scratch/none.tcl} third] $third
+} -result [list 1 "$scratch/empty.tcl holds no values" 1 1 1 "no file $scratch/none.tcl"]
+
+# The macromodel against ngspice
+# tests/cases/macro_ota.spice is written apart from the model's own
+# topology, with every device an ideal gm, gmbs, gds and five capacitors.
+source $root/tests/pzlib.tcl
+set macro $cases/macro_ota.tcl
+
+proc matched {label mine theirs fraction} {
+    set misses {}
+    if {[llength $mine] != [llength $theirs]} {
+        return "[llength $mine] $label in the model, [llength $theirs] from ngspice"
+    }
+    foreach root $theirs {
+        lassign $root tr ti
+        set best Inf
+        set index -1
+        set k 0
+        foreach other $mine {
+            set error [expr {hypot([lindex $other 0] - $tr, [lindex $other 1] - $ti) / hypot($tr, $ti)}]
+            if {$error < $best} {
+                set best $error
+                set index $k
+            }
+            incr k
+        }
+        puts [format "    %-8s ngspice %12.5e %+12.5e  model %12.5e %+12.5e  %.2e" $label $tr $ti \
+            {*}[lindex $mine $index] $best]
+        set mine [lreplace $mine $index $index]
+        if {$best > $fraction} {
+            lappend misses "$label {$root} is [format %.3g [expr {100 * $best}]] percent away"
+        }
+    }
+    return [join $misses \n]
+}
+
+test nodal-8.1 {every pole of the macromodel within 1 percent of ngspice .pz} -body {
+    puts "  solving the poles of macro_ota.tcl with ngspice"
+    set theirs [dict get [pz::roots nodal-8.1 $macro -poles 12 -find poles] poles]
+    set mine [dict get [ravgm::nodal::analyse [ravgm::nodal::values $macro]] poles]
+    matched pole $mine $theirs 0.01
+} -result ""
+
+# ngspice 45 stops its zero search on this macromodel at its iteration limit
+# after 7 of the 12 zeros, so this case fails; nodal-8.3 finds the zeros
+# another way.
+test nodal-8.2 {every zero of the macromodel within 1 percent of ngspice .pz} -constraints knownBug -body {
+    set theirs [dict get [pz::roots nodal-8.2 $macro -zeros 12 -find zeros] zeros]
+    set mine [dict get [ravgm::nodal::analyse [ravgm::nodal::values $macro]] zeros]
+    matched zero $mine $theirs 0.01
+} -result ""
+
+# The node-level macromodels are small enough for ngspice to find their zeros.
+test nodal-8.3 {every pole and zero of the node-level macromodels within 1 percent of ngspice .pz} -body {
+    set misses {}
+    foreach name {plan_r3_a30 plan_r3_a3 loop_three_crossings} {
+        puts "  solving $name with ngspice"
+        set mine [model $name]
+        set file $cases/$name.spice
+        lappend misses [matched pole [dict get $mine poles] [pz::circuitPoles nodal-8.3-$name $file] 0.01] \
+            [matched zero [dict get $mine zeros] [pz::circuitZeros nodal-8.3-$name $file] 0.01]
+    }
+    join [lsearch -all -inline -not -exact $misses ""] \n
+} -result ""
+
+test nodal-8.4 {GBW within 1 percent and phase margin within 0.5 degrees of ngspice ac} -body {
+    puts "  running the ac measurement of the ac bench on macro_ota.tcl"
+    set theirs [pz::loop nodal-8.4 $macro]
+    set mine [ravgm::nodal::analyse [ravgm::nodal::values $macro]]
+    puts [format "    ngspice: %.4f dB, %.5f MHz, %.3f deg, %.3f dB, %.0f crossings" \
+        {*}[lmap key {gain_db gbw_mhz pm_deg gm_db crossings} {dict get $theirs $key}]]
+    puts [format "    model:   %.4f dB, %.5f MHz, %.3f deg, %.3f dB, %.0f crossings" \
+        {*}[lmap key {dc_db gbw_mhz pm_deg gm_db crossings} {dict get $mine $key}]]
+    list [expr {abs([dict get $mine gbw_mhz] / [dict get $theirs gbw_mhz] - 1) < 0.01}] \
+        [expr {abs([dict get $mine pm_deg] - [dict get $theirs pm_deg]) < 0.5}] \
+        [expr {abs([dict get $mine gm_db] - [dict get $theirs gm_db]) < 0.1}] \
+        [expr {abs([dict get $mine dc_db] - [dict get $theirs gain_db]) < 0.01}] \
+        [expr {[dict get $mine crossings] == [dict get $theirs crossings]}]
+} -result {1 1 1 1 1}
+
+test nodal-8.5 {the loop gain from 1 kHz to 1 GHz matches ngspice ac} -body {
+    set frequencies {1e3 1e5 1e6 3e6 1e7 3e7 1e8 3e8 1e9}
+    set theirs [pz::response nodal-8.5 $macro $frequencies]
+    set figures [ravgm::nodal::analyse [ravgm::nodal::values $macro]]
+    set misses {}
+    foreach point $theirs {
+        lassign $point f db phase
+        lassign [ravgm::nodal::response $figures $f] mydb myphase
+        puts [format "    %8.3g Hz  ngspice %9.4f dB %9.3f deg  model %9.4f dB %9.3f deg" $f $db $phase $mydb $myphase]
+        if {abs($mydb - $db) > 0.01 || abs($myphase - $phase) > 0.1} {
+            lappend misses "$f Hz"
+        }
+    }
+    set misses
+} -result ""
+
+test nodal-8.6 {the node-level macromodels' figures agree with ngspice ac} -body {
+    set misses {}
+    foreach name {plan_r3_a30 plan_r3_a3 loop_three_crossings} {
+        set theirs [pz::circuitLoop nodal-8.6-$name $cases/$name.spice]
+        set mine [model $name]
+        puts [format "  %-22s ngspice %.5f MHz %.3f deg %.0f crossings, model %.5f MHz %.3f deg %d crossings" $name \
+            [dict get $theirs gbw_mhz] [dict get $theirs pm_deg] [dict get $theirs crossings] \
+            [dict get $mine gbw_mhz] [dict get $mine pm_deg] [dict get $mine crossings]]
+        if {abs([dict get $mine gbw_mhz] / [dict get $theirs gbw_mhz] - 1) > 0.01 ||
+            abs([dict get $mine pm_deg] - [dict get $theirs pm_deg]) > 0.5 ||
+            [dict get $mine crossings] != [dict get $theirs crossings]} {
+            lappend misses $name
+        }
+    }
+    set misses
+} -result ""
+
+# The follower's poles are the roots of D + N, the loop closed with a gain of 1.
+test nodal-8.7 {the follower's poles and damping agree with ngspice .pz} -body {
+    set misses {}
+    foreach name {plan_r3_a3 loop_three_crossings} {
+        set mine [model $name]
+        set theirs [pz::circuitFeedbackZeros nodal-8.7-$name $cases/$name.spice -gain 1]
+        lappend misses [matched "closed" [dict get $mine closed_poles] $theirs 0.01]
+        set damping ""
+        set real ""
+        foreach pole $theirs {
+            lassign $pole zr zi
+            if {$zi > 0 && ($real eq "" || abs($zr) < $real)} {
+                set real [expr {abs($zr)}]
+                set damping [expr {-$zr / hypot($zr, $zi)}]
+            }
+        }
+        puts "  $name: damping ngspice $damping, model [dict get $mine damping]"
+        if {abs($damping - [dict get $mine damping]) > 0.01 * abs($damping)} {
+            lappend misses "$name damping"
+        }
+    }
+    join [lsearch -all -inline -not -exact $misses ""] \n
+} -result ""
+
+# Robustness cases of the OTA
+proc diagonal {elements node} {
+    set system [ravgm::nodal::system $elements inn out]
+    set index [lsearch -exact [dict get $system nodes] $node]
+    set n [dict get $system size]
+    return [lindex [dict get $system C] [expr {$index * $n + $index}]]
+}
+
+test nodal-9.1 {a node scale multiplies that node's capacitance and no other's} -body {
+    set values [ravgm::nodal::values $macro]
+    set plain [ravgm::nodal::ota $values]
+    set scaled [ravgm::nodal::ota $values {node {n2 1.3}}]
+    list [format %.12f [expr {[diagonal $scaled n2] / [diagonal $plain n2]}]] \
+        [expr {[diagonal $scaled n3] == [diagonal $plain n3]}] \
+        [expr {[diagonal $scaled fa] == [diagonal $plain fa]}]
+} -result {1.300000000000 1 1}
+
+test nodal-9.2 {a gm scale multiplies A2 and leaves the n2 pole's conductance} -body {
+    set values [ravgm::nodal::values $macro]
+    set plain [ravgm::paper::figures [ravgm::paper::parameters $values]]
+    set elements [ravgm::nodal::ota $values {gm {m6 0.7}}]
+    set gm [lindex [lsearch -inline -index end $elements "gm of m6"] 5]
+    list [format %.6g [expr {$gm / [dict get $values devices m6 gm]}]] [ravgm::nodal::Driver $values n2 n1] \
+        [ravgm::nodal::Driver $values n3 n2]
+} -result {0.7 m6 m8}
+
+test nodal-9.3 {the robustness cases are the 16 corners of C2, C3, A2 and A3 and one of fa, fb and fc} -body {
+    set results [ravgm::nodal::robustness [ravgm::nodal::values $macro]]
+    list [dict size $results] [lindex [dict keys $results] 0] [lindex [dict keys $results] 15] [lindex [dict keys $results] end]
+} -result {17 {C2 0.7 C3 0.7 A2 0.7 A3 0.7} {C2 1.3 C3 1.3 A2 1.3 A3 1.3} {fa 1.3 fb 1.3 fc 1.3}}
+
+test nodal-9.4 {ravgm analyse prints both sets of figures, the roots, the Routh array and every verdict} -body {
+    set output [exec [info nameofexecutable] $root/bin/ravgm analyse $macro]
+    list [regexp -line {^DC gain \(dB\)\s+99\.89\s+101\.74\s+100\.89$} $output] \
+        [regexp -line {^GBW \(MHz\)\s+7\.866\s+7\.771$} $output] \
+        [regexp -line {^open-loop poles \(MHz\): -7\.028e-05, -7\.245,} $output] \
+        [regexp -line {^Routh array, first column: } $output] \
+        [llength [regexp -all -inline -line {^(routh|local_loop|robust_\w+) +(pass|fail) } $output]] \
+        [regexp -line {^1000 +5\.408 } $output]
+} -result {1 1 1 1 18 1}
+
+test nodal-9.5 {ravgm analyse stops on a missing or empty file} -body {
+    list [catch {exec [info nameofexecutable] $root/bin/ravgm analyse $scratch/none.tcl} message] $message
+} -result [list 1 "ravgm analyse: no file $scratch/none.tcl"]
+
+cleanupTests
