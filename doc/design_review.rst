@@ -39,9 +39,16 @@ until it is.
      - P2 is held against GBW / tan(90 - PM), the nodal roots against a
        pole-zero run, and the paper's Z and slew rate are printed as known
        misses.
-     - ``designs/ota/sky130/first_sizing.tcl`` prints the paper's figures and
-       ``doc/ota_sky130.md`` sets them beside the extracted ones. The
-       agreement test and the fault gbw_cc_doubled are not written yet
+     - ``tests/paper.test`` works the paper's A0, GBW, P2, Z, closed-loop
+       denominator and slew rate by hand (paper-1.1 to paper-1.6), and
+       ``bin/ravgm analyse`` prints them beside the nodal model's figures.
+       The nodal model's effective P2 agrees with GBW / tan(90 - PM) of the
+       ac bench within 0.4 percent at tt, ss_hot_low and ff_cold_high
+       (``tests/block.test`` block-1.1, ``doc/model.md``). Its roots agree with
+       ngspice .pz on linear macromodels (``tests/nodal.test`` nodal-8.1 and
+       nodal-8.3); the zeros of the 12-node macromodel are a known miss,
+       because ngspice's zero search stops at its iteration limit (nodal-8.2).
+       The agreement test and the fault gbw_cc_doubled are not written yet
        (ravgm:agreement, ravgm:fault:gbw_cc_doubled).
    * - R3
      - Capacitance on n2 and n3 puts poles inside the local Miller loop, which
@@ -57,8 +64,17 @@ until it is.
        this design: with output mirrors of ratio 12 the extracted OTA read
        68 degrees of phase margin at 50 pF and ff_cold_high but -0.7 dB of
        gain margin (-10.9 dB at sf), so the ratio is 10 (design iterations
-       in ``doc/ota_sky130.md``). The nodal
-       robustness cases are not written yet (ravgm:size:robustness).
+       in ``doc/ota_sky130.md``). ``tests/nodal.test``: the plan's macromodel
+       with A2 = A3 = 30 reads 89.9 degrees but has a right-half-plane pair
+       and fails the Routh and local-loop rules, with A2 = A3 = 3 it passes
+       at 70.3 degrees and 6.25 MHz (nodal-5.1, nodal-5.2, figures confirmed
+       by ngspice ac and .pz in nodal-8.3 and nodal-8.6); a loop with three
+       crossings fails on crossings while its first reads 110 degrees
+       (nodal-5.3); the rules just past each limit and the worst case in both
+       orders (nodal-6.1 to nodal-6.3); the 17 robustness cases
+       (nodal-9.1 to nodal-9.3). The SKY130 schematic fails the robustness
+       phase margin at tt and ff_cold_high and the robustness damping at
+       every corner that was run (``doc/model.md``).
    * - R4
      - The output stage is class A, so it slews at its quiescent range into
        CL plus Cc, not at I5 / Cc.
@@ -175,7 +191,14 @@ until it is.
      - The nodal model gains d1 and pbias, its roots are held against .pz on
        linear macromodels only, and on the transistor netlist its loop gain
        is held against the ac bench point by point.
-     - Not written yet (ravgm:size:nodal, ravgm:agreement).
+     - The nodal model has d1, pbias, tail, ftail and ibias as nodes and
+       puts the pbias pole at 7.47 MHz with its zero at 7.44 MHz at tt. Its
+       roots are held against .pz only on linear macromodels, with any .pz
+       warning failing the run (``tests/nodal.test`` nodal-8.1 to nodal-8.7,
+       ``tests/pz.test``). On the SKY130 schematic its loop gain is held
+       against the ac bench at 10 points a decade from GBW / 100 to 10 GBW
+       at tt (``tests/block.test`` block-1.1 and block-1.2). The agreement
+       test is not written yet (ravgm:agreement).
    * - A4
      - Each microampere of the feedback tail costs 7.5 uA of supply, and the
        SG13G2 bias mirrors spread with VDS.
@@ -206,7 +229,12 @@ until it is.
      - A2 and A3 stay at 3 to 4, the robustness cases carry the wiring
        allowance, and each block holds one 0 dB crossing and 20 percent
        overshoot at 50 pF after extraction.
-     - Not written yet (ravgm:size:robustness, ota_sg13g2:spec:gain_margin).
+     - The nodal model takes a wiring allowance per node and a coupling
+       between nodes, which the robustness cases scale with the node
+       (``doc/model.md``); A2 and A3 are scaled by the gm of M6 and M8
+       (``tests/nodal.test`` nodal-9.1 and nodal-9.2). The sizer that sets
+       the allowance and the 50 pF rows are not written yet
+       (ota_sg13g2:spec:gain_margin, ota_sg13g2:spec:overshoot).
    * - B3
      - The study's sizing uses fingers narrower than 5 um, whose ID/W a 5 um
        table misses by more than 5 percent, and an L beyond the model's range.
@@ -222,7 +250,10 @@ until it is.
      - medium
      - Rf uses the cascoded output conductance, and gf and the slew use each
        side's ratio.
-     - Not written yet (ravgm:size:paper).
+     - ``tests/paper.test`` paper-3.2: a cascode of 1 mS on a Mo2 of 92 uS
+       lifts the paper's A0 by 19.0 dB, the step from 78.1 to 97.1 dB, and
+       paper-1.5 gives each edge its own side's ratio in both orders. The
+       SG13G2 block is not built (ota_sg13g2:spec:dc_gain).
    * - B5
      - The supply current reaches 303 uA at ff, 125 C, 1.32 V on SG13G2.
      - medium

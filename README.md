@@ -13,14 +13,17 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
 
 ## The sizing tool
 
-`bin/ravgm` is plain Tcl 8.6, and its package (lib/ravgm) loads in tclsh, xschem and Magic. So far it sweeps the gm/ID tables of both kits and looks up a point in them:
+`bin/ravgm` is plain Tcl 8.6, and its package (lib/ravgm) loads in tclsh, xschem and Magic. So far it sweeps the gm/ID tables of both kits, looks up a point in them, reads the small-signal values of an OTA netlist and judges them with the reference paper's equations and the nodal model:
 
     make -j tables                                   # remakes data/gmid/KIT/DEVICE_CORNER.tsv
     bin/ravgm sweep --kit sg13g2 --corner tt          # the tables of one corner
     bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt --l 1 --gm_id 15
     bin/ravgm kit --kit sky130                        # devices, corners, supply and finger width
+    bin/ravgm opmodel --kit sky130 --netlist designs/ota/sky130/ota.spice \
+        --cells designs/ota/sky130/ota_cc.spice --corner tt --out build/ota_tt.tcl
+    bin/ravgm analyse build/ota_tt.tcl                 # paper and nodal figures, roots, Routh array, rules
 
-The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid and finger width. doc/gmid.md describes the tables, the lookup and their accuracy.
+The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup and their accuracy, and doc/model.md the paper's equations, the nodal model, its rules and its accuracy.
 
 ## Tools
 
@@ -41,4 +44,4 @@ The OTA uses sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__
 | designs/ota/benches | the ngspice testbenches that signoff runs |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tcltest suites, their own inputs (tests/cases) and planted faults (tests/faults) |
-| doc | datasheet, gm/ID tables, design review table, crossing runs and CI time |
+| doc | datasheet, gm/ID tables, nodal model, design review table, crossing runs and CI time |

@@ -91,6 +91,18 @@ The first sizing script predicts from operating points of the schematic at tt. T
 
 The paper's P2 and slew rate miss by more than a factor of 2, as the plan's review expected (findings R2 and R4). Its P2 leaves out the poles at n2 and n3 and the mirror poles of the feedback stage, and the capacitance at n1, all of which lie inside the inner Miller loop. Its slew rate assumes that the output can deliver more than its class-A range. These are known misses of the paper's simplified form. No agreement test holds them yet.
 
+## Nodal model
+
+The nodal model of ravgm (doc/model.md), built by `ravgm opmodel` from an operating point of the schematic, reproduces the ac bench on the same schematic. `tclsh doc/model_accuracy.tcl` on commit 5bc1814 gave these figures at 100 pF.
+
+| corner | GBW, model / bench (MHz) | PM, model / bench (deg) | GM, model / bench (dB) | effective P2, model / bench (MHz) |
+| --- | --- | --- | --- | --- |
+| tt | 8.199 / 8.198 | 67.49 / 67.43 | 10.52 / 10.50 | 19.79 / 19.72 |
+| ss_hot_low | 6.430 / 6.430 | 69.96 / 69.91 | 10.79 / 10.77 | 17.63 / 17.58 |
+| ff_cold_high | 9.861 / 9.860 | 66.35 / 66.27 | 10.45 / 10.43 | 22.52 / 22.43 |
+
+These are schematic figures, so they lie above the extracted ones of the table at the top. The model needs each device's transcapacitances. With the two-terminal capacitances alone it reads 4.6 degrees too much phase margin at tt. The model also judges the block by the sizer's robustness rules, which it fails in part: 57.96 degrees of phase margin at tt and 56.48 at ff_cold_high with C2 and C3 at 1.3 times and A2 and A3 at 0.7 times, and a damping of the local loop's closed-loop pair of 0.14 to 0.22 with all four at 1.3 times.
+
 ## Design iterations
 
 The first cut (commit b9b5087) missed phase_margin (57.8 degrees at ff_cold_high) and offset_3sigma (5.24 mV) after extraction. GBW at ss_hot_low was 5.07 MHz, so Cc could not grow, and the GBW at ff_cold_high is twice that at ss_hot_low because the input pair works in weak inversion. The sizing was then changed in the steps below. Schematic figures are from `signoff sim signoff/ota_sky130.toml ac op cc offset --schematic --samples 100`, extracted figures from the same benches without `--schematic`, each on a copy of the repository with the changed netlist. These copies are not kept.
