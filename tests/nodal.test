@@ -216,6 +216,13 @@ test nodal-6.3 {no crossing is the worst margin, no complex pair the best dampin
     list [ravgm::nodal::worst $results pm_deg] [ravgm::nodal::worst $results damping] [verdicts $results]
 } -result {{{case 2} {}} {{case 2} 0.5} {fail pass fail pass}}
 
+test nodal-6.4 {an undecided Routh array and an open-loop pole on the right each fail their rule} -body {
+    set nominal {routh {verdict undecided changes 0 zero_row 2} rhp_poles {{1e6 2e6} {1e6 -2e6}}}
+    lmap verdict [lrange [ravgm::nodal::rules {} $nominal [robust 61 7 1 0.5]] 0 1] {
+        list [dict get $verdict rule] [dict get $verdict verdict] [dict get $verdict figure]
+    }
+} -result {{routh fail {a zero in row 2 of the first column, undecided}} {local_loop fail {2 open-loop poles in the right half plane}}}
+
 # Bad values of the OTA
 proc broken {edit} {
     set values [ravgm::nodal::values $::cases/macro_ota.tcl]

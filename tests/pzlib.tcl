@@ -1,5 +1,7 @@
 # Pole-zero and loop-gain harness of the OTA macromodel
 
+source [file join [file dirname [file normalize [info script]]] benchlib.tcl]
+
 namespace eval pz {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $root tests cases]
@@ -459,37 +461,29 @@ proc pz::CircuitDeck {file title source control} {
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
 }
 
-# Poles of a node-level netlist, driven at inn
+# Poles or zeros of a node-level netlist, driven at inn
 # circuitRoots cannot take these files, because inn has no DC path without a source.
-# Option: -poles N, the number of poles expected. The result is sorted by magnitude.
+# Option: -poles N or -zeros N, the number expected. The result is sorted by magnitude.
 proc pz::circuitPoles {name file args} {
-    Netlist $file
-    foreach {option value} $args {
-        if {$option ne "-poles"} {
-            error "unknown option $option: use -poles"
-        }
-    }
-    set found [Solve $name [list apply {{file type} {
-        pz::CircuitDeck $file "Pole search" "vin inn 0 dc 0 ac 1" \
-            [list "set filetype=ascii" "pz inn 0 out 0 vol $type" "write roots.raw"]
-    }} $file] [list {*}$args -find poles]]
-    return [dict get $found poles]
+    return [CircuitSearch $name $file poles $args]
 }
 
-# Zeros of a node-level netlist, driven at inn
-# Option: -zeros N, the number of zeros expected. The result is sorted by magnitude.
 proc pz::circuitZeros {name file args} {
+    return [CircuitSearch $name $file zeros $args]
+}
+
+proc pz::CircuitSearch {name file kind options} {
     Netlist $file
-    foreach {option value} $args {
-        if {$option ne "-zeros"} {
-            error "unknown option $option: use -zeros"
+    foreach {option value} $options {
+        if {$option ne "-$kind"} {
+            error "unknown option $option: use -$kind"
         }
     }
     set found [Solve $name [list apply {{file type} {
-        pz::CircuitDeck $file "Zero search" "vin inn 0 dc 0 ac 1" \
+        pz::CircuitDeck $file "Pole-zero search" "vin inn 0 dc 0 ac 1" \
             [list "set filetype=ascii" "pz inn 0 out 0 vol $type" "write roots.raw"]
-    }} $file] [list {*}$args -find zeros]]
-    return [dict get $found zeros]
+    }} $file] [list {*}$options -find $kind]]
+    return [dict get $found $kind]
 }
 
 # Loop-gain figures of a node-level netlist, measured as the ac bench does
@@ -511,7 +505,7 @@ proc pz::loop {name file} {
 
 proc pz::Measure {folder text} {
     set output [simulate $folder $text]
-    set figures [Figures $output {gain_db gbw_mhz pm_deg gm_db crossings}]
+    set figures [::figures $output {gain_db gbw_mhz pm_deg gm_db crossings}]
     foreach figure {gain_db crossings gm_db} {
         if {![dict exists $figures $figure]} {
             error "ngspice in $folder printed no $figure"
@@ -520,22 +514,6 @@ proc pz::Measure {folder text} {
     return $figures
 }
 
-proc pz::Figures {output names} {
-    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
-    set found {}
-    foreach line [split $output \n] {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$} $line -> name value]} continue
-        if {$name ni $names} continue
-        if {![regexp "^$number\$" $value]} {
-            error "garbled figure line: '$line'"
-        }
-        if {[dict exists $found $name]} {
-            error "figure $name is printed twice"
-        }
-        dict set found $name [expr {double($value)}]
-    }
-    return $found
-}
 
 # Loop gain of the macromodel at given frequencies in Hz
 # The result lists {frequency magnitude_db phase_deg} in the order given. The phase of each

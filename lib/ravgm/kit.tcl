@@ -120,3 +120,21 @@ proc ravgm::kit::expand {text} {
     }
     return [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $text]
 }
+
+# Write a file through a scratch file that is renamed into place
+# A failed write leaves no half-written file behind.
+proc ravgm::kit::save {text path} {
+    set scratch $path.part
+    if {[catch {
+        file mkdir [file dirname $path]
+        set channel [open $scratch w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $scratch $path
+    } message]} {
+        catch {close $channel}
+        file delete -force $scratch
+        error "could not write $path: $message"
+    }
+    return $path
+}

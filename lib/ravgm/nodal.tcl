@@ -466,6 +466,30 @@ proc ravgm::nodal::Circle {system radius count} {
     return [dict create den $den num $num]
 }
 
+# Find the upper convex hull of the points (j, log|a_j|) of a polynomial
+# The hull is the Newton polygon, and its slopes give the root magnitudes.
+# Returns the hull's points as a flat list of j and log|a_j|.
+proc ravgm::nodal::Hull {coefficients} {
+    set hull {}
+    set x 0
+    foreach a $coefficients {
+        if {$a != 0} {
+            set y [expr {log(abs($a))}]
+            while {[llength $hull] >= 4} {
+                lassign [lrange $hull end-3 end] x1 y1 x2 y2
+                if {($x2 - $x1) * ($y - $y1) - ($y2 - $y1) * ($x - $x1) >= 0} {
+                    set hull [lrange $hull 0 end-2]
+                } else {
+                    break
+                }
+            }
+            lappend hull $x $y
+        }
+        incr x
+    }
+    return $hull
+}
+
 # Pick the next circle for the coefficient worst placed on the ones tried
 # Only coefficients on the upper hull of log|a| are refined, because only
 # they set roots, and only past a relative error of 1e-7. The new radius is
@@ -476,27 +500,7 @@ proc ravgm::nodal::Refine {pairs tried} {
         if {$top != 0 && abs($top) > 1e3 * $error} break
         set pairs [lrange $pairs 0 end-1]
     }
-    set points {}
-    set j 0
-    foreach pair $pairs {
-        set value [expr {abs([lindex $pair 0])}]
-        if {$value > 0} {
-            lappend points $j [expr {log($value)}]
-        }
-        incr j
-    }
-    set hull {}
-    foreach {x y} $points {
-        while {[llength $hull] >= 4} {
-            lassign [lrange $hull end-3 end] x1 y1 x2 y2
-            if {($x2 - $x1) * ($y - $y1) - ($y2 - $y1) * ($x - $x1) >= 0} {
-                set hull [lrange $hull 0 end-2]
-            } else {
-                break
-            }
-        }
-        lappend hull $x $y
-    }
+    set hull [Hull [lmap pair $pairs {lindex $pair 0}]]
 
     set worst -1
     set ratio 1e-7
@@ -596,26 +600,7 @@ proc ravgm::nodal::roots {coefficients} {
     set scaled [lmap a $scaled {expr {$a / $top}}]
 
     # Start on the circles of the upper convex hull of log|a|
-    set points {}
-    set j 0
-    foreach a $scaled {
-        if {$a != 0} {
-            lappend points $j [expr {log(abs($a))}]
-        }
-        incr j
-    }
-    set hull {}
-    foreach {x y} $points {
-        while {[llength $hull] >= 4} {
-            lassign [lrange $hull end-3 end] x1 y1 x2 y2
-            if {($x2 - $x1) * ($y - $y1) - ($y2 - $y1) * ($x - $x1) >= 0} {
-                set hull [lrange $hull 0 end-2]
-            } else {
-                break
-            }
-        }
-        lappend hull $x $y
-    }
+    set hull [Hull $scaled]
     set guesses {}
     set segment 0
     foreach {x1 y1} [lrange $hull 0 end-2] {x2 y2} [lrange $hull 2 end] {

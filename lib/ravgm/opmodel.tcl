@@ -403,19 +403,6 @@ proc ravgm::opmodel::text {result cl} {
 }
 
 # Write the dict to a file
-# A scratch file is renamed into place, so that no half-written dict is left.
 proc ravgm::opmodel::write {text path} {
-    set scratch $path.part
-    if {[catch {
-        file mkdir [file dirname $path]
-        set channel [open $scratch w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $scratch $path
-    } message]} {
-        catch {close $channel}
-        file delete -force $scratch
-        error "could not write $path: $message"
-    }
-    return $path
+    return [ravgm::kit::save $text $path]
 }

@@ -233,20 +233,11 @@ proc ravgm::sweep::table {kit device corner out {folder ""}} {
         "# command: ravgm sweep --kit $kit --device $device --corner $corner" \
         "# units: [join [lmap {name unit} $units {set _ "$name $unit"}] {, }]" \
         [join $columns \t]]
-    set scratch $target.part
-    if {[catch {
-        set channel [open $scratch w]
-        puts $channel [join $lines \n]
-        foreach row $rows {
-            puts $channel [join $row \t]
-        }
-        close $channel
-        file rename -force $scratch $target
-    } message]} {
-        catch {close $channel}
-        file delete -force $scratch
-        error "could not write $target: $message"
+    set text "[join $lines \n]\n"
+    foreach row $rows {
+        append text [join $row \t] \n
     }
+    ravgm::kit::save $text $target
     puts "sweep $kit $device $corner: wrote [llength $rows] rows to $target"
     flush stdout
     return $target
