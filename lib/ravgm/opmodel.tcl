@@ -268,6 +268,17 @@ proc ravgm::opmodel::Value {printed probe what} {
     return [expr {double($value)}]
 }
 
+# Add up the signed op parameters of one device
+proc ravgm::opmodel::Sum {printed probes terms device} {
+    set sum 0.0
+    foreach term $terms {
+        set name [string range $term 1 end]
+        set part [Value $printed [dict get $probes $name] "$name of device $device"]
+        set sum [expr {[string index $term 0] eq "-" ? $sum - $part : $sum + $part}]
+    }
+    return $sum
+}
+
 # Run the operating point and read every device
 # The run goes into the folder given, or else into
 # build/opmodel/KIT_CORNER_NAME. The result holds the devices, cc, the node
@@ -330,12 +341,7 @@ proc ravgm::opmodel::measure {kit netlist cells corner {folder ""}} {
     dict for {device entry} $devices {
         set values [dict create nodes [dict get $entry nodes] model [dict get $entry device]]
         foreach key $keys {
-            set sum 0.0
-            foreach term [dict get $data opmodel $key] {
-                set part [Value $printed [dict get $probes $device [string range $term 1 end]] \
-                    "[string range $term 1 end] of device $device"]
-                set sum [expr {[string index $term 0] eq "-" ? $sum - $part : $sum + $part}]
-            }
+            set sum [Sum $printed [dict get $probes $device] [dict get $data opmodel $key] $device]
             if {$key in {id gm gds gmbs}} {
                 set sum [expr {abs($sum)}]
             }
@@ -347,13 +353,7 @@ proc ravgm::opmodel::measure {kit netlist cells corner {folder ""}} {
         if {[dict exists $data optrans]} {
             set transcap {}
             foreach {key terms} [dict get $data optrans] {
-                set sum 0.0
-                foreach term $terms {
-                    set part [Value $printed [dict get $probes $device [string range $term 1 end]] \
-                        "[string range $term 1 end] of device $device"]
-                    set sum [expr {[string index $term 0] eq "-" ? $sum - $part : $sum + $part}]
-                }
-                dict set transcap $key $sum
+                dict set transcap $key [Sum $printed [dict get $probes $device] $terms $device]
             }
             dict set values transcap $transcap
         }

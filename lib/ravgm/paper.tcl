@@ -12,17 +12,7 @@ proc ravgm::paper::Device {values device key} {
     if {![dict exists $values devices $device $key]} {
         error "device $device has no $key"
     }
-    return [Positive [dict get $values devices $device $key] "$key of $device"]
-}
-
-proc ravgm::paper::Positive {value name} {
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-        error "$name is not a number ($value)"
-    }
-    if {$value < 0} {
-        error "$name is negative ($value)"
-    }
-    return [expr {double($value)}]
+    return [ravgm::nodal::Number [dict get $values devices $device $key] "$key of $device"]
 }
 
 # Reduce the devices of the OTA to the paper's stage values
@@ -36,7 +26,7 @@ proc ravgm::paper::parameters {values} {
             error "no $name is given"
         }
     }
-    set p [dict create cc [Positive [dict get $values cc] cc] cl [Positive [dict get $values cl] cl]]
+    set p [dict create cc [ravgm::nodal::Number [dict get $values cc] cc] cl [ravgm::nodal::Number [dict get $values cl] cl]]
     foreach device {m1 m2 m4 m5 m6 m7 ms m8 m9 m10 mf1 mf2 mf3 mf4 mf5 mo1 mo2 mo3 mo4} {
         foreach key {id gm gds} {
             set $key.$device [Device $values $device $key]
@@ -74,7 +64,7 @@ proc ravgm::paper::figures {p} {
         if {![dict exists $p $name]} {
             error "no $name is given"
         }
-        set $name [Positive [dict get $p $name] $name]
+        set $name [ravgm::nodal::Number [dict get $p $name] $name]
     }
     foreach name {cc cl r1 r2 r3 rf} {
         if {[set $name] == 0} {
