@@ -14,6 +14,10 @@ kit models {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib m
 kit spiceinit {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit}
 kit environment {PDK ihp-sg13g2}
 
+# Mismatch models
+# Each instance draws its own sample, from the seed that .option seed sets.
+kit mismatch {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_<process>_mismatch}
+
 # Sign-off corners and the headroom crossings
 corner tt           {process tt temp 27  vdd 1.2}
 corner ss_hot_low   {process ss temp 125 vdd 1.08}
@@ -32,6 +36,8 @@ kit vsb {0 0.4}
 # Operating-point quantities of PSP 103
 # PSP reports the overlap capacitances apart from the intrinsic ones, and
 # gives cgs and cgd already as positive values.
+# gmbs, csb and cdg are summed as in opmodel and optrans below, so that the
+# sizer reads the same figures from the tables as from an operating point.
 kit quantities {
     id    {+ids}
     gm    {+gm}
@@ -42,6 +48,9 @@ kit quantities {
     cgs   {+cgs +cgsol}
     cgd   {+cgd +cgdol}
     cdd   {+cdd +cgdol +cjd}
+    gmbs  {+gmb}
+    csb   {+cbs +cjs}
+    cdg   {+cgd -cdg}
 }
 
 # Small-signal values of a device in the OTA
@@ -74,6 +83,12 @@ kit opprobe {@n.<path>.n<model>[<quantity>]}
 
 # The model line loads no capacitor models, so a Miller capacitor must be a C element.
 kit capacitors {}
+
+# Miller capacitor
+# The factors are the capacitance of a 30 by 30 um cap_cmim at the wcs and
+# bcs corners over its nominal 1.3548 pF, read from an ngspice ac run of the
+# kit's models. The sign-off corners ss_hot_low and ff_cold_high take wcs and bcs.
+kit cc {model cap_cmim corners {ss_hot_low 1.0996 ff_cold_high 0.9004}}
 
 # Devices
 # The subcircuit works out the drain and source areas when none are given.

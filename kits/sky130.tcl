@@ -8,6 +8,10 @@ kit finger_width 5.0
 # The combined library loads several times faster than libs.tech/ngspice.
 kit models {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <process>}
 kit spiceinit {$PDK_ROOT/sky130A/libs.tech/combined/spinit}
+
+# Mismatch models
+# Each instance draws its own sample, from the seed that .option seed sets.
+kit mismatch {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <process>_mm}
 kit environment {}
 
 # Sign-off corners and the headroom crossings
@@ -28,6 +32,8 @@ kit vsb {0 0.6}
 # Operating-point quantities of BSIM4
 # The capacitances add the overlap and junction terms that BSIM4 reports apart
 # from the intrinsic ones. BSIM4 gives cgs and cgd as dQg/dV, so they are negated.
+# gmbs, csb and cdg are summed as in opmodel and optrans below, so that the
+# sizer reads the same figures from the tables as from an operating point.
 kit quantities {
     id    {+id}
     gm    {+gm}
@@ -38,6 +44,9 @@ kit quantities {
     cgs   {-cgs +cgso}
     cgd   {-cgd +cgdo}
     cdd   {+cdd +cgdo +capbd}
+    gmbs  {+gmbs}
+    csb   {+capbs -cbs}
+    cdg   {+cdg -cgd}
 }
 
 # Small-signal values of a device in the OTA
@@ -74,6 +83,13 @@ kit opprobe {@m.<path>.m<model>[<quantity>]}
 # The MIM model is a subcircuit around one capacitor c1, and the path is that
 # of the MIM instance in the follower, such as xdut.xcc.xc1.
 kit capacitors {sky130_fd_pr__cap_mim_m3_1 {@c.<path>.c1[capacitance]}}
+
+# Miller capacitor
+# The factors are the capacitance of a 28 by 28 um cap_mim_m3_1 at the
+# high and low capacitor corners over its nominal 1.5848 pF, read from an
+# ngspice ac run of the kit's models. The sign-off corners ss_hot_low and
+# ff_cold_high take the high and the low corner.
+kit cc {model sky130_fd_pr__cap_mim_m3_1 corners {ss_hot_low 1.1225 ff_cold_high 0.8840}}
 
 # Devices
 # Lengths and widths are in um, as the library's scale option sets. The drain

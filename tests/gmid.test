@@ -10,7 +10,8 @@ package require ravgm
 
 # Write a small table of nfet_01v8 at tt whose columns a lookup reproduces exactly
 # ID/W goes as 1/L and fT as 1/L^2, as the lookup assumes between lengths,
-# Cgg/W rises along every axis and gm/gds falls along every axis. gm/ID rises
+# Cgg/W rises along every axis and gm/gds falls along every axis. Csb/W falls
+# with VSB and Cdg/W is negative, as in saturation. gm/ID rises
 # over the first two VGS points and falls after them, as a real curve does
 # between deep weak inversion and strong inversion, unless other values of
 # gm/ID at L = 0 are given. The edit is a command prefix that gets the list of
@@ -26,7 +27,7 @@ proc smallTable {name {edit {}} {bases {20 26 22 18 14}}} {
         "# corner: tt"
         "# finger_width: 5.0"
     }
-    lappend lines [join {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth} \t]
+    lappend lines [join {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w cdg_w} \t]
     foreach l {0.5 1 2} {
         foreach vds {0.45 0.9} {
             foreach vsb {0 0.6} {
@@ -37,7 +38,10 @@ proc smallTable {name {edit {}} {bases {20 26 22 18 14}}} {
                         [expr {100 - 10 * $l - 5 * $vds - 10 * $vsb - $vgs}] \
                         [expr {1 / ($l * $l)}] \
                         [expr {2 + $l + $vds + $vsb + $vgs}] 1.5 0.3 [expr {0.5 + $vds}] \
-                        [expr {0.05 + 0.1 * $vgs}] [expr {0.5 + 0.1 * $vsb}]] \t]
+                        [expr {0.05 + 0.1 * $vgs}] [expr {0.5 + 0.1 * $vsb}] \
+                        [expr {0.25 * ($base + $l)}] \
+                        [expr {1.5 - $vsb + $vgs}] \
+                        [expr {-1 - $l - $vds - $vgs}]] \t]
                 }
             }
         }
@@ -102,9 +106,17 @@ test gmid-1.2 {a lookup between grid points is exact for a column that falls alo
     near [ravgm::lookup $table gm_gds l 0.75 vds 0.6 vsb 0.3 vgs 0.15] 86.35
 } -result ok
 
+# ID/W blends on its logarithm along VGS, so halfway between two VGS points
+# each block gives their geometric mean, and the blocks then blend in a
+# straight line along VDS (a third of the way) and VSB (halfway).
+proc geometric {vds vsb} {
+    set a [expr {1 + 10 * $vds + 100 * $vsb}]
+    return [expr {sqrt(($a + 0.1) * ($a + 0.2))}]
+}
 test gmid-1.3 {ID/W as 1/L and fT as 1/L^2 come back exactly between lengths} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
-    list [near [ravgm::lookup $table id_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] [expr {37.15 / 0.75}]] \
+    set blend [expr {([geometric 0.45 0] + [geometric 0.45 0.6]) / 3 + ([geometric 0.9 0] + [geometric 0.9 0.6]) / 6}]
+    list [near [ravgm::lookup $table id_w l 0.75 vds 0.6 vsb 0.3 vgs 0.15] [expr {$blend / 0.75}]] \
         [near [ravgm::lookup $table ft l 0.75 vds 0.6 vsb 0.3 vgs 0.15] [expr {1 / 0.5625}]] \
         [near [ravgm::lookup $table id_w l 1.5 vds 0.45 vsb 0 vgs 0.4] [expr {5.9 / 1.5}]]
 } -result {ok ok ok}
@@ -160,6 +172,38 @@ test gmid-1.11 {a gm/ID that lies after the hump at one length and before it at 
     ravgm::lookup $table vgs l 0.75 vds 0.45 gm_id 17.8
 } -returnCodes error -result {gm/ID = 17.8 1/V lies on the last falling branch at L = 1 um, VDS = 0.45 V, VSB = 0 V but before the curve's second hump at L = 0.5 um, VDS = 0.45 V, VSB = 0 V, so the points cannot be blended}
 
+# ID/W lookups on the small table
+# At VDS = 0.9 V and VSB = 0, ID/W is (10 + VGS) / L, so ID/W times L crosses
+# 10.25 at the same VGS on every length, and the fraction between the rows at
+# 0.2 and 0.3 V is taken on the logarithm.
+set crossing [expr {0.2 + 0.1 * log(10.25 / 10.2) / log(10.3 / 10.2)}]
+
+test gmid-1.12 {an ID/W lookup at a table length takes VGS on the logarithm of ID/W} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    set answer [ravgm::lookup $table all l 1 id_w 10.25]
+    list [near [dict get $answer vgs] $crossing] [near [dict get $answer id_w] 10.25] \
+        [near [dict get $answer cgg_w] [expr {3.9 + $crossing}]] [near [dict get $answer cdg_w] [expr {-2.9 - $crossing}]]
+} -result {ok ok ok ok}
+
+test gmid-1.13 {an ID/W lookup between lengths reads each length at ID/W times L} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    set answer [ravgm::lookup $table all l 0.75 id_w [expr {10.25 / 0.75}]]
+    list [near [dict get $answer vgs] $crossing] [near [dict get $answer id_w] [expr {10.25 / 0.75}]] \
+        [near [dict get $answer cgg_w] [expr {3.65 + $crossing}]]
+} -result {ok ok ok}
+
+test gmid-1.14 {the ends of the ID/W range of a block are inside the table} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    list [near [ravgm::lookup $table vgs l 1 id_w 10] 0] [near [ravgm::lookup $table vgs l 1 id_w 10.4] 0.4]
+} -result {ok ok}
+
+test gmid-1.15 {gmbs/ID, Csb/W and Cdg/W blend between grid points, and Cdg/W stays negative} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    set answer [ravgm::lookup $table all l 0.75 vds 0.6 vsb 0.3 vgs 0.15]
+    list [near [dict get $answer csb_w] 1.35] [near [dict get $answer cdg_w] -2.5] \
+        [near [dict get $answer gmbs_id] [expr {0.25 * 24.75}]]
+} -result {ok ok ok}
+
 # Lookups just past each end of each axis
 set past {
     2.1  {l 0.4999 vgs 0.1}          {L = 0.4999 um is outside the table's range of 0.5 to 2 um}
@@ -172,6 +216,9 @@ set past {
     2.8  {l 1 vgs 0.4001}            {VGS = 0.4001 V is outside the table's range of 0 to 0.4 V}
     2.9  {l 1 gm_id 27.01}           {gm/ID = 27.01 1/V is outside the table's range of 15 to 27 1/V at L = 1 um, VDS = 0.9 V, VSB = 0 V}
     2.10 {l 1 gm_id 14.99}           {gm/ID = 14.99 1/V is outside the table's range of 15 to 27 1/V at L = 1 um, VDS = 0.9 V, VSB = 0 V}
+    2.11 {l 1 id_w 10.4001}          {ID/W = 10.4001 uA/um is outside the table's range of 10 to 10.4 uA/um at L = 1 um, VDS = 0.9 V, VSB = 0 V}
+    2.12 {l 1 id_w 9.9999}           {ID/W = 9.9999 uA/um is outside the table's range of 10 to 10.4 uA/um at L = 1 um, VDS = 0.9 V, VSB = 0 V}
+    2.13 {l 0.75 id_w 13.9}          {ID/W = 20.85 uA/um (13.9 uA/um scaled by L) is outside the table's range of 20 to 20.8 uA/um at L = 0.5 um, VDS = 0.9 V, VSB = 0 V}
 }
 foreach {number known message} $past {
     test gmid-$number "a lookup at $known is refused" -body {
@@ -186,7 +233,7 @@ test gmid-3.1 {a garbled value names the file and line} -body {
 
 test gmid-3.2 {a row with a field missing names the file and line} -body {
     ravgm::table sky130 nfet_01v8 tt [smallTable short {replaceLine 9 "0.5\t0.3\t0.45\t0\t18.5"}]
-} -returnCodes error -match glob -result {*nfet_01v8_tt.tsv line 10: garbled row of 5 fields where the header has 14}
+} -returnCodes error -match glob -result {*nfet_01v8_tt.tsv line 10: garbled row of 5 fields where the header has 17}
 
 test gmid-3.3 {a table with a grid point missing is refused} -body {
     ravgm::table sky130 nfet_01v8 tt [smallTable gap {dropLine 8}]
@@ -226,7 +273,7 @@ test gmid-3.11 {an unknown corner of a kit is refused} -body {
 
 test gmid-3.12 {a lookup with both VGS and gm/ID is refused} -body {
     ravgm::lookup [ravgm::table sky130 nfet_01v8 tt [smallTable plain]] all l 1 vgs 0.1 gm_id 20
-} -returnCodes error -result {give exactly one of vgs and gm_id}
+} -returnCodes error -result {give exactly one of vgs, gm_id and id_w}
 
 test gmid-3.13 {a lookup with a value that is not a number is refused} -body {
     ravgm::lookup [ravgm::table sky130 nfet_01v8 tt [smallTable plain]] all l 1u vgs 0.1
@@ -291,6 +338,20 @@ test gmid-3.21 {a table that holds NaN is refused} -body {
 test gmid-3.22 {a table with a row given twice names the grid point} -body {
     ravgm::table sky130 nfet_01v8 tt [smallTable twice {apply {{lines} {linsert $lines 7 [lindex $lines 6]}}}]
 } -returnCodes error -match glob -result {*is not a full grid: L = 0.5 um, VDS = 0.45 V, VSB = 0 V has 6 VGS points where the table has 5}
+
+test gmid-3.23 {a lookup with two or three of VGS, gm/ID and ID/W is refused} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    lmap known {{vgs 0.1 id_w 10.1} {gm_id 20 id_w 10.1} {vgs 0.1 gm_id 20 id_w 10.1}} {
+        list [catch {ravgm::lookup $table all l 1 {*}$known} message] $message
+    }
+} -result [lrepeat 3 {1 {give exactly one of vgs, gm_id and id_w}}]
+
+test gmid-3.24 {a lookup at a garbled ID/W is refused} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
+    lmap value {10..2 10.2uA NaN {}} {
+        list [catch {ravgm::lookup $table all l 1 id_w $value} message] $message
+    }
+} -result {{1 {id_w = '10..2' is not a number}} {1 {id_w = '10.2uA' is not a number}} {1 {id_w = 'NaN' is not a number}} {1 {id_w = '' is not a number}}}
 
 # Fingers
 test gmid-4.1 {a single 100 um finger on SG13G2 is refused (R5)} -body {
@@ -428,9 +489,10 @@ foreach kit [ravgm::kit::names] {
 # the kit's finger width) or as one finger like the sweep's, biased at the
 # table's VGS for a gm/ID, at half the nominal supply and the given VSB. The
 # deck reads the drain current from the drain source, gm from a 2 mV step of
-# the gate, gds from a 20 mV step of the drain, and the capacitances from the
-# currents at 1 MHz with an ac source on the gate, the drain or the source in
-# turn. None of these comes from the model's own operating-point figures.
+# the gate, gds from a 20 mV step of the drain, gmbs from a 5 mV step of the
+# body away from the source, and the capacitances from the currents at 1 MHz
+# with an ac source on the gate, the drain or the source in turn. None of
+# these comes from the model's own operating-point figures.
 set written {
     sky130 {x<n> <d> <g> <s> <b> sky130_fd_pr__<device> w=<w> l=<l> nf=<nf>}
     sg13g2 {x<n> <d> <g> <s> <b> <device> w=<w>u l=<l>u ng=<nf>}
@@ -454,7 +516,7 @@ proc freshPoints {kit points corner} {
         set gate [expr {$source + $sense * $vgs}]
         set drain [expr {$source + $sense * $supply / 2}]
         set body [expr {$source - $sense * $vsb}]
-        lappend sources $number $gate $drain $sense
+        lappend sources $number $gate $drain $body $sense
         foreach {name value} [list s $source g $gate d $drain b $body] {
             lappend lines "v$name$number $name$number 0 dc $value ac 0"
         }
@@ -469,29 +531,30 @@ proc freshPoints {kit points corner} {
             <b> b$number <device> $device <model> $model <w> $width <l> $l <nf> $fingers] $form]
     }
 
-    # Three operating points, then the ac currents
+    # Four operating points, then the ac currents
     lappend lines ".control"
-    foreach {step gateStep drainStep} {0 0 0 1 0.002 0 2 0 0.02} {
-        foreach {number gate drain sense} $sources {
+    foreach {step gateStep drainStep bodyStep} {0 0 0 0 1 0.002 0 0 2 0 0.02 0 3 0 0 0.005} {
+        foreach {number gate drain body sense} $sources {
             lappend lines "alter vg$number dc = [expr {$gate + $sense * $gateStep}]" \
-                "alter vd$number dc = [expr {$drain + $sense * $drainStep}]"
+                "alter vd$number dc = [expr {$drain + $sense * $drainStep}]" \
+                "alter vb$number dc = [expr {$body - $sense * $bodyStep}]"
         }
         lappend lines "op"
-        foreach {number gate drain sense} $sources {
+        foreach {number gate drain body sense} $sources {
             lappend lines "let id${number}_$step = abs(i(vd$number))" "print id${number}_$step"
         }
     }
-    foreach {number gate drain sense} $sources {
-        lappend lines "alter vg$number dc = $gate" "alter vd$number dc = $drain"
+    foreach {number gate drain body sense} $sources {
+        lappend lines "alter vg$number dc = $gate" "alter vd$number dc = $drain" "alter vb$number dc = $body"
     }
     set omega "(2 * pi * 1e6)"
-    foreach {driven readings} [list g {cgg "-imag(i(vg<n>))"} d {cgd "imag(i(vg<n>))" cdd "-imag(i(vd<n>))"} \
-            s {cgs "imag(i(vg<n>))"}] {
-        foreach {number gate drain sense} $sources {
+    foreach {driven readings} [list g {cgg "-imag(i(vg<n>))" cdg "-imag(i(vd<n>))"} \
+            d {cgd "imag(i(vg<n>))" cdd "-imag(i(vd<n>))"} s {cgs "imag(i(vg<n>))" csb "imag(i(vb<n>))"}] {
+        foreach {number gate drain body sense} $sources {
             lappend lines "alter v$driven$number acmag = 1"
         }
         lappend lines "ac lin 1 1e6 1e6"
-        foreach {number gate drain sense} $sources {
+        foreach {number gate drain body sense} $sources {
             lappend lines "alter v$driven$number acmag = 0"
             foreach {name reading} $readings {
                 lappend lines "let $name$number = [string map [list <n> $number] $reading] / $omega" "print $name$number"
@@ -510,6 +573,10 @@ proc freshPoints {kit points corner} {
             dict set found $number $name$step $value
         }
     }
+    # Form the figures of each point
+    # The drain's ac current from the gate is the whole of dQd/dVg, of which the
+    # two-terminal Cgd is one part and the kit's entry dg the rest, so Cgd is
+    # added back to it.
     set figures {}
     set number 0
     foreach {device l gmid width fingers vsb} $points {
@@ -523,7 +590,10 @@ proc freshPoints {kit points corner} {
             cgg_w [expr {[dict get $reading cgg] * 1e15 / $width}] \
             cgs_w [expr {[dict get $reading cgs] * 1e15 / $width}] \
             cgd_w [expr {[dict get $reading cgd] * 1e15 / $width}] \
-            cdd_w [expr {[dict get $reading cdd] * 1e15 / $width}]]
+            cdd_w [expr {[dict get $reading cdd] * 1e15 / $width}] \
+            gmbs_id [expr {($current - [dict get $reading id_3]) / 0.005 / (([dict get $reading id_3] + $current) / 2)}] \
+            csb_w [expr {[dict get $reading csb] * 1e15 / $width}] \
+            cdg_w [expr {([dict get $reading cdg] + [dict get $reading cgd]) * 1e15 / $width}]]
     }
     return $figures
 }
@@ -579,12 +649,12 @@ test gmid-8.4 {the same comparison tells a single 100 um finger on SG13G2 from t
         [freshCompare sg13g2 {sg13_lv_pmos 1 15 100 1 0} {id_w gm_id} 0.05]
 } -result 1
 
-test gmid-8.5 {tables give ID/W and gm/ID at the largest VSB of every device within 5 percent} -body {
+test gmid-8.5 {tables give ID/W, gm/ID and gmbs/ID at the largest VSB of every device within 5 percent} -body {
     set problems {}
     foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_lv_nmos sg13_lv_pmos}} {
         set vsb [lindex [dict get [ravgm::kit::load $kit] vsb] end]
         set points [concat {*}[lmap device $devices {list $device 1 12 40 8 $vsb}]]
-        lappend problems [freshCompare $kit $points {id_w gm_id} 0.05]
+        lappend problems [freshCompare $kit $points {id_w gm_id gmbs_id} 0.05]
     }
     string trim [join $problems \n]
 } -result ""
@@ -600,14 +670,14 @@ test gmid-8.6 {tables at the slow hot and fast cold corners give ID/W and gm/ID 
     string trim [join $problems \n]
 } -result ""
 
-# gm/gds and the capacitances of one finger against a second simulation
+# gm/gds, gmbs/ID and the capacitances of one finger against a second simulation
 foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_lv_nmos sg13_lv_pmos}} {
-    test gmid-9.$kit "$kit tables give gm/gds and every capacitance of one finger within 10 percent" -body {
+    test gmid-9.$kit "$kit tables give gm/gds, gmbs/ID and every capacitance of one finger within 10 percent" -body {
         set points {}
         foreach device $devices {
             lappend points $device 1 15 5 1 0 $device 0.5 8 5 1 0
         }
-        freshCompare $kit $points {gm_gds cgg_w cgs_w cgd_w cdd_w} 0.1
+        freshCompare $kit $points {gm_gds gmbs_id cgg_w cgs_w cgd_w cdd_w csb_w cdg_w} 0.1
     } -result ""
 }
 
@@ -665,7 +735,7 @@ test gmid-11.2 {ravgm lookup prints every quantity at a gm/ID} -body {
     set output [exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
         --l 1 --vds 0.45 --gm_id 21 --tables [smallTable plain]]
     list [llength [split $output \n]] [regexp -line {^vgs = 0.25$} $output]
-} -result {11 1}
+} -result {14 1}
 
 test gmid-11.3 {ravgm stops with a message and exit code 1 on the kit nokit} -body {
     list [catch {exec tclsh $root/bin/ravgm sweep --kit nokit 2>@1} message] [lindex [split $message \n] 0]
@@ -675,5 +745,79 @@ test gmid-11.4 {ravgm lookup stops on a point outside the table} -body {
     list [catch {exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
         --l 3 --vgs 0.1 --tables [smallTable plain] 2>@1} message] [lindex [split $message \n] 0]
 } -result {1 {ravgm lookup: L = 3 um is outside the table's range of 0.5 to 2 um}}
+
+test gmid-11.5 {ravgm lookup takes --id_w} -body {
+    exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
+        --l 1 --id_w 10.25 --quantity vgs --tables [smallTable plain]
+} -result [format "vgs = %.5g" $crossing]
+
+# ID/W lookups on the committed tables
+# The VGS lookup takes ID/W along a straight line, while the ID/W lookup takes
+# it on the logarithm, so a round trip in weak inversion parts by up to about
+# 2 mV between grid points. The round trip is held at gm/ID of 10 /V and below.
+foreach kit [ravgm::kit::names] {
+    foreach device [ravgm::kit::devices $kit] {
+        test gmid-12.$device "VGS of $device comes back within 1 mV through ID/W at L = 1 um" -body {
+            set table [ravgm::table $kit $device tt]
+            set problems {}
+            foreach gmid {10 8 5} {
+                set vgs [ravgm::lookup $table vgs l 1 gm_id $gmid]
+                set density [ravgm::lookup $table id_w l 1 vgs $vgs]
+                set back [ravgm::lookup $table vgs l 1 id_w $density]
+                puts [format "%s: VGS %.4f V, ID/W %.4g uA/um, VGS back %.4f V" $device $vgs $density $back]
+                if {abs($back - $vgs) > 1e-3} {
+                    lappend problems [format "VGS %.4f V came back as %.4f V" $vgs $back]
+                }
+            }
+            join $problems \n
+        } -result ""
+    }
+}
+
+# Interpolate two rows on the logarithm of ID/W by hand
+proc logBlend {first second target} {
+    set fraction [expr {log($target / [lindex $first 2]) / log([lindex $second 2] / [lindex $first 2])}]
+    return [lmap a $first b $second {expr {$a + ($b - $a) * $fraction}}]
+}
+
+test gmid-12.hand {an ID/W lookup in weak inversion equals a blend of two rows on the logarithm} -body {
+    set table [ravgm::table sky130 nfet_01v8 tt]
+    set data $ravgm::gmid::tables($table)
+    set axes [dict get $data axes]
+    set key [list [lsearch -real [dict get $axes l] 1] [lsearch -real [dict get $axes vds] 0.9] 0]
+    set rows [dict get $data blocks $key]
+    set index [lsearch -index 2 -real -bisect $rows 0.01]
+    lassign [logBlend [lindex $rows $index] [lindex $rows $index+1] 0.01] vgs gmid
+    lassign [lindex $rows $index] vgs1 gmid1 idw1
+    lassign [lindex $rows $index+1] vgs2 gmid2 idw2
+    set straight [expr {$vgs1 + ($vgs2 - $vgs1) * (0.01 - $idw1) / ($idw2 - $idw1)}]
+    set answer [ravgm::lookup $table all l 1 vds 0.9 id_w 0.01]
+    puts [format "nfet_01v8 at 0.01 uA/um: VGS %.5f V by hand on the logarithm, %.5f V on a straight line, %.5f V looked up" \
+        $vgs $straight [dict get $answer vgs]]
+    list [near [dict get $answer vgs] $vgs] [near [dict get $answer gm_id] $gmid] [near [dict get $answer id_w] 0.01] \
+        [expr {abs($straight - $vgs) > 1e-3}]
+} -result {ok ok ok 1}
+
+# Between lengths the ID/W lookup and the gm/ID lookup take different paths
+# through the same rows, so each is held against the other.
+test gmid-12.between {an ID/W lookup between lengths agrees with the gm/ID lookup it came from} -body {
+    set problems {}
+    foreach kit [ravgm::kit::names] {
+        foreach device [ravgm::kit::devices $kit] {
+            set table [ravgm::table $kit $device tt]
+            foreach l {0.6 1.25 3 6} {
+                set forward [ravgm::lookup $table all l $l gm_id 12]
+                set back [ravgm::lookup $table all l $l id_w [dict get $forward id_w]]
+                set line [format "%s at L %g um: gm/ID 12 /V at VGS %.4f V, back through ID/W %.4g uA/um gm/ID %.3f /V at VGS %.4f V" \
+                    $device $l [dict get $forward vgs] [dict get $forward id_w] [dict get $back gm_id] [dict get $back vgs]]
+                puts $line
+                if {![within [dict get $back gm_id] 12 0.02] || abs([dict get $back vgs] - [dict get $forward vgs]) > 2e-3} {
+                    lappend problems $line
+                }
+            }
+        }
+    }
+    join $problems \n
+} -result ""
 
 cleanupTests

@@ -1,9 +1,9 @@
 # gm/ID table lookup
 
 namespace eval ravgm::gmid {
-    variable values {vgs gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth}
-    variable names {l L vds VDS vsb VSB vgs VGS gm_id gm/ID}
-    variable units {l um vds V vsb V vgs V gm_id 1/V}
+    variable values {vgs gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w cdg_w}
+    variable names {l L vds VDS vsb VSB vgs VGS gm_id gm/ID id_w ID/W}
+    variable units {l um vds V vsb V vgs V gm_id 1/V id_w uA/um}
 
     # Powers of L that make a column nearly flat in L at a fixed gm/ID
     # ID/W goes as 1/L and fT as 1/L^2, so ID/W times L and fT times L^2 are
@@ -188,9 +188,20 @@ proc ravgm::gmid::Across {rows lengths length fraction} {
 }
 
 # Interpolate one block at a VGS
+# ID/W is blended on its logarithm, because ID grows exponentially with VGS in
+# weak inversion, and a straight line between grid points overstates it by
+# up to 2 percent. A lookup by VGS then agrees with one by ID/W.
 proc ravgm::gmid::AtVgs {rows vgs axis} {
     lassign [Bracket $axis $vgs vgs] lower upper fraction
-    return [Blend [lindex $rows $lower] [lindex $rows $upper] $fraction]
+    set first [lindex $rows $lower]
+    set second [lindex $rows $upper]
+    set row [Blend $first $second $fraction]
+    set a [lindex $first 2]
+    set b [lindex $second 2]
+    if {$fraction > 0 && $a > 0 && $b > 0} {
+        lset row 2 [expr {exp(log($a) + (log($b) - log($a)) * $fraction)}]
+    }
+    return $row
 }
 
 # Interpolate one block at a gm/ID
@@ -220,9 +231,48 @@ proc ravgm::gmid::AtGmid {rows target where} {
     return [list [Blend [lindex $rows $index] [lindex $rows $index+1] $fraction] [expr {$index >= $top}]]
 }
 
+# Interpolate one block at an ID/W
+# Only the rising run that ends at the top of the sweep is searched, so that a
+# leakage current that fell at the lowest VGS could not give a second
+# crossing. The fraction is taken on the logarithm of ID/W, because a straight
+# line between 25 mV points would put VGS off by several mV in weak inversion.
+# The given value is that at the lookup's own length, from which the block's
+# target was scaled.
+proc ravgm::gmid::AtIdw {rows target given where} {
+    set column [lmap row $rows {lindex $row 2}]
+    set last [expr {[llength $column] - 1}]
+    set bottom $last
+    while {$bottom > 0 && [lindex $column $bottom-1] <= [lindex $column $bottom]} {
+        incr bottom -1
+    }
+    set least [lindex $column $bottom]
+    set most [lindex $column $last]
+    if {$target > $most * (1 + 1e-9) || $target < $least * (1 - 1e-9)} {
+        set text [format "ID/W = %g uA/um" $target]
+        if {abs($target - $given) > 1e-9 * abs($given)} {
+            append text [format " (%g uA/um scaled by L)" $given]
+        }
+        error [format "%s is outside the table's range of %g to %g uA/um at %s" $text $least $most $where]
+    }
+    set target [expr {min(max($target, $least), $most)}]
+
+    # Bracket the target on the rising run
+    for {set index [expr {min($bottom, $last - 1)}]} {$index < $last - 1} {incr index} {
+        if {[lindex $column $index+1] >= $target} break
+    }
+    set lower [lindex $column $index]
+    set upper [lindex $column $index+1]
+    set fraction [expr {$upper == $lower ? 0.0 : log($target / $lower) / log($upper / double($lower))}]
+
+    # Put back the target, which a straight blend of ID/W would miss
+    return [lreplace [Blend [lindex $rows $index] [lindex $rows $index+1] $fraction] 2 2 $target]
+}
+
 # Look up a quantity, or all of them as a dict
-# Known values are given by name: l, vds and vsb, and either gm_id or vgs.
-# VDS defaults to half the kit's nominal supply and VSB to 0.
+# Known values are given by name: l, vds and vsb, and exactly one of vgs,
+# gm_id and id_w. VDS defaults to half the kit's nominal supply and VSB to 0.
+# An ID/W is held times L across lengths, as the blend assumes, so each of the
+# two lengths around an L off the grid is read at its own ID/W.
 proc ravgm::lookup {table quantity args} {
     variable gmid::values
     if {![info exists gmid::tables($table)]} {
@@ -234,8 +284,8 @@ proc ravgm::lookup {table quantity args} {
     }
     set known [dict create vds [expr {[dict get $data supply] / 2.0}] vsb 0.0]
     foreach {name value} $args {
-        if {$name ni {l vds vsb vgs gm_id}} {
-            error "unknown name '$name'; the known values are l, vds, vsb and gm_id or vgs"
+        if {$name ni {l vds vsb vgs gm_id id_w}} {
+            error "unknown name '$name'; the known values are l, vds, vsb and one of vgs, gm_id and id_w"
         }
         if {![gmid::Number $value]} {
             error "$name = '$value' is not a number"
@@ -245,8 +295,12 @@ proc ravgm::lookup {table quantity args} {
     if {![dict exists $known l]} {
         error "no length given: name l in um"
     }
-    if {[dict exists $known vgs] == [dict exists $known gm_id]} {
-        error "give exactly one of vgs and gm_id"
+    set given [lmap name {vgs gm_id id_w} {
+        if {![dict exists $known $name]} continue
+        set name
+    }]
+    if {[llength $given] != 1} {
+        error "give exactly one of vgs, gm_id and id_w"
     }
     if {$quantity ne "all" && $quantity ni $values} {
         error "unknown quantity '$quantity'; the table holds [join $values {, }]"
@@ -268,8 +322,14 @@ proc ravgm::lookup {table quantity args} {
                     lappend rows [gmid::AtVgs $block [dict get $known vgs] [dict get $axes vgs]]
                     continue
                 }
+                set length [lindex [dict get $axes l] $l]
                 set where [format "L = %g um, VDS = %g V, VSB = %g V" \
-                    [lindex [dict get $axes l] $l] [lindex [dict get $axes vds] $vds] [lindex [dict get $axes vsb] $vsb]]
+                    $length [lindex [dict get $axes vds] $vds] [lindex [dict get $axes vsb] $vsb]]
+                if {[dict exists $known id_w]} {
+                    set density [dict get $known id_w]
+                    lappend rows [gmid::AtIdw $block [expr {$density * [dict get $known l] / $length}] $density $where]
+                    continue
+                }
                 lassign [gmid::AtGmid $block [dict get $known gm_id] $where] row branch
                 lappend rows $row
                 dict set branches $branch $where

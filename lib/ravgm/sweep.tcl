@@ -2,9 +2,9 @@
 
 namespace eval ravgm::sweep {
     variable ngspice ngspice
-    variable columns {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth}
+    variable columns {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w cdg_w}
     variable units {l um vgs V vds V vsb V gm_id 1/V id_w uA/um gm_gds V/V ft GHz
-        cgg_w fF/um cgs_w fF/um cgd_w fF/um cdd_w fF/um vdsat V vth V}
+        cgg_w fF/um cgs_w fF/um cgd_w fF/um cdd_w fF/um vdsat V vth V gmbs_id 1/V csb_w fF/um cdg_w fF/um}
 }
 
 # Name the table of a device at a corner
@@ -282,6 +282,7 @@ proc ravgm::sweep::Rows {kit device folder} {
 }
 
 # Work out one row of the table from the device's quantities
+# cdg may be zero or negative, so only id, gds and cgg are held non-zero.
 proc ravgm::sweep::Row {length vgs vds vsb value width where} {
     set id [expr {abs([dict get $value id])}]
     foreach quantity {id gds cgg} {
@@ -301,7 +302,10 @@ proc ravgm::sweep::Row {length vgs vds vsb value width where} {
         [expr {[dict get $value cgd] * 1e15 / $width}] \
         [expr {[dict get $value cdd] * 1e15 / $width}] \
         [dict get $value vdsat] \
-        [dict get $value vth]] {
+        [dict get $value vth] \
+        [expr {[dict get $value gmbs] / $id}] \
+        [expr {[dict get $value csb] * 1e15 / $width}] \
+        [expr {[dict get $value cdg] * 1e15 / $width}]] {
         lappend row [format %.4g $figure]
     }
     return $row
