@@ -3,7 +3,7 @@
 TOOLS := ngspice magic netgen klayout xschem signoff tclsh
 KIT ?= sky130
 
-.PHONY: all tools gds signoff test tables gmid-rebuild clean
+.PHONY: all tools gds signoff test tables mismatch gmid-rebuild clean
 
 all: signoff
 
@@ -35,6 +35,14 @@ $(foreach kit,$(GMID_KITS),\
 
 tables: $(GMID_TABLES)
 	@test -n "$(GMID_TABLES)" || { echo "no gm/ID table is listed: bin/ravgm kit failed" >&2; exit 1; }
+
+# Mismatch data
+MISMATCH_SOURCES := bin/ravgm lib/ravgm/kit.tcl lib/ravgm/sweep.tcl lib/ravgm/mismatch.tcl
+
+data/mismatch/%.tsv: kits/%.tcl $(MISMATCH_SOURCES)
+	tclsh bin/ravgm sweep --kit $* --mismatch
+
+mismatch: $(foreach kit,$(GMID_KITS),data/mismatch/$(kit).tsv)
 
 # Rebuild the tables beside the committed ones, for sign-off's rebuilt check
 gmid-rebuild:

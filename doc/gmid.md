@@ -37,8 +37,11 @@ The supply of a corner is recorded in the table's header. It does not change the
 | cdd_w | fF/um | drain capacitance, intrinsic, gate-drain overlap and drain junction |
 | vdsat | V | the model's saturation voltage (vdsat of BSIM4, vdss of PSP) |
 | vth | V | the model's threshold voltage |
+| gmbs_id | 1/V | body transconductance over the drain current, gmbs / ID |
+| csb_w | fF/um | source-bulk capacitance, intrinsic and source junction |
+| cdg_w | fF/um | transcapacitance from the gate voltage into the drain, beyond Cgd |
 
-The kit file states how each capacitance is formed from the model's operating-point figures, because BSIM4 (SKY130) and PSP (SG13G2) report them with different signs and split the overlap terms differently.
+The kit file states how each capacitance is formed from the model's operating-point figures, because BSIM4 (SKY130) and PSP (SG13G2) report them with different signs and split the overlap terms differently. gmbs_id, csb_w and cdg_w are formed from the same sums as the kit's `opmodel` and `optrans` entries (`gmbs`, `csb` and `dg`), so the tables give the sizer's nodal model the figures that `ravgm opmodel` reads from a netlist. Cdg/W is the part of the drain's dQd/dVg that the two-terminal Cgd leaves out. It is negative wherever the device conducts. In saturation it grows with L and exceeds Cgd/W (at gm/ID = 10 /V and L = 1 um it is 7 times Cgd/W on nfet_01v8 and 4 times on sg13_lv_nmos).
 
 ## Making the tables
 
@@ -59,21 +62,23 @@ In Tcl, inside tclsh, xschem or Magic:
     set nfet [ravgm::table sky130 nfet_01v8 tt]
     ravgm::lookup $nfet id_w l 1 gm_id 15
 
-The answer is 1.549 uA/um. The known values are given by name: `l` in um, `vds` and `vsb` in V, and either `gm_id` or `vgs`. VDS defaults to half the kit's nominal supply and VSB to 0. The quantity `all` returns a dict of every column and the VGS of the point. From the shell:
+The answer is 1.549 uA/um. The known values are given by name: `l` in um, `vds` and `vsb` in V, and exactly one of `vgs`, `gm_id` and `id_w` (in uA/um). VDS defaults to half the kit's nominal supply and VSB to 0. The quantity `all` returns a dict of every column and the VGS of the point. From the shell:
 
     bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt --l 1 --gm_id 15
 
-prints each quantity as `name = number`.
+prints each quantity as `name = number`. `--vgs` and `--id_w` take the place of `--gm_id` in the same way.
 
 Between grid points the lookup interpolates along VDS, VSB and VGS in straight lines. Across lengths it blends ID/W times L and fT times L squared, which are nearly flat in L at a fixed gm/ID, and the other columns as they are. A point outside the table is an error that names the axis and its range. Nothing is extrapolated.
 
 A gm/ID lookup takes the crossing nearest strong inversion, because gm/ID falls again in deep weak inversion. The SKY130 PMOS curves also have a second hump in moderate inversion (pfet_01v8 at L = 1 um, VDS = 0.2 V and ff_cold_high dips to 20.8 /V and rises to 21.4 /V before it falls for good). Below the hump's top you get the point after the hump. Above it you get the only crossing, before the hump. Where the grid points around your point fall on different sides of a hump, the lookup refuses to blend them, and you should move L, VDS or VSB onto the grid or choose another gm/ID.
 
+ID/W rises with VGS along every curve of the tables, even in the leakage where gm/ID turns negative. An ID/W lookup interpolates VGS on the logarithm of ID/W, because ID grows exponentially with VGS in weak inversion and a straight line would put VGS off by up to several mV between 25 mV grid points. Between lengths it holds ID/W times L, as the blend assumes, so each of the two lengths is read at its own ID/W and the answer returns the ID/W you gave. Note that a VGS lookup still interpolates ID/W along a straight line. A round trip from VGS through ID/W and back therefore agrees within 1 mV at gm/ID of 10 /V and below, and can be off by about 2 mV in weak inversion.
+
 The lookup refuses a table whose finger width is not the kit's, and the kit refuses a finger wider than 10 um on SG13G2, whose models are not width-scalable beyond that and give no warning.
 
 ## Accuracy
 
-The figures below were printed by `tclsh tests/gmid.test` on commit 4d18f07. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain and the capacitances from ac currents at 1 MHz. A difference is the fresh value over the table's, less one.
+The figures below were printed by `tclsh tests/gmid.test`, on commit 4d18f07 except for the rows of gmbs/ID, Csb and Cdg, which came with those columns. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain, gmbs from a 5 mV step of the body away from the source and the capacitances from ac currents at 1 MHz. Cdg is the drain's ac current with the gate driven, plus Cgd. A difference is the fresh value over the table's, less one.
 
 | comparison | worst difference |
 | --- | --- |
@@ -81,6 +86,8 @@ The figures below were printed by `tclsh tests/gmid.test` on commit 4d18f07. Eac
 | gm/ID of the same devices (R5) | 1.3 % (nfet_01v8, L = 0.5 um) |
 | gm/gds of one finger at a table length | 2.3 % |
 | Cgg, Cgs, Cgd and Cdd of one finger at a table length | 1.7 % (Cgd of pfet_01v8_lvt, 0.02 fF/um) |
+| gmbs/ID of one finger at a table length, and of 8 fingers at the largest VSB | 0.9 % (pfet_01v8, L = 0.5 um) |
+| Csb and Cdg of one finger at a table length | 1.4 % (Cdg of sg13_lv_nmos, L = 0.5 um) |
 | ID/W between lengths (0.6, 1.25, 3 and 6 um) | 8.8 % (pfet_01v8_lvt, 0.6 um, the table reads high) |
 | Cgg/W between lengths | 1.6 % |
 | gm/gds between lengths, printed and not held | 17 % (nfet_01v8, 0.6 um, the table reads low) |
@@ -91,9 +98,26 @@ A single 100 um finger of sg13_lv_pmos at the bias of gm/ID = 15 /V carries 0.00
 
 In weak inversion the model's gm/ID lies within 0.1 % of the slope of ln(ID/W) in the same table at L = 1 um, which holds gm against the current. The slope gives n of 1.48 on nfet_01v8, 1.79 on pfet_01v8, 1.69 on pfet_01v8_lvt and 1.23 on sg13_lv_nmos and sg13_lv_pmos, all between 1 and 2 as they must be. fT equals gm / (2 pi Cgg) formed from the same row, gm/ID at VGS = VTH lies between 0.4 and 0.9 of its weak-inversion peak, and VDSsat at gm/ID = 5 /V lies between 0.5 and 1.25 times 2 / (gm/ID), on every device at tt.
 
+## Mismatch
+
+The sizer predicts the OTA's input offset from the threshold mismatch of its input pair and stage 1 mirror. One device has sigma(VT) = AVT / sqrt(W L), so the difference of a matched pair has a sigma of sqrt(2) AVT / sqrt(W L). ravgm measures AVT for each device from the kit's own mismatch models and keeps the result in data/mismatch/KIT.tsv. You remake a file with `bin/ravgm sweep --kit sky130 --mismatch`, or both with `make mismatch`.
+
+Each device is measured in one deck of 30 pairs of identical diodes at corner tt and 27 C. Every device is one 5 um finger at L = 2 um, and both devices of a pair carry the same current, chosen for a gm/ID near 10 /V. The mismatch models draw a new sample for every instance from the seed that `.option seed` sets, so one deck at a fixed seed gives all 30 samples, and a rebuild with the same ngspice reproduces the file exactly. AVT is the sample sigma of dVGS (with n - 1), divided by sqrt(2) and multiplied by sqrt(W L). The committed files give these figures.
+
+| kit | device | ID (uA) | seed | AVT (mV um) | the kit's own constant (mV um) |
+| --- | --- | --- | --- | --- | --- |
+| sky130 | nfet_01v8 | 12 | 1 | 3.45 | 3.36 |
+| sky130 | pfet_01v8 | 3 | 2 | 5.51 | 5.86 |
+| sky130 | pfet_01v8_lvt | 1.6 | 3 | 9.53 | 10.89 |
+| sg13g2 | sg13_lv_nmos | 14 | 1 | 4.47 | 3.9 |
+| sg13g2 | sg13_lv_pmos | 3.5 | 2 | 2.17 | 2.2 |
+
+Note that 30 samples estimate sigma only to about 13 percent. dVGS of a diode pair also carries the current-factor mismatch divided by gm/ID, which adds about 0.5 mV um in quadrature for sg13_lv_nmos. In Tcl, `ravgm::mismatch::avt sky130 nfet_01v8` returns AVT in V um, and `ravgm::mismatch::entry` the whole entry with W, L, sigma and the samples.
+
 ## What the tables leave out
 
-- Cdd/W holds the drain junction of one finger with diffusion of its own. A device of several fingers shares drains between them and has less, so the sizer must add the junction of the drawn geometry itself.
+- Cdd/W and Csb/W hold the drain and source junctions of one finger with diffusion of its own. A device of several fingers shares drains and sources between them and has less, so the sizer must add the junctions of the drawn geometry itself.
 - VDS has four points, so gm/gds between 0.9 and 2.0 V on SKY130 is a straight line.
 - BSIM4 reads a VDSsat of about 45 mV in weak inversion, below the 4 UT (about 100 mV) that a weak-inversion device needs to saturate. A headroom rule built on the table's VDSsat must allow for that.
-- Some rows hold small negative values, as the models give them. Cgd of pfet_01v8 at L = 0.15 um is slightly negative in saturation at several corners (down to -0.035 fF/um at ff_hot_high). gm/ID of sg13_lv_pmos, and of sg13_lv_nmos at ss_cold_low, turns negative at VGS of 0.15 V and below, where the current is a leakage current.
+- Some rows hold small negative values, as the models give them. Cgd of pfet_01v8 at L = 0.15 um is slightly negative in saturation at several corners (down to -0.035 fF/um at ff_hot_high). gm/ID of sg13_lv_pmos, and of sg13_lv_nmos at ss_cold_low, turns negative at VGS of 0.15 V and below, where the current is a leakage current. gmbs/ID turns negative in the same region, and Cdg/W slightly positive (below 0.001 fF/um).
+- Csb/W of pfet_01v8_lvt is negative in triode at L of 0.7 um and above (down to -3.9 fF/um at L = 8 um, VGS = 2 V, VDS = 0.2 V and fs), and that of nfet_01v8 at L = 0.5 um is slightly negative at VGS above 1.6 V and VDS = 0.2 V (down to -0.05 fF/um at sf). BSIM4 gives the bulk charge that way, and the ac current of the bulk has the same sign. Csb/W is positive wherever a device is in saturation.
