@@ -30,8 +30,14 @@ until it is.
        held by the rows fb_tail_headroom, fb_pair_headroom, tail1_headroom and
        pair1_headroom of ``signoff/ota_sky130.toml`` at every process corner
        and at -40 C and 125 C with 1.62 V and 1.98 V, after extraction. The
-       crossing run in ``doc/crossings.md``. The sizer's own check is not
-       written yet (ravgm:size:headroom).
+       crossing run in ``doc/crossings.md``. ``ravgm size`` holds every
+       device that is not diode-connected, and Mo3, to VDSsat plus 50 mV at
+       every sign-off corner and at ss and ff at -40 C and 125 C with both
+       supplies, from the tables of each (``tests/size.test`` size-1.2 just
+       past the limit on each side, size-1.3 the worst point in both orders).
+       Its operating points of the SKY130 schematic agree with the op
+       bench's fb_tail_mv, tail1_mv, pair1_mv and fb_pair_mv within 20 mV
+       at tt, ss_hot_low, ff_cold_high and six crossings (size-6.1).
    * - R2
      - The paper's P2, Z and slew rate miss a clean design by more than the
        agreement band, so the planted GBW fault has no passing baseline.
@@ -74,7 +80,12 @@ until it is.
        orders (nodal-6.1 to nodal-6.3); the 17 robustness cases
        (nodal-9.1 to nodal-9.3). The SKY130 schematic fails the robustness
        phase margin at tt and ff_cold_high and the robustness damping at
-       every corner that was run (``doc/model.md``).
+       every corner that was run (``doc/model.md``). ``ravgm size`` judges
+       every candidate by these rules at every sign-off corner with the
+       wiring allowance and refuses both kits: no candidate of its search,
+       and none of the attempts of ``doc/size_study.tcl`` up to 521 uA,
+       meets both the robust_pm and the robust_damping cases
+       (``doc/ota_sky130.md``, Sizing with ravgm size).
    * - R4
      - The output stage is class A, so it slews at its quiescent range into
        CL plus Cc, not at I5 / Cc.
@@ -83,7 +94,10 @@ until it is.
        output mirror ratio.
      - Stretch rows slew_rise and slew_fall after extraction, with the
        prediction beside them in ``doc/ota_sky130.md``. Both stay unmet inside
-       300 uA.
+       300 uA. ``tests/paper.test`` paper-1.5 gives each edge its own side's
+       ratio. ``ravgm size`` searches the feedback tail current and lists,
+       for every candidate, the slowest predicted edge beside the worst
+       supply current (``designs/ota/sky130/sizing.md``, Candidates).
    * - R5
      - The IHP models do not scale past about 10 um per finger, and ngspice
        gives no warning.
@@ -108,6 +122,12 @@ until it is.
      - Stage 1 carries the gain with L = 2 um devices, and the output mirrors
        give the feedback stage a gain of about 50.
      - Row dc_gain at ss_hot_low after extraction (``doc/ota_sky130.md``).
+       ``ravgm size`` refuses A1 A2 (1 + A3) Af under 90 dB at ss_hot_low,
+       naming the shortfall and the shares of M2 and Mo2 in the output
+       conductances (``tests/size.test`` size-1.7, just past the limit), and
+       reports every stage gain at every sign-off corner. Its A0, A2 and A3
+       of the SKY130 schematic agree with the ac and op benches within
+       1.5 dB and 5 percent at tt, ss_hot_low and ff_cold_high (size-6.2).
    * - R7
      - At 1 nF the phase margin falls far below 45 degrees.
      - medium
@@ -164,8 +184,9 @@ until it is.
        ``tests/gmid.test`` cases gmid-6.sky130 and gmid-6.sg13g2 hold every
        table of each kit committed with its corner's temperature and supply.
        The lookup stops with the table's name when one is missing
-       (gmid-3.7). The sizer's own stop is not written yet
-       (ravgm:size:headroom).
+       (gmid-3.7). ``ravgm size`` loads every table of every point before it
+       sizes, and stops with the missing table's name and writes nothing
+       (``tests/size.test`` size-4.3).
    * - A1
      - On SG13G2, n2 is the drain of the sink Ms and the gate of the feedback
        pair, and the diode M7 moves it by more than the room between the
@@ -174,8 +195,14 @@ until it is.
      - The sizer checks both limits on the same candidate, longer diodes
        narrow n2's spread, and the op bench prints ``sink_mv``, held by a row
        at both temperatures.
-     - The tables of both crossings exist (S4). The sizer's refusal cases are
-       not written yet (ravgm:size:headroom), nor are ``sink_mv`` and its rows.
+     - The tables of both crossings exist (S4). ``ravgm size`` holds the
+       headroom of Ms at ff, 125 C with both supplies (n2_low) and that of
+       Mf5 at ss, -40 C, low supply (n2_high) on the same candidate
+       (``tests/size.test`` size-1.4 and size-1.5, each just past its limit,
+       the worse of two points in both orders, and a failing Mf5 at the high
+       supply left to the headroom rule). The SG13G2 sizing without the
+       cascode fails n2_high (``doc/ota_sg13g2.md``). ``sink_mv`` and its
+       rows are not written yet.
    * - A2
      - A fault in the GBW equation stops the sizer, so the agreement test
        never sees it and never names GBW.
@@ -206,22 +233,36 @@ until it is.
      - The budget uses 7.5 uA per microampere of Mf5, and the sizer takes the
        supply current from the tables at every corner and crossing.
      - Row supply_current of ``signoff/ota_sky130.toml`` after extraction.
-       The sizer's refusal case is not written yet (ravgm:size:headroom), and
-       the SG13G2 block is not built (ota_sg13g2:spec:supply_current).
+       ``ravgm size`` takes the supply current from the tables at every point,
+       every source at its own VDS, and refuses above 300 uA
+       (``tests/size.test`` size-1.6, just past the limit and the worse of two
+       points in both orders). On the SKY130 schematic it agrees with the op
+       bench within 3 percent at nine points (size-6.1). The SG13G2 block is
+       not built (ota_sg13g2:spec:supply_current); its best sizing is over
+       300 uA at ff, 125 C (``doc/ota_sg13g2.md``).
    * - A5
      - On SG13G2 the amplifier as built reaches 78 to 86 dB at ss_hot_low,
        short of 90 dB.
      - high
      - An NMOS cascode Mo2c on the output mirror Mo2 with a stacked bias
        branch.
-     - Not built yet (ota_sg13g2:spec:dc_gain).
+     - ``ravgm size`` without the cascode refuses SG13G2 on dc_gain at
+       ss_hot_low and names the shortfall and the stage that carries it
+       (``doc/ota_sg13g2.md``, ``designs/ota/sg13g2/sizing.md``). The cascode is
+       not built yet, nor is it an option of the sizer (ota_sg13g2:spec:dc_gain).
    * - B1
      - At the high MIM corner no Cc meets both the cc row and the phase margin
        at ff_cold_high on SG13G2.
      - high
      - The Cc window uses each corner's own capacitor corner and the extracted
        wiring.
-     - Not built yet (ota_sg13g2:spec:cc, ota_sg13g2:spec:phase_margin).
+     - ``ravgm size`` reads the drawn Cc at each sign-off corner's capacitor
+       corner, with factors in the kit files that agree with a fresh ngspice
+       run of each kit's MIM capacitor (``tests/size.test`` size-5.2), and
+       refuses a window open by less than 10 percent (size-2.1 to size-2.4).
+       The extracted wiring and the case in which the window closes only when
+       the capacitor corners are counted are not written yet
+       (ota_sg13g2:spec:cc, ota_sg13g2:spec:phase_margin).
    * - B2
      - The local Miller loop keeps no gain margin for layout, and the follower
        oscillates at 50 pF with a little wiring.
@@ -232,8 +273,10 @@ until it is.
      - The nodal model takes a wiring allowance per node and a coupling
        between nodes, which the robustness cases scale with the node
        (``doc/model.md``); A2 and A3 are scaled by the gm of M6 and M8
-       (``tests/nodal.test`` nodal-9.1 and nodal-9.2). The sizer that sets
-       the allowance and the 50 pF rows are not written yet
+       (``tests/nodal.test`` nodal-9.1 and nodal-9.2). ``ravgm size`` adds
+       the allowance of ``designs/ota/spec.tcl`` (41 fF on n2 and n3 and 14 fF
+       between them) before it judges the robustness cases, and picks A2 and
+       A3 inside 3 to 4. The 50 pF rows are not written yet
        (ota_sg13g2:spec:gain_margin, ota_sg13g2:spec:overshoot).
    * - B3
      - The study's sizing uses fingers narrower than 5 um, whose ID/W a 5 um

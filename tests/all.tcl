@@ -58,11 +58,11 @@ foreach file $files {
     }
 
     # take knownBug skips as known misses and every other skip as a failure
-    set misses [expr {[dict exists $skips knownBug] ? [dict get $skips knownBug] : 0}]
-    incr known $misses
-    if {$skip > $misses} {
-        puts "$name skipped [expr {$skip - $misses}] tests for other reasons than knownBug"
-        incr failed [expr {$skip - $misses}]
+    set bugs [expr {[dict exists $skips knownBug] ? [dict get $skips knownBug] : 0}]
+    incr known $bugs
+    if {$skip > $bugs} {
+        puts "$name skipped [expr {$skip - $bugs}] tests for other reasons than knownBug"
+        incr failed [expr {$skip - $bugs}]
     }
 }
 

@@ -13,17 +13,19 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
 
 ## The sizing tool
 
-`bin/ravgm` is plain Tcl 8.6, and its package (lib/ravgm) loads in tclsh, xschem and Magic. So far it sweeps the gm/ID tables of both kits, looks up a point in them, reads the small-signal values of an OTA netlist and judges them with the reference paper's equations and the nodal model:
+`bin/ravgm` is plain Tcl 8.6, and its package (lib/ravgm) loads in tclsh, xschem and Magic. So far it sweeps the gm/ID tables and the mismatch data of both kits, looks up a point in them, sizes the OTA from its specification, reads the small-signal values of an OTA netlist and judges them with the reference paper's equations and the nodal model:
 
     make -j tables                                   # remakes data/gmid/KIT/DEVICE_CORNER.tsv
     bin/ravgm sweep --kit sg13g2 --corner tt          # the tables of one corner
     bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt --l 1 --gm_id 15
+    bin/ravgm sweep --kit sky130 --mismatch            # remakes data/mismatch/sky130.tsv (AVT of each device)
+    bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl   # sizing.tcl and sizing.md in designs/ota/sky130
     bin/ravgm kit --kit sky130                        # devices, corners, supply and finger width
     bin/ravgm opmodel --kit sky130 --netlist designs/ota/sky130/ota.spice \
         --cells designs/ota/sky130/ota_cc.spice --corner tt --out build/ota_tt.tcl
     bin/ravgm analyse build/ota_tt.tcl                 # paper and nodal figures, roots, Routh array, rules
 
-The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup and their accuracy, and doc/model.md the paper's equations, the nodal model, its rules and its accuracy.
+The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup, the mismatch data and their accuracy, doc/model.md the paper's equations, the nodal model, its rules and its accuracy, and doc/size.md the sizer. `ravgm size` exits with 3 when no sizing meets every rule, after it has written its report with each failing rule.
 
 ## Tools
 
@@ -40,7 +42,10 @@ The OTA uses sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__
 | bin, lib/ravgm | the ravgm command and its Tcl package |
 | kits | the data of each kit |
 | data/gmid | the gm/ID tables, made by `make tables` |
-| designs/ota/sky130 | the OTA netlist (ota.spice), the Miller capacitor cell (ota_cc.spice), the first sizing script and the Magic layout script |
+| data/mismatch | the AVT of each device, made by `make mismatch` |
+| designs/ota/spec.tcl | the specification's rows and the fixed choices that `ravgm size` reads |
+| designs/ota/sky130 | the OTA netlist (ota.spice), the Miller capacitor cell (ota_cc.spice), the first sizing script, the Magic layout script and the report of `ravgm size` |
+| designs/ota/sg13g2 | the report of `ravgm size` |
 | designs/ota/benches | the ngspice testbenches that signoff runs |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tcltest suites, their own inputs (tests/cases) and planted faults (tests/faults) |

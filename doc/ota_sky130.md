@@ -103,6 +103,61 @@ The nodal model of ravgm (doc/model.md), built by `ravgm opmodel` from an operat
 
 These are schematic figures, so they lie above the extracted ones of the table at the top. The model needs each device's transcapacitances. With the two-terminal capacitances alone it reads 4.6 degrees too much phase margin at tt. The model also judges the block by the sizer's robustness rules, which it fails in part: 57.96 degrees of phase margin at tt and 56.48 at ff_cold_high with C2 and C3 at 1.3 times and A2 and A3 at 0.7 times, and a damping of the local loop's closed-loop pair of 0.14 to 0.22 with all four at 1.3 times.
 
+## Sizing with ravgm size
+
+`ravgm size --kit sky130 --spec designs/ota/spec.tcl` (doc/size.md) refuses to size this OTA, because no candidate of its search meets the robustness cases of the nodal model at every sign-off corner. The signed-off block does not meet them either. Its report is designs/ota/sky130/sizing.md, from the run on the commit that added this section (291 s on one core).
+
+### The sizer's model of the signed-off schematic
+
+The sizer takes its operating points and small-signal values from the gm/ID tables. Read on the signed-off netlist, without the wiring allowance and with Cc at 1.585 pF and each corner's capacitor corner, they agree with the schematic's op and ac benches. The sizer's figures are from `tclsh doc/size_accuracy.tcl`, the benches' from `signoff sim signoff/ota_sky130.toml op ac --schematic` on commit 8905a9e, whose netlist this commit keeps. Each cell gives the sizer's figure, then the bench's.
+
+| point | supply (uA) | fb_tail (mV) | tail1 (mV) | pair1 (mV) | fb_pair (mV) | A2 | A3 | A0 (dB) | GBW (MHz) | PM (deg) | GM (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 244.8 / 244.3 | 615 / 616 | 291 / 285 | 360 / 365 | 504 / 503 | 3.86 / 3.87 | 4.20 / 4.21 | 101.2 / 100.9 | 8.05 / 8.20 | 67.0 / 67.4 | 11.13 / 10.50 |
+| ss_hot_low | 241.1 / 243.5 | 564 / 567 | 265 / 261 | 335 / 339 | 408 / 405 | 3.95 / 4.00 | 4.28 / 4.36 | 100.1 / 100.5 | 5.60 / 5.72 | 71.1 / 72.2 | 12.37 / 11.80 |
+| ff_cold_high | 252.8 / 248.1 | 714 / 715 | 334 / 328 | 415 / 421 | 560 / 559 | 3.92 / 3.87 | 4.08 / 3.96 | 102.1 / 101.1 | 10.98 / 11.17 | 63.5 / 63.0 | 10.14 / 9.33 |
+| ss, -40 C, 1.62 V | 221.2 / 225.3 | 234 / 233 | 158 / 154 | 209 / 215 | 651 / 652 | | | | | | |
+| ff, 125 C, 1.98 V | 264.9 / 260.4 | 1038 / 1053 | 439 / 436 | 543 / 546 | 324 / 310 | | | | | | |
+
+`tests/size.test` holds these at the three corners and six crossings (size-6.1 and size-6.2). The gain margin reads 0.6 to 0.8 dB high, because the tables hold only the drain's transcapacitance from the gate. The offset estimate is 1.056 mV of sigma with a mean of -0.59 mV, against 1.03 mV of sigma from 30 samples of the offset bench on the same schematic (`signoff sim signoff/ota_sky130.toml offset --schematic --samples 30`), a ratio of 1.03 (size-3.4).
+
+### The sizer's best candidate beside the signed-off block
+
+| | signed-off block | best candidate |
+| --- | --- | --- |
+| input pair M1, M2 | 40/2, 8 fingers | 25/1, 5 fingers |
+| mirror M3, M4 | 10/2, 2 fingers | 20/2, 4 fingers |
+| M6 | 30/0.5, 6 fingers | 25/0.5, 5 fingers |
+| Mf5, feedback tail | 40/2, 8 fingers, 20 uA | 45/2, 9 fingers, 22.5 uA |
+| Mf1, Mf2 | 40/0.5, 8 fingers | 75/0.5, 15 fingers |
+| Mo3, Mo4 | L = 1 um | L = 0.5 um |
+| other devices | | as the signed-off block |
+| Cc | 1.585 pF | 1.626 pF, the top of a window from 1.271 pF |
+| window of Cc | 12.7 percent | 27.9 percent |
+| worst supply current | 265 uA at ff, 125 C, 1.98 V | 298 uA at ff, 125 C, 1.98 V |
+| DC gain at ss_hot_low | 100.1 dB | 93.8 dB |
+| GBW at ss_hot_low | 5.50 MHz | 5.50 MHz |
+| phase margin at ff_cold_high | 63.6 deg | 66.3 deg |
+| offset, mean plus 3 sigma | 3.76 mV | 3.81 mV |
+| worst robust_pm | 51.3 deg at ff_cold_high | 56.2 deg at ff_cold_high |
+| worst robust_damping | 0.033 at ss_hot_low | 0.032 at ss_hot_low |
+
+The figures of both columns are the sizer's with the wiring allowance, each at the top of its own window of Cc (`tclsh doc/size_study.tcl` for the left one). The candidate meets every binding row of the specification and every DC rule, and the stretch slew rows with 2.29 V/us on its slower edge, and it keeps gm_load_range, which the signed-off block misses at 1 nF. It misses pm_load_range at 1 nF (22.4 deg at ff_cold_high), and it fails robust_pm at ff_cold_high and fs, robust_gm at ss_hot_low and robust_damping at every corner.
+
+### Why no candidate meets the robustness cases
+
+The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at ff_cold_high drops 10 to 13 degrees below its nominal value. With A2 and A3 at 1.3 times and C2 and C3 at 1.3 times, the local Miller loop crosses 1.7 times higher while the n2, n3 and fc poles fall, and its closed-loop pair near 35 MHz loses its damping. The first wants a higher P2, the second a local loop far below its own poles. GBW spreads by a factor of 2 between ss_hot_low and ff_cold_high, so P2 cannot be bought back with a smaller GBW. `tclsh doc/size_study.tcl` gives the attempts.
+
+| sizing | supply (uA) | Cc (pF) | window (percent) | PM at ff_cold_high (deg) | worst robust_pm (deg) | worst robust_damping | failing rules |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| signed-off, drawn Cc | 265 | 1.585 | 12.7 | 62.9 | 50.1 at ff_cold_high | 0.0325 at ss_hot_low | robust_damping, robust_gm, robust_pm |
+| signed-off | 265 | 1.626 | 12.7 | 63.6 | 51.3 at ff_cold_high | 0.0326 at ss_hot_low | robust_damping, robust_gm, robust_pm |
+| fast local loop | 330 | 1.683 | -14.0 | 60.0 | 47.3 at ff_cold_high | 0.408 at ff_cold_high | cc_window, dc_gain, gbw, robust_pm, supply_current |
+| fast local loop, Mf5 30 uA | 429 | 1.462 | 10.2 | 62.8 | 50.9 at ff_cold_high | 0.301 at ss_hot_low | dc_gain, robust_damping, robust_pm, supply_current |
+| fast local loop, Mf5 40 uA | 521 | 1.463 | 29.2 | 66.9 | 56.9 at ff_cold_high | 0.2 at ss_hot_low | dc_gain, robust_damping, robust_pm, supply_current |
+
+The fast local loop (Mo3 and Mo4 at L = 0.5 um, the PMOS bias at L = 1 um, twice the current in stage 3 and in M7 and M9, a narrower input pair) damps the local loop, but its P2 then lies too low for the phase margin, and more feedback tail current to lift P2 brings the damping down again at over 400 uA. Together with the 64 candidates of the sizer's own search, none of these meets both cases inside 300 uA. The structural answer is a smaller spread of GBW over the corners, such as a bias of stage 1 whose gm tracks a resistor (finding B1), which changes the amplifier and is reviewed before it is built.
+
 ## Design iterations
 
 The first cut (commit b9b5087) missed phase_margin (57.8 degrees at ff_cold_high) and offset_3sigma (5.24 mV) after extraction. GBW at ss_hot_low was 5.07 MHz, so Cc could not grow, and the GBW at ff_cold_high is twice that at ss_hot_low because the input pair works in weak inversion. The sizing was then changed in the steps below. Schematic figures are from `signoff sim signoff/ota_sky130.toml ac op cc offset --schematic --samples 100`, extracted figures from the same benches without `--schematic`, each on a copy of the repository with the changed netlist. These copies are not kept.
