@@ -40,8 +40,8 @@ proc worst {result rule} {
     return [format "%.3g at %s" {*}$found]
 }
 
-puts "| sizing | supply (uA) | Cc (pF) | window (percent) | PM at ff_cold_high (deg) | worst robust_pm (deg) | worst robust_damping | failing rules |"
-puts "| --- | --- | --- | --- | --- | --- | --- | --- |"
+puts "| sizing | supply (uA) | Cc (pF) | window (percent) | A0 at ss_hot_low (dB) | GBW at ss_hot_low (MHz) | PM at ff_cold_high (deg) | offset (mV) | worst robust_pm (deg) | worst robust_damping | failing rules |"
+puts "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
 foreach {name edits cc} $variants {
     set sizes $hand
     foreach {device key value} $edits {
@@ -53,9 +53,12 @@ foreach {name edits cc} $variants {
     set result [ravgm::size::check $kit $spec $sizes $points $cc]
     set supply [tcl::mathfunc::max {*}[lmap {point op} [dict get $result ops] {dict get $op supply}]]
     set rules [lsort -unique [lmap verdict [ravgm::size::failures $result] {dict get $verdict rule}]]
-    puts [format "| %s | %.0f | %.3f | %.1f | %.1f | %s | %s | %s |" $name [expr {1e6 * $supply}] \
+    set slow [dict get $result figures ss_hot_low]
+    puts [format "| %s | %.0f | %.3f | %.1f | %.1f | %.2f | %.1f | %.2f | %s | %s | %s |" $name [expr {1e6 * $supply}] \
         [expr {1e12 * [dict get $result cc]}] [expr {100 * [dict get $result window overlap]}] \
-        [dict get $result figures ff_cold_high nominal pm_deg] [worst $result robust_pm] \
+        [dict get $slow gains a0_db] [dict get $slow nominal gbw_mhz] \
+        [dict get $result figures ff_cold_high nominal pm_deg] [expr {1e3 * [dict get $result offset three_sigma]}] \
+        [worst $result robust_pm] \
         [worst $result robust_damping] [join $rules {, }]]
     flush stdout
 }

@@ -44,6 +44,15 @@ proc ravgm::mismatch::Bias {kit device} {
     return [dict get $bias $kit $device]
 }
 
+# Load a kit that has a mismatch model line
+proc ravgm::mismatch::Load {kit} {
+    set data [ravgm::kit::load $kit]
+    if {![dict exists $data mismatch]} {
+        error "kit $kit sets no 'mismatch' model line"
+    }
+    return $data
+}
+
 # Write the deck of one device kind
 # Every pair is two diodes fed by the same current, with source and bulk at
 # ground. The gate of a PMOS diode is below ground, so its current is drawn
@@ -51,10 +60,7 @@ proc ravgm::mismatch::Bias {kit device} {
 proc ravgm::mismatch::deck {kit device} {
     variable pairs
     variable corner
-    set data [ravgm::kit::load $kit]
-    if {![dict exists $data mismatch]} {
-        error "kit $kit sets no 'mismatch' model line"
-    }
+    set data [Load $kit]
     set entry [ravgm::kit::device $kit $device]
     set place [ravgm::kit::corner $kit $corner]
     set settings [Bias $kit $device]
@@ -189,10 +195,7 @@ proc ravgm::mismatch::table {kit {out ""}} {
     variable pairs
     variable corner
     variable rows
-    set data [ravgm::kit::load $kit]
-    if {![dict exists $data mismatch]} {
-        error "kit $kit sets no 'mismatch' model line"
-    }
+    set data [Load $kit]
     set place [ravgm::kit::corner $kit $corner]
     set devices [ravgm::kit::devices $kit]
     foreach device $devices {

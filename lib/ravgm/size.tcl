@@ -52,7 +52,7 @@ proc ravgm::size::spec {path} {
     set data [dict create path $path row {} fixed {} rule {} kit {} search {}]
     set reader [interp create -safe]
     foreach command {row fixed rule kit search} {
-        interp alias $reader $command {} ravgm::size::Entry data $command
+        interp alias $reader $command {} ravgm::kit::Entry data $command
     }
     set failed [catch {$reader eval $text} message]
     interp delete $reader
@@ -72,15 +72,6 @@ proc ravgm::size::spec {path} {
         }
     }
     return $data
-}
-
-proc ravgm::size::Entry {variable group name value} {
-    upvar 1 $variable data
-    if {[dict exists $data $group $name]} {
-        error "$group $name is given twice"
-    }
-    dict set data $group $name $value
-    return
 }
 
 # Read the device plan of a kit from the spec
@@ -426,7 +417,6 @@ proc ravgm::size::gains {values} {
         slew_fall [dict get $figures slew_fall] gbw_paper [dict get $figures gbw]]
 }
 
-
 # Tell whether a figure of the nodal model meets its limit at a Cc
 proc ravgm::size::Meets {values factor cc figure limit} {
     dict set values cc [expr {$cc * $factor}]
@@ -434,11 +424,33 @@ proc ravgm::size::Meets {values factor cc figure limit} {
     return [expr {$value ne "" && $value >= $limit}]
 }
 
+# Find the edge of the Cc that meets a figure's limit
+# good is an end of the range where the limit may be met and bad the other.
+# The search halves the ratio of the ends 14 times, which leaves under 0.05
+# percent, and returns the Cc on the side that meets, or nothing where even
+# good fails.
+proc ravgm::size::Edge {values factor figure limit good bad} {
+    if {![Meets $values $factor $good $figure $limit]} {
+        return ""
+    }
+    if {[Meets $values $factor $bad $figure $limit]} {
+        return $bad
+    }
+    for {set step 0} {$step < 14} {incr step} {
+        set middle [expr {sqrt($good * $bad)}]
+        if {[Meets $values $factor $middle $figure $limit]} {
+            set good $middle
+        } else {
+            set bad $middle
+        }
+    }
+    return $good
+}
+
 # Find the window of Cc
 # The least Cc meets the phase margin at the fast corner, and the greatest
 # meets GBW with its margin and the cc row at the slow corner. Each corner
-# reads the drawn Cc at its own capacitor corner. The searches halve the
-# ratio of their ends 14 times, which leaves under 0.05 percent.
+# reads the drawn Cc at its own capacitor corner.
 proc ravgm::size::window {spec fast slow} {
     set pm [dict get $spec row phase_margin min]
     set gbw [expr {[dict get $spec row gbw min] * (1 + [dict get $spec rule gbw_margin]) / 1e6}]
@@ -446,43 +458,9 @@ proc ravgm::size::window {spec fast slow} {
     set top 8e-12
 
     lassign $fast values factor
-    if {![Meets $values $factor $top pm_deg $pm]} {
-        set least ""
-    } elseif {[Meets $values $factor $bottom pm_deg $pm]} {
-        set least $bottom
-    } else {
-        set low $bottom
-        set high $top
-        for {set step 0} {$step < 14} {incr step} {
-            set middle [expr {sqrt($low * $high)}]
-            if {[Meets $values $factor $middle pm_deg $pm]} {
-                set high $middle
-            } else {
-                set low $middle
-            }
-        }
-        set least $high
-    }
-
+    set least [Edge $values $factor pm_deg $pm $top $bottom]
     lassign $slow values factor
-    set top [expr {min($top, [dict get $spec row cc max] / $factor)}]
-    if {[Meets $values $factor $top gbw_mhz $gbw]} {
-        set greatest $top
-    } elseif {![Meets $values $factor $bottom gbw_mhz $gbw]} {
-        set greatest ""
-    } else {
-        set low $bottom
-        set high $top
-        for {set step 0} {$step < 14} {incr step} {
-            set middle [expr {sqrt($low * $high)}]
-            if {[Meets $values $factor $middle gbw_mhz $gbw]} {
-                set low $middle
-            } else {
-                set high $middle
-            }
-        }
-        set greatest $low
-    }
+    set greatest [Edge $values $factor gbw_mhz $gbw $bottom [expr {min($top, [dict get $spec row cc max] / $factor)}]]
     set overlap ""
     if {$least ne "" && $greatest ne ""} {
         set overlap [expr {$greatest / $least - 1}]
