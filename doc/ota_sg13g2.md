@@ -1,6 +1,6 @@
 # Three-stage OTA on SG13G2
 
-The OTA is not built on SG13G2 yet. `ravgm size --kit sg13g2 --spec designs/ota/spec.tcl` sizes the amplifier as it was signed off on SKY130, with sg13_lv_nmos and sg13_lv_pmos in 5 um fingers, and refuses it. Its report is designs/ota/sg13g2/sizing.md, and the figures below are from it (the run on the commit that added this file, 215 s on one core). Every pending row of SG13G2 stays in signoff/pending.
+The OTA is not built on SG13G2 yet. `ravgm size --kit sg13g2 --spec designs/ota/spec.tcl` sizes the amplifier as it was signed off on SKY130, with sg13_lv_nmos and sg13_lv_pmos in 5 um fingers, and refuses it. Its report is designs/ota/sg13g2/sizing.md, and the figures below are from it (the run on commit d62b131, 215 s on one core). Every pending row of SG13G2 stays in signoff/pending.
 
 ## Why the sizer refuses
 

@@ -105,11 +105,11 @@ These are schematic figures, so they lie above the extracted ones of the table a
 
 ## Sizing with ravgm size
 
-`ravgm size --kit sky130 --spec designs/ota/spec.tcl` (doc/size.md) refuses to size this OTA, because no candidate of its search meets the robustness cases of the nodal model at every sign-off corner. The signed-off block does not meet them either. Its report is designs/ota/sky130/sizing.md, from the run on the commit that added this section (291 s on one core).
+`ravgm size --kit sky130 --spec designs/ota/spec.tcl` (doc/size.md) refuses to size this OTA, because no candidate of its search meets the robustness cases of the nodal model at every sign-off corner. The signed-off block does not meet them either. Its report is designs/ota/sky130/sizing.md, from the run on commit d62b131 (291 s on one core).
 
 ### The sizer's model of the signed-off schematic
 
-The sizer takes its operating points and small-signal values from the gm/ID tables. Read on the signed-off netlist, without the wiring allowance and with Cc at 1.585 pF and each corner's capacitor corner, they agree with the schematic's op and ac benches. The sizer's figures are from `tclsh doc/size_accuracy.tcl`, the benches' from `signoff sim signoff/ota_sky130.toml op ac --schematic` on commit 8905a9e, whose netlist this commit keeps. Each cell gives the sizer's figure, then the bench's.
+The sizer takes its operating points and small-signal values from the gm/ID tables. Read on the signed-off netlist, without the wiring allowance and with Cc at 1.585 pF and each corner's capacitor corner, they agree with the schematic's op and ac benches. The sizer's figures are from `tclsh doc/size_accuracy.tcl` on commit d62b131, the benches' from `signoff sim signoff/ota_sky130.toml op ac --schematic` on commit 8905a9e, whose netlist this commit keeps. Each cell gives the sizer's figure, then the bench's.
 
 | point | supply (uA) | fb_tail (mV) | tail1 (mV) | pair1 (mV) | fb_pair (mV) | A2 | A3 | A0 (dB) | GBW (MHz) | PM (deg) | GM (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -142,19 +142,19 @@ The sizer takes its operating points and small-signal values from the gm/ID tabl
 | worst robust_pm | 51.3 deg at ff_cold_high | 56.2 deg at ff_cold_high |
 | worst robust_damping | 0.033 at ss_hot_low | 0.032 at ss_hot_low |
 
-The figures of both columns are the sizer's with the wiring allowance, each at the top of its own window of Cc (`tclsh doc/size_study.tcl` for the left one). The candidate meets every binding row of the specification and every DC rule, and the stretch slew rows with 2.29 V/us on its slower edge, and it keeps gm_load_range, which the signed-off block misses at 1 nF. It misses pm_load_range at 1 nF (22.4 deg at ff_cold_high), and it fails robust_pm at ff_cold_high and fs, robust_gm at ss_hot_low and robust_damping at every corner.
+The figures of both columns are the sizer's with the wiring allowance, each at the top of its own window of Cc (`tclsh doc/size_study.tcl` on commit 46da8c4 for the left one). The candidate meets every binding row of the specification and every DC rule, and the stretch slew rows with 2.29 V/us on its slower edge, and it keeps gm_load_range, which the signed-off block misses at 1 nF. It misses pm_load_range at 1 nF (22.4 deg at ff_cold_high), and it fails robust_pm at ff_cold_high and fs, robust_gm at ss_hot_low and robust_damping at every corner.
 
 ### Why no candidate meets the robustness cases
 
-The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at ff_cold_high drops 10 to 13 degrees below its nominal value. With A2 and A3 at 1.3 times and C2 and C3 at 1.3 times, the local Miller loop crosses 1.7 times higher while the n2, n3 and fc poles fall, and its closed-loop pair near 35 MHz loses its damping. The first wants a higher P2, the second a local loop far below its own poles. GBW spreads by a factor of 2 between ss_hot_low and ff_cold_high, so P2 cannot be bought back with a smaller GBW. `tclsh doc/size_study.tcl` gives the attempts.
+The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at ff_cold_high drops 10 to 13 degrees below its nominal value. With A2 and A3 at 1.3 times and C2 and C3 at 1.3 times, the local Miller loop crosses 1.7 times higher while the n2, n3 and fc poles fall, and its closed-loop pair near 35 MHz loses its damping. The first wants a higher P2, the second a local loop far below its own poles. GBW spreads by a factor of 2 between ss_hot_low and ff_cold_high, so P2 cannot be bought back with a smaller GBW. `tclsh doc/size_study.tcl` on commit 46da8c4 gives the attempts.
 
-| sizing | supply (uA) | Cc (pF) | window (percent) | PM at ff_cold_high (deg) | worst robust_pm (deg) | worst robust_damping | failing rules |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| signed-off, drawn Cc | 265 | 1.585 | 12.7 | 62.9 | 50.1 at ff_cold_high | 0.0325 at ss_hot_low | robust_damping, robust_gm, robust_pm |
-| signed-off | 265 | 1.626 | 12.7 | 63.6 | 51.3 at ff_cold_high | 0.0326 at ss_hot_low | robust_damping, robust_gm, robust_pm |
-| fast local loop | 330 | 1.683 | -14.0 | 60.0 | 47.3 at ff_cold_high | 0.408 at ff_cold_high | cc_window, dc_gain, gbw, robust_pm, supply_current |
-| fast local loop, Mf5 30 uA | 429 | 1.462 | 10.2 | 62.8 | 50.9 at ff_cold_high | 0.301 at ss_hot_low | dc_gain, robust_damping, robust_pm, supply_current |
-| fast local loop, Mf5 40 uA | 521 | 1.463 | 29.2 | 66.9 | 56.9 at ff_cold_high | 0.2 at ss_hot_low | dc_gain, robust_damping, robust_pm, supply_current |
+| sizing | supply (uA) | Cc (pF) | window (percent) | A0 at ss_hot_low (dB) | GBW at ss_hot_low (MHz) | PM at ff_cold_high (deg) | offset (mV) | worst robust_pm (deg) | worst robust_damping | failing rules |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| signed-off, drawn Cc | 265 | 1.585 | 12.7 | 100.1 | 5.65 | 62.9 | 3.76 | 50.1 at ff_cold_high | 0.0325 at ss_hot_low | robust_damping, robust_gm, robust_pm |
+| signed-off | 265 | 1.626 | 12.7 | 100.1 | 5.50 | 63.6 | 3.76 | 51.3 at ff_cold_high | 0.0326 at ss_hot_low | robust_damping, robust_gm, robust_pm |
+| fast local loop | 330 | 1.683 | -14.0 | 88.6 | 4.75 | 60.0 | 4.33 | 47.3 at ff_cold_high | 0.408 at ff_cold_high | cc_window, dc_gain, gbw, robust_pm, supply_current |
+| fast local loop, Mf5 30 uA | 429 | 1.462 | 10.2 | 88.0 | 5.50 | 62.8 | 4.33 | 50.9 at ff_cold_high | 0.301 at ss_hot_low | dc_gain, robust_damping, robust_pm, supply_current |
+| fast local loop, Mf5 40 uA | 521 | 1.463 | 29.2 | 88.6 | 5.50 | 66.9 | 4.33 | 56.9 at ff_cold_high | 0.2 at ss_hot_low | dc_gain, robust_damping, robust_pm, supply_current |
 
 The fast local loop (Mo3 and Mo4 at L = 0.5 um, the PMOS bias at L = 1 um, twice the current in stage 3 and in M7 and M9, a narrower input pair) damps the local loop, but its P2 then lies too low for the phase margin, and more feedback tail current to lift P2 brings the damping down again at over 400 uA. Together with the 64 candidates of the sizer's own search, none of these meets both cases inside 300 uA. The structural answer is a smaller spread of GBW over the corners, such as a bias of stage 1 whose gm tracks a resistor (finding B1), which changes the amplifier and is reviewed before it is built.
 
