@@ -276,6 +276,12 @@ test size-6.2 {stage gains, DC gain and margins agree with the op and ac benches
     set misses
 } -result {}
 
+test size-7.1 {a candidate with no operating point at any point ranks last and names the rule} -body {
+    set choice {tail 3 stage3 13 fb_tail 8 sink 4000 ratio_a3 5 pair_l 2 load_l 2 pair_gm_id 22 load_gm_id 10 out_l 1 gain_target 3.5 m6 1}
+    set entry [ravgm::size::Try $kit $spec $choice $points ""]
+    list [dict get $entry rules] [dict get $entry supply] [lindex [dict get $entry key] 0]
+} -result {operating_point Inf 0}
+
 puts "size: stops that write nothing"
 
 test size-4.1 {nokit stops with a clear message and writes nothing} -body {

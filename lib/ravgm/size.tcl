@@ -947,7 +947,8 @@ proc ravgm::size::Try {kit spec choice points folder} {
     set result [check $kit $spec $sizes $points "" $folder 1]
     set failed [failures $result]
     set stretch [llength [failures $result stretch]]
-    set supply [tcl::mathfunc::max {*}[lmap {name op} [dict get $result ops] {dict get $op supply}]]
+    set supplies [lmap {name op} [dict get $result ops] {dict get $op supply}]
+    set supply [expr {[llength $supplies] ? [tcl::mathfunc::max {*}$supplies] : Inf}]
     set stage [lsearch -exact {none dc window stability} [expr {[dict exists $result stage] ? [dict get $result stage] : "none"}]]
     if {![llength $failed]} {
         incr stage
