@@ -322,6 +322,14 @@ test size-4.4 {a netlist device of a model the kit does not hold stops the reade
     ravgm::size::netlist sky130 $path
 } -returnCodes error -match glob -result {*nfet_g5v0d10v5, which kit sky130 does not hold*}
 
+test size-4.5 {a netlist device whose fingers are not the kit's finger width stops the reader} -body {
+    set path $scratch/wide.spice
+    set channel [open $path w]
+    puts $channel "xm1 d g s b sky130_fd_pr__nfet_01v8 w=41 l=2 nf=8"
+    close $channel
+    ravgm::size::netlist sky130 $path
+} -returnCodes error -match glob -result {*device m1: a finger of 5.125 um is not the kit's finger width of 5 um}
+
 puts "size: the spec and the kit data"
 
 test size-5.1 {every row of the spec has the limit of the locked specification} -body {

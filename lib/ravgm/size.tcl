@@ -975,29 +975,35 @@ proc ravgm::size::Better {key other} {
 }
 
 # Read the sizes of a hand-written OTA netlist
-# Each device line names its kit device by model, with w, l and nf.
+# Each device line names its kit device by model, with w, l and nf, and
+# every finger must be the kit's finger width.
 proc ravgm::size::netlist {kit path} {
     set models {}
     foreach device [ravgm::kit::devices $kit] {
-        dict set models [dict get [ravgm::kit::device $kit $device] model] $device
+        dict set models [string tolower [dict get [ravgm::kit::device $kit $device] model]] $device
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    if {![file isfile $path]} {
+        error "netlist $path does not exist"
+    }
     set sizes {}
-    foreach line [split $text \n] {
-        if {![regexp {^x(m\w+)\s} $line -> name]} continue
-        set words [regexp -all -inline {\S+} $line]
-        set model [lindex $words 5]
-        if {![dict exists $models $model]} {
+    foreach line [ravgm::opmodel::Lines $path] {
+        set words [ravgm::opmodel::Words $line]
+        if {![regexp -nocase {^x(m\w+)$} [lindex $words 0] -> name]} continue
+        set name [string tolower $name]
+        set model [lindex [ravgm::opmodel::Instance $words] 1]
+        if {![dict exists $models [string tolower $model]]} {
             error "$path: device $name is a $model, which kit $kit does not hold"
         }
-        set entry [dict create device [dict get $models $model]]
+        set entry [dict create device [dict get $models [string tolower $model]]]
         foreach key {w l nf} {
-            if {![regexp "\\y$key=(\[0-9.eE+-\]+)" $line -> value]} {
+            set found [lsearch -inline -nocase [lrange $words 1 end] $key=*]
+            if {$found eq "" || ![ravgm::gmid::Number [set value [string range $found [string length $key=] end]]]} {
                 error "$path: device $name has no $key"
             }
             dict set entry $key $value
+        }
+        if {[catch {ravgm::kit::finger $kit [dict get $entry w] [dict get $entry nf]} message]} {
+            error "$path: device $name: $message"
         }
         dict set sizes $name $entry
     }
