@@ -30,8 +30,14 @@ corner ff_hot_high  {process ff temp 125 vdd 1.32}
 # Sweep grid
 # VGS and VDS are magnitudes, so a PMOS is swept with its gate and drain below its source.
 kit vgs {0 1.35 0.025}
-kit vds {0.15 0.35 0.6 1.35}
-kit vsb {0 0.4}
+
+# The headroom check reads every device at its own VDS and VSB and refuses a
+# point outside the table. VDS starts at 0.1 V, below any VDS that keeps VDSsat
+# plus 50 mV, because PSP gives a VDSsat of at least 79 mV, so a device below
+# the table fails headroom anyway. VSB reaches 0.8 V to hold the feedback pair
+# at the high supply and 125 C (0.60 V).
+kit vds {0.1 0.15 0.35 0.6 1.35}
+kit vsb {0 0.4 0.8}
 
 # Operating-point quantities of PSP 103
 # PSP reports the overlap capacitances apart from the intrinsic ones, and

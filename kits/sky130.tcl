@@ -26,8 +26,14 @@ corner ff_hot_high  {process ff temp 125 vdd 1.98}
 # Sweep grid
 # VGS and VDS are magnitudes, so a PMOS is swept with its gate and drain below its source.
 kit vgs {0 2.0 0.025}
-kit vds {0.2 0.5 0.9 2.0}
-kit vsb {0 0.6}
+
+# The headroom check reads every device at its own VDS and VSB and refuses a
+# point outside the table. VDS starts at 0.1 V, about the least that keeps
+# VDSsat plus 50 mV, because BSIM4 gives a VDSsat of 26 to 53 mV in weak
+# inversion. VSB reaches 1.2 V to hold the feedback pair, whose bulk is at vdd,
+# at the high supply and 125 C (1.07 V).
+kit vds {0.1 0.2 0.5 0.9 2.0}
+kit vsb {0 0.6 1.2}
 
 # Operating-point quantities of BSIM4
 # The capacitances add the overlap and junction terms that BSIM4 reports apart

@@ -6,9 +6,9 @@ ravgm sizes every device from tables of its kit's transistors, swept with ngspic
 
 | kit | device | lengths (um) | VGS (V) | VDS (V) | VSB (V) |
 | --- | --- | --- | --- | --- | --- |
-| sky130 | nfet_01v8, pfet_01v8 | 0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.2 0.5 0.9 2.0 | 0 0.6 |
-| sky130 | pfet_01v8_lvt | 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.2 0.5 0.9 2.0 | 0 0.6 |
-| sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 1.35 in 25 mV | 0.15 0.35 0.6 1.35 | 0 0.4 |
+| sky130 | nfet_01v8, pfet_01v8 | 0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.1 0.2 0.5 0.9 2.0 | 0 0.6 1.2 |
+| sky130 | pfet_01v8_lvt | 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 2.0 in 25 mV | 0.1 0.2 0.5 0.9 2.0 | 0 0.6 1.2 |
+| sg13g2 | sg13_lv_nmos, sg13_lv_pmos | 0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8 | 0 to 1.35 in 25 mV | 0.1 0.15 0.35 0.6 1.35 | 0 0.4 0.8 |
 
 Voltages are magnitudes, so you read a PMOS table with positive VGS, VDS and VSB. The shortest length of each device is the smallest that its kit allows. A SKY130 finger has drain and source areas of 0.29 um times its width, as the kit's xschem symbols give them. An SG13G2 finger takes the areas that the kit's subcircuit works out.
 
@@ -22,6 +22,8 @@ Voltages are magnitudes, so you read a PMOS table with positive VGS, VDS and VSB
 | ff_hot_high | ff | 125 C, 1.98 V | 125 C, 1.32 V | headroom of the stage 2 sink Ms |
 
 The supply of a corner is recorded in the table's header. It does not change the table, because VGS and VDS reach past the highest supply at every corner.
+
+The sizer reads every device at its own VDS and VSB, and a point outside the grid is an error there as it is in a lookup. The grid therefore reaches every device of the OTA at every corner and crossing. VDS starts at 0.1 V. On SKY130 that is about the least VDS that keeps VDSsat plus the 50 mV headroom margin, because BSIM4 gives a VDSsat of 26 to 53 mV in weak inversion. On SG13G2 it lies below any such VDS, because PSP gives a VDSsat of at least 79 mV, so a device that falls below the table fails headroom anyway. VSB reaches past that of the feedback pair, whose bulk is at vdd and whose VSB is largest at ff_hot_high (1.07 V on SKY130 and 0.60 V on SG13G2).
 
 ## Columns
 
@@ -72,7 +74,7 @@ Between grid points the lookup interpolates along VDS, VSB and VGS in straight l
 
 A gm/ID lookup takes the crossing nearest strong inversion, because gm/ID falls again in deep weak inversion. The SKY130 PMOS curves also have a second hump in moderate inversion (pfet_01v8 at L = 1 um, VDS = 0.2 V and ff_cold_high dips to 20.8 /V and rises to 21.4 /V before it falls for good). Below the hump's top you get the point after the hump. Above it you get the only crossing, before the hump. Where the grid points around your point fall on different sides of a hump, the lookup refuses to blend them, and you should move L, VDS or VSB onto the grid or choose another gm/ID.
 
-ID/W rises with VGS along every curve of the tables, even in the leakage where gm/ID turns negative. An ID/W lookup interpolates VGS on the logarithm of ID/W, because ID grows exponentially with VGS in weak inversion and a straight line would put VGS off by up to several mV between 25 mV grid points. Between lengths it holds ID/W times L, as the blend assumes, so each of the two lengths is read at its own ID/W and the answer returns the ID/W you gave. Note that a VGS lookup still interpolates ID/W along a straight line. A round trip from VGS through ID/W and back therefore agrees within 1 mV at gm/ID of 10 /V and below, and can be off by about 2 mV in weak inversion.
+ID/W rises with VGS along every curve of the tables but one, even in the leakage where gm/ID turns negative. An ID/W lookup interpolates VGS on the logarithm of ID/W, because ID grows exponentially with VGS in weak inversion and a straight line would put VGS off by up to several mV between 25 mV grid points. Between lengths it holds ID/W times L, as the blend assumes, so each of the two lengths is read at its own ID/W and the answer returns the ID/W you gave. Note that a VGS lookup still interpolates ID/W along a straight line. A round trip from VGS through ID/W and back therefore agrees within 1 mV at gm/ID of 10 /V and below, and can be off by about 2 mV in weak inversion.
 
 The lookup refuses a table whose finger width is not the kit's, and the kit refuses a finger wider than 10 um on SG13G2, whose models are not width-scalable beyond that and give no warning.
 
@@ -117,7 +119,8 @@ Note that 30 samples estimate sigma only to about 13 percent. dVGS of a diode pa
 ## What the tables leave out
 
 - Cdd/W and Csb/W hold the drain and source junctions of one finger with diffusion of its own. A device of several fingers shares drains and sources between them and has less, so the sizer must add the junctions of the drawn geometry itself.
-- VDS has four points, so gm/gds between 0.9 and 2.0 V on SKY130 is a straight line.
+- VDS has five points, so gm/gds between 0.9 and 2.0 V on SKY130 is a straight line.
 - BSIM4 reads a VDSsat of about 45 mV in weak inversion, below the 4 UT (about 100 mV) that a weak-inversion device needs to saturate. A headroom rule built on the table's VDSsat must allow for that.
-- Some rows hold small negative values, as the models give them. Cgd of pfet_01v8 at L = 0.15 um is slightly negative in saturation at several corners (down to -0.035 fF/um at ff_hot_high). gm/ID of sg13_lv_pmos, and of sg13_lv_nmos at ss_cold_low, turns negative at VGS of 0.15 V and below, where the current is a leakage current. gmbs/ID turns negative in the same region, and Cdg/W slightly positive (below 0.001 fF/um).
-- Csb/W of pfet_01v8_lvt is negative in triode at L of 0.7 um and above (down to -3.9 fF/um at L = 8 um, VGS = 2 V, VDS = 0.2 V and fs), and that of nfet_01v8 at L = 0.5 um is slightly negative at VGS above 1.6 V and VDS = 0.2 V (down to -0.05 fF/um at sf). BSIM4 gives the bulk charge that way, and the ac current of the bulk has the same sign. Csb/W is positive wherever a device is in saturation.
+- Some rows hold small negative values, as the models give them. Cgd of pfet_01v8 at L = 0.15 um is slightly negative in saturation at several corners (down to -0.040 fF/um at ff_cold_high and VSB = 1.2 V). gm/ID of sg13_lv_pmos, and of sg13_lv_nmos at ss_cold_low, turns negative at VGS of 0.2 V and below, where the current is a leakage current. gmbs/ID turns negative in the same region, and Cdg/W slightly positive (below 0.001 fF/um). gmbs/ID of nfet_01v8 and pfet_01v8 at L = 0.15 um and VSB = 1.2 V is slightly negative at VGS of 1.4 V and above (down to -0.011 /V on pfet_01v8 at ff_cold_high).
+- gm/ID of pfet_01v8_lvt turns slightly negative in deep triode, at VDS = 0.1 V, VSB of 0.6 V and above and VGS of 1.975 V and above (down to -0.043 /V at L = 1.5 um and ss_cold_low). At that L, VDS = 0.1 V and VSB = 1.2 V, ID/W falls by 0.05 % over the last step of VGS. An ID/W lookup searches only the rising run that ends at the top of the sweep, so it refuses every point whose L, VDS and VSB lie next to that curve.
+- Csb/W of pfet_01v8_lvt is negative in triode at L of 0.5 um and above (down to -3.9 fF/um at L = 8 um, VGS = 2 V, VDS = 0.2 V and fs). That of nfet_01v8 at L = 0.5 um is slightly negative at VGS above 1.2 V, VDS of 0.2 V and below and VSB of 0.6 V and above (down to -0.13 fF/um at sf, VDS = 0.1 V and VSB = 1.2 V). That of pfet_01v8 at L of 2 and 4 um is slightly negative at VGS above 1.8 V, VDS = 0.1 V and VSB = 1.2 V (down to -0.11 fF/um at fs). BSIM4 gives the bulk charge that way. Csb/W is positive wherever a device is in saturation.
