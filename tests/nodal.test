@@ -151,6 +151,26 @@ test nodal-4.2 {two poles by hand} -body {
         [format %.2f [dict get $f gm_db]] [llength [dict get $f notes]] [format %.5f [dict get $f damping]]
 } -result {158.758 5.7822 1 71.93 1 0.05050}
 
+# Two complex pairs, by hand
+# The loop gain is K / (P - K), so the follower's poles are the roots of P,
+# here a real pole at -7.18 MHz and two pairs. zeta = -re / |root| gives
+# 18.85 / 19.6332 = 0.9601 for -18.85 +- j5.49 MHz and 19.25 / 40.6737 =
+# 0.4733 for -19.25 +- j35.83 MHz, the pair farther from the axis. With the
+# real parts swapped, -18.85 +- j35.83 MHz gives 18.85 / 40.4859 = 0.4656 and
+# -19.25 +- j5.49 MHz gives 19.25 / 20.0176 = 0.9617.
+proc follower {roots} {
+    set closed [ravgm::nodal::expand [lmap root $roots {lmap x $root {expr {2e6 * $::pi * $x}}}]]
+    set gain [expr {0.99999 * [lindex $closed 0]}]
+    set den [lreplace $closed 0 0 [expr {[lindex $closed 0] - $gain}]]
+    set f [ravgm::nodal::figures [dict create den $den num [list $gain] closed $closed]]
+    return [list [format %.4f [dict get $f damping]] [lmap x [dict get $f damping_pair] {format %.2f [expr {$x / 2e6 / $::pi}]}]]
+}
+
+test nodal-4.3 {the damping is the least of every complex pair, near the axis or not} -body {
+    list [follower {{-7.18 0} {-18.85 5.49} {-18.85 -5.49} {-19.25 35.83} {-19.25 -35.83}}] \
+        [follower {{-7.18 0} {-18.85 35.83} {-18.85 -35.83} {-19.25 5.49} {-19.25 -5.49}}]
+} -result {{0.4733 {-19.25 35.83}} {0.4656 {-18.85 35.83}}}
+
 # The plan's macromodel (review finding R3)
 test nodal-5.1 {A2 = A3 = 30 reads 90 degrees but has open-loop poles on the right} -body {
     set f [model plan_r3_a30]
@@ -185,10 +205,10 @@ proc robust {args} {
     return $results
 }
 
-proc verdicts {results} {
+proc verdicts {results {limits {}}} {
     set nominal {routh {verdict stable changes 0 zero_row {}} rhp_poles {}}
     set line {}
-    foreach verdict [ravgm::nodal::rules {} $nominal $results] {
+    foreach verdict [ravgm::nodal::rules {} $nominal $results $limits] {
         if {[string match robust_* [dict get $verdict rule]]} {
             lappend line [dict get $verdict verdict]
         }
@@ -222,6 +242,12 @@ test nodal-6.4 {an undecided Routh array and an open-loop pole on the right each
         list [dict get $verdict rule] [dict get $verdict verdict] [dict get $verdict figure]
     }
 } -result {{routh fail {a zero in row 2 of the first column, undecided}} {local_loop fail {2 open-loop poles in the right half plane}}}
+
+test nodal-6.5 {margin limits passed to the rules replace the namespace's} -body {
+    set limits {pm_deg 70 gm_db 8}
+    list [verdicts [robust 69.9 8.1 1 0.41] $limits] [verdicts [robust 70.1 7.9 1 0.41] $limits] \
+        [verdicts [robust 70.1 8.1 1 0.41] $limits]
+} -result {{fail pass pass pass} {pass fail pass pass} {pass pass pass pass}}
 
 # Bad values of the OTA
 proc broken {edit} {
@@ -375,18 +401,16 @@ test nodal-8.6 {the node-level macromodels' figures agree with ngspice ac} -body
 } -result ""
 
 # The follower's poles are the roots of D + N, the loop closed with a gain of 1.
-test nodal-8.7 {the follower's poles and damping agree with ngspice .pz} -body {
+test nodal-8.7 {the follower's poles and least damping agree with ngspice .pz} -body {
     set misses {}
     foreach name {plan_r3_a3 loop_three_crossings} {
         set mine [model $name]
         set theirs [pz::circuitFeedbackZeros nodal-8.7-$name $cases/$name.spice -gain 1]
         lappend misses [matched "closed" [dict get $mine closed_poles] $theirs 0.01]
         set damping ""
-        set real ""
         foreach pole $theirs {
             lassign $pole zr zi
-            if {$zi > 0 && ($real eq "" || abs($zr) < $real)} {
-                set real [expr {abs($zr)}]
+            if {$zi > 0 && ($damping eq "" || -$zr / hypot($zr, $zi) < $damping)} {
                 set damping [expr {-$zr / hypot($zr, $zi)}]
             }
         }
@@ -436,11 +460,47 @@ test nodal-9.4 {ravgm analyse prints both sets of figures, the roots, the Routh 
         [regexp -line {^open-loop poles \(MHz\): -7\.028e-05, -7\.245,} $output] \
         [regexp -line {^Routh array, first column: } $output] \
         [llength [regexp -all -inline -line {^(routh|local_loop|robust_\w+) +(pass|fail) } $output]] \
+        [llength [regexp -all -inline -line {^(?:routh|local_loop|robust_\w+) +(?:pass|fail) +100 pF } $output]] \
+        [llength [regexp -all -inline -line {^(?:routh|local_loop|robust_\w+) +(?:pass|fail) +50 pF } $output]] \
         [regexp -line {^1000 +5\.408 } $output]
-} -result {1 1 1 1 18 1}
+} -result {1 1 1 1 36 6 6 1}
 
 test nodal-9.5 {ravgm analyse stops on a missing or empty file} -body {
     list [catch {exec [info nameofexecutable] $root/bin/ravgm analyse $scratch/none.tcl} message] $message
 } -result [list 1 "ravgm analyse: no file $scratch/none.tcl"]
+
+test nodal-9.6 {the robustness cases run at a load given to them} -body {
+    set values [ravgm::nodal::values $macro]
+    set case "C2 1.3 C3 1.3 A2 1.3 A3 1.3"
+    set scales {node {n2 1.3 n3 1.3} gm {m6 1.3 m8 1.3}}
+    set light [dict get [ravgm::nodal::robustness $values 50e-12] $case]
+    set own [dict get [ravgm::nodal::robustness $values] $case]
+    puts [format "  %s: %.2f degrees at 50 pF, %.2f at 100 pF" $case [dict get $light pm_deg] [dict get $own pm_deg]]
+    list [expr {$light eq [ravgm::nodal::analyse [dict replace $values cl 50e-12] $scales]}] \
+        [expr {$own eq [ravgm::nodal::analyse $values $scales]}] \
+        [expr {[dict get $light pm_deg] != [dict get $own pm_deg]}]
+} -result {1 1 1}
+
+test nodal-9.7 {with no load given the robustness cases run at the values' own cl} -body {
+    set values [dict replace [ravgm::nodal::values $macro] cl 220e-12]
+    set scales {node {fa 1.3 fb 1.3 fc 1.3}}
+    set case [dict get [ravgm::nodal::robustness $values] "fa 1.3 fb 1.3 fc 1.3"]
+    list [expr {$case eq [ravgm::nodal::analyse $values $scales]}] \
+        [expr {$case ne [ravgm::nodal::analyse [dict replace $values cl 100e-12] $scales]}]
+} -result {1 1}
+
+test nodal-9.8 {a macromodel that passes every robust rule at 100 pF fails robust_damping at 50 pF} -body {
+    set values [ravgm::nodal::values $cases/robust_macro_ota.tcl]
+    lmap load {100e-12 50e-12} {
+        dict set values cl $load
+        set verdicts [ravgm::nodal::rules $values]
+        lmap verdict $verdicts {
+            if {![string match robust_* [dict get $verdict rule]]} continue
+            puts [format "  %g pF: %s %s, %.3f in %s" [expr {$load * 1e12}] [dict get $verdict rule] \
+                [dict get $verdict verdict] [dict get $verdict figure] [dict get $verdict case]]
+            dict get $verdict verdict
+        }
+    }
+} -result {{pass pass pass pass} {pass pass pass fail}}
 
 cleanupTests

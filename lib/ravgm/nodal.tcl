@@ -885,9 +885,6 @@ proc ravgm::nodal::Extreme {gain zeros poles low high sense} {
 
 # Work out the figures of a loop gain
 proc ravgm::nodal::figures {model} {
-    variable fmin
-    variable fmax
-    set two [expr {2 * $::ravgm::nodal::pi}]
     set den [dict get $model den]
     set num [dict get $model num]
     set poles [roots $den]
@@ -903,7 +900,36 @@ proc ravgm::nodal::figures {model} {
         error "the loop gain is zero at DC"
     }
 
-    # Sample 20 points a decade, and close to every lightly damped root
+    # Read the response, then the roots
+    set points [Grid $gain $zeros $poles]
+    set crossings [Crossings $gain $zeros $poles $points]
+    set result [dict create dc_db [expr {20 * log10(abs($gain))}] crossings [llength $crossings] \
+        crossing_mhz [lmap f $crossings {expr {$f / 1e6}}]]
+    set margins [Margins $gain $zeros $poles $points $crossings]
+    set result [dict merge $result [dict remove $margins notes]]
+    lassign [Damping $closed] damping pair
+    dict set result damping $damping
+    dict set result damping_pair $pair
+    dict set result poles $poles
+    dict set result zeros $zeros
+    dict set result closed_poles $closed
+    dict set result rhp_poles [lmap root $poles {
+        lassign $root zr zi
+        if {$zr <= 1e-9 * hypot($zr, $zi)} continue
+        set root
+    }]
+    dict set result routh [routh [dict get $model closed]]
+    dict set result notes [dict get $margins notes]
+    dict set result gain $gain
+    return $result
+}
+
+# Sample the gain at 20 points a decade, and close to every lightly damped root
+# Returns a list of {Hz dB} pairs in rising frequency.
+proc ravgm::nodal::Grid {gain zeros poles} {
+    variable fmin
+    variable fmax
+    set two [expr {2 * $::ravgm::nodal::pi}]
     set grid {}
     set decades [expr {log10($fmax / $fmin)}]
     set count [expr {int(round(20 * $decades))}]
@@ -922,14 +948,16 @@ proc ravgm::nodal::figures {model} {
             }
         }
     }
-    set grid [lsort -real -unique $grid]
-    set points {}
-    foreach f $grid {
-        lappend points [list $f [Magnitude $gain $zeros $poles [expr {$two * $f}]]]
-    }
+    return [lmap f [lsort -real -unique $grid] {
+        list $f [Magnitude $gain $zeros $poles [expr {$two * $f}]]
+    }]
+}
 
-    # Find every 0 dB crossing, with the pairs hidden between two samples
-    # A pair can hide only near a peak or dip that comes within a few dB of 0 dB.
+# Find every 0 dB crossing, with the pairs hidden between two samples
+# A pair can hide only near a peak or dip that comes within a few dB of 0 dB.
+# Returns the crossings in Hz, rising.
+proc ravgm::nodal::Crossings {gain zeros poles points} {
+    set two [expr {2 * $::ravgm::nodal::pi}]
     set crossings {}
     for {set k 1} {$k < [llength $points]} {incr k} {
         lassign [lindex $points [expr {$k - 1}]] f0 db0
@@ -953,11 +981,16 @@ proc ravgm::nodal::figures {model} {
             }
         }
     }
-    set crossings [lsort -real -unique $crossings]
+    return [lsort -real -unique $crossings]
+}
 
-    # Read the margins as the ac bench does
-    set result [dict create dc_db [expr {20 * log10(abs($gain))}] crossings [llength $crossings] \
-        crossing_mhz [lmap f $crossings {expr {$f / 1e6}}]]
+# Read the margins as the ac bench does
+# Returns gbw_mhz, pm_deg, p2_mhz, gm_db, gm_mhz and the notes on them.
+proc ravgm::nodal::Margins {gain zeros poles points crossings} {
+    variable fmin
+    variable fmax
+    set two [expr {2 * $::ravgm::nodal::pi}]
+    set result {}
     set start 0
     set notes {}
     if {[llength $crossings]} {
@@ -986,64 +1019,47 @@ proc ravgm::nodal::figures {model} {
         }
         lappend notes "the loop gain never crosses 0 dB between $fmin Hz and $fmax Hz"
     }
+
+    # Walk up from the crossing to the first -180 degrees
     if {$phase0 <= -180} {
         dict set result gm_db [expr {-$db0}]
         dict set result gm_mhz [expr {$f0 / 1e6}]
-    } else {
-        set found 0
-        for {set k $start} {$k < [llength $points]} {incr k} {
-            lassign [lindex $points $k] f1 db1
-            if {[Phase $gain $zeros $poles [expr {$two * $f1}]] <= -180} {
-                set f [Bisect $gain $zeros $poles $f0 $f1 phase -180.0]
-                dict set result gm_db [expr {-[Magnitude $gain $zeros $poles [expr {$two * $f}]]}]
-                dict set result gm_mhz [expr {$f / 1e6}]
-                set found 1
-                break
-            }
-            set f0 $f1
-        }
-        if {!$found} {
-            lassign [lindex $points end] f1 db1
-            dict set result gm_db [expr {-$db1}]
-            dict set result gm_mhz [expr {$f1 / 1e6}]
-            lappend notes "the loop phase stays above -180 degrees up to $fmax Hz, so gm_db is the distance below 0 dB there"
-        }
+        return [dict set result notes $notes]
     }
+    for {set k $start} {$k < [llength $points]} {incr k} {
+        set f1 [lindex $points $k 0]
+        if {[Phase $gain $zeros $poles [expr {$two * $f1}]] <= -180} {
+            set f [Bisect $gain $zeros $poles $f0 $f1 phase -180.0]
+            dict set result gm_db [expr {-[Magnitude $gain $zeros $poles [expr {$two * $f}]]}]
+            dict set result gm_mhz [expr {$f / 1e6}]
+            return [dict set result notes $notes]
+        }
+        set f0 $f1
+    }
+    lassign [lindex $points end] f1 db1
+    dict set result gm_db [expr {-$db1}]
+    dict set result gm_mhz [expr {$f1 / 1e6}]
+    lappend notes "the loop phase stays above -180 degrees up to $fmax Hz, so gm_db is the distance below 0 dB there"
+    return [dict set result notes $notes]
+}
 
-    # Read the roots
-    set unstable {}
-    foreach root $poles {
-        lassign $root zr zi
-        if {$zr > 1e-9 * hypot($zr, $zi)} {
-            lappend unstable $root
-        }
-    }
+# Find the least damped complex pair of the follower's poles
+# Every pair counts, not only the one nearest the imaginary axis, because the
+# local loop's pair can lie farther out and still ring the most. Returns the
+# damping and the pair's upper root, both empty where no pair is complex.
+proc ravgm::nodal::Damping {closed} {
     set damping ""
-    set least ""
-    set dominant ""
+    set pair ""
     foreach root $closed {
         lassign $root zr zi
         if {$zi <= 0} continue
         set zeta [expr {-$zr / hypot($zr, $zi)}]
-        if {$dominant eq "" || abs($zr) < abs([lindex $dominant 0])} {
-            set dominant $root
+        if {$damping eq "" || $zeta < $damping} {
             set damping $zeta
-        }
-        if {$least eq "" || $zeta < $least} {
-            set least $zeta
+            set pair $root
         }
     }
-    dict set result damping $damping
-    dict set result least_damping $least
-    dict set result dominant_pair $dominant
-    dict set result poles $poles
-    dict set result zeros $zeros
-    dict set result closed_poles $closed
-    dict set result rhp_poles $unstable
-    dict set result routh [routh [dict get $model closed]]
-    dict set result notes $notes
-    dict set result gain $gain
-    return $result
+    return [list $damping $pair]
 }
 
 # Read the loop gain of a set of figures at one frequency in Hz
@@ -1244,11 +1260,13 @@ proc ravgm::nodal::judge {figures} {
     return $failures
 }
 
-# Run the robustness cases at 100 pF
+# Run the robustness cases at a load in F, or at the values' own cl
 # C2, C3, A2 and A3 take 0.7 and 1.3 times their values in all 16
 # combinations, and one more case has fa, fb and fc at 1.3 times.
-proc ravgm::nodal::robustness {values} {
-    dict set values cl 100e-12
+proc ravgm::nodal::robustness {values {load ""}} {
+    if {$load ne ""} {
+        dict set values cl $load
+    }
     set stage2 [Driver $values n2 n1]
     set stage3 [Driver $values n3 n2]
     set cases {}
@@ -1299,9 +1317,9 @@ proc ravgm::nodal::worst {results figure} {
 
 # Apply every rule and return one verdict each
 # A verdict is a dict of rule, verdict (pass or fail), figure, limit and the
-# case that decided it.
-proc ravgm::nodal::rules {values {nominal {}} {robust {}}} {
-    variable limits
+# case that decided it. Limits, where given, replace those of the namespace.
+proc ravgm::nodal::rules {values {nominal {}} {robust {}} {limits {}}} {
+    set limits [dict merge $::ravgm::nodal::limits $limits]
     if {![dict size $nominal]} {
         set nominal [analyse $values]
     }
@@ -1368,27 +1386,35 @@ proc ravgm::nodal::Show {value format} {
     return [format $format $value]
 }
 
-# Print the paper's and the nodal model's figures, the roots, the Routh array
-# and every verdict
+# Print the paper's and the nodal model's figures, the roots, the Routh array,
+# every verdict and the load range
 proc ravgm::nodal::report {values {title ""}} {
-    set paper [ravgm::paper::figures [ravgm::paper::parameters $values]]
     set nominal [analyse $values]
-    set robust [robustness $values]
-    set verdicts [rules $values $nominal $robust]
-    set spread [loads $values]
-    set lines {}
+    set lines [Heading $values $title]
+    lappend lines {*}[Comparison $values $nominal]
+    lappend lines {*}[RootLines $nominal]
+    lappend lines {*}[VerdictLines $values $nominal]
+    lappend lines {*}[RangeLines [loads $values]]
+    return [join $lines \n]
+}
 
-    lappend lines "small-signal values: $title"
+# Name the values and their loads
+proc ravgm::nodal::Heading {values title} {
+    set lines [list "small-signal values: $title"]
     foreach key {kit corner} {
         if {[dict exists $values $key]} {
             lappend lines "$key: [dict get $values $key]"
         }
     }
     lappend lines [format "CL %.4g pF, Cc %.4g pF" [expr {[dict get $values cl] * 1e12}] [expr {[dict get $values cc] * 1e12}]] ""
+    return $lines
+}
 
-    # Figures side by side
+# Set the paper's figures beside the nodal model's
+proc ravgm::nodal::Comparison {values nominal} {
+    set paper [ravgm::paper::figures [ravgm::paper::parameters $values]]
     set row "%-22s %14s %14s %14s"
-    lappend lines [format $row figure paper "paper, 1 + A3" "nodal model"]
+    set lines [list [format $row figure paper "paper, 1 + A3" "nodal model"]]
     lappend lines [format $row "DC gain (dB)" [format %.2f [expr {20 * log10([dict get $paper a0])}]] \
         [format %.2f [expr {20 * log10([dict get $paper a0_exact])}]] [format %.2f [dict get $nominal dc_db]]]
     lappend lines [format $row "GBW (MHz)" [format %.3f [expr {[dict get $paper gbw] / 1e6}]] "" \
@@ -1418,31 +1444,51 @@ proc ravgm::nodal::report {values {title ""}} {
     }
     lappend lines "" "paper's closed-loop denominator, s^0 up: [lmap a [dict get $paper denominator] {format %.4g $a}] ([dict get $paper sign])"
     lappend lines "the same with 1 + A3: [lmap a [dict get $paper denominator_exact] {format %.4g $a}] ([dict get $paper sign_exact])"
+    return $lines
+}
 
-    # Roots in MHz
-    lappend lines "" "nodes: [join [dict get $nominal nodes] {, }]"
+# List the roots in MHz and the Routh array
+proc ravgm::nodal::RootLines {nominal} {
+    set lines [list "" "nodes: [join [dict get $nominal nodes] {, }]"]
     foreach {name key} {"open-loop poles" poles "zeros" zeros "closed-loop poles" closed_poles} {
         lappend lines "$name (MHz): [join [lmap root [dict get $nominal $key] {Root $root}] {, }]"
     }
     lappend lines "follower's closed-loop denominator, s^0 up: [lmap a [dict get $nominal closed] {format %.4g $a}]"
     lappend lines "Routh array, first column: [lmap row [dict get $nominal routh rows] {format %.4g [lindex $row 0]}]"
+    return $lines
+}
 
-    # Verdicts
-    lappend lines "" [format "%-18s %-6s %-40s %s" rule verdict figure case]
-    foreach verdict $verdicts {
-        set figure [dict get $verdict figure]
-        if {[string is double -strict $figure]} {
-            set figure [format "%.3f (limit %s)" $figure [dict get $verdict limit]]
+# Apply the rules at the values' own load and at the least load of the range
+proc ravgm::nodal::VerdictLines {values nominal} {
+    variable loads
+    set own [dict get $values cl]
+    set least [::tcl::mathfunc::min {*}$loads]
+    set row "%-18s %-7s %-8s %-40s %s"
+    set lines [list "" [format $row rule verdict load figure case]]
+    foreach load [expr {$least == $own ? [list $own] : [list $own $least]}] {
+        if {$load != $own} {
+            dict set values cl $load
+            set nominal [analyse $values]
         }
-        lappend lines [format "%-18s %-6s %-40s %s" [dict get $verdict rule] [dict get $verdict verdict] $figure [dict get $verdict case]]
+        set name [format "%g pF" [expr {$load * 1e12}]]
+        foreach verdict [rules $values $nominal [robustness $values]] {
+            set figure [dict get $verdict figure]
+            if {[string is double -strict $figure]} {
+                set figure [format "%.3f (limit %s)" $figure [dict get $verdict limit]]
+            }
+            lappend lines [format $row [dict get $verdict rule] [dict get $verdict verdict] $name $figure [dict get $verdict case]]
+        }
     }
+    return $lines
+}
 
-    # Load range
-    lappend lines "" [format "%-8s %10s %10s %10s %10s %10s" "CL (pF)" "GBW (MHz)" "PM (deg)" "GM (dB)" crossings damping]
+# Tabulate the figures at every load of the range
+proc ravgm::nodal::RangeLines {spread} {
+    set lines [list "" [format "%-8s %10s %10s %10s %10s %10s" "CL (pF)" "GBW (MHz)" "PM (deg)" "GM (dB)" crossings damping]]
     dict for {load figures} $spread {
         lappend lines [format "%-8s %10s %10s %10.2f %10d %10s" [format %g [expr {$load * 1e12}]] \
             [Show [dict get $figures gbw_mhz] %.3f] [Show [dict get $figures pm_deg] %.2f] \
             [dict get $figures gm_db] [dict get $figures crossings] [Show [dict get $figures damping] %.3f]]
     }
-    return [join $lines \n]
+    return $lines
 }

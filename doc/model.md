@@ -67,7 +67,7 @@ runs the follower of the op bench at the corner's models, temperature and supply
 | crossings | number of 0 dB crossings from 0.01 Hz to 10 GHz |
 | p2_mhz | effective P2, GBW / tan(90 degrees - PM) |
 | poles, zeros, closed_poles | open-loop poles and zeros, and the follower's poles |
-| damping | damping of the closed-loop complex pair nearest the imaginary axis |
+| damping, damping_pair | least damping ratio of every complex pair of the follower's poles, and the upper root of that pair (both empty where no pair is complex) |
 | routh | Routh array of the follower's denominator, its sign changes and verdict |
 
 The phase is the sum of each root's own phase, which is continuous, so it unwraps from DC as the ac bench's `cph` does. The crossings are found on a grid of 20 points a decade with three more points at every complex root, and every dip or peak within 6 dB of 0 dB is searched for a pair of crossings hidden between two points.
@@ -82,13 +82,13 @@ The phase is the sum of each root's own phase, which is continuous, so it unwrap
 | local_loop | no open-loop pole lies in the right half plane |
 | robust_pm, robust_gm | at least 60 degrees and 6 dB in every robustness case |
 | robust_crossings | exactly one 0 dB crossing in every robustness case |
-| robust_damping | a damping of at least 0.4 in every robustness case, where one with no complex pair passes |
+| robust_damping | a damping of at least 0.4 in every robustness case, taken over every complex pair of the follower's poles, where a case with no complex pair passes |
 
-The robustness cases run at 100 pF with C2 and C3 (the total capacitance of n2 and n3) and A2 and A3 (the gm of M6 and M8) each at 0.7 and 1.3 times nominal, in all 16 combinations, and one more case with fa, fb and fc at 1.3 times. Each rule reports its worst case. The margins and the damping are also printed at 50, 100, 220 and 470 pF and 1 nF.
+The robustness cases take C2 and C3 (the total capacitance of n2 and n3) and A2 and A3 (the gm of M6 and M8) each at 0.7 and 1.3 times nominal, in all 16 combinations, and one more case with fa, fb and fc at 1.3 times. Each rule reports its worst case. `ravgm::nodal::robustness` runs the cases at the load you give it in F, or at the values' own cl when you give none. `ravgm opmodel` and the sizer write the specification's load (100 pF) as cl. The local loop's pair can be less damped at a light load than at the specification's, so `ravgm analyse` also runs the cases at 50 pF, the least load of the load range. The 0.4 damping limit and the single crossing are the model's own. The phase and gain margin limits default to 60 degrees and 6 dB, and you can pass the specification's limits to `ravgm::nodal::rules` as a fourth argument, a dict such as `{pm_deg 60 gm_db 6}` that replaces those keys only.
 
     bin/ravgm analyse build/ota_tt.tcl
 
-prints the paper's figures beside the nodal model's, the poles, zeros and closed-loop poles in MHz, the Routh array's first column, every verdict and the load range. An analysis at one load takes about 25 ms in tclsh, and the full report with its 17 robustness cases and five loads about 0.5 s.
+prints the paper's figures beside the nodal model's, the poles, zeros and closed-loop poles in MHz, the Routh array's first column, every verdict at the values' own cl and again at 50 pF, and the load range. Each verdict line names its load, and both loads are read from the values and the load range, so a file written for another load is reported at that load. The margins and the damping of the load range are printed at 50, 100, 220 and 470 pF and 1 nF. An analysis at one load takes about 25 ms in tclsh, and the full report runs 34 of them for the robustness cases and seven more for the nominal figures and the load range.
 
 ## Accuracy
 
@@ -121,4 +121,4 @@ The rows marked two-terminal only leave out the transcapacitances, as a model bu
 
 ## The SKY130 block under the rules
 
-The full report of the schematic at tt, ss_hot_low and ff_cold_high (`bin/ravgm analyse` on the files that doc/model_accuracy.tcl writes into build/model_accuracy) passes the Routh and local-loop rules, the robustness gain margin (8.5 dB at worst) and the one-crossing rule. It fails two robustness rules. With C2 and C3 at 1.3 and A2 and A3 at 0.7 times, the phase margin falls to 57.96 degrees at tt and 56.48 degrees at ff_cold_high (61.67 at ss_hot_low), against 60. With all four at 1.3 times, the local loop's closed-loop pair near 50 MHz reaches a damping of 0.19 at tt, 0.14 at ss_hot_low and 0.22 at ff_cold_high, against 0.4. At nominal values and 100 pF that pair has a damping of 0.38 at ss_hot_low. The sizer must find the margin that the hand-sized block lacks here.
+At 100 pF, the full report of the schematic at tt, ss_hot_low and ff_cold_high (`bin/ravgm analyse` on the files that doc/model_accuracy.tcl writes into build/model_accuracy) passes the Routh and local-loop rules, the robustness gain margin (8.5 dB at worst) and the one-crossing rule. It fails two robustness rules. With C2 and C3 at 1.3 and A2 and A3 at 0.7 times, the phase margin falls to 57.96 degrees at tt and 56.48 degrees at ff_cold_high (61.67 at ss_hot_low), against 60. With all four at 1.3 times, the local loop's closed-loop pair near 50 MHz reaches a damping of 0.19 at tt, 0.14 at ss_hot_low and 0.22 at ff_cold_high, against 0.4. At nominal values and 100 pF that pair has a damping of 0.38 at ss_hot_low. The sizer must find the margin that the hand-sized block lacks here.
