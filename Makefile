@@ -3,7 +3,7 @@
 TOOLS := ngspice magic netgen klayout xschem signoff tclsh
 KIT ?= sky130
 
-.PHONY: all tools gds signoff test tables mismatch gmid-rebuild clean
+.PHONY: all tools gds signoff test tables mismatch gmid-rebuild size-check clean
 
 all: signoff
 
@@ -47,6 +47,21 @@ mismatch: $(foreach kit,$(GMID_KITS),data/mismatch/$(kit).tsv)
 # Rebuild the tables beside the committed ones, for sign-off's rebuilt check
 gmid-rebuild:
 	$(MAKE) GMID_DIR=build/gmid tables
+
+# Judge each committed sizing again
+# ravgm size exits with 3 for a refused sizing, which stands when its
+# verdict is no worse than the committed one, and with 4 when it is worse.
+SIZINGS := $(wildcard designs/ota/*/sizing.tcl)
+
+size-check:
+	@test -n "$(SIZINGS)" || { echo "no committed sizing to judge" >&2; exit 1; }
+	@for file in $(SIZINGS); do \
+	  kit=$$(basename $$(dirname $$file)); \
+	  echo "size-check: $$kit"; \
+	  tclsh bin/ravgm size --kit $$kit --spec designs/ota/spec.tcl --choice $$file --out build/size/$$kit; \
+	  code=$$?; \
+	  if [ $$code -ne 0 ] && [ $$code -ne 3 ]; then echo "size-check: $$kit failed with $$code" >&2; exit 1; fi; \
+	done
 
 gds: tools build/gds/ota.gds build/gds/ota_cc.gds
 

@@ -27,17 +27,17 @@ set variants [list \
     "fast local loop, Mf5 30 uA" [concat $fast $output {mf5 nf 12 mf1 nf 12 mf2 nf 12}] "" \
     "fast local loop, Mf5 40 uA" [concat $fast $output {mf5 nf 16 mf1 nf 16 mf2 nf 16}] ""]
 
-# Pick the worst verdict of a rule over the sign-off corners
+# Pick the worst verdict of a rule over the sign-off corners and both loads
 proc worst {result rule} {
     set found ""
     foreach verdict [dict get $result verdicts] {
-        if {[dict get $verdict rule] ne $rule} continue
-        set value [lindex [dict get $verdict figure] 0]
+        if {[dict get $verdict rule] ne $rule || [dict get $verdict value] eq ""} continue
+        set value [dict get $verdict value]
         if {$found eq "" || $value < [lindex $found 0]} {
-            set found [list $value [dict get $verdict point]]
+            set found [list $value [dict get $verdict point] [ravgm::size::Si [dict get $verdict load] F]]
         }
     }
-    return [format "%.3g at %s" {*}$found]
+    return [format "%.3g at %s, %s" {*}$found]
 }
 
 puts "| sizing | supply (uA) | Cc (pF) | window (percent) | A0 at ss_hot_low (dB) | GBW at ss_hot_low (MHz) | PM at ff_cold_high (deg) | offset (mV) | worst robust_pm (deg) | worst robust_damping | failing rules |"
@@ -52,7 +52,7 @@ foreach {name edits cc} $variants {
     }
     set result [ravgm::size::check $kit $spec $sizes $points $cc]
     set supply [tcl::mathfunc::max {*}[lmap {point op} [dict get $result ops] {dict get $op supply}]]
-    set rules [lsort -unique [lmap verdict [ravgm::size::failures $result] {dict get $verdict rule}]]
+    set rules [lsort -unique [lmap verdict [ravgm::size::Failing [dict get $result verdicts] {spec dc stability}] {dict get $verdict rule}]]
     set slow [dict get $result figures ss_hot_low]
     puts [format "| %s | %.0f | %.3f | %.1f | %.1f | %.2f | %.1f | %.2f | %s | %s | %s |" $name [expr {1e6 * $supply}] \
         [expr {1e12 * [dict get $result cc]}] [expr {100 * [dict get $result window overlap]}] \
