@@ -4,10 +4,11 @@ Design review
 The plan of ravgm was reviewed once before any design work (findings R1 to
 R8), and a second review of the plan raised four more cases (S1 to S4). The
 amplifier as built was then reviewed (A1 to A5), and so was the SG13G2 output
-cascode before it is built (B1 to B5). The table gives each finding, the fix,
-and the test or run that covers it in this repository. A pending row is named
-where the cover is not written yet; such a row stays in ``signoff/pending``
-until it is.
+cascode before it is built (B1 to B5). The local loop was reviewed after the
+first run of ``ravgm size`` refused SKY130 (C1 to C6). The table gives each
+finding, the fix, and the test or run that covers it in this repository. A
+pending row is named where the cover is not written yet; such a row stays in
+``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,10 @@ until it is.
        crossing run in ``doc/crossings.md``. ``ravgm size`` holds every
        device that is not diode-connected, and Mo3, to VDSsat plus 50 mV at
        every sign-off corner and at ss and ff at -40 C and 125 C with both
-       supplies, from the tables of each (``tests/size.test`` size-1.2 just
-       past the limit on each side, size-1.3 the worst point in both orders).
+       supplies, from the tables of each at the device's own VDS and VSB,
+       with a verdict at every point (``tests/size.test`` size-1.2 just
+       past the limit on each side, size-1.3 the device with the least to
+       spare in both orders, size-4.7 a point off the tables).
        Its operating points of the SKY130 schematic agree with the op
        bench's fb_tail_mv, tail1_mv, pair1_mv and fb_pair_mv within 20 mV
        at tt, ss_hot_low, ff_cold_high and six crossings (size-6.1).
@@ -82,10 +85,12 @@ until it is.
        phase margin at tt and ff_cold_high and the robustness damping at
        every corner that was run (``doc/model.md``). ``ravgm size`` judges
        every candidate by these rules at every sign-off corner with the
-       wiring allowance and refuses both kits: no candidate of its search,
-       and none of the attempts of ``doc/size_study.tcl`` up to 521 uA,
-       meets both the robust_pm and the robust_damping cases
-       (``doc/ota_sky130.md``, Sizing with ravgm size).
+       wiring allowance, at 100 pF and 50 pF (C1), and refuses both kits: no
+       candidate of its search, and none of the attempts of
+       ``doc/size_study.tcl`` up to 521 uA, meets both the robust_pm and the
+       robust_damping cases (``doc/ota_sky130.md``, Sizing with ravgm size).
+       The closest SKY130 candidate is written with its verdict, and each
+       failing rule stands in ``signoff/pending`` (C4).
    * - R4
      - The output stage is class A, so it slews at its quiescent range into
        CL plus Cc, not at I5 / Cc.
@@ -303,3 +308,82 @@ until it is.
      - The bias mirrors that feed the output get the VDS of their diode, or a
        cascode, and the crossing is held as a row.
      - Not built yet (ota_sg13g2:spec:supply_current).
+   * - C1
+     - The robustness cases at 100 pF pass a design that rings at 50 pF,
+       because the local loop crosses higher as the load halves.
+     - high
+     - The 17 cases run at the spec's load and again at the least load of
+       its range (50 pF), with the same limits.
+     - ``ravgm::nodal::robustness`` takes the load (``tests/nodal.test``
+       nodal-9.6 and nodal-9.7), and a linear macromodel passes every
+       robustness rule at 100 pF and fails robust_damping at 50 pF
+       (nodal-9.8). ``ravgm size`` gives a verdict of each robustness rule at
+       both loads, and a case that passes at 100 pF and fails at 50 pF fails
+       at 50 pF only (``tests/size.test`` size-11.1). Every load of the rules
+       and of the report comes from the spec file (size-11.2, size-11.4).
+       ``ravgm analyse`` prints the verdicts at both loads (nodal-9.4); the
+       signed-off schematic fails robust_gm, robust_crossings and
+       robust_damping at 50 pF (``doc/model.md``).
+   * - C2
+     - The table-built model reads the margins high by more than the
+       sizer's best candidate passes by.
+     - high
+     - The tables carry every transcapacitance that ``ravgm opmodel`` uses,
+       and a test holds the table-built model of the committed sizing against
+       the opmodel-built one at tt within 1 degree and 0.5 dB.
+     - Not written yet. The tables hold the drain's transcapacitance from
+       the gate only (``doc/size.md``), and the test comes with the work on
+       the local loop.
+   * - C3
+     - A PTAT bias law wins nothing at the supply limit, because the GBW and
+       supply rows both bind at 125 C, and it was judged with an ideal
+       source.
+     - medium
+     - The law is dropped with the bias suggestion of B1. The bias stays a
+       fixed ibias.
+     - This record. No PTAT bias is built.
+   * - C4
+     - A written refused sizing hides a rule that gets worse at another
+       point, and the headroom check clamps a point outside the table.
+     - medium
+     - Every rule gets a verdict at every point (and load), kept in
+       sizing.tcl with its figure. CI judges the committed choice again and
+       fails on a verdict that is new or worse. Each device is read at its
+       own VDS and VSB, and a point off the tables fails.
+     - ``ravgm size`` ranks by shortfall, never by supply, and writes the
+       closest candidate that meets every binding row and DC rule with its
+       verdict (``tests/size.test`` size-8.1 to size-8.5, size-9.1 to
+       size-9.3). ``ravgm size --choice`` compares each verdict with the
+       file's (size-10.1 to size-10.6), and ``make size-check`` runs it in
+       ``.ci/run`` on the committed SKY130 sizing. A point below the tables'
+       VDS fails headroom and names the device and the voltage (size-4.7);
+       the tables now reach VDS of 0.1 V and VSB of 1.2 V (0.8 V on SG13G2,
+       ``doc/gmid.md``), so the committed sizing has no point off the grid.
+       At ff, 125 C, 1.62 V, the case of the finding, Mf1 is read at its own
+       VSD and the least spare there is that of Mo3 (29 mV,
+       ``designs/ota/sky130/sizing.md``). Every failing rule of each kit's
+       sizer stands in ``signoff/pending`` as ravgm:size:KIT:RULE with its
+       points and worst figure, held to the reports by size-13.1 to
+       size-13.3.
+   * - C5
+     - The wider search does not fit CI.
+     - medium
+     - CI never searches. ``ravgm size --choice`` judges one candidate in
+       seconds, and the search runs outside CI.
+     - ``make size-check`` judges the committed SKY130 choice in 9 s on
+       one core (``doc/size.md``). On commit 58067ef the search took 227 s
+       on SKY130 and 160 s on SG13G2, and it is not run in CI. Its split into processes by a
+       fixed partition of the grid is not built yet; it comes with the wider
+       search of the local loop.
+   * - C6
+     - The damping figure takes the closed-loop pair nearest the imaginary
+       axis, which on the signed-off schematic at tt reads 0.96 while the
+       local loop's pair has 0.47.
+     - high
+     - The damping is the least damping of every complex pair of the
+       follower's closed-loop poles.
+     - ``tests/nodal.test`` nodal-4.3: two pairs in both orders of their
+       real parts, the lightly damped one farther from the axis, read the
+       lighter one's damping; nodal-8.7 holds the figure against the least
+       damping of the ngspice .pz poles. The signed-off schematic now reads
+       0.47 at tt and 100 pF (``doc/model.md``).

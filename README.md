@@ -9,7 +9,7 @@ ravgm sizes a three-stage CMOS OTA with a differential feedback stage and one sm
 | `make` | builds the SKY130 OTA's layout (build/gds), rebuilds the gm/ID tables into build/gmid and runs `signoff run signoff/ota_sky130.toml` |
 | `make test` | runs the tests (`tclsh tests/all.tcl`) |
 
-Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` runs the tests, rebuilds the gm/ID tables, builds the layout and runs sign-off, and prints the time of each step.
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` runs the tests, judges the committed sizings again (`make size-check`), rebuilds the gm/ID tables, builds the layout and runs sign-off, and prints the time of each step.
 
 ## The sizing tool
 
@@ -20,12 +20,14 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
     bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt --l 1 --gm_id 15
     bin/ravgm sweep --kit sky130 --mismatch            # remakes data/mismatch/sky130.tsv (AVT of each device)
     bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl   # sizing.tcl and sizing.md in designs/ota/sky130
+    bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl \
+        --choice designs/ota/sky130/sizing.tcl --out build/size/sky130   # the committed choice judged again
     bin/ravgm kit --kit sky130                        # devices, corners, supply and finger width
     bin/ravgm opmodel --kit sky130 --netlist designs/ota/sky130/ota.spice \
         --cells designs/ota/sky130/ota_cc.spice --corner tt --out build/ota_tt.tcl
     bin/ravgm analyse build/ota_tt.tcl                 # paper and nodal figures, roots, Routh array, rules
 
-The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup, the mismatch data and their accuracy, doc/model.md the paper's equations, the nodal model, its rules and its accuracy, and doc/size.md the sizer. `ravgm size` exits with 3 when no sizing meets every rule, after it has written its report with each failing rule.
+The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup, the mismatch data and their accuracy, doc/model.md the paper's equations, the nodal model, its rules and its accuracy, and doc/size.md the sizer. `ravgm size` exits with 3 when no sizing meets every rule, after it has written its report with each failing rule, and still writes sizing.tcl with its verdict where the closest candidate meets every binding row and DC rule. With `--choice` it judges one candidate again and exits with 4 when a rule at a point is new or worse than in the file. `make size-check` does that for every committed sizing, and CI runs it. The SKY130 sizing is refused on the robustness rules (doc/ota_sky130.md), and each failing rule of each kit's sizer stands in signoff/pending.
 
 ## Tools
 

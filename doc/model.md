@@ -121,4 +121,14 @@ The rows marked two-terminal only leave out the transcapacitances, as a model bu
 
 ## The SKY130 block under the rules
 
-At 100 pF, the full report of the schematic at tt, ss_hot_low and ff_cold_high (`bin/ravgm analyse` on the files that doc/model_accuracy.tcl writes into build/model_accuracy) passes the Routh and local-loop rules, the robustness gain margin (8.5 dB at worst) and the one-crossing rule. It fails two robustness rules. With C2 and C3 at 1.3 and A2 and A3 at 0.7 times, the phase margin falls to 57.96 degrees at tt and 56.48 degrees at ff_cold_high (61.67 at ss_hot_low), against 60. With all four at 1.3 times, the local loop's closed-loop pair near 50 MHz reaches a damping of 0.19 at tt, 0.14 at ss_hot_low and 0.22 at ff_cold_high, against 0.4. At nominal values and 100 pF that pair has a damping of 0.38 at ss_hot_low. The sizer must find the margin that the hand-sized block lacks here.
+At 100 pF, the full report of the schematic at tt, ss_hot_low and ff_cold_high (`bin/ravgm analyse` on the files that doc/model_accuracy.tcl writes into build/model_accuracy, run on commit bcf44e2) passes the Routh and local-loop rules, the robustness gain margin (8.5 dB at worst) and the one-crossing rule. It fails two robustness rules. With C2 and C3 at 1.3 and A2 and A3 at 0.7 times, the phase margin falls to 57.96 degrees at tt and 56.48 degrees at ff_cold_high (61.67 at ss_hot_low), against 60. With all four at 1.3 times, the local loop's closed-loop pair near 50 MHz reaches a damping of 0.19 at tt, 0.14 at ss_hot_low and 0.22 at ff_cold_high, against 0.4. At nominal values and 100 pF the least damped pair has a damping of 0.47 at tt (the local loop's pair at -19.25 plus or minus j35.83 MHz), 0.38 at ss_hot_low and 0.52 at ff_cold_high. Until commit bcf44e2 the damping was read from the pair nearest the imaginary axis, which gave 0.96 at tt and 0.92 at ff_cold_high and hid the local loop's pair.
+
+At 50 pF the same run fails more. The local loop's crossing rises as the load halves, and its pair's damping at nominal values falls to 0.19 at tt, 0.13 at ss_hot_low and 0.21 at ff_cold_high.
+
+| corner, 50 pF | robust_pm (deg) | robust_gm (dB) | robust_crossings | robust_damping |
+| --- | --- | --- | --- | --- |
+| tt | 67.89 | 1.63 (fail) | 3 (fail) | 0.001 (fail) |
+| ss_hot_low | 70.30 | 10.17 | 3 (fail) | -0.038 (fail) |
+| ff_cold_high | 66.80 | 9.28 | 3 (fail) | 0.019 (fail) |
+
+The worst damping and the tt gain margin come from the case with all four at 1.3 times. At ss_hot_low that case has a closed-loop pair in the right half plane, so a follower whose n2 and n3 carry 30 percent more capacitance and whose M6 and M8 have 30 percent more gm would oscillate at 50 pF. The sizer must find the margin that the hand-sized block lacks here.

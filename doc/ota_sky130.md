@@ -105,7 +105,20 @@ These are schematic figures, so they lie above the extracted ones of the table a
 
 ## Sizing with ravgm size
 
-`ravgm size --kit sky130 --spec designs/ota/spec.tcl` (doc/size.md) refuses to size this OTA, because no candidate of its search meets the robustness cases of the nodal model at every sign-off corner. The signed-off block does not meet them either. Its report is designs/ota/sky130/sizing.md, from the run on commit d62b131 (291 s on one core).
+The SKY130 sizing is refused. `ravgm size --kit sky130 --spec designs/ota/spec.tcl` (doc/size.md) finds no candidate that meets the robustness rules of the nodal model, and the signed-off block fails the same rules. The closest candidate meets every binding row of the specification and every DC rule, so the sizer writes it to designs/ota/sky130/sizing.tcl with its verdict, for the steps after it to read, and exits with 3. Its report is designs/ota/sky130/sizing.md, from the run on commit 58067ef (227 s on one core).
+
+The closest candidate fails these rules. Each figure is the worst over the sign-off corners, from the report.
+
+| rule | where it fails | worst figure | limit |
+| --- | --- | --- | --- |
+| robust_pm | tt, ff_cold_high, sf, fs at 100 pF | 51.2 deg at ff_cold_high (C2, C3 at 1.3, A2, A3 at 0.7) | 60 deg |
+| robust_damping | every sign-off corner at 100 pF and 50 pF | -0.069 at ss_hot_low and 50 pF (all four at 1.3) | 0.4 |
+| robust_gm | every sign-off corner at 50 pF | -4.03 dB at sf and 50 pF | 6 dB |
+| robust_crossings | every sign-off corner at 50 pF | 3 crossings | 1 |
+| slew_fall (stretch) | every sign-off corner | 1.75 V/us at ss_hot_low | 2 V/us |
+| pm_load_range (stretch) | every sign-off corner | 19.8 deg at 1 nF and ff_cold_high | 45 deg |
+
+A negative damping is a closed-loop pair in the right half plane. In the robustness case with C2, C3, A2 and A3 all at 1.3 times, the follower of this candidate would oscillate at 50 pF at every sign-off corner. At nominal values it is stable at both loads, with one 0 dB crossing and at least 63.4 degrees and 10.2 dB at 100 pF. Every failing rule stands in signoff/pending as ravgm:size:sky130:RULE, and CI judges the committed choice again (`make size-check`) and fails if any verdict gets worse.
 
 ### The sizer's model of the signed-off schematic
 
@@ -121,42 +134,42 @@ The sizer takes its operating points and small-signal values from the gm/ID tabl
 
 `tests/size.test` holds these at the three corners and six crossings (size-6.1 and size-6.2). The gain margin reads 0.6 to 0.8 dB high, because the tables hold only the drain's transcapacitance from the gate. The offset estimate is 1.056 mV of sigma with a mean of -0.59 mV, against 1.03 mV of sigma from 30 samples of the offset bench on the same schematic (`signoff sim signoff/ota_sky130.toml offset --schematic --samples 30`), a ratio of 1.03 (size-3.4).
 
-### The sizer's best candidate beside the signed-off block
+### The closest candidate beside the signed-off block
 
-| | signed-off block | best candidate |
+| | signed-off block | closest candidate |
 | --- | --- | --- |
 | input pair M1, M2 | 40/2, 8 fingers | 25/1, 5 fingers |
 | mirror M3, M4 | 10/2, 2 fingers | 20/2, 4 fingers |
 | M6 | 30/0.5, 6 fingers | 25/0.5, 5 fingers |
-| Mf5, feedback tail | 40/2, 8 fingers, 20 uA | 45/2, 9 fingers, 22.5 uA |
-| Mf1, Mf2 | 40/0.5, 8 fingers | 75/0.5, 15 fingers |
+| Mf5, feedback tail | 40/2, 8 fingers, 20 uA | 35/2, 7 fingers, 17.5 uA |
+| Mf1, Mf2 | 40/0.5, 8 fingers | 60/0.5, 12 fingers |
 | Mo3, Mo4 | L = 1 um | L = 0.5 um |
 | other devices | | as the signed-off block |
-| Cc | 1.585 pF | 1.626 pF, the top of a window from 1.271 pF |
-| window of Cc | 12.7 percent | 27.9 percent |
-| worst supply current | 265 uA at ff, 125 C, 1.98 V | 298 uA at ff, 125 C, 1.98 V |
-| DC gain at ss_hot_low | 100.1 dB | 93.8 dB |
-| GBW at ss_hot_low | 5.50 MHz | 5.50 MHz |
-| phase margin at ff_cold_high | 63.6 deg | 66.3 deg |
+| Cc | 1.585 pF | 1.630 pF, the top of a window from 1.443 pF |
+| window of Cc | 13.2 percent | 13.0 percent |
+| worst supply current | 265 uA at ff, 125 C, 1.98 V | 253.5 uA at ff, 125 C, 1.98 V |
+| DC gain at ss_hot_low | 100.1 dB | 93.3 dB |
+| GBW at ss_hot_low | 5.65 MHz | 5.50 MHz |
+| phase margin at ff_cold_high | 63.0 deg | 63.4 deg |
 | offset, mean plus 3 sigma | 3.76 mV | 3.81 mV |
-| worst robust_pm | 51.3 deg at ff_cold_high | 56.2 deg at ff_cold_high |
-| worst robust_damping | 0.033 at ss_hot_low | 0.032 at ss_hot_low |
+| worst robust_pm | 50.4 deg at ff_cold_high, 100 pF | 51.2 deg at ff_cold_high, 100 pF |
+| worst robust_damping | -0.11 at ss_hot_low, 50 pF | -0.069 at ss_hot_low, 50 pF |
 
-The figures of both columns are the sizer's with the wiring allowance, each at the top of its own window of Cc (`tclsh doc/size_study.tcl` on commit 46da8c4 for the left one). The candidate meets every binding row of the specification and every DC rule, and the stretch slew rows with 2.29 V/us on its slower edge, and it keeps gm_load_range, which the signed-off block misses at 1 nF. It misses pm_load_range at 1 nF (22.4 deg at ff_cold_high), and it fails robust_pm at ff_cold_high and fs, robust_gm at ss_hot_low and robust_damping at every corner.
+The candidate's figures are from its report, and those of the signed-off block are the sizer's at its drawn Cc of 1.585 pF (`tclsh doc/size_study.tcl` on commit 58067ef), both with the wiring allowance. The candidate meets every binding row of the specification and every DC rule, with the least headroom 29 mV over VDSsat plus 50 mV (Mo3 at ff, 125 C). Among the six candidates that reached the stability stage it has the least shortfall summed over every rule and point, though it has the least feedback tail current of them and so misses slew_fall, which four of the other five meet. It misses pm_load_range at 1 nF and keeps gm_load_range, which the signed-off block misses at 1 nF.
 
 ### Why no candidate meets the robustness cases
 
-The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at ff_cold_high drops 10 to 13 degrees below its nominal value. With A2 and A3 at 1.3 times and C2 and C3 at 1.3 times, the local Miller loop crosses 1.7 times higher while the n2, n3 and fc poles fall, and its closed-loop pair near 35 MHz loses its damping. The first wants a higher P2, the second a local loop far below its own poles. GBW spreads by a factor of 2 between ss_hot_low and ff_cold_high, so P2 cannot be bought back with a smaller GBW. `tclsh doc/size_study.tcl` on commit 46da8c4 gives the attempts.
+The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at ff_cold_high drops 10 to 13 degrees below its nominal value. With A2 and A3 at 1.3 times and C2 and C3 at 1.3 times, the local Miller loop crosses 1.7 times higher while the n2, n3 and fc poles fall, and its closed-loop pair near 35 MHz loses its damping. The first wants a higher P2, the second a local loop far below its own poles. GBW spreads by a factor of 2 between ss_hot_low and ff_cold_high, so P2 cannot be bought back with a smaller GBW. `tclsh doc/size_study.tcl` on commit 58067ef gives the attempts, each judged at 100 pF and 50 pF.
 
 | sizing | supply (uA) | Cc (pF) | window (percent) | A0 at ss_hot_low (dB) | GBW at ss_hot_low (MHz) | PM at ff_cold_high (deg) | offset (mV) | worst robust_pm (deg) | worst robust_damping | failing rules |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| signed-off, drawn Cc | 265 | 1.585 | 12.7 | 100.1 | 5.65 | 62.9 | 3.76 | 50.1 at ff_cold_high | 0.0325 at ss_hot_low | robust_damping, robust_gm, robust_pm |
-| signed-off | 265 | 1.626 | 12.7 | 100.1 | 5.50 | 63.6 | 3.76 | 51.3 at ff_cold_high | 0.0326 at ss_hot_low | robust_damping, robust_gm, robust_pm |
-| fast local loop | 330 | 1.683 | -14.0 | 88.6 | 4.75 | 60.0 | 4.33 | 47.3 at ff_cold_high | 0.408 at ff_cold_high | cc_window, dc_gain, gbw, robust_pm, supply_current |
-| fast local loop, Mf5 30 uA | 429 | 1.462 | 10.2 | 88.0 | 5.50 | 62.8 | 4.33 | 50.9 at ff_cold_high | 0.301 at ss_hot_low | dc_gain, robust_damping, robust_pm, supply_current |
-| fast local loop, Mf5 40 uA | 521 | 1.463 | 29.2 | 88.6 | 5.50 | 66.9 | 4.33 | 56.9 at ff_cold_high | 0.2 at ss_hot_low | dc_gain, robust_damping, robust_pm, supply_current |
+| signed-off, drawn Cc | 265 | 1.585 | 13.2 | 100.1 | 5.65 | 63.0 | 3.76 | 50.4 at ff_cold_high, 100 pF | -0.11 at ss_hot_low, 50 pF | robust_crossings, robust_damping, robust_gm, robust_pm |
+| signed-off | 265 | 1.626 | 13.2 | 100.1 | 5.50 | 63.7 | 3.76 | 51.6 at ff_cold_high, 100 pF | -0.11 at ss_hot_low, 50 pF | robust_crossings, robust_damping, robust_gm, robust_pm |
+| fast local loop | 330 | 1.674 | -13.5 | 88.6 | 4.77 | 60.0 | 4.33 | 47.3 at ff_cold_high, 100 pF | 0.23 at ss_hot_low, 50 pF | cc_window, dc_gain, gbw, robust_damping, robust_pm, supply_current |
+| fast local loop, Mf5 30 uA | 429 | 1.462 | 10.8 | 88.0 | 5.50 | 63.0 | 4.33 | 51.1 at ff_cold_high, 100 pF | 0.0603 at ss_hot_low, 50 pF | dc_gain, robust_damping, robust_pm, supply_current |
+| fast local loop, Mf5 40 uA | 521 | 1.463 | 29.9 | 88.6 | 5.50 | 67.1 | 4.33 | 57.1 at ff_cold_high, 100 pF | -0.0028 at ss_hot_low, 50 pF | dc_gain, robust_crossings, robust_damping, robust_gm, robust_pm, supply_current |
 
-The fast local loop (Mo3 and Mo4 at L = 0.5 um, the PMOS bias at L = 1 um, twice the current in stage 3 and in M7 and M9, a narrower input pair) damps the local loop, but its P2 then lies too low for the phase margin, and more feedback tail current to lift P2 brings the damping down again at over 400 uA. Together with the 64 candidates of the sizer's own search, none of these meets both cases inside 300 uA. The structural answer is a smaller spread of GBW over the corners, such as a bias of stage 1 whose gm tracks a resistor (finding B1), which changes the amplifier and is reviewed before it is built.
+The fast local loop (Mo3 and Mo4 at L = 0.5 um, the PMOS bias at L = 1 um, twice the current in stage 3 and in M7 and M9, a narrower input pair) lifts the least damping at 50 pF from -0.11 to 0.23, still short of 0.4, but its P2 then lies too low for the phase margin, and more feedback tail current to lift P2 brings the damping down again at over 400 uA. Together with the 64 candidates of the sizer's own search, none of these meets both cases inside 300 uA. The structural answer is a smaller spread of GBW over the corners, such as a bias of stage 1 whose gm tracks a resistor (finding B1), which changes the amplifier and is reviewed before it is built.
 
 ## Design iterations
 

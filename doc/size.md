@@ -1,14 +1,33 @@
 # Sizing the OTA
 
-`ravgm size` sizes the three-stage OTA as it was signed off on SKY130 from the gm/ID tables of a kit and the specification in designs/ota/spec.tcl, checks each candidate at every sign-off corner and headroom crossing, and writes the best one:
+`ravgm size` sizes the three-stage OTA as it was signed off on SKY130 from the gm/ID tables of a kit and the specification in designs/ota/spec.tcl. It checks each candidate at every sign-off corner and headroom crossing, ranks the candidates and writes the closest one:
 
     bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl
 
-The command writes designs/ota/KIT/sizing.md, a report of the chosen candidate, and designs/ota/KIT/sizing.tcl, the sizing that later steps read, with every device's kit device, width, length and finger count and the drawn Cc. Where no candidate meets every rule, it writes the report alone, removes an older sizing.tcl, prints each failing rule with its figure and point and exits with 3. A missing kit, spec row or table stops it with a message before anything is written. `--tables FOLDER` reads the tables from another folder and `--out FOLDER` writes the two files elsewhere.
+The command writes designs/ota/KIT/sizing.md, a report of the chosen candidate, and designs/ota/KIT/sizing.tcl, the sizing that later steps read. sizing.tcl holds every device's kit device, width, length and finger count, the drawn Cc, the choice that made them and a verdict of every rule at every point with its figure. `--tables FOLDER` reads the tables from another folder and `--out FOLDER` writes the two files elsewhere.
+
+| exit code | meaning |
+| --- | --- |
+| 0 | the sizing meets every rule; both files are written |
+| 1 | an error, such as a missing kit, spec row, table or file; nothing is written |
+| 3 | the sizing is refused; each failing rule is printed, sizing.md is written, and sizing.tcl is written only if the candidate meets every binding row of the specification and every DC rule |
+| 4 | with `--choice`, a rule at a point is new or worse than in the file; the files are written as for 0 or 3 |
+
+A refused sizing is still written when it misses only stability or stretch rules, so that the steps after the sizer have a sizing to read. Its file says `verdict refused`, and the report lists every failing rule with its point, load and figure. A candidate that misses a binding row (dc_gain, gbw, phase_margin, gain_margin, supply_current, cc, offset_3sigma) or a DC rule (headroom, n2_low, n2_high, cc_window) writes the report alone and removes an older sizing.tcl, which no longer stands.
+
+## Judging one choice
+
+`--choice FILE` judges one candidate again at every point and writes the same two files as the search:
+
+    bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl --choice designs/ota/sky130/sizing.tcl --out build/size/sky130
+
+FILE is a committed sizing.tcl or a file that you write. It must hold a `choice`, the dict that the search builds (tail, stage3, fb_tail and sink in fingers of the bias units, ratio_a3, pair_l, load_l, pair_gm_id, load_gm_id, out_l and m6). Where it gives `cc`, that Cc is judged. Otherwise Cc is placed in its window as the search places it. Where it lists `devices`, they must be those that the choice gives, and a difference stops the command with the device and the key. Where it holds `verdicts`, each fresh verdict is compared with the file's. A rule that fails at a point where the file has it passing, or has no verdict, is new. A failing rule whose shortfall exceeds the file's by more than a millionth of its limit is worse. Each is printed and the command exits with 4.
+
+CI never runs the search. `make size-check` judges each committed designs/ota/KIT/sizing.tcl again into build/size/KIT and fails on exit codes other than 0 and 3, so a verdict that gets worse at any point fails CI. On commit 58067ef the check of the SKY130 sizing took 9 s, and the search took 227 s on SKY130 and 160 s on SG13G2, each on one core.
 
 ## Spec file
 
-designs/ota/spec.tcl holds the specification's rows (`row`), in SI units and with the same limits as signoff/ota_sky130.limits.toml, the fixed choices (`fixed`: ibias of 5 uA, the load of 100 pF, the load range and each kit's supply range), the sizer's own rules (`rule`) and the lists it searches (`search`). For each kit it names the device, length and gm/ID target of each role.
+designs/ota/spec.tcl holds the specification's rows (`row`), in SI units and with the same limits as signoff/ota_sky130.limits.toml, the fixed choices (`fixed`: ibias of 5 uA, the load of 100 pF, the ends of the load range and each kit's supply range), the sizer's own rules (`rule`) and the lists it searches (`search`). For each kit it names the device, length and gm/ID target of each role. The reader checks every limit, fixed value, rule and search entry as a number when it reads the file, and stops with the file, the row and the value (for example `row gbw min is '5MHz', not a number`) before anything is loaded or written.
 
 | role | devices | set by |
 | --- | --- | --- |
@@ -22,36 +41,56 @@ designs/ota/spec.tcl holds the specification's rows (`row`), in SI units and wit
 | fb_diode | Mf3, Mf4, Mo1, Mo2 | gm/ID target, Mo2 at B times Mf3 and Mo1 at 3 times Mf4 |
 | out_p | Mo3, Mo4 | a unit of two fingers times 3 and times B, length searched |
 
-## How a candidate is made
+## How a candidate is made and ranked
 
 Currents are counted in fingers of the bias units, 2.5 uA each, so every tail, source and sink is a whole number of copies of its diode's finger. For each tail current, stage 3 current, pair gm/ID, output mirror length and target gain of stages 2 and 3 the sizer picks at tt the ratio of M8 to M9 and the finger count of Ms that put A3 and A2 nearest the target, inside 3 to 4, and then the shortest pair and mirror lengths that reach the dc_gain row with 3 dB to spare and keep the offset under 80 percent of its row. It then tries every feedback tail current of the search list, which sets gf, the slew rate and 7.5 uA of supply per microampere (A4).
 
-Each candidate is checked in three stages, DC, the window of Cc and stability, and the search drops a candidate at the first stage that fails. Of the candidates that pass, the one that meets the most stretch rows is kept, then the one with the least supply current. Otherwise the one that got furthest, with the fewest failing rules, is kept and checked in full for the report.
+Each candidate is checked in three stages: DC, the window of Cc and stability. A candidate that misses a binding row or a DC rule stops at the stage where it misses. One that meets them all is checked at every point, because it may be written.
+
+The candidates are ranked in this order:
+
+1. a candidate that may be written, ahead of one that may not;
+2. the stage it reached;
+3. its shortfall, summed over every rule and point;
+4. the shortfall of its stretch rows.
+
+The shortfall of a failing verdict is its distance from its limit as a share of the limit (of one where the limit is zero, as for the Routh array's sign changes), and a figure that could not be found, such as a phase margin with no crossing, counts as 10. Supply current is never ranked. Of equal keys the first candidate of the search is kept. The best candidate is then checked in full for the report. The report gives the number of candidates and the time, lists those that reached the stability stage in the order of their rank, and counts the rest by the stage at which they stopped.
 
 ## Operating points from the tables
 
-At each point the sizer solves the DC operating point of the follower with inp and out at vdd/2 from the tables of that point's corner. Every diode is looked up at its current, every source at its diode's VGS and its own VDS, so the spread of the bias mirrors with VDS reaches the currents and the supply. n2 is the voltage at which M10 feeds M8 and M9 at equal gate voltages, less the small difference that the feedback pair needs to balance Mo2 against Mo4. ID/W is interpolated on its logarithm along VGS, so a lookup by VGS and one by current agree. A VSB above the table's range (the feedback pair at the high supply) extends VGS along its slope between the two highest VSB points, which overstates the body effect, and the report notes every such point.
+At each point the sizer solves the DC operating point of the follower with inp and out at vdd/2 from the tables of that point's corner. Every diode is looked up at its current, every source at its diode's VGS and its own VDS, so the spread of the bias mirrors with VDS reaches the currents and the supply. n2 is the voltage at which M10 feeds M8 and M9 at equal gate voltages, less the small difference that the feedback pair needs to balance Mo2 against Mo4. ID/W is interpolated on its logarithm along VGS, so a lookup by VGS and one by current agree.
+
+Every device is read at its own VDS and VSB. A point at which any device lies off its table's grid (VDS of 0.1 V to 2 V and VSB up to 1.2 V on SKY130, doc/gmid.md) gets a failing headroom verdict that names the device and the voltage, and nothing else is judged there. Such a point is never judged from a value at the table's end. A point with no DC solution fails the rule operating_point in the same way.
 
 The small-signal values of every device come from the same rows: gm, gds, gmbs, the gate capacitances, Cdb, Csb and the drain's transcapacitance from the gate. Each node gets the wiring allowance of the spec file (41 fF on n2 and n3 and 14 fF between them on SKY130, as the extracted block has), and Cc is read at each corner's capacitor corner, whose factor the kit file holds.
 
 ## Rules
 
-| rule | what is held | limit | where |
-| --- | --- | --- | --- |
-| headroom | VDS less VDSsat of every device that is not diode-connected, and of Mo3 | 50 mV | every point |
-| n2_low | the headroom of the sink Ms, at the lowest n2 | 50 mV | ff, 125 C, both supplies |
-| n2_high | the headroom of Mf5, at the highest n2 | 50 mV | ss, -40 C, low supply |
-| supply_current | supply current with every branch from the tables | 300 uA | every point |
-| dc_gain | A1 A2 (1 + A3) Af of the paper's form | 90 dB | ss_hot_low |
-| offset_3sigma | systematic offset of stage 1 plus 3 sigma | 5 mV | tt |
-| cc_window | least Cc for the phase margin at ff_cold_high against the greatest for GBW with 10 percent margin and the cc row at ss_hot_low | open by 10 percent | both |
-| gbw, phase_margin, gain_margin, crossings, cc | the nodal model at the chosen Cc | the spec's rows, one crossing | every sign-off corner |
-| routh, local_loop, robust_pm, robust_gm, robust_crossings, robust_damping | the nodal model's rules and its 17 robustness cases (doc/model.md) | 60 deg, 6 dB, one crossing, 0.4 | every sign-off corner |
-| slew_rise, slew_fall, pm_load_range, gm_load_range | stretch rows, reported only | the spec's rows | every sign-off corner |
+Each rule gets a verdict at every point where it is held, and the robustness rules one at each load.
 
-Diode-connected devices are saturated at any current, and in weak inversion their VGS can lie under the VDSsat that the models report, so the headroom rule leaves them out. Cc is placed at the top of its window, where the phase margin has the most room and GBW keeps its margin.
+| rule | kind | what is held | limit | where |
+| --- | --- | --- | --- | --- |
+| headroom | DC | VDS less VDSsat of every device that is not diode-connected, and of Mo3; the device with the least to spare is named | 50 mV | every point |
+| n2_low | DC | the headroom of the sink Ms | 50 mV | ff, 125 C, both supplies |
+| n2_high | DC | the headroom of Mf5 | 50 mV | ss, -40 C, low supply |
+| cc_window | DC | least Cc for the phase margin at ff_cold_high against the greatest for GBW with 10 percent margin and the cc row at ss_hot_low | open by 10 percent | both |
+| supply_current | binding | supply current with every branch from the tables | 300 uA | every point |
+| dc_gain | binding | A1 A2 (1 + A3) Af of the paper's form | 90 dB | ss_hot_low |
+| offset_3sigma | binding | systematic offset of stage 1 plus 3 sigma | 5 mV | tt |
+| gbw, phase_margin, gain_margin, cc | binding | the nodal model at the drawn Cc and the spec's load | the spec's rows | every sign-off corner |
+| crossings, routh, local_loop | stability | the nodal model at the spec's load (doc/model.md) | one crossing, no sign change, no right-half-plane pole | every sign-off corner |
+| robust_pm, robust_gm, robust_crossings, robust_damping | stability | the worst of the 17 robustness cases (doc/model.md) | the phase_margin and gain_margin rows, one crossing, 0.4 | every sign-off corner, at the spec's load and at the least load of its range |
+| slew_rise, slew_fall, pm_load_range, gm_load_range | stretch | the spec's stretch rows, the load-range rows at the lesser figure of the range's two ends | the spec's rows | every sign-off corner |
+
+Every load in the rules and in the report is taken from the spec file: the robustness cases run at `fixed load` and at the least of `fixed loads` (100 pF and 50 pF in designs/ota/spec.tcl), and the load-range rows at both ends of `fixed loads`. The damping is the least damping of every complex pair of the follower's closed-loop poles (finding C6).
+
+Diode-connected devices are saturated at any current, and in weak inversion their VGS can lie under the VDSsat that the models report, so the headroom rule leaves them out. Cc is placed at the top of its window, where the phase margin has the most room and GBW keeps its margin, or at its lower end where no Cc meets GBW. It is rounded to whole femtofarads towards the inside of the window, so that rounding never carries it past an edge.
 
 The offset is predicted as sqrt(2) times the root sum of sigma(VT) of M1 and of M3 scaled by gm3 / gm1, with sigma(VT) = AVT / sqrt(W L) and AVT from data/mismatch (doc/gmid.md). Stages 2 and 3 and the feedback stage are left out, because their offset reaches the input divided by A1.
+
+## Pending rows
+
+Each failing rule of a kit's sizer stands in signoff/pending as `ravgm:size:KIT:RULE`, with its points (and loads) and its worst figure, the one of the greatest shortfall. The report ends with these rows, and `tests/size.test` holds signoff/pending to them, so a change of the verdict must come with its rows.
 
 ## What the sizer leaves out
 
@@ -59,3 +98,4 @@ The offset is predicted as sqrt(2) times the root sum of sigma(VT) of M1 and of 
 - Cdd/W and Csb/W are those of one finger with diffusion of its own, so a device of many fingers is given more junction capacitance than it has.
 - Every finger is 5 um wide. The narrow fingers of B3 and the output cascode of A5 are not options yet.
 - The headroom crossings have no tables at tt, sf and fs at -40 C and 125 C, so only ss and ff are crossed.
+- `ravgm write` does not exist yet, so nothing after the sizer prints its verdict.
