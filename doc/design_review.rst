@@ -354,7 +354,8 @@ pending row is named where the cover is not written yet; such a row stays in
        closest candidate that meets every binding row and DC rule with its
        verdict (``tests/size.test`` size-8.1 to size-8.5, size-9.1 to
        size-9.3). ``ravgm size --choice`` compares each verdict with the
-       file's (size-10.1 to size-10.6), and ``make size-check`` runs it in
+       file's and fails on one that is new, worse or no longer judged
+       (size-10.1 to size-10.7), and ``make size-check`` runs it in
        ``.ci/run`` on the committed SKY130 sizing. A point below the tables'
        VDS fails headroom and names the device and the voltage (size-4.7);
        the tables now reach VDS of 0.1 V and VSB of 1.2 V (0.8 V on SG13G2,

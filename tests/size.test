@@ -453,6 +453,12 @@ test size-10.6 {a sizing file whose devices are not those of its choice stops th
 
 puts "size: robustness at both loads"
 
+test size-10.7 {a verdict of the file that is not judged again fails, and an extra passing verdict does not} -body {
+    set fewer [lreplace $committed 1 1]
+    set more [concat $committed [list [verdict robust_gm ff_cold_high stability 7 min 6 1e-10]]]
+    list [ravgm::size::compare $committed $fewer] [ravgm::size::compare $committed $more]
+} -result {{{missing: robust_pm at tt at 50 pF was not judged, where the file has 58}} {}}
+
 test size-11.1 {a robustness case that passes at 100 pF and fails at 50 pF fails only at 50 pF} -body {
     set nominal {crossings 1 routh {verdict stable changes 0 zero_row {}} rhp_poles {}}
     set robust [dict create 1e-10 {case {pm_deg 62 gm_db 7.5 crossings 1 damping 0.45}} \

@@ -1332,7 +1332,8 @@ proc ravgm::size::Garbled {path verdict} {
 # A verdict is known by its rule, point and load. One that fails where the
 # file has it passing or has none is new, and one that falls short of its
 # bound by more than the file's does, by over a millionth of the bound, is
-# worse. Returns a line for each.
+# worse. A verdict of the file that is not judged again is missing. Returns
+# a line for each.
 proc ravgm::size::compare {old new} {
     set known {}
     foreach verdict $old {
@@ -1347,6 +1348,14 @@ proc ravgm::size::compare {old new} {
             lappend found "new: $name fails: $text"
         } elseif {[Shortfall $verdict] > [Shortfall [dict get $known $name]] + 1e-6} {
             lappend found "worse: $name: $text, where the file has [dict get $known $name figure]"
+        }
+    }
+
+    # Name each verdict of the file that was not judged again
+    set judged [lmap verdict $new {Name $verdict}]
+    dict for {name verdict} $known {
+        if {$name ni $judged} {
+            lappend found "missing: $name was not judged, where the file has [dict get $verdict figure]"
         }
     }
     return $found

@@ -21,7 +21,7 @@ A refused sizing is still written when it misses only stability or stretch rules
 
     bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl --choice designs/ota/sky130/sizing.tcl --out build/size/sky130
 
-FILE is a committed sizing.tcl or a file that you write. It must hold a `choice`, the dict that the search builds (tail, stage3, fb_tail and sink in fingers of the bias units, ratio_a3, pair_l, load_l, pair_gm_id, load_gm_id, out_l and m6). Where it gives `cc`, that Cc is judged. Otherwise Cc is placed in its window as the search places it. Where it lists `devices`, they must be those that the choice gives, and a difference stops the command with the device and the key. Where it holds `verdicts`, each fresh verdict is compared with the file's. A rule that fails at a point where the file has it passing, or has no verdict, is new. A failing rule whose shortfall exceeds the file's by more than a millionth of its limit is worse. Each is printed and the command exits with 4.
+FILE is a committed sizing.tcl or a file that you write. It must hold a `choice`, the dict that the search builds (tail, stage3, fb_tail and sink in fingers of the bias units, ratio_a3, pair_l, load_l, pair_gm_id, load_gm_id, out_l and m6). Where it gives `cc`, that Cc is judged. Otherwise Cc is placed in its window as the search places it. Where it lists `devices`, they must be those that the choice gives, and a difference stops the command with the device and the key. Where it holds `verdicts`, each fresh verdict is compared with the file's. A rule that fails at a point where the file has it passing, or has no verdict, is new. A failing rule whose shortfall exceeds the file's by more than a millionth of its limit is worse, and a verdict of the file that is not judged again is missing. Each is printed and the command exits with 4.
 
 CI never runs the search. `make size-check` judges each committed designs/ota/KIT/sizing.tcl again into build/size/KIT and fails on exit codes other than 0 and 3, so a verdict that gets worse at any point fails CI. On commit 58067ef the check of the SKY130 sizing took 9 s, and the search took 227 s on SKY130 and 160 s on SG13G2, each on one core.
 
