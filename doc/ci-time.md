@@ -1,19 +1,20 @@
 # CI time
 
-`.ci/run` prints the time of each step and the number of ngspice simulations that sign-off ran. The table below is from a fresh clone of commit 9c0c62e, run with an empty HOME on two cores (`taskset -c 0,1 .ci/run`).
+`.ci/run` prints the time of each step and the number of ngspice simulations that sign-off ran. The table below is from a fresh clone of commit 7a8160b, run with an empty HOME on two cores (`taskset -c 0,1 .ci/run`).
 
 | step | time (s) |
 | --- | --- |
 | packages | 0 |
 | tools | 0 |
-| tests | 100 |
-| tables | 48 |
-| layout | 2 |
-| signoff sky130 | 970 |
-| total | 1120 |
+| tests | 96 |
+| sizing | 9 |
+| tables | 37 |
+| layout | 1 |
+| signoff sky130 | 655 |
+| total | 798 |
 
-The tests step grew from 54 s on commit 4d18f07 to 100 s, mostly from the SKY130 operating-point and ac runs of tests/block.test and tests/opmodel.test, about 4 s each on one core.
+The tests step grew from 54 s on commit 4d18f07 to 100 s on commit 9c0c62e, mostly from the SKY130 operating-point and ac runs of tests/block.test and tests/opmodel.test, about 4 s each on one core. The sizing step judges the committed SKY130 sizing again (`make size-check`).
 
-The tables step sweeps all 35 gm/ID tables of both kits into build/gmid with `make -j2`, and sign-off compares them with the committed ones in under a second. Sign-off ran 100 ngspice simulations on the extracted netlists: 25 of the ac bench (five corners at five loads), 25 of the op bench (the headroom rows at two temperatures and two supplies, and the op rows at the five corners), 30 mismatch samples of the offset bench at tt, 5 each of the cc, step and slew benches, and 5 ac runs for the planted fault cc_cut. The spec check took 919 s and the faults 50 s.
+The tables step sweeps all 35 gm/ID tables of both kits into build/gmid with `make -j2`, and sign-off compares them with the committed ones in under a second. Sign-off ran 100 ngspice simulations on the extracted netlists: 25 of the ac bench (five corners at five loads), 25 of the op bench (the headroom rows at two temperatures and two supplies, and the op rows at the five corners), 30 mismatch samples of the offset bench at tt, 5 each of the cc, step and slew benches, and 5 ac runs for the planted fault cc_cut. The spec check took 612 s and the faults 43 s. On commit 9c0c62e they took 919 s and 50 s, with a total of 1120 s.
 
 The first table of this file, from commit 29d97cd before the sizing tool, gave 1043 s in all, of which 1040 s were sign-off.
