@@ -481,6 +481,19 @@ proc ravgm::size::headroom {op margin} {
     return $result
 }
 
+# Pick the device with the least headroom to spare
+# spare is what headroom returns. The entry of that device is returned with
+# its name under device, the first of equal ones.
+proc ravgm::size::Least {spare} {
+    set least ""
+    dict for {device entry} $spare {
+        if {$least eq "" || [dict get $entry spare] < [dict get $least spare]} {
+            set least [dict replace $entry device $device]
+        }
+    }
+    return $least
+}
+
 # Predict the input offset at an operating point
 # The pair and the stage 1 mirror count, each device with sigma(VT) =
 # AVT / sqrt(W L), the mirror's share scaled by gm3 / gm1. The mean is the
@@ -898,13 +911,7 @@ proc ravgm::size::dc {kit spec ops gains offset} {
 
     # Headroom of the device with the least to spare at each point
     dict for {name op} $ops {
-        set least ""
-        dict for {device spare} [headroom $op $margin] {
-            if {$least eq "" || [dict get $spare spare] < [dict get $least spare]} {
-                set least [dict replace $spare device $device]
-            }
-        }
-        lappend verdicts [Spare headroom $name $least $margin ""]
+        lappend verdicts [Spare headroom $name [Least [headroom $op $margin]] $margin ""]
     }
 
     # Two limits on n2
@@ -1638,10 +1645,10 @@ proc ravgm::size::Points {spec result} {
         }
         set op [dict get $ops $name]
         set spare [headroom $op $margin]
-        set least [lindex [lsort -real -index 1 [lmap {device entry} $spare {list $device [dict get $entry spare]}]] 0]
+        set least [Least $spare]
         lappend lines [format "| %s | %.2f | %.0f | %.0f | %.0f | %s %.0f mV | %.1f |" $name [dict get $op point vdd] \
             [expr {1e3 * [dict get $op nodes n2]}] [expr {1e3 * [dict get $spare ms spare]}] \
-            [expr {1e3 * [dict get $spare mf5 spare]}] [lindex $least 0] [expr {1e3 * [lindex $least 1]}] \
+            [expr {1e3 * [dict get $spare mf5 spare]}] [dict get $least device] [expr {1e3 * [dict get $least spare]}] \
             [expr {1e6 * [dict get $op supply]}]]
     }
     return [lappend lines ""]
