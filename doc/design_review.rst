@@ -40,7 +40,9 @@ pending row is named where the cover is not written yet; such a row stays in
        spare in both orders, size-4.7 a point off the tables).
        Its operating points of the SKY130 schematic agree with the op
        bench's fb_tail_mv, tail1_mv, pair1_mv and fb_pair_mv within 20 mV
-       at tt, ss_hot_low, ff_cold_high and six crossings (size-6.1).
+       at the five sign-off corners and six crossings (size-6.1), and M1's
+       VDS worked by hand from the nodes agrees with pair1_mv at tt within
+       15 mV (size-3.5).
    * - R2
      - The paper's P2, Z and slew rate miss a clean design by more than the
        agreement band, so the planted GBW fault has no passing baseline.
@@ -242,7 +244,7 @@ pending row is named where the cover is not written yet; such a row stays in
        every source at its own VDS, and refuses above 300 uA
        (``tests/size.test`` size-1.6, just past the limit and the worse of two
        points in both orders). On the SKY130 schematic it agrees with the op
-       bench within 3 percent at nine points (size-6.1). The SG13G2 block is
+       bench within 3 percent at eleven points (size-6.1). The SG13G2 block is
        not built (ota_sg13g2:spec:supply_current); its best sizing is over
        300 uA at ff, 125 C (``doc/ota_sg13g2.md``).
    * - A5
@@ -278,7 +280,11 @@ pending row is named where the cover is not written yet; such a row stays in
      - The nodal model takes a wiring allowance per node and a coupling
        between nodes, which the robustness cases scale with the node
        (``doc/model.md``); A2 and A3 are scaled by the gm of M6 and M8
-       (``tests/nodal.test`` nodal-9.1 and nodal-9.2). ``ravgm size`` adds
+       (``tests/nodal.test`` nodal-9.1 and nodal-9.2), and each of the 17
+       cases is held element by element against its scales, with every gds
+       and every other element unchanged (nodal-10.1 to nodal-11.17, and the
+       planted bugs robust_scales_one and robust_gds_scaled of
+       ``tests/faults.test``). ``ravgm size`` adds
        the allowance of ``designs/ota/spec.tcl`` (41 fF on n2 and n3 and 14 fF
        between them) before it judges the robustness cases, and picks A2 and
        A3 inside 3 to 4. The 50 pF rows are not written yet
@@ -353,7 +359,13 @@ pending row is named where the cover is not written yet; such a row stays in
      - ``ravgm size`` ranks by shortfall, never by supply, and writes the
        closest candidate that meets every binding row and DC rule with its
        verdict (``tests/size.test`` size-8.1 to size-8.5, size-9.1 to
-       size-9.3). ``ravgm size --choice`` compares each verdict with the
+       size-9.3). Each verdict of a sign-off corner is held just past its
+       limit on both sides and the load-range rows with the failing load in
+       both orders (size-14.1 to size-14.11), and the ranking and the
+       search's picks with unequal values in both orders (size-15.1 to
+       size-15.11). The planted bugs gbw_limit_ignored, crossings_two_pass,
+       load_range_greater and better_inverted of ``tests/faults.test`` must
+       each fail ``tests/size.test``. ``ravgm size --choice`` compares each verdict with the
        file's and fails on one that is new, worse or no longer judged
        (size-10.1 to size-10.7), and ``make size-check`` runs it in
        ``.ci/run`` on the committed SKY130 sizing. A point below the tables'

@@ -1,6 +1,7 @@
 # Test runner
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here helpers.tcl]
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {[llength $files] == 0} {
     puts "no test files in $here"
@@ -10,7 +11,6 @@ if {[llength $files] == 0} {
 
 set passed 0
 set failed 0
-set known 0
 set misses {}
 
 foreach file $files {
@@ -18,32 +18,31 @@ foreach file $files {
     puts "==== $name"
     flush stdout
 
-    # run each file in its own tclsh and echo its progress
-    set command [list [info nameofexecutable] $file -verbose {start pass skip error}]
+    # run each file in its own tclsh within the file limit and echo its progress
+    set command [list timeout --kill-after=10 $fileSeconds [info nameofexecutable] $file -verbose {start pass skip error}]
     set channel [open |[concat $command [list 2>@1]] r]
     set counts {}
-    set skips {}
-    set inSkipList 0
     while {[gets $channel line] >= 0} {
         puts $line
         flush stdout
-        if {[regexp {^\+\+\+\+ (\S+) SKIPPED: knownBug$} $line -> name]} {
-            lappend misses $name
+        if {[regexp {^\+\+\+\+ (\S+) MISS of (\w+): (.*)$} $line -> test owner reason]} {
+            lappend misses "$test ($owner): $reason"
         }
         if {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} $line -> total pass skip fail]} {
             set counts [list $total $pass $skip $fail]
-        } elseif {[string match "Number of tests skipped for each constraint:*" $line]} {
-            set inSkipList 1
-        } elseif {$inSkipList && [regexp {^\t(\d+)\t(.+)$} $line -> count constraint]} {
-            dict incr skips $constraint $count
-        } else {
-            set inSkipList 0
         }
     }
-    set crashed [catch {close $channel} message]
+    set crashed [catch {close $channel} message options]
 
     # count what the file reported
-    # A file that stops early or exits non-zero counts as one failure on top of what it reported.
+    # A file that times out, stops early or exits non-zero counts as one
+    # failure on top of what it reported, and every skip as a failure.
+    set status [expr {[dict exists $options -errorcode] ? [dict get $options -errorcode] : {}}]
+    if {[lindex $status 0] eq "CHILDSTATUS" && [lindex $status 2] in {124 137}} {
+        puts "$name timed out after $fileSeconds s"
+        incr failed
+        continue
+    }
     if {[llength $counts] == 0} {
         puts "$name did not finish: $message"
         incr failed
@@ -56,19 +55,17 @@ foreach file $files {
         puts "$name exited with an error: $message"
         incr failed
     }
-
-    # take knownBug skips as known misses and every other skip as a failure
-    set bugs [expr {[dict exists $skips knownBug] ? [dict get $skips knownBug] : 0}]
-    incr known $bugs
-    if {$skip > $bugs} {
-        puts "$name skipped [expr {$skip - $bugs}] tests for other reasons than knownBug"
-        incr failed [expr {$skip - $bugs}]
+    if {$skip > 0} {
+        puts "$name skipped $skip tests"
+        incr failed $skip
     }
 }
 
-if {$known > 0} {
-    puts "known misses (constraint knownBug, not run): $known"
-    puts "  [join $misses {, }]"
+if {[llength $misses]} {
+    puts "known misses, run and failing for their recorded reasons: [llength $misses]"
+    foreach miss $misses {
+        puts "  $miss"
+    }
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,7 +1,4 @@
 # OTA testbenches against hand calculations
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
 source [file join [file dirname [file normalize [info script]]] benchlib.tcl]
 

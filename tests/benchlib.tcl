@@ -1,9 +1,6 @@
 # Helpers of the bench tests
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases $root/tests/cases
-lappend auto_path $root/lib
-package require ravgm
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set ngspice ngspice
 
 # List the figures that each bench prints
@@ -55,7 +52,7 @@ proc simulate {run text} {
     set saved [pwd]
     cd $folder
     set ::env(SPICE_USERINIT_DIR) $folder
-    set code [catch {exec {*}$program -b deck.spice 2>@1} output]
+    set code [catch {tool {*}$program -b deck.spice 2>@1} output]
     cd $saved
     set channel [open $folder/run.log w]
     puts $channel $output

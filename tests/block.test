@@ -1,7 +1,4 @@
 # Nodal model of the SKY130 block against its ac bench
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
 source [file join [file dirname [file normalize [info script]]] blocklib.tcl]
 
@@ -49,14 +46,18 @@ proc p2 {gbw pm} {
 }
 
 # Compare the loop gain at 10 points a decade from GBW / 100 to 10 GBW
-# The bench writes 100 points a decade, so every tenth lies on the grid.
+# The bench writes 100 points a decade, so every tenth lies on the grid. The
+# result is the count of compared points and the misses, because a grid that
+# moves off the decade points would compare none.
 proc points {model points gbw} {
+    set compared 0
     set misses {}
     foreach point $points {
         lassign $point f db phase
         set k [expr {log10($f) * 100}]
         if {abs($k - round($k)) > 1e-6 || round($k) % 10 != 0} continue
         if {$f < $gbw * 1e6 / 100 * 0.999 || $f > $gbw * 1e7 * 1.001} continue
+        incr compared
         lassign [ravgm::nodal::response $model $f] mydb myphase
         set ratio [expr {pow(10, abs($mydb - $db) / 20)}]
         set shift [expr {abs($myphase - $phase)}]
@@ -64,7 +65,7 @@ proc points {model points gbw} {
             lappend misses [format "%.4g Hz: model %.2f dB %.1f deg, bench %.2f dB %.1f deg" $f $mydb $myphase $db $phase]
         }
     }
-    return $misses
+    return [list $compared $misses]
 }
 
 proc judge {load transcap} {
@@ -78,13 +79,15 @@ proc judge {load transcap} {
         "DC gain (dB)" [dict get $model dc_db] [dict get $bench gain_db] {abs($mine - $theirs) <= 2}] {
         lappend misses [agree $label $mine $theirs $test]
     }
-    lappend misses {*}[points $model [dict get $::bench $load points] [dict get $bench gbw_mhz]]
-    return [join [lsearch -all -inline -not -exact $misses ""] \n]
+    lassign [points $model [dict get $::bench $load points] [dict get $bench gbw_mhz]] compared far
+    puts "  loop gain compared at $compared points"
+    lappend misses {*}$far
+    return [list $compared [join [lsearch -all -inline -not -exact $misses ""] \n]]
 }
 
-test block-1.1 {the model of the block at 100 pF agrees with the ac bench} -body {
+test block-1.1 {the model of the block at 100 pF agrees with the ac bench at 30 points} -body {
     judge 100e-12 1
-} -result ""
+} -result {30 {}}
 
 test block-1.2 {the phase margin at 1 nF agrees with the ac bench} -body {
     set model [modelAt 1e-9]
@@ -96,8 +99,40 @@ test block-1.2 {the phase margin at 1 nF agrees with the ac bench} -body {
 # right-half-plane zero then goes missing, and the model reads about 72
 # degrees where the bench reads 67, with its loop phase off by more than 10
 # degrees from twice GBW up.
-test block-1.3 {the model without transcapacitances agrees with the ac bench} -constraints knownBug -body {
+miss block-1.3 {the model without transcapacitances agrees with the ac bench} ravgm \
+    "result: 30 \{effective P2 (MHz): model *" -body {
     judge 100e-12 0
-} -result ""
+} -result {30 {}}
+
+# Run the comparison on made-up grids at a GBW of 1 MHz
+# The model's own response is the bench, so every compared point agrees. From
+# 10 kHz to 10 MHz the decade grid holds 31 points, a grid that stops at 1 MHz
+# holds 21, and a grid moved by 0.02 decade holds none.
+proc grid {model first} {
+    set rows {}
+    for {set k $first} {$k <= 800} {incr k 5} {
+        set f [expr {pow(10, $k / 100.0)}]
+        lappend rows [list $f {*}[ravgm::nodal::response $model $f]]
+    }
+    return $rows
+}
+
+test block-1.4 {the comparison counts the points on the decade grid and none off it} -body {
+    set model [modelAt 100e-12]
+    list [points $model [grid $model 300] 1] [points $model [lrange [grid $model 300] 0 60] 1] \
+        [points $model [grid $model 302] 1]
+} -result {{31 {}} {21 {}} {0 {}}}
+
+test block-1.5 {a point just past 1.4 times in gain or 10 degrees in phase is a miss} -body {
+    set model [modelAt 100e-12]
+    lassign [ravgm::nodal::response $model 1e6] db phase
+    lmap {up turn} {2.9 0 3.0 0 -3.0 0 0 9.9 0 10.1 0 -10.1} {
+        llength [lindex [points $model [list [list 1e6 [expr {$db + $up}] [expr {$phase + $turn}]]] 1] 1]
+    }
+} -result {0 1 1 0 1 1}
+
+test block-1.6 {a garbled frequency stops the comparison} -body {
+    points [modelAt 100e-12] {{1e6 0 -90} {abc 0 -90}} 1
+} -returnCodes error -match glob -result {*expected floating-point number*}
 
 cleanupTests

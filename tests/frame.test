@@ -1,9 +1,6 @@
 # Build frame: missing tools
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set tools {ngspice magic netgen klayout xschem signoff tclsh}
 
 # Run 'make tools' with one tool left off the PATH
@@ -21,7 +18,7 @@ proc withoutTool {missing} {
         }
         file link -symbolic $folder/$tool [lindex $program 0]
     }
-    set code [catch {exec env PATH=$folder make -s -C $::root tools 2>@1} output]
+    set code [catch {tool env PATH=$folder make -s -C $::root tools 2>@1} output]
     return [list $code $output]
 }
 
@@ -33,7 +30,7 @@ foreach tool $tools {
 }
 
 test frame-2.1 {make tools passes with every tool on PATH} -body {
-    exec make -s -C $root tools
+    tool make -s -C $root tools
 } -result ""
 
 cleanupTests

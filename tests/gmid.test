@@ -1,12 +1,6 @@
 # gm/ID tables and their lookup
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases $root/tests/cases
-lappend auto_path $root/lib
-package require ravgm
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Write a small table of nfet_01v8 at tt whose columns a lookup reproduces exactly
 # ID/W goes as 1/L and fT as 1/L^2, as the lookup assumes between lengths,
@@ -683,18 +677,22 @@ foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_l
 
 # Lookups between lengths against fresh points
 # ID/W and Cgg/W are held within 10 percent, which a straight line in L would
-# miss for ID/W. gm/gds is printed and not held, because the SKY130 models are
-# binned in L and bend it between the table's lengths.
-foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_lv_nmos sg13_lv_pmos}} {
-    test gmid-9.between_$kit "$kit lookups between lengths give ID/W and Cgg/W within 10 percent" -body {
+# miss for ID/W. The SKY130 models are binned in L and bend gm/gds between the
+# table's lengths, where fresh points read up to 17 percent above the table
+# (nfet_01v8 at 0.6 um) and 12 percent (pfet_01v8 at 6 um). gm/gds is
+# therefore held within 25 percent on SKY130. SG13G2 has one PSP model card
+# for every length, and its fresh points lie within 4 percent of the table,
+# so gm/gds is held within 10 percent there.
+foreach {kit devices band} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} 0.25 sg13g2 {sg13_lv_nmos sg13_lv_pmos} 0.1} {
+    test gmid-9.between_$kit "$kit lookups between lengths give ID/W and Cgg/W within 10 percent and gm/gds within [expr {round($band * 100)}] percent" -body {
         set points {}
         foreach device $devices {
             foreach l {0.6 1.25 3 6} {
                 lappend points $device $l 15 5 1 0
             }
         }
-        set shown [freshCompare $kit $points {gm_gds} 1e9]
-        freshCompare $kit $points {id_w cgg_w} 0.1
+        set problems [list [freshCompare $kit $points {gm_gds} $band] [freshCompare $kit $points {id_w cgg_w} 0.1]]
+        string trim [join $problems \n]
     } -result ""
 }
 
@@ -727,27 +725,27 @@ foreach kit [ravgm::kit::names] {
 
 # Command line
 test gmid-11.1 {ravgm lookup prints one quantity as name = number} -body {
-    exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
+    tool tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
         --l 0.75 --vds 0.6 --vsb 0.3 --vgs 0.15 --quantity cgg_w --tables [smallTable plain]
 } -result {cgg_w = 3.8}
 
 test gmid-11.2 {ravgm lookup prints every quantity at a gm/ID} -body {
-    set output [exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
+    set output [tool tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
         --l 1 --vds 0.45 --gm_id 21 --tables [smallTable plain]]
     list [llength [split $output \n]] [regexp -line {^vgs = 0.25$} $output]
 } -result {14 1}
 
 test gmid-11.3 {ravgm stops with a message and exit code 1 on the kit nokit} -body {
-    list [catch {exec tclsh $root/bin/ravgm sweep --kit nokit 2>@1} message] [lindex [split $message \n] 0]
+    list [catch {tool tclsh $root/bin/ravgm sweep --kit nokit 2>@1} message] [lindex [split $message \n] 0]
 } -result {1 {ravgm sweep: unknown kit 'nokit'; the kits are: sg13g2, sky130}}
 
 test gmid-11.4 {ravgm lookup stops on a point outside the table} -body {
-    list [catch {exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
+    list [catch {tool tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
         --l 3 --vgs 0.1 --tables [smallTable plain] 2>@1} message] [lindex [split $message \n] 0]
 } -result {1 {ravgm lookup: L = 3 um is outside the table's range of 0.5 to 2 um}}
 
 test gmid-11.5 {ravgm lookup takes --id_w} -body {
-    exec tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
+    tool tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
         --l 1 --id_w 10.25 --quantity vgs --tables [smallTable plain]
 } -result [format "vgs = %.5g" $crossing]
 

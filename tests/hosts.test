@@ -1,12 +1,6 @@
 # ravgm inside xschem and Magic
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases $root/tests/cases
-lappend auto_path $root/lib
-package require ravgm
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set folder $root/build/tests/hosts
 file delete -force $folder
@@ -17,7 +11,7 @@ set expected [ravgm::lookup [ravgm::table sky130 nfet_01v8 tt] id_w l 1 gm_id 15
 proc host {args} {
     set here [pwd]
     cd $::folder
-    set code [catch {exec {*}$args < /dev/null 2>@1} output]
+    set code [catch {tool {*}$args < /dev/null 2>@1} output]
     cd $here
     puts $output
     if {$code} {

@@ -1,12 +1,6 @@
 # Threshold mismatch of the kits' devices
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases $root/tests/cases
-lappend auto_path $root/lib
-package require ravgm
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set scratch $root/build/tests/mismatch
 
@@ -172,13 +166,13 @@ test mismatch-2.7 {a device that the kit lacks is refused by the kit} -body {
 test mismatch-3.1 {an unknown kit stops the command and writes nothing} -setup {
     file delete -force $scratch/nokit
 } -body {
-    set code [catch {exec [info nameofexecutable] $root/bin/ravgm sweep --kit nokit --mismatch --out $scratch/nokit 2>@1} message]
+    set code [catch {tool [info nameofexecutable] $root/bin/ravgm sweep --kit nokit --mismatch --out $scratch/nokit 2>@1} message]
     list $code $message [file exists $scratch/nokit] [file exists $root/data/mismatch/nokit.tsv] \
         [file exists $root/build/mismatch/nokit]
 } -match glob -result {1 {ravgm sweep: unknown kit 'nokit'; the kits are: *} 0 0 0}
 
 test mismatch-3.2 {--mismatch takes no --device} -body {
-    set code [catch {exec [info nameofexecutable] $root/bin/ravgm sweep --kit sg13g2 --mismatch --device sg13_lv_nmos \
+    set code [catch {tool [info nameofexecutable] $root/bin/ravgm sweep --kit sg13g2 --mismatch --device sg13_lv_nmos \
         --out $scratch/device 2>@1} message]
     list $code $message [file exists $scratch/device]
 } -match glob -result {1 {ravgm sweep: --mismatch measures every device of the kit at tt, so it takes no --device or --corner*} 0}

@@ -1,12 +1,6 @@
 # Nodal model, roots, Routh array and stability rules
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases $root/tests/cases
-lappend auto_path $root/lib
-package require ravgm
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set scratch $root/build/tests/nodal
 file delete -force $scratch
@@ -333,7 +327,8 @@ test nodal-8.1 {every pole of the macromodel within 1 percent of ngspice .pz} -b
 # ngspice 45 stops its zero search on this macromodel at its iteration limit
 # after 7 of the 12 zeros, so this case fails; nodal-8.3 finds the zeros
 # another way.
-test nodal-8.2 {every zero of the macromodel within 1 percent of ngspice .pz} -constraints knownBug -body {
+miss nodal-8.2 {every zero of the macromodel within 1 percent of ngspice .pz} ngspice \
+    {error: ngspice in */nodal-8.2/zeros: Warning: Pole-zero iteration limit reached*} -body {
     set theirs [dict get [pz::roots nodal-8.2 $macro -zeros 12 -find zeros] zeros]
     set mine [dict get [ravgm::nodal::analyse [ravgm::nodal::values $macro]] zeros]
     matched zero $mine $theirs 0.01
@@ -454,7 +449,7 @@ test nodal-9.3 {the robustness cases are the 16 corners of C2, C3, A2 and A3 and
 } -result {17 {C2 0.7 C3 0.7 A2 0.7 A3 0.7} {C2 1.3 C3 1.3 A2 1.3 A3 1.3} {fa 1.3 fb 1.3 fc 1.3}}
 
 test nodal-9.4 {ravgm analyse prints both sets of figures, the roots, the Routh array and every verdict} -body {
-    set output [exec [info nameofexecutable] $root/bin/ravgm analyse $macro]
+    set output [tool [info nameofexecutable] $root/bin/ravgm analyse $macro]
     list [regexp -line {^DC gain \(dB\)\s+99\.89\s+101\.74\s+100\.89$} $output] \
         [regexp -line {^GBW \(MHz\)\s+7\.866\s+7\.771$} $output] \
         [regexp -line {^open-loop poles \(MHz\): -7\.028e-05, -7\.245,} $output] \
@@ -466,7 +461,7 @@ test nodal-9.4 {ravgm analyse prints both sets of figures, the roots, the Routh 
 } -result {1 1 1 1 36 6 6 1}
 
 test nodal-9.5 {ravgm analyse stops on a missing or empty file} -body {
-    list [catch {exec [info nameofexecutable] $root/bin/ravgm analyse $scratch/none.tcl} message] $message
+    list [catch {tool [info nameofexecutable] $root/bin/ravgm analyse $scratch/none.tcl} message] $message
 } -result [list 1 "ravgm analyse: no file $scratch/none.tcl"]
 
 test nodal-9.6 {the robustness cases run at a load given to them} -body {
@@ -502,5 +497,195 @@ test nodal-9.8 {a macromodel that passes every robust rule at 100 pF fails robus
         }
     }
 } -result {{pass pass pass pass} {pass pass pass fail}}
+
+
+# Scales of every robustness case
+# Each case is held against the scales written here. The gm of each stage
+# driver must move by its factor, each scaled node must gain one capacitance
+# to ground of (factor - 1) times its total, and every other element must stay
+# as it was.
+set written {
+    {C2 0.7 C3 0.7 A2 0.7 A3 0.7} {node {n2 0.7 n3 0.7} gm {m6 0.7 m8 0.7}}
+    {C2 0.7 C3 0.7 A2 0.7 A3 1.3} {node {n2 0.7 n3 0.7} gm {m6 0.7 m8 1.3}}
+    {C2 0.7 C3 0.7 A2 1.3 A3 0.7} {node {n2 0.7 n3 0.7} gm {m6 1.3 m8 0.7}}
+    {C2 0.7 C3 0.7 A2 1.3 A3 1.3} {node {n2 0.7 n3 0.7} gm {m6 1.3 m8 1.3}}
+    {C2 0.7 C3 1.3 A2 0.7 A3 0.7} {node {n2 0.7 n3 1.3} gm {m6 0.7 m8 0.7}}
+    {C2 0.7 C3 1.3 A2 0.7 A3 1.3} {node {n2 0.7 n3 1.3} gm {m6 0.7 m8 1.3}}
+    {C2 0.7 C3 1.3 A2 1.3 A3 0.7} {node {n2 0.7 n3 1.3} gm {m6 1.3 m8 0.7}}
+    {C2 0.7 C3 1.3 A2 1.3 A3 1.3} {node {n2 0.7 n3 1.3} gm {m6 1.3 m8 1.3}}
+    {C2 1.3 C3 0.7 A2 0.7 A3 0.7} {node {n2 1.3 n3 0.7} gm {m6 0.7 m8 0.7}}
+    {C2 1.3 C3 0.7 A2 0.7 A3 1.3} {node {n2 1.3 n3 0.7} gm {m6 0.7 m8 1.3}}
+    {C2 1.3 C3 0.7 A2 1.3 A3 0.7} {node {n2 1.3 n3 0.7} gm {m6 1.3 m8 0.7}}
+    {C2 1.3 C3 0.7 A2 1.3 A3 1.3} {node {n2 1.3 n3 0.7} gm {m6 1.3 m8 1.3}}
+    {C2 1.3 C3 1.3 A2 0.7 A3 0.7} {node {n2 1.3 n3 1.3} gm {m6 0.7 m8 0.7}}
+    {C2 1.3 C3 1.3 A2 0.7 A3 1.3} {node {n2 1.3 n3 1.3} gm {m6 0.7 m8 1.3}}
+    {C2 1.3 C3 1.3 A2 1.3 A3 0.7} {node {n2 1.3 n3 1.3} gm {m6 1.3 m8 0.7}}
+    {C2 1.3 C3 1.3 A2 1.3 A3 1.3} {node {n2 1.3 n3 1.3} gm {m6 1.3 m8 1.3}}
+    {fa 1.3 fb 1.3 fc 1.3}        {node {fa 1.3 fb 1.3 fc 1.3}}
+}
+
+# Tell whether two sets of scales agree, part by part and number by number
+proc sameScales {first second} {
+    if {[catch {lsort [dict keys $first]} parts] || [catch {lsort [dict keys $second]} others] || $parts ne $others} {
+        return 0
+    }
+    foreach part $parts {
+        set one [dict get $first $part]
+        set two [dict get $second $part]
+        if {[catch {lsort [dict keys $one]} keys] || [catch {lsort [dict keys $two]} otherKeys] || $keys ne $otherKeys} {
+            return 0
+        }
+        foreach key $keys {
+            if {![string is double -strict [dict get $one $key]] || [dict get $one $key] != [dict get $two $key]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+proc near {value wanted} {
+    return [expr {abs($value - $wanted) <= 1e-12 * abs($wanted)}]
+}
+
+# Sum the capacitance of every element between a node and another
+proc nodeTotal {elements node} {
+    set total 0.0
+    foreach element $elements {
+        lassign $element kind a b value
+        if {$kind eq "c" && $a ne $b && $node in [list $a $b]} {
+            set total [expr {$total + $value}]
+        }
+    }
+    return $total
+}
+
+# List how a scaled element list departs from the unscaled one and the wanted scales
+proc scaleMisses {plain scaled wanted} {
+    set gains [expr {[dict exists $wanted gm] ? [dict get $wanted gm] : {}}]
+    set nodes [expr {[dict exists $wanted node] ? [dict get $wanted node] : {}}]
+    set misses {}
+    if {[llength $scaled] != [llength $plain] + [dict size $nodes]} {
+        lappend misses "[llength $scaled] elements where [llength $plain] and [dict size $nodes] added are wanted"
+    }
+
+    # Compare the unscaled elements one by one
+    set moved {}
+    foreach old $plain new [lrange $scaled 0 [llength $plain]-1] {
+        set label [lindex $old end]
+        if {[regexp {^gm of (\S+)$} $label -> device] && [dict exists $gains $device]} {
+            lappend moved $device
+            set want [lreplace $old 5 5 [expr {[lindex $old 5] * [dict get $gains $device]}]]
+            if {[llength $new] != 7 || [lreplace $new 5 5 x] ne [lreplace $want 5 5 x] ||
+                ![string is double -strict [lindex $new 5]] || ![near [lindex $new 5] [lindex $want 5]]} {
+                lappend misses "{$new} where {$want} is wanted"
+            }
+        } elseif {$new ne $old} {
+            lappend misses "{$new} where {$old} is wanted unchanged"
+        }
+    }
+    dict for {device factor} $gains {
+        if {[llength [lsearch -all -exact $moved $device]] != 1} {
+            lappend misses "[llength [lsearch -all -exact $moved $device]] gm elements of $device"
+        }
+    }
+
+    # Find one added capacitance to ground for each scaled node
+    set seen {}
+    foreach element [lrange $scaled [llength $plain] end] {
+        lassign $element kind a b value
+        if {$kind ne "c" || $b ne "0" || ![dict exists $nodes $a] || $a in $seen} {
+            lappend misses "added {$element} is not a capacitance to ground of a scaled node"
+            continue
+        }
+        lappend seen $a
+        set total [nodeTotal $plain $a]
+        set want [expr {([dict get $nodes $a] - 1) * $total}]
+        if {$total <= 0} {
+            lappend misses "node $a has no capacitance in the unscaled elements"
+        } elseif {![string is double -strict $value] || ![near $value $want]} {
+            lappend misses "added {$element} where [format %.6g $want] F is wanted"
+        }
+    }
+    dict for {node factor} $nodes {
+        if {$node ni $seen} {
+            lappend misses "no capacitance is added to $node"
+        }
+    }
+    return $misses
+}
+
+test nodal-10.1 {the stage drivers of macro_ota.tcl are m6 and m8, and a missing driver stops the cases} -body {
+    set values [ravgm::nodal::values $macro]
+    set moved [dict replace $values devices [dict replace [dict get $values devices] m6 \
+        [dict replace [dict get $values devices m6] nodes {n2 d1 vdd vdd}]]]
+    list [ravgm::nodal::Driver $values n2 n1] [ravgm::nodal::Driver $values n3 n2] \
+        [catch {ravgm::nodal::cases $moved} message] $message
+} -result {m6 m8 1 {no device drives n2 from n1}}
+
+test nodal-10.2 {the case list is the written one, name by name and scale by scale} -body {
+    set listed [ravgm::nodal::cases [ravgm::nodal::values $macro]]
+    set misses {}
+    if {[llength $listed] != [llength $written]} {
+        lappend misses "[expr {[llength $listed] / 2}] cases where [expr {[llength $written] / 2}] are written"
+    }
+    foreach {name scales} $written {other otherScales} $listed {
+        if {$name ne $other || ![sameScales $scales $otherScales]} {
+            lappend misses "{$other} {$otherScales} where {$name} {$scales} is written"
+        }
+    }
+    join $misses \n
+} -result ""
+
+# A moved gds, an unscaled gm, a capacitance 1e-9 off or of the wrong sign is
+# one miss each, and a rounding of 1e-14 is none. The unscaled list in place
+# of the scaled one misses every scale and the count.
+test nodal-10.3 {the element comparison finds a moved gds, an unscaled gm and a capacitance just off} -body {
+    set values [ravgm::nodal::values $macro]
+    set wanted {node {n2 1.3 n3 1.3} gm {m6 1.3 m8 1.3}}
+    set plain [ravgm::nodal::ota $values]
+    set scaled [ravgm::nodal::ota $values $wanted]
+    set gds [lsearch -exact -index end $scaled "gds of m6"]
+    set gm [lsearch -exact -index end $scaled "gm of m8"]
+    set last [expr {[llength $scaled] - 1}]
+    set counts {}
+    foreach edit [list {} \
+            [list lset scaled $gds 3 [expr {[lindex $scaled $gds 3] * 1.3}]] \
+            [list lset scaled $gm 5 [lindex $plain $gm 5]] \
+            [list lset scaled $last 3 [expr {[lindex $scaled $last 3] * (1 + 1e-9)}]] \
+            [list lset scaled $last 3 [expr {[lindex $scaled $last 3] * (1 + 1e-14)}]] \
+            [list lset scaled $last 3 [expr {[lindex $scaled $last 3] * -1}]] \
+            [list set scaled [lrange $scaled 0 end-1]] \
+            [list lappend scaled {c n2 0 1e-15 extra}] \
+            {set scaled $plain}] {
+        set copy $scaled
+        eval $edit
+        lappend counts [llength [scaleMisses $plain $scaled $wanted]]
+        set scaled $copy
+    }
+    set counts
+} -result {0 1 1 1 0 1 2 2 5}
+
+set count 0
+foreach {name wanted} $written {
+    incr count
+    test nodal-11.$count "case $name moves exactly its own gm and node capacitances" -body {
+        set values [ravgm::nodal::values $macro]
+        set index [expr {2 * ($count - 1)}]
+        lassign [lrange [ravgm::nodal::cases $values] $index $index+1] listedName listedScales
+        set misses {}
+        if {$listedName ne $name || ![sameScales $listedScales $wanted]} {
+            lappend misses "case $count is {$listedName} {$listedScales} where {$name} {$wanted} is written"
+        }
+        set plain [ravgm::nodal::ota $values]
+        set scaled [ravgm::nodal::ota $values $listedScales]
+        set added [lmap element [lrange $scaled [llength $plain] end] {
+            format "%s %+.4g fF" [lindex $element 1] [expr {[lindex $element 3] * 1e15}]
+        }]
+        puts "  $name: [llength $plain] elements, added [join $added {, }]"
+        lappend misses {*}[scaleMisses $plain $scaled $wanted]
+        join $misses \n
+    } -result ""
+}
 
 cleanupTests

@@ -1,7 +1,4 @@
 # OTA operating point, offset and Cc benches against hand values
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
 source [file join [file dirname [file normalize [info script]]] benchlib.tcl]
 

@@ -1,7 +1,4 @@
 # Small-signal values from ravgm opmodel
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
 source [file join [file dirname [file normalize [info script]]] blocklib.tcl]
 
@@ -124,7 +121,7 @@ proc mimCapacitance {parameters} {
 
 # Run bin/ravgm opmodel and return its exit code and output
 proc command {args} {
-    set code [catch {exec [info nameofexecutable] $::root/bin/ravgm opmodel {*}$args 2>@1} output]
+    set code [catch {tool [info nameofexecutable] $::root/bin/ravgm opmodel {*}$args 2>@1} output]
     return [list $code [regsub {\nchild process exited abnormally$} $output ""]]
 }
 
@@ -196,7 +193,8 @@ test opmodel-2.4 {the capacitances of the PMOS mf2 agree with an ac run of the d
 # The two-terminal form holds one cgd for both directions. In saturation the
 # drain takes part of the channel charge, so the drain current of a moving
 # gate is many times what cgd gives, and the model leaves that out.
-test opmodel-2.5 {cgd of m2 gives the drain current when the gate moves} -constraints knownBug -body {
+miss opmodel-2.5 {cgd of m2 gives the drain current when the gate moves} ravgm \
+    {result: cgd of m2 = *, against *} -body {
     within "cgd of m2" [dict get [result sky130] devices m2 cgd] [dict get [bench sky130] m2 cdg_ac] 0.1
 } -result ""
 
@@ -329,7 +327,8 @@ test opmodel-6.1 {the ac bench on the OTA netlist at 100 pF reads like the signe
 
 # Signoff runs ss_hot_low with the high capacitor corner, but the kit's corner
 # names a process only, so the models load the nominal MIM density.
-test opmodel-7.1 {cc at ss_hot_low follows the high capacitor corner that signoff pairs with it} -constraints knownBug -body {
+miss opmodel-7.1 {cc at ss_hot_low follows the high capacitor corner that signoff pairs with it} ravgm \
+    {result: cc = *, against *} -body {
     set corner [ravgm::opmodel::measure sky130 $netlist [list $capacitor] ss_hot_low]
     within cc [dict get $corner cc] [mimCapacitance parameters_cap_high.spice] 0.01
 } -result ""

@@ -1,12 +1,6 @@
 # Reference paper equations
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases $root/tests/cases
-lappend auto_path $root/lib
-package require ravgm
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Stage values of the hand calculation
 # gm1 50 uS, R1 2 MOhm: A1 = 100. gm2 100 uS, R2 30 kOhm: A2 = 3.

@@ -1,7 +1,4 @@
 # Pole-zero harness against hand values and the OTA macromodel
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
 source [file join [file dirname [file normalize [info script]]] pzlib.tcl]
 set macro [file join $pz::cases macro_ota.tcl]
@@ -44,7 +41,8 @@ test pz-1.1 {ngspice finds the 12 poles of the macromodel without a warning} -bo
 # 234 MHz and a complex pair. ngspice 45 finds the 7 real zeros in the left half-plane and
 # then stops with "Pole-zero iteration limit reached". Scaling every capacitance by 2e8 to
 # 5e9 drops the warning, but then ngspice returns 14 zeros, some far off the real ones.
-test pz-1.2 {ngspice finds the 12 zeros of the macromodel without a warning} -constraints knownBug -body {
+miss pz-1.2 {ngspice finds the 12 zeros of the macromodel without a warning} ngspice \
+    {error: ngspice in */pz-1.2/zeros: Warning: Pole-zero iteration limit reached*} -body {
     puts "pz-1.2: solving the zeros of macro_ota.tcl"
     set found [pz::roots pz-1.2 $macro -zeros 12 -find zeros]
     show zeros [dict get $found zeros]
@@ -138,7 +136,8 @@ test pz-5.1 {loop figures of the macromodel agree with the gain at single freque
 # the far one at -9.7846e11 most. ngspice 45 gives up on its search after the same 7 real
 # zeros as in pz-1.2, at K = 1e9 and 1e15 as well. A netlist of R, C and G sections whose
 # poles are only -7.63e8, +1.47e9, -1.42e9 +- j1.76e9 and -5.48e9 rad/s stops it too.
-test pz-6.1 {the feedback pole search finds the 12 zeros of the macromodel without a warning} -constraints knownBug -body {
+miss pz-6.1 {the feedback pole search finds the 12 zeros of the macromodel without a warning} ngspice \
+    {error: ngspice in */pz-6.1/feedback: Warning: Pole-zero iteration limit reached*} -body {
     puts "pz-6.1: searching the poles of macro_ota.tcl with inn at 1e12 times out"
     set found [pz::feedbackZeros pz-6.1 $macro -gain 1e12 -count 12]
     show zeros $found

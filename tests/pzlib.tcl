@@ -238,7 +238,7 @@ proc pz::simulate {folder text} {
     set init [array get ::env SPICE_USERINIT_DIR]
     set ::env(SPICE_USERINIT_DIR) $folder
     cd $folder
-    set code [catch {exec {*}$program -b deck.spice 2>@1} output]
+    set code [catch {tool {*}$program -b deck.spice 2>@1} output]
     cd $saved
     unset ::env(SPICE_USERINIT_DIR)
     array set ::env $init

@@ -1,9 +1,6 @@
 # First sizing of the SKY130 OTA
-package require tcltest 2.5
-namespace import ::tcltest::test ::tcltest::cleanupTests
-::tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Copy the sizing script and the netlists into a scratch tree of the same shape
 proc scratch {name} {
@@ -19,7 +16,7 @@ proc scratch {name} {
 
 # Run the script and return its exit code and output
 proc size {folder} {
-    set code [catch {exec [info nameofexecutable] $folder/first_sizing.tcl 2>@1} output]
+    set code [catch {tool [info nameofexecutable] $folder/first_sizing.tcl 2>@1} output]
     return [list $code $output]
 }
 
@@ -45,7 +42,7 @@ test sizing-1.2 {the first sizing stops on a netlist whose M6 differs from it} -
 
 test sizing-1.3 {the first sizing stops when PDK_ROOT is not set} -body {
     set folder [scratch nopdk]
-    set code [catch {exec env -u PDK_ROOT [info nameofexecutable] $folder/first_sizing.tcl 2>@1} output]
+    set code [catch {tool env -u PDK_ROOT [info nameofexecutable] $folder/first_sizing.tcl 2>@1} output]
     list $code [string match "*PDK_ROOT is not set*" $output]
 } -result {1 1}
 

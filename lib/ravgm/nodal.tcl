@@ -1260,13 +1260,11 @@ proc ravgm::nodal::judge {figures} {
     return $failures
 }
 
-# Run the robustness cases at a load in F, or at the values' own cl
+# List the robustness cases as pairs of name and scales
 # C2, C3, A2 and A3 take 0.7 and 1.3 times their values in all 16
-# combinations, and one more case has fa, fb and fc at 1.3 times.
-proc ravgm::nodal::robustness {values {load ""}} {
-    if {$load ne ""} {
-        dict set values cl $load
-    }
+# combinations, and one more case has fa, fb and fc at 1.3 times. A2 and A3
+# scale the gm of the devices that drive n2 from n1 and n3 from n2.
+proc ravgm::nodal::cases {values} {
     set stage2 [Driver $values n2 n1]
     set stage3 [Driver $values n3 n2]
     set cases {}
@@ -1274,16 +1272,23 @@ proc ravgm::nodal::robustness {values {load ""}} {
         foreach c3 {0.7 1.3} {
             foreach a2 {0.7 1.3} {
                 foreach a3 {0.7 1.3} {
-                    lappend cases [list "C2 $c2 C3 $c3 A2 $a2 A3 $a3" \
-                        [dict create node [dict create n2 $c2 n3 $c3] gm [dict create $stage2 $a2 $stage3 $a3]]]
+                    lappend cases "C2 $c2 C3 $c3 A2 $a2 A3 $a3" \
+                        [dict create node [dict create n2 $c2 n3 $c3] gm [dict create $stage2 $a2 $stage3 $a3]]
                 }
             }
         }
     }
-    lappend cases [list "fa 1.3 fb 1.3 fc 1.3" [dict create node {fa 1.3 fb 1.3 fc 1.3}]]
+    lappend cases "fa 1.3 fb 1.3 fc 1.3" [dict create node {fa 1.3 fb 1.3 fc 1.3}]
+    return $cases
+}
+
+# Run the robustness cases at a load in F, or at the values' own cl
+proc ravgm::nodal::robustness {values {load ""}} {
+    if {$load ne ""} {
+        dict set values cl $load
+    }
     set results {}
-    foreach pair $cases {
-        lassign $pair name scales
+    foreach {name scales} [cases $values] {
         lappend results $name [analyse $values $scales]
     }
     return $results

@@ -1119,8 +1119,7 @@ proc ravgm::size::pick {kit spec choice points {folder ""}} {
             }
         }
     }
-    set fallback ""
-    set found ""
+    set entries {}
     foreach pair $pairs {
         lassign $pair sum pl ll gm_id
         dict set choice pair_l $pl
@@ -1135,17 +1134,32 @@ proc ravgm::size::pick {kit spec choice points {folder ""}} {
         foreach device {m1 m2 m3 m4 m6} {
             set area [expr {$area + [dict get $sizes $device w] * [dict get $sizes $device l]}]
         }
-        if {$gain >= $target && $offset <= $share && ($found eq "" || $area < [lindex $found 0])} {
-            set found [list $area $choice]
-        }
-        if {$fallback eq "" || $gain > [lindex $fallback 0]} {
-            set fallback [list $gain $choice]
-        }
+        lappend entries [dict create area $area gain $gain offset $offset choice $choice]
     }
-    set found [lindex [expr {$found eq "" ? $fallback : $found}] 1]
+    set found [dict get [Smallest $entries $target $share] choice]
 
     # Pick the gains again, because the lengths move M6 and the diodes
     return [Gains $kit $spec $found $tt $plan]
+}
+
+# Pick the entry of least area that meets the gain target and offset share, else the one of most gain
+proc ravgm::size::Smallest {entries target share} {
+    set found ""
+    set fallback ""
+    foreach entry $entries {
+        set gain [dict get $entry gain]
+        if {$gain >= $target && [dict get $entry offset] <= $share \
+            && ($found eq "" || [dict get $entry area] < [dict get $found area])} {
+            set found $entry
+        }
+        if {$fallback eq "" || $gain > [dict get $fallback gain]} {
+            set fallback $entry
+        }
+    }
+    if {$fallback eq ""} {
+        error "no candidate to pick from"
+    }
+    return [expr {$found eq "" ? $fallback : $found}]
 }
 
 # Pick the ratio of M8 to M9 and the sink Ms for the target gain
@@ -1154,21 +1168,35 @@ proc ravgm::size::pick {kit spec choice points {folder ""}} {
 proc ravgm::size::Gains {kit spec choice tt plan} {
     set middle [dict get $choice gain_target]
     foreach {key gain} {ratio_a3 a3 sink a2} {
-        set best ""
+        set entries {}
         foreach value [dict get $spec rule $key] {
             dict set choice $key $value
             dict set choice m6 [Match $kit $spec [design $kit $spec $choice] $tt]
             set op [operate $kit $tt [design $kit $spec $choice] $spec]
             set figure [dict get [gains [values $kit $op 1e-12 [dict get $spec fixed load] $plan]] $gain]
-            set distance [expr {abs($figure - $middle)}]
-            if {$best eq "" || $distance < [lindex $best 0]} {
-                set best [list $distance $value [dict get $choice m6]]
-            }
+            lappend entries [dict create value $value figure $figure m6 [dict get $choice m6]]
         }
-        dict set choice $key [lindex $best 1]
-        dict set choice m6 [lindex $best 2]
+        set best [Nearest $entries $middle]
+        dict set choice $key [dict get $best value]
+        dict set choice m6 [dict get $best m6]
     }
     return $choice
+}
+
+# Pick the entry whose figure lies nearest the middle, the first of equal ones
+proc ravgm::size::Nearest {entries middle} {
+    set best ""
+    foreach entry $entries {
+        set distance [expr {abs([dict get $entry figure] - $middle)}]
+        if {$best eq "" || $distance < $least} {
+            set best $entry
+            set least $distance
+        }
+    }
+    if {$best eq ""} {
+        error "no value to pick from"
+    }
+    return $best
 }
 
 # Search the choices and keep the closest candidate

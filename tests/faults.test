@@ -1,0 +1,114 @@
+# Planted bugs that the suite must catch
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set scratch $root/build/tests/faults
+file delete -force $scratch
+file mkdir $scratch
+
+# Planted bugs of the tool
+# Each names its patch in tests/faults, the test file that must catch it and
+# globs of the tests of that file of which at least one must fail under it.
+set faults {
+    gbw_limit_ignored     size.test  {size-14.1}
+    crossings_two_pass    size.test  {size-14.3 size-14.6}
+    load_range_greater    size.test  {size-14.9}
+    better_inverted       size.test  {size-8.* size-15.*}
+    m1_vds_from_vdd       size.test  {size-3.1 size-3.5 size-3.6}
+    robust_scales_one     nodal.test {nodal-11.*}
+    robust_gds_scaled     nodal.test {nodal-11.*}
+}
+
+# Copy the tree into a folder of its own
+# bin, lib and tests are copied, so that a patch and the test files' own
+# paths stay in the copy, and the rest of the tree is linked.
+proc copyTree {name} {
+    set top $::scratch/$name
+    file delete -force $top
+    file mkdir $top
+    foreach path [glob -directory $::root *] {
+        set tail [file tail $path]
+        if {$tail eq "build"} continue
+        if {$tail in {bin lib tests}} {
+            file copy $path $top/$tail
+        } else {
+            file link -symbolic $top/$tail $path
+        }
+    }
+    file delete -force $top/tests/faults.test
+    return $top
+}
+
+# Run one test file of a tree and list the tests that failed
+# A file that prints no totals is an error, never a pass.
+proc runFile {top file} {
+    puts "  running tests/$file in $top"
+    flush stdout
+    catch {tool [info nameofexecutable] $top/tests/$file} output
+    set channel [open $top/$file.out w]
+    puts $channel $output
+    close $channel
+    if {![regexp -line {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} $output -> total passed skipped failed]} {
+        error "tests/$file of $top printed no totals; its output is in $top/$file.out"
+    }
+    set names [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
+    return [dict create total $total failed $failed names [lmap {- name} $names {set name}]]
+}
+
+test faults-1.1 {every patch under tests/faults says in its first line that it is a deliberate test bug} -body {
+    set wrong {}
+    foreach path [lsort [glob -directory $root/tests/faults *.patch]] {
+        set channel [open $path]
+        set first [gets $channel]
+        close $channel
+        if {![string match "Deliberate test bug*" $first]} {
+            lappend wrong [file tail $path]
+        }
+    }
+    set wrong
+} -result {}
+
+test faults-1.2 {every planted bug of the list has its patch} -body {
+    lmap {name file tests} $faults {
+        if {[file isfile $root/tests/faults/$name.patch]} continue
+        set name
+    }
+} -result {}
+
+puts "faults: the test files on a clean copy"
+
+test faults-2.1 {a clean copy of the tree passes each test file that catches a fault} -body {
+    set top [copyTree clean]
+    set files [lsort -unique [lmap {name file tests} $faults {set file}]]
+    lmap file $files {
+        set found [runFile $top $file]
+        puts "  tests/$file: [dict get $found failed] of [dict get $found total] failed"
+        list $file [dict get $found failed]
+    }
+} -result {{nodal.test 0} {size.test 0}}
+
+puts "faults: each planted bug on a copy of its own"
+
+foreach {name file tests} $faults {
+    test faults-3.$name "tests/$file catches the planted bug $name" -body {
+        set top [copyTree $name]
+        set code [catch {tool patch --batch --forward -p1 -d $top -i $root/tests/faults/$name.patch} message]
+        if {$code} {
+            error "tests/faults/$name.patch does not apply: $message"
+        }
+        set found [runFile $top $file]
+        set caught {}
+        foreach test [dict get $found names] {
+            foreach pattern $tests {
+                if {[string match $pattern $test]} {
+                    lappend caught $test
+                    break
+                }
+            }
+        }
+        puts "  $name: [dict get $found failed] of [dict get $found total] failed, among them [join $caught {, }]"
+        expr {[llength $caught] > 0}
+    } -result 1
+}
+
+cleanupTests

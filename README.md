@@ -29,6 +29,14 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
 
 The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup, the mismatch data and their accuracy, doc/model.md the paper's equations, the nodal model, its rules and its accuracy, and doc/size.md the sizer. `ravgm size` exits with 3 when no sizing meets every rule, after it has written its report with each failing rule, and still writes sizing.tcl with its verdict where the closest candidate meets every binding row and DC rule. With `--choice` it judges one candidate again and exits with 4 when a rule at a point is new or worse than in the file. `make size-check` does that for every committed sizing, and CI runs it. The SKY130 sizing is refused on the robustness rules (doc/ota_sky130.md), and each failing rule of each kit's sizer stands in signoff/pending.
 
+## Tests
+
+`make test` runs every file of tests/ in its own tclsh and prints the sum of passed and failed tests. A skipped test counts as failed. tests/helpers.tcl gives the time limits once: every tool that a test runs (ngspice, ravgm, make, xschem, Magic) is stopped after 300 s, and every test file after 1200 s. A run stopped at its limit fails and names the tool or the file.
+
+A known miss is a test that fails today for a recorded reason. It runs with the others, prints its current failure and is listed at the end with its owner, ravgm where the tool falls short and ngspice where ngspice stops first (its pole-zero search at its iteration limit). A known miss that passes, or fails for another reason, fails the suite, so that the list stays current.
+
+tests/faults.test applies each planted bug of tests/faults to a copy of the tool and runs the test file that must catch it. The bug list is fixed, and a planted bug that its file lets pass fails the suite.
+
 ## Tools
 
 You need these on the PATH: `ngspice`, `magic`, `netgen`, `klayout`, `xschem`, `tclsh` (Tcl 8.6) and `signoff`, the project's sign-off command. `PDK_ROOT` must point at the folder that holds sky130A. A missing tool stops `make` with its name.

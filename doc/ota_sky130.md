@@ -132,7 +132,7 @@ The sizer takes its operating points and small-signal values from the gm/ID tabl
 | ss, -40 C, 1.62 V | 221.2 / 225.3 | 234 / 233 | 158 / 154 | 209 / 215 | 651 / 652 | | | | | | |
 | ff, 125 C, 1.98 V | 264.9 / 260.4 | 1038 / 1053 | 439 / 436 | 543 / 546 | 324 / 310 | | | | | | |
 
-`tests/size.test` holds these at the three corners and six crossings (size-6.1 and size-6.2). The gain margin reads 0.6 to 0.8 dB high, because the tables hold only the drain's transcapacitance from the gate. The offset estimate is 1.056 mV of sigma with a mean of -0.59 mV, against 1.03 mV of sigma from 30 samples of the offset bench on the same schematic (`signoff sim signoff/ota_sky130.toml offset --schematic --samples 30`), a ratio of 1.03 (size-3.4).
+`tests/size.test` holds these at the three corners and six crossings, and the op figures at sf and fs as well (size-6.1 and size-6.2). A test holds the hash of each netlist, bench and sign-off file that the stored bench outputs came from, so a changed bench fails until the outputs are made again (size-16.1). The gain margin reads 0.6 to 0.8 dB high, because the tables hold only the drain's transcapacitance from the gate. The offset estimate is 1.056 mV of sigma with a mean of -0.59 mV, against 1.03 mV of sigma from 30 samples of the offset bench on the same schematic (`signoff sim signoff/ota_sky130.toml offset --schematic --samples 30`), a ratio of 1.03 (size-3.4).
 
 ### The closest candidate beside the signed-off block
 
