@@ -885,7 +885,8 @@ proc ravgm::size::Stretch {spec name gains range} {
     foreach edge {slew_rise slew_fall} {
         set value [dict get $gains $edge]
         set limit [dict get $spec row $edge min]
-        lappend verdicts [Judge $edge $name stretch $value min $limit [format "%.2f V/us" [expr {$value / 1e6}]] \
+        set shown [Show [expr {$value eq "" ? "" : $value / 1e6}] "%.2f V/us"]
+        lappend verdicts [Judge $edge $name stretch $value min $limit $shown \
             [format "%g V/us" [expr {$limit / 1e6}]]]
     }
     foreach {row key unit} {pm_load_range pm_deg deg gm_load_range gm_db dB} {
