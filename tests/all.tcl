@@ -19,7 +19,7 @@ foreach file $files {
     flush stdout
 
     # run each file in its own tclsh within the file limit and echo its progress
-    set command [list timeout --kill-after=10 $fileSeconds [info nameofexecutable] $file -verbose {start pass skip error}]
+    set command [list {*}[limited $fileSeconds] [info nameofexecutable] $file -verbose {start pass skip error}]
     set channel [open |[concat $command [list 2>@1]] r]
     set counts {}
     while {[gets $channel line] >= 0} {
@@ -28,8 +28,8 @@ foreach file $files {
         if {[regexp {^\+\+\+\+ (\S+) MISS of (\w+): (.*)$} $line -> test owner reason]} {
             lappend misses "$test ($owner): $reason"
         }
-        if {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} $line -> total pass skip fail]} {
-            set counts [list $total $pass $skip $fail]
+        if {[llength [totals $line]]} {
+            set counts [totals $line]
         }
     }
     set crashed [catch {close $channel} message options]
@@ -37,8 +37,7 @@ foreach file $files {
     # count what the file reported
     # A file that times out, stops early or exits non-zero counts as one
     # failure on top of what it reported, and every skip as a failure.
-    set status [expr {[dict exists $options -errorcode] ? [dict get $options -errorcode] : {}}]
-    if {[lindex $status 0] eq "CHILDSTATUS" && [lindex $status 2] in {124 137}} {
+    if {[timedOut $options]} {
         puts "$name timed out after $fileSeconds s"
         incr failed
         continue

@@ -48,9 +48,11 @@ proc runFile {top file} {
     set channel [open $top/$file.out w]
     puts $channel $output
     close $channel
-    if {![regexp -line {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} $output -> total passed skipped failed]} {
+    set counts [totals $output]
+    if {![llength $counts]} {
         error "tests/$file of $top printed no totals; its output is in $top/$file.out"
     }
+    lassign $counts total passed skipped failed
     set names [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
     return [dict create total $total failed $failed names [lmap {- name} $names {set name}]]
 }

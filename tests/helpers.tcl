@@ -16,8 +16,41 @@ package require ravgm
 set toolSeconds 300
 set fileSeconds 1200
 
+# Give the words that run a command within a limit
+proc limited {seconds} {
+    return [list timeout --kill-after=10 $seconds]
+}
+
+# Tell whether a run ended at its limit, from the options of its catch
+proc timedOut {options} {
+    if {![dict exists $options -errorcode]} {
+        return 0
+    }
+    set status [dict get $options -errorcode]
+    return [expr {[lindex $status 0] eq "CHILDSTATUS" && [lindex $status 2] in {124 137}}]
+}
+
+# Read the totals line of a tcltest run as total, passed, skipped and failed
+# Nothing is returned where the text holds no totals line.
+proc totals {text} {
+    if {![regexp -line {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} $text -> total passed skipped failed]} {
+        return {}
+    }
+    return [list $total $passed $skipped $failed]
+}
+
+# Write a text file under the test file's scratch folder
+proc scratchFile {name text} {
+    set path $::scratch/$name
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # Hold ravgm's own ngspice runs to the tool limit as well
-set ::ravgm::sweep::ngspice [list timeout --kill-after=10 $toolSeconds ngspice]
+set ::ravgm::sweep::ngspice [list {*}[limited $toolSeconds] ngspice]
 
 # Name the program of a command line, past env and its settings
 proc program {command} {
@@ -37,14 +70,10 @@ proc program {command} {
 # Run a tool as exec does, within the tool limit
 # A tool stopped at the limit raises an error that names it.
 proc tool {args} {
-    set code [catch {exec timeout --kill-after=10 $::toolSeconds {*}$args} output options]
-    if {$code} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS" && [lindex $status 2] in {124 137}} {
-            set name [program $args]
-            return -code error -errorcode [list TIMEOUT $name $::toolSeconds] \
-                "$name timed out after $::toolSeconds s"
-        }
+    set code [catch {exec {*}[limited $::toolSeconds] {*}$args} output options]
+    if {$code && [timedOut $options]} {
+        set name [program $args]
+        return -code error -errorcode [list TIMEOUT $name $::toolSeconds] "$name timed out after $::toolSeconds s"
     }
     dict incr options -level
     return -options $options $output

@@ -6,16 +6,6 @@ set scratch $root/build/tests/suite
 file delete -force $scratch
 file mkdir $scratch
 
-# Write a text file under the scratch folder
-proc scratchFile {name text} {
-    set path $::scratch/$name
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # Make a folder with a sleeping ngspice in it
 proc sleepingTools {} {
     set folder $::scratch/sleeping
@@ -69,6 +59,18 @@ test suite-1.5 {a sleeping ngspice on the PATH stops ravgm's own simulation at a
     lassign $saved ::ravgm::sweep::ngspice env(PATH)
     list $code [string match "ngspice failed on *deck.sp: *" $message] [expr {$seconds >= 2 && $seconds < 8}]
 } -result {1 1 1}
+
+test suite-1.6 {the totals line of a run is read, and a garbled or missing one gives nothing} -body {
+    list [totals "a.test:\tTotal\t5\tPassed\t3\tSkipped\t1\tFailed\t1\n"] \
+        [totals "a.test:\tTotal\t5\tPassed\tthree\tSkipped\t1\tFailed\t1"] [totals ""]
+} -result {{5 3 1 1} {} {}}
+
+test suite-1.7 {only exit codes 124 and 137 of a child are taken as a time-out} -body {
+    lmap options [list {-code 1 -errorcode {CHILDSTATUS 99 124}} {-code 1 -errorcode {CHILDSTATUS 99 137}} \
+        {-code 1 -errorcode {CHILDSTATUS 99 1}} {-code 1 -errorcode NONE} {-code 0}] {
+        timedOut $options
+    }
+} -result {1 1 0 0 0}
 
 puts "suite: known misses"
 
