@@ -52,7 +52,7 @@ test suite-1.4 {ravgm's own ngspice runs carry the tool limit} -body {
 test suite-1.5 {a sleeping ngspice on the PATH stops ravgm's own simulation at a 2 s limit} -body {
     set folder [sleepingTools]
     set saved [list $::ravgm::sweep::ngspice $env(PATH)]
-    set ::ravgm::sweep::ngspice [list timeout --kill-after=10 2 ngspice]
+    set ::ravgm::sweep::ngspice [list {*}[limited 2] ngspice]
     set env(PATH) $folder:$env(PATH)
     file mkdir $scratch/simulate
     lassign [timed {ravgm::sweep::simulate sky130 $scratch/simulate "* empty\n.end\n"}] seconds code message
