@@ -3,7 +3,7 @@
 TOOLS := ngspice magic netgen klayout xschem signoff tclsh
 KIT ?= sky130
 
-.PHONY: all tools gds signoff test tables mismatch gmid-rebuild size-check clean
+.PHONY: all tools gds netlists agree signoff test tables mismatch gmid-rebuild size-check clean
 
 all: signoff
 
@@ -48,6 +48,22 @@ mismatch: $(foreach kit,$(GMID_KITS),data/mismatch/$(kit).tsv)
 gmid-rebuild:
 	$(MAKE) GMID_DIR=build/gmid tables
 
+# Schematics
+# ravgm write makes them from each committed sizing, and xschem netlists them
+# in batch into build/xschem/KIT.
+SCHEMATIC_KITS := $(patsubst designs/ota/%/ota.sch,%,$(wildcard designs/ota/*/ota.sch))
+SCHEMATIC_SOURCES := bin/ravgm lib/ravgm/kit.tcl lib/ravgm/schematic.tcl
+
+build/xschem/%/ota.spice: designs/ota/%/ota.sch designs/ota/%/ota.sym designs/ota/%/ota_cc.sch designs/ota/%/ota_cc.sym kits/%.tcl $(SCHEMATIC_SOURCES)
+	tclsh bin/ravgm netlist --kit $* --out build/xschem/$*
+
+netlists: $(foreach kit,$(SCHEMATIC_KITS),build/xschem/$(kit)/ota.spice)
+	@test -n "$(SCHEMATIC_KITS)" || { echo "no committed schematic to netlist" >&2; exit 1; }
+
+# Hold the predictions of a kit's sizing against its schematic at tt
+agree: build/xschem/$(KIT)/ota.spice
+	tclsh bin/ravgm agree --kit $(KIT)
+
 # Judge each committed sizing again
 # ravgm size exits with 3 for a refused sizing, which stands when its
 # verdict is no worse than the committed one, and with 4 when it is worse.
@@ -65,7 +81,7 @@ size-check:
 
 gds: tools build/gds/ota.gds build/gds/ota_cc.gds
 
-signoff: gds gmid-rebuild
+signoff: gds netlists gmid-rebuild
 	signoff run signoff/ota_$(KIT).toml
 
 test: tools

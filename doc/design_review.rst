@@ -59,8 +59,16 @@ pending row is named where the cover is not written yet; such a row stays in
        ngspice .pz on linear macromodels (``tests/nodal.test`` nodal-8.1 and
        nodal-8.3); the zeros of the 12-node macromodel are a known miss,
        because ngspice's zero search stops at its iteration limit (nodal-8.2).
-       The agreement test and the fault gbw_cc_doubled are not written yet
-       (ravgm:agreement, ravgm:fault:gbw_cc_doubled).
+       ``ravgm agree`` holds the committed SKY130 sizing against the ac, op
+       and slew benches of its xschem netlist at tt and judges A0, GBW, the
+       effective P2, the loop gain, the phase margin, the supply current and
+       the slower slew edge each on its own, and prints the paper's P2, Z
+       and slew equation with their ratios as known misses that do not gate
+       (``tests/agree.test`` agree-4.1 and agree-4.2 on a clean copy,
+       agree-1.1 to agree-3.5 for the judge, and the CI step agree sky130).
+       The fault gbw_cc_doubled of ``signoff/ota_sky130.toml`` plants the
+       doubled Cc and must make it print MISS GBW. The SG13G2 side waits for
+       a sizing (ravgm:agreement:sg13g2).
    * - R3
      - Capacitance on n2 and n3 puts poles inside the local Miller loop, which
        can ring or oscillate while the first 0 dB crossing of the outer loop
@@ -216,7 +224,14 @@ pending row is named where the cover is not written yet; such a row stays in
      - high
      - The agreement test reads the committed sizing and netlist and never
        sizes again, and the fault has no build step that sizes.
-     - Not written yet (ravgm:agreement, ravgm:fault:gbw_cc_doubled).
+     - The fault gbw_cc_doubled of ``signoff/ota_sky130.toml`` has no build
+       step, and its command ``make agree KIT=sky130`` netlists the committed
+       schematic and reads the committed sizing, so the patched equation
+       reaches the judge. Under the patch the predicted GBW is 3.92 MHz
+       against 7.67 MHz simulated, a ratio of 1.96, and only GBW misses
+       (``tests/faults/gbw_cc_doubled.patch``). The clean copy passes
+       (``tests/agree.test`` agree-4.1). On SG13G2 the fault waits for the
+       kit's configuration (ota_sg13g2:faults).
    * - A3
      - A pole-zero analysis of the transistor netlist returns extra poles,
        stops at its iteration limit and changes with one bias node, so it
@@ -232,7 +247,11 @@ pending row is named where the cover is not written yet; such a row stays in
        ``tests/pz.test``). On the SKY130 schematic its loop gain is held
        against the ac bench at 10 points a decade from GBW / 100 to 10 GBW
        at tt (``tests/block.test`` block-1.1 and block-1.2). The agreement
-       test is not written yet (ravgm:agreement).
+       test holds the sizer's own model, built from the tables, against the ac
+       bench of the written schematic at 31 points from GBW / 100 to 10 GBW,
+       within 1.4 times and 10 degrees (``tests/agree.test`` agree-3.1 to
+       agree-3.3 for the judge, agree-4.1 on the committed sizing). It uses no
+       .pz of the transistor netlist.
    * - A4
      - Each microampere of the feedback tail costs 7.5 uA of supply, and the
        SG13G2 bias mirrors spread with VDS.

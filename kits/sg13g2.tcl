@@ -94,7 +94,20 @@ kit capacitors {}
 # The factors are the capacitance of a 30 by 30 um cap_cmim at the wcs and
 # bcs corners over its nominal 1.3548 pF, read from an ngspice ac run of the
 # kit's models. The sign-off corners ss_hot_low and ff_cold_high take wcs and bcs.
-kit cc {model cap_cmim corners {ss_hot_low 1.0996 ff_cold_high 0.9004}}
+# The model's capacitance is area w l plus edge times the perimeter, in um,
+# and the schematic draws a square of that capacitance. The library line
+# loads the capacitor models for a bench of the schematic.
+kit cc {model cap_cmim corners {ss_hot_low 1.0996 ff_cold_high 0.9004}
+    area 1.5e-15 grow 0 edge 40e-18 grid 0.01
+    library {.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}
+    symbol sg13g2_pr/cap_cmim.sym pins {c0 c1}
+    attributes {w=<side>e-6 l=<side>e-6 m=1 model=cap_cmim spiceprefix=X}}
+
+# Schematics
+# xschem netlists with the kit's own rc file, which puts its symbols on the
+# library path. A device's attributes take its total width in <w>.
+kit xschem {rcfile {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc}
+    library {$PDK_ROOT/ihp-sg13g2/libs.tech/xschem} pins {D G S B}}
 
 # Devices
 # The subcircuit works out the drain and source areas when none are given.
@@ -102,6 +115,8 @@ set instance {x<name> <d> <g> <s> <b> <model> w=<w>u l=<l>u ng=1}
 set probe {@n.x<name>.n<model>[<quantity>]}
 
 device sg13_lv_nmos [dict create model sg13_lv_nmos polarity n \
-    lengths {0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]
+    lengths {0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe \
+    symbol sg13g2_pr/sg13_lv_nmos.sym attributes {w=<w>u l=<l>u ng=<nf> m=1 model=sg13_lv_nmos spiceprefix=X}]
 device sg13_lv_pmos [dict create model sg13_lv_pmos polarity p \
-    lengths {0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]
+    lengths {0.13 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe \
+    symbol sg13g2_pr/sg13_lv_pmos.sym attributes {w=<w>u l=<l>u ng=<nf> m=1 model=sg13_lv_pmos spiceprefix=X}]

@@ -94,8 +94,19 @@ kit capacitors {sky130_fd_pr__cap_mim_m3_1 {@c.<path>.c1[capacitance]}}
 # The factors are the capacitance of a 28 by 28 um cap_mim_m3_1 at the
 # high and low capacitor corners over its nominal 1.5848 pF, read from an
 # ngspice ac run of the kit's models. The sign-off corners ss_hot_low and
-# ff_cold_high take the high and the low corner.
-kit cc {model sky130_fd_pr__cap_mim_m3_1 corners {ss_hot_low 1.1225 ff_cold_high 0.8840}}
+# ff_cold_high take the high and the low corner. The model's capacitance is
+# area (w + grow) (l + grow) in um, with sw_cap_mim_ca and sw_cap_mim_dw at
+# their nominal values, and the schematic draws a square of that area.
+kit cc {model sky130_fd_pr__cap_mim_m3_1 corners {ss_hot_low 1.1225 ff_cold_high 0.8840}
+    area 2e-15 grow 0.15 edge 0 grid 0.01
+    symbol sky130_fd_pr/cap_mim_m3_1.sym pins {c0 c1}
+    attributes {W=<side> L=<side> MF=1 model=cap_mim_m3_1 spiceprefix=X}}
+
+# Schematics
+# xschem netlists with the kit's own rc file, which puts its symbols on the
+# library path. A device's attributes take its total width in <w>.
+kit xschem {rcfile {$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc}
+    library {$PDK_ROOT/sky130A/libs.tech/xschem} pins {D G S B}}
 
 # Devices
 # Lengths and widths are in um, as the library's scale option sets. The drain
@@ -104,8 +115,11 @@ set instance {x<name> <d> <g> <s> <b> <model> w=<w> l=<l> nf=1 ad='0.29*<w>' as=
 set probe {@m.x<name>.m<model>[<quantity>]}
 
 device nfet_01v8 [dict create model sky130_fd_pr__nfet_01v8 polarity n \
-    lengths {0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]
+    lengths {0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe \
+    symbol sky130_fd_pr/nfet_01v8.sym attributes {W=<w> L=<l> nf=<nf> model=nfet_01v8 spiceprefix=X}]
 device pfet_01v8 [dict create model sky130_fd_pr__pfet_01v8 polarity p \
-    lengths {0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]
+    lengths {0.15 0.25 0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe \
+    symbol sky130_fd_pr/pfet_01v8.sym attributes {W=<w> L=<l> nf=<nf> model=pfet_01v8 spiceprefix=X}]
 device pfet_01v8_lvt [dict create model sky130_fd_pr__pfet_01v8_lvt polarity p \
-    lengths {0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe]
+    lengths {0.35 0.5 0.7 1 1.5 2 4 8} instance $instance probe $probe \
+    symbol sky130_fd_pr/pfet_01v8_lvt.sym attributes {W=<w> L=<l> nf=<nf> model=pfet_01v8_lvt spiceprefix=X}]

@@ -49,8 +49,9 @@ proc scratchFile {name text} {
     return $path
 }
 
-# Hold ravgm's own ngspice runs to the tool limit as well
+# Hold ravgm's own ngspice and xschem runs to the tool limit as well
 set ::ravgm::sweep::ngspice [list {*}[limited $toolSeconds] ngspice]
+set ::ravgm::schematic::xschem [list {*}[limited $toolSeconds] xschem]
 
 # Name the program of a command line, past env and its settings
 proc program {command} {

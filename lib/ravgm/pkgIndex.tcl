@@ -1,6 +1,6 @@
 # Package index of ravgm
 package ifneeded ravgm 0.1 [list apply {{dir} {
-    foreach file {kit sweep lookup paper nodal opmodel mismatch size} {
+    foreach file {kit sweep lookup paper nodal opmodel mismatch size schematic agree} {
         source [file join $dir $file.tcl]
     }
     package provide ravgm 0.1

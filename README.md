@@ -8,12 +8,14 @@ ravgm sizes a three-stage CMOS OTA with a differential feedback stage and one sm
 | --- | --- |
 | `make` | builds the SKY130 OTA's layout (build/gds), rebuilds the gm/ID tables into build/gmid and runs `signoff run signoff/ota_sky130.toml` |
 | `make test` | runs the tests (`tclsh tests/all.tcl`) |
+| `make netlists` | netlists each kit's committed schematics with xschem into build/xschem/KIT |
+| `make agree KIT=sky130` | holds the predictions of the kit's committed sizing against the ac, op and slew benches of its schematic at tt |
 
-Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` runs the tests, judges the committed sizings again (`make size-check`), rebuilds the gm/ID tables, builds the layout and runs sign-off, and prints the time of each step.
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` runs the tests, judges the committed sizings again (`make size-check`), netlists the schematics, runs the agreement test on SKY130, rebuilds the gm/ID tables, builds the layout and runs sign-off, and prints the time of each step.
 
 ## The sizing tool
 
-`bin/ravgm` is plain Tcl 8.6, and its package (lib/ravgm) loads in tclsh, xschem and Magic. So far it sweeps the gm/ID tables and the mismatch data of both kits, looks up a point in them, sizes the OTA from its specification, reads the small-signal values of an OTA netlist and judges them with the reference paper's equations and the nodal model:
+`bin/ravgm` is plain Tcl 8.6, and its package (lib/ravgm) loads in tclsh, xschem and Magic. So far it sweeps the gm/ID tables and the mismatch data of both kits, looks up a point in them, sizes the OTA from its specification, reads the small-signal values of an OTA netlist and judges them with the reference paper's equations and the nodal model, draws a sizing as xschem schematics and holds its predictions against simulation:
 
     make -j tables                                   # remakes data/gmid/KIT/DEVICE_CORNER.tsv
     bin/ravgm sweep --kit sg13g2 --corner tt          # the tables of one corner
@@ -26,8 +28,13 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
     bin/ravgm opmodel --kit sky130 --netlist designs/ota/sky130/ota.spice \
         --cells designs/ota/sky130/ota_cc.spice --corner tt --out build/ota_tt.tcl
     bin/ravgm analyse build/ota_tt.tcl                 # paper and nodal figures, roots, Routh array, rules
+    bin/ravgm write --kit sky130                      # ota.sch, ota.sym, ota_cc.sch, ota_cc.sym from designs/ota/sky130/sizing.tcl
+    bin/ravgm netlist --kit sky130                    # xschem netlist of designs/ota/sky130/ota.sch in build/xschem/sky130
+    bin/ravgm agree --kit sky130                      # predictions of the sizing against the schematic's benches at tt
 
 The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup, the mismatch data and their accuracy, doc/model.md the paper's equations, the nodal model, its rules and its accuracy, and doc/size.md the sizer. `ravgm size` exits with 3 when no sizing meets every rule, after it has written its report with each failing rule, and still writes sizing.tcl with its verdict where the closest candidate meets every binding row and DC rule. With `--choice` it judges one candidate again and exits with 4 when a rule at a point is new or worse than in the file. `make size-check` does that for every committed sizing, and CI runs it. The SKY130 sizing is refused on the robustness rules (doc/ota_sky130.md), and each failing rule of each kit's sizer stands in signoff/pending.
+
+`ravgm write` draws the committed sizing as xschem schematics with the kit's own device symbols, every device with its finger count (nf on SKY130, ng on SG13G2), and the Miller capacitor as its own cell, a square MIM capacitor of the sizing's Cc. The files say which command made them. `ravgm agree` recomputes the predictions of the committed sizing from the tables with the paper's equations and the nodal model, without sizing again, runs the ac, op and slew benches on the schematic's netlist at tt, and judges each figure on its own: A0 and GBW from the paper's forms within a factor of 1.4, the nodal model's effective P2 within 1.4, its loop gain at 31 points from GBW / 100 to 10 GBW within 1.4 times and 10 degrees, its phase margin within 10 degrees, and the supply current and the slower slew edge within 1.4. The schematic has no wiring, so the predictions leave out the sizer's wiring allowance. The paper's P2, Z and slew equation are printed with their ratios as known misses and do not gate. A figure that misses or is missing prints MISS or MISSING with its name, and the command exits with 1. The fault gbw_cc_doubled of signoff/ota_sky130.toml doubles Cc in the paper's GBW equation and must make it print MISS GBW.
 
 ## Tests
 
@@ -54,7 +61,7 @@ The OTA uses sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__
 | data/gmid | the gm/ID tables, made by `make tables` |
 | data/mismatch | the AVT of each device, made by `make mismatch` |
 | designs/ota/spec.tcl | the specification's rows and the fixed choices that `ravgm size` reads |
-| designs/ota/sky130 | the OTA netlist (ota.spice), the Miller capacitor cell (ota_cc.spice), the first sizing script, the Magic layout script and the report of `ravgm size` |
+| designs/ota/sky130 | the signed-off OTA netlist (ota.spice), its Miller capacitor cell (ota_cc.spice), the first sizing script, the Magic layout script, the sizing and report of `ravgm size` and the schematics that `ravgm write` made of that sizing |
 | designs/ota/sg13g2 | the report of `ravgm size` |
 | designs/ota/benches | the ngspice testbenches that signoff runs |
 | signoff | the sign-off configuration, the locked limits and the pending list |

@@ -39,6 +39,10 @@ Stages 2 and 3 give what they must (A2 (1 + A3) of 25.6 dB at ss_hot_low, with A
 - GBW spreads by a factor of 2 between ss_hot_low and ff_cold_high, because the input pair works in weak inversion and the MIM capacitor moves by 10 percent each way, so no Cc keeps both the phase margin at ff_cold_high and GBW at ss_hot_low (finding B1).
 - The robustness cases fail at every sign-off corner, and at 50 pF the case with C2, C3, A2 and A3 all at 1.3 times has a closed-loop pair in the right half plane, as on SKY130 (doc/ota_sky130.md).
 
+## Schematic and agreement
+
+`ravgm write --kit sg13g2` and `ravgm agree --kit sg13g2` need a committed sizing, and the sizer writes none on this kit, because no candidate meets every binding row and DC rule. So no SG13G2 schematic is committed and the agreement test has not been run on this kit (ravgm:agreement:sg13g2 in signoff/pending). The writer itself draws the kit's sg13_lv_nmos, sg13_lv_pmos and cap_cmim symbols with the finger count in ng, and `tests/schematic.test` netlists such a schematic with xschem and reads every device back (schematic-1.4).
+
 ## Next steps
 
 The cascode of Mo2 with its bias branch (finding A5), bias mirrors at the VDS of their diode (B5) and the narrow fingers of B3 are changes of the amplifier. They come with the issue that adds the cascode to the sizer, and each is reviewed before it is built.

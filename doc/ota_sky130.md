@@ -89,7 +89,27 @@ The first sizing script predicts from operating points of the schematic at tt. T
 | slew rate, I5 / Cc | 4.51 V/us | | 2.16 V/us rise, 1.97 V/us fall | 2.1 to 2.3 |
 | slew rate, min(I5 / Cc, B I_Mf5 / (CL + Cc)) | | 2.04 V/us | 2.16 V/us rise, 1.97 V/us fall | 0.95 to 1.03 |
 
-The paper's P2 and slew rate miss by more than a factor of 2, as the plan's review expected (findings R2 and R4). Its P2 leaves out the poles at n2 and n3 and the mirror poles of the feedback stage, and the capacitance at n1, all of which lie inside the inner Miller loop. Its slew rate assumes that the output can deliver more than its class-A range. These are known misses of the paper's simplified form. No agreement test holds them yet.
+The paper's P2 and slew rate miss by more than a factor of 2, as the plan's review expected (findings R2 and R4). Its P2 leaves out the poles at n2 and n3 and the mirror poles of the feedback stage, and the capacitance at n1, all of which lie inside the inner Miller loop. Its slew rate assumes that the output can deliver more than its class-A range. These are known misses of the paper's simplified form. The agreement test below prints them with their ratios and does not gate on them.
+
+## Agreement of the sizing with its schematic
+
+`ravgm write --kit sky130` draws the committed sizing (designs/ota/sky130/sizing.tcl, the closest candidate of the sizer) as designs/ota/sky130/ota.sch with the Miller capacitor cell ota_cc.sch, a 28.4 by 28.4 um cap_mim_m3_1 of 1.630 pF. `make agree KIT=sky130` netlists it with xschem and holds the sizer's predictions, recomputed from the tables without the wiring allowance, against the ac, op and slew benches of that netlist at tt. The figures below are from `make agree KIT=sky130` on commit COMMIT.
+
+| figure | predicted | simulated | ratio or difference | band |
+| --- | --- | --- | --- | --- |
+| A0, with (1 + A3) | 4.915e4 V/V | 4.454e4 V/V | 0.906 | 1.4 |
+| GBW = gm1 / Cc | 7.831 MHz | 7.667 MHz | 0.979 | 1.4 |
+| effective P2, nodal model | 17.77 MHz | 17.86 MHz | 1.005 | 1.4 |
+| loop gain, 31 points from GBW / 100 to 10 GBW | | | worst 1.31 times and 6.2 deg | 1.4 and 10 deg |
+| phase margin, nodal model | 66.86 deg | 66.77 deg | -0.10 deg | 10 deg |
+| supply current | 231.3 uA | 230.8 uA | 0.998 | 1.4 |
+| slower slew edge, min(I5 / Cc, B I_Mf5 / (CL + Cc)) | 1.791 V/us | 1.701 V/us | 0.949 | 1.4 |
+| paper's P2, known miss | 37.77 MHz | 17.86 MHz | 0.473 | not gating |
+| paper's P2 with (1 + A3), known miss | 48.34 MHz | 17.86 MHz | 0.370 | not gating |
+| paper's Z against the model's right-half-plane zero, known miss | 2965 MHz | 196 MHz | 0.066 | not gating |
+| paper's slew rate I5 / Cc, known miss | 4.366 V/us | 1.701 V/us | 0.389 | not gating |
+
+With the wiring allowance of the sizer kept (41 fF on n2 and n3, 14 fF between them), the model's loop phase lags the schematic's by up to 30 degrees from 4 GBW up and its loop gain misses the band (worst 1.87 times and 29.7 degrees, `tests/agree.test` agree-4.3 on commit COMMIT). That allowance stands for the layout, so the schematic is held against the model without it. The paper's Z is held against the nodal model's right-half-plane zero, because no bench measures a zero and a pole-zero run of the transistor netlist is no reference (finding A3).
 
 ## Nodal model
 
