@@ -229,7 +229,8 @@ pending row is named where the cover is not written yet; such a row stays in
        schematic and reads the committed sizing, so the patched equation
        reaches the judge. Under the patch the predicted GBW is 3.92 MHz
        against 7.67 MHz simulated, a ratio of 1.96, and only GBW misses
-       (``tests/faults/gbw_cc_doubled.patch``). The clean copy passes
+       (``make agree KIT=sky130`` on a copy of commit 07b0a56 with
+       ``tests/faults/gbw_cc_doubled.patch`` applied). The clean copy passes
        (``tests/agree.test`` agree-4.1). On SG13G2 the fault waits for the
        kit's configuration (ota_sg13g2:faults).
    * - A3

@@ -93,7 +93,7 @@ The paper's P2 and slew rate miss by more than a factor of 2, as the plan's revi
 
 ## Agreement of the sizing with its schematic
 
-`ravgm write --kit sky130` draws the committed sizing (designs/ota/sky130/sizing.tcl, the closest candidate of the sizer) as designs/ota/sky130/ota.sch with the Miller capacitor cell ota_cc.sch, a 28.4 by 28.4 um cap_mim_m3_1 of 1.630 pF. `make agree KIT=sky130` netlists it with xschem and holds the sizer's predictions, recomputed from the tables without the wiring allowance, against the ac, op and slew benches of that netlist at tt. The figures below are from `make agree KIT=sky130` on commit COMMIT.
+`ravgm write --kit sky130` draws the committed sizing (designs/ota/sky130/sizing.tcl, the closest candidate of the sizer) as designs/ota/sky130/ota.sch with the Miller capacitor cell ota_cc.sch, a 28.4 by 28.4 um cap_mim_m3_1 of 1.630 pF. `make agree KIT=sky130` netlists it with xschem and holds the sizer's predictions, recomputed from the tables without the wiring allowance, against the ac, op and slew benches of that netlist at tt. The figures below are from `make agree KIT=sky130` on commit 07b0a56.
 
 | figure | predicted | simulated | ratio or difference | band |
 | --- | --- | --- | --- | --- |
@@ -109,7 +109,7 @@ The paper's P2 and slew rate miss by more than a factor of 2, as the plan's revi
 | paper's Z against the model's right-half-plane zero, known miss | 2965 MHz | 196 MHz | 0.066 | not gating |
 | paper's slew rate I5 / Cc, known miss | 4.366 V/us | 1.701 V/us | 0.389 | not gating |
 
-With the wiring allowance of the sizer kept (41 fF on n2 and n3, 14 fF between them), the model's loop phase lags the schematic's by up to 30 degrees from 4 GBW up and its loop gain misses the band (worst 1.87 times and 29.7 degrees, `tests/agree.test` agree-4.3 on commit COMMIT). That allowance stands for the layout, so the schematic is held against the model without it. The paper's Z is held against the nodal model's right-half-plane zero, because no bench measures a zero and a pole-zero run of the transistor netlist is no reference (finding A3).
+With the wiring allowance of the sizer kept (41 fF on n2 and n3, 14 fF between them), the model's loop phase lags the schematic's by up to 30 degrees from 4 GBW up and its loop gain misses the band (worst 1.87 times and 29.7 degrees, `tests/agree.test` agree-4.3 on commit 07b0a56). That allowance stands for the layout, so the schematic is held against the model without it. The paper's Z is held against the nodal model's right-half-plane zero, because no bench measures a zero and a pole-zero run of the transistor netlist is no reference (finding A3).
 
 ## Nodal model
 
