@@ -112,59 +112,13 @@ proc deviceBench {result devices} {
 }
 
 # Run the ac bench on the SKY130 OTA netlist
-# The deck is put together as signoff does it: the corner's models and
-# temperature, the cells, the bench, then vdd and cload, because the last
-# .param wins. A wrdata of the bench's own tdb and tph goes at the end of its
-# control section. The result holds the printed figures and the loop gain as
-# points of frequency in Hz, magnitude in dB and phase in degrees.
+# The deck is that of the agreement test, with the block's two cells. The
+# result holds the printed figures and the loop gain as points of frequency
+# in Hz, magnitude in dB and phase in degrees.
 proc blockAc {cload {corner tt}} {
-    set kit sky130
-    set data [ravgm::kit::load $kit]
-    set place [ravgm::kit::corner $kit $corner]
-    set channel [open $::root/designs/ota/benches/ac.spice]
-    set bench [split [string trimright [read $channel]] \n]
-    close $channel
-
-    set lines [list [lindex $bench 0]]
-    lappend lines [string map [list <process> [dict get $place process]] [ravgm::kit::expand [dict get $data models]]]
-    lappend lines ".temp [dict get $place temp]"
-    foreach cell {ota ota_cc} {
-        lappend lines ".include \"$::root/designs/ota/sky130/$cell.spice\""
-    }
-    foreach line [lrange $bench 1 end] {
-        set word [string tolower [string trim $line]]
-        if {$word eq ".end"} {
-            continue
-        }
-        if {$word eq ".endc"} {
-            lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata loop.txt tdb tph"
-        }
-        lappend lines $line
-    }
-    lappend lines ".param vdd=[dict get $place vdd]" ".param cload=$cload" ".end"
-    lassign [runDeck $kit ac_${corner}_$cload [join $lines \n]\n] log seconds folder
-
-    # Read the loop gain
-    if {![file isfile $folder/loop.txt]} {
-        error "ngspice wrote no loop gain: $folder/loop.txt is missing"
-    }
-    set channel [open $folder/loop.txt]
-    set rows [split [string trim [read $channel]] \n]
-    close $channel
-    if {[lindex $rows 0 1] ne "tdb" || [lindex $rows 0 2] ne "tph"} {
-        error "loop.txt has the header '[lindex $rows 0]', not frequency, tdb and tph"
-    }
-    set points {}
-    foreach row [lrange $rows 1 end] {
-        if {[llength $row] != 3} {
-            error "garbled row '$row' in $folder/loop.txt"
-        }
-        foreach value $row {
-            if {![ravgm::gmid::Number $value]} {
-                error "garbled value '$value' in $folder/loop.txt"
-            }
-        }
-        lappend points [lmap value $row {expr {double($value)}}]
-    }
+    set cells [lmap cell {ota ota_cc} {file join $::root designs ota sky130 $cell.spice}]
+    set text [ravgm::agree::deck sky130 $corner ac $cells $cload]
+    lassign [runDeck sky130 ac_${corner}_$cload $text] log seconds folder
+    set points [ravgm::agree::loop $folder/loop.txt]
     return [dict create figures [figures $log [dict get $::printed ac]] points $points seconds $seconds]
 }

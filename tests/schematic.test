@@ -26,7 +26,7 @@ proc sameDevices {kit netlist sizing} {
                 lappend found "$device has $key $mine, where the sizing gives $theirs"
             }
         }
-        if {[dict get $read $device nodes] ne [dict get $ravgm::schematic::nets $device]} {
+        if {[dict get $read $device nodes] ne [dict get $ravgm::nodal::topology $device]} {
             lappend found "$device is wired to [dict get $read $device nodes]"
         }
     }
@@ -113,7 +113,7 @@ test schematic-2.2 {the drawn SKY130 Cc measures its sizing's Cc in the cc bench
     puts "schematic: cc bench on the written Cc cell"
     set folder $scratch/cc
     file mkdir $folder
-    set text [ravgm::agree::deck sky130 tt cc $scratch/sky130/netlist/ota.spice 100p]
+    set text [ravgm::agree::deck sky130 tt cc [list $scratch/sky130/netlist/ota.spice] 100p]
     set log [ravgm::sweep::simulate sky130 $folder $text]
     set pf [dict get [ravgm::agree::figures $log cap_pf] cap_pf]
     expr {abs($pf / 1.63 - 1) < 0.005 ? "within 0.5 percent" : "$pf pF"}

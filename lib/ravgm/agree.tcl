@@ -19,11 +19,10 @@ namespace eval ravgm::agree {
 # unless it is asked for.
 proc ravgm::agree::predict {kit path {wiring 0} {folder ""}} {
     set sizing [ravgm::schematic::sizing $kit $path]
-    set text [ravgm::size::choice $path]
-    if {![dict exists $text spec]} {
+    if {![dict exists $sizing spec]} {
         error "sizing file $path names no spec file"
     }
-    set spec [ravgm::size::spec [file join $ravgm::kit::root [dict get $text spec]]]
+    set spec [ravgm::size::spec [file join $ravgm::kit::root [dict get $sizing spec]]]
     set plan [ravgm::size::Plan $spec $kit]
     set tt [ravgm::size::Point [ravgm::size::points $kit $spec] tt]
     ravgm::size::tables $kit $spec [list $tt] $folder
@@ -48,11 +47,11 @@ proc ravgm::agree::predict {kit path {wiring 0} {folder ""}} {
         rhp_zero [expr {[llength $rhp] ? [tcl::mathfunc::min {*}$rhp] : ""}]]
 }
 
-# Write a bench's deck around a netlist at one corner
-# The corner's models and temperature, the netlist, the bench, then vdd and
+# Write a bench's deck around some netlists at one corner
+# The corner's models and temperature, the netlists, the bench, then vdd and
 # cload, because the last .param wins. The ac bench also writes its loop
 # gain, as frequency, tdb and tph, to loop.txt.
-proc ravgm::agree::deck {kit corner bench netlist cload} {
+proc ravgm::agree::deck {kit corner bench netlists cload} {
     variable benches
     set data [ravgm::kit::load $kit]
     set place [ravgm::kit::corner $kit $corner]
@@ -69,7 +68,10 @@ proc ravgm::agree::deck {kit corner bench netlist cload} {
     if {[dict exists $data cc library]} {
         lappend deck [ravgm::kit::expand [dict get $data cc library]]
     }
-    lappend deck ".temp [dict get $place temp]" ".include \"[file normalize $netlist]\""
+    lappend deck ".temp [dict get $place temp]"
+    foreach netlist $netlists {
+        lappend deck ".include \"[file normalize $netlist]\""
+    }
     foreach line [lrange $lines 1 end] {
         set word [string tolower [string trim $line]]
         if {$word eq ".end"} continue
@@ -138,7 +140,7 @@ proc ravgm::agree::simulate {kit netlist cload folder} {
         file delete -force $run
         file mkdir $run
         puts stderr "agree $kit: $bench bench in $run"
-        if {[catch {ravgm::sweep::simulate $kit $run [deck $kit tt $bench $netlist $cload]} log]} {
+        if {[catch {ravgm::sweep::simulate $kit $run [deck $kit tt $bench [list $netlist] $cload]} log]} {
             dict set result errors $bench $log
             continue
         }
@@ -189,11 +191,11 @@ proc ravgm::agree::points {model points gbw} {
     variable degrees
     set verdict [dict create name "loop gain" predicted "" simulated "" band "$band, $degrees deg" kind points \
         measure "" verdict missing reason ""]
-    if {![ravgm::gmid::Number $gbw] || $gbw <= 0} {
-        return [dict set verdict reason "no simulated GBW to place the points"]
-    }
     if {[llength $points] < 2} {
         return [dict set verdict reason "no simulated loop gain"]
+    }
+    if {![ravgm::gmid::Number $gbw] || $gbw <= 0} {
+        return [dict set verdict reason "no simulated GBW to place the points"]
     }
     set ratio 1.0
     set shift 0.0
@@ -263,11 +265,12 @@ proc ravgm::agree::compare {predicted simulated} {
     set p2 [expr {[ravgm::gmid::Number $gbw] && [ravgm::gmid::Number $pm] ? $gbw * tan($pm * $ravgm::nodal::pi / 180) : ""}]
     set rise [Simulated $simulated slew rise_vus]
     set fall [Simulated $simulated slew fall_vus]
-    set slew [expr {[ravgm::gmid::Number $rise] && [ravgm::gmid::Number $fall] ? min($rise, $fall) : ""}]
-    if {$slew eq "" && ![ravgm::gmid::Number $rise]} {
+    if {![ravgm::gmid::Number $rise]} {
         set slew $rise
-    } elseif {$slew eq ""} {
+    } elseif {![ravgm::gmid::Number $fall]} {
         set slew $fall
+    } else {
+        set slew [expr {min($rise, $fall)}]
     }
     set mygbw [dict get $model gbw_mhz]
     set mypm [dict get $model pm_deg]
@@ -277,12 +280,7 @@ proc ravgm::agree::compare {predicted simulated} {
         [judge A0 [dict get $paper a0_exact] $a0 $band ratio] \
         [judge GBW [expr {[dict get $paper gbw] / 1e6}] $gbw $band ratio] \
         [judge P2 $myp2 $p2 $band ratio]]
-    if {[dict exists $simulated errors ac] || [dict exists $simulated errors loop]} {
-        lappend verdicts [dict create name "loop gain" predicted "" simulated "" band "$band, $degrees deg" kind points \
-            measure "" verdict missing reason "no simulated loop gain"]
-    } else {
-        lappend verdicts [points $model [dict get $simulated loop] [expr {[ravgm::gmid::Number $gbw] ? $gbw * 1e6 : $gbw}]]
-    }
+    lappend verdicts [points $model [dict get $simulated loop] [expr {[ravgm::gmid::Number $gbw] ? $gbw * 1e6 : $gbw}]]
     lappend verdicts [judge "phase margin" $mypm $pm $degrees degrees] \
         [judge "supply current" [expr {[dict get $predicted supply] * 1e6}] [Simulated $simulated op idd_ua] $band ratio] \
         [judge "slew rate" [expr {min([dict get $paper slew_rise], [dict get $paper slew_fall]) / 1e6}] $slew $band ratio]

@@ -4,33 +4,6 @@ namespace eval ravgm::schematic {
     variable xschem xschem
     variable directions {vdd inout vss inout inp in inn in out out ibias in}
 
-    # Drain, gate, source and bulk of every device
-    variable nets {
-        mb1 {ibias ibias vss vss}
-        mb2 {pbias ibias vss vss}
-        mb3 {pbias pbias vdd vdd}
-        m5  {tail ibias vss vss}
-        m1  {d1 inn tail vss}
-        m2  {n1 inp tail vss}
-        m3  {d1 d1 vdd vdd}
-        m4  {n1 d1 vdd vdd}
-        m6  {n2 n1 vdd vdd}
-        m7  {n2 n2 vss vss}
-        ms  {n2 ibias vss vss}
-        m8  {n3 n2 vss vss}
-        m9  {n3 n3 vss vss}
-        m10 {n3 pbias vdd vdd}
-        mf5 {ftail pbias vdd vdd}
-        mf1 {fa n2 ftail vdd}
-        mf2 {fb n3 ftail vdd}
-        mf3 {fa fa vss vss}
-        mf4 {fb fb vss vss}
-        mo1 {fc fb vss vss}
-        mo2 {out fa vss vss}
-        mo3 {fc fc vdd vdd}
-        mo4 {out fc vdd vdd}
-    }
-
     # Rows of the drawing, by stage
     variable rows {
         {mb1 mb2 mb3 m5 ms m10 mf5}
@@ -57,7 +30,7 @@ proc ravgm::schematic::Kit {kit} {
 # Every device of the OTA must be there with a kit device, a length and a
 # whole number of fingers of the kit's width.
 proc ravgm::schematic::sizing {kit path} {
-    variable nets
+    set nets $ravgm::nodal::topology
     set data [Kit $kit]
     set text [ravgm::size::choice $path]
     if {[dict exists $text kit] && [dict get $text kit] ne $kit} {
@@ -95,7 +68,11 @@ proc ravgm::schematic::sizing {kit path} {
             error "sizing file $path: device $device: $message"
         }
     }
-    return [dict create cc [dict get $text cc] devices $devices path $path]
+    set sizing [dict create cc [dict get $text cc] devices $devices path $path]
+    if {[dict exists $text spec]} {
+        dict set sizing spec [dict get $text spec]
+    }
+    return $sizing
 }
 
 # Work out the side of a square Miller capacitor
@@ -187,7 +164,6 @@ proc ravgm::schematic::Header {command body} {
 # Write the OTA's schematic
 proc ravgm::schematic::ota {kit sizing command} {
     variable rows
-    variable nets
     variable directions
     set data [Kit $kit]
     set pins [dict get $data xschem pins]
@@ -205,7 +181,7 @@ proc ravgm::schematic::ota {kit sizing command} {
                 nf [dict get $entry nf]]
             set attributes "name=[string toupper $device] [Attributes [dict get $kitDevice attributes] $values]"
             set pinNets {}
-            foreach pin $pins net [dict get $nets $device] {
+            foreach pin $pins net [dict get $ravgm::nodal::topology $device] {
                 lappend pinNets $pin $net
             }
             lappend lines {*}[Place $kit [dict get $kitDevice symbol] $x $y $attributes $pinNets]
