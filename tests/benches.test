@@ -194,6 +194,82 @@ test slew-5.1 {slew bench reads I/C on a current-limited output} -body {
         [relative $found fall_vus 1.0 0.05]
 } -result {}
 
+# A ripple before an edge
+# slew_ringing.spice adds a 1 MHz sine to the current-limited output of slew-5.1.
+# The bench gives its figures only where the output moves by at most 5 mV peak
+# to peak over the last 2 us before each edge, so 4.75 mV of ripple throughout
+# passes and 5.25 mV before either edge or before the end does not.
+proc rippled {found output} {
+    return [report [absent $found rise_vus] [absent $found fall_vus] \
+        [expr {[string match "*moved by more than 5 mV before an edge*" $output] ? "" : "the bench does not say that the output moved"}]]
+}
+
+test slew-5.2 {slew bench reads an output with a ripple just below the limit} -body {
+    lassign [measure slew-5.2 slew slew_ring_below] found
+    report [relative $found rise_vus 2.0 0.05] \
+        [relative $found fall_vus 1.0 0.05]
+} -result {}
+
+test slew-5.3 {slew bench gives no figure for a ripple just past the limit before the rising edge} -body {
+    rippled {*}[measure slew-5.3 slew slew_ring_before_rise]
+} -result {}
+
+test slew-5.4 {slew bench gives no figure for a ripple just past the limit before the falling edge} -body {
+    rippled {*}[measure slew-5.4 slew slew_ring_before_fall]
+} -result {}
+
+test slew-5.5 {slew bench gives no figure for a ripple just past the limit before the end} -body {
+    rippled {*}[measure slew-5.5 slew slew_ring_at_end]
+} -result {}
+
+# The SKY130 OTA
+# These run the slew bench in the agreement test's deck on designs/ota/sky130.
+set scratch $root/build/tests/benches
+file delete -force $scratch
+file mkdir $scratch
+
+proc kitSlew {run corner netlists} {
+    puts "  $run: slew bench on [join [lmap path $netlists {file tail $path}] {, }] at $corner"
+    flush stdout
+    set folder $::scratch/$run
+    file mkdir $folder
+    set output [ravgm::sweep::simulate sky130 $folder \
+        [ravgm::agree::deck sky130 $corner slew $netlists 100p]]
+    return [list [figures $output [dict get $::printed slew]] $output]
+}
+
+# Copy ota.spice without its Cc instance
+proc withoutCc {} {
+    set channel [open $::root/designs/ota/sky130/ota.spice]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^\s*xcc\s}]
+    if {[llength $kept] != [llength $lines] - 1} {
+        error "designs/ota/sky130/ota.spice holds no single xcc instance"
+    }
+    return [list [scratchFile ota_without_cc.spice [join $kept \n]] $::root/designs/ota/sky130/ota_cc.spice]
+}
+
+# Without Cc the follower oscillates at about 8.6 MHz and swings by 107 to
+# 185 mV over the last 2 us before each edge at every corner. At sf it still
+# follows both steps to within 50 mV, so only the ripple keeps the figures out.
+test slew-6.1 {slew bench gives no figure for the SKY130 OTA without Cc at tt} -body {
+    rippled {*}[kitSlew slew-6.1 tt [withoutCc]]
+} -result {}
+
+test slew-6.2 {slew bench gives no figure for the SKY130 OTA without Cc at sf} -body {
+    rippled {*}[kitSlew slew-6.2 sf [withoutCc]]
+} -result {}
+
+# Before the ripple check, the slew bench of commit 3cfd0d4 printed
+# rise_vus = 2.116210 and fall_vus = 1.950575 for this OTA at tt in this deck.
+test slew-6.3 {slew bench reads the settled SKY130 OTA at tt as it did before the ripple check} -body {
+    set cells [lmap cell {ota ota_cc} {file join $root designs ota sky130 $cell.spice}]
+    lassign [kitSlew slew-6.3 tt $cells] found
+    report [relative $found rise_vus 2.116210 0.001] \
+        [relative $found fall_vus 1.950575 0.001]
+} -result {}
+
 # Bad input
 proc readCase {name} {
     set channel [open $::cases/$name]

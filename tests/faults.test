@@ -17,6 +17,7 @@ set faults {
     m1_vds_from_vdd       size.test  {size-3.1 size-3.5 size-3.6}
     robust_scales_one     nodal.test {nodal-11.*}
     robust_gds_scaled     nodal.test {nodal-11.*}
+    crossing_points_misplaced nodal.test {nodal-12.1}
 }
 
 # Copy the tree into a folder of its own

@@ -688,4 +688,109 @@ foreach {name wanted} $written {
     } -result ""
 }
 
+# A narrow peak between two grid points
+# crossings_narrow_peak.spice sums an integrator with its unity gain at 1.88 MHz
+# and a tank at 3.35 MHz with Q = 100, which adds 1 + 1/(1 + jy) with
+# y = 2 Q (f - 3.35 MHz)/3.35 MHz. At 3.35 MHz the integrator is 5.02 dB below
+# 0 dB and the tank adds 6.02 dB, so the loop gain peaks at +1.0 dB. At y = 1
+# (0.5 percent off, the pair's damping) the tank adds only 3.98 dB. The gain
+# is 0 dB where (4 + y^2)/(1 + y^2) = 10^(5.02/10), at y = 0.62, so it crosses
+# up near 3.3396 MHz and down near 3.3604 MHz, after its first crossing at
+# 1.880 MHz. The grid points on either side, 3.162 and 3.548 MHz, lie 4.4 and
+# 5.4 dB below 0 dB, so only the points placed at the pair find the peak.
+# With the integrator 7.0 dB below 0 dB the peak reaches only -1.0 dB.
+set narrow $cases/crossings_narrow_peak.spice
+
+proc narrowBelow {} {
+    set text [string map {11.8124u 9.4022u} [slurp $::narrow]]
+    if {$text eq [slurp $::narrow]} {
+        error "no integrator gm 11.8124u in $::narrow"
+    }
+    return [scratchFile narrow_peak_below.spice $text]
+}
+
+proc narrowModel {file} {
+    return [ravgm::nodal::figures [ravgm::nodal::loop [ravgm::nodal::netlist [slurp $file]]]]
+}
+
+# Find the 0 dB crossings of a node-level netlist on a fine ngspice sweep
+# At 20000 points a decade the samples lie 0.012 percent apart, fifty of them
+# between the narrow peak's two crossings. The result is in MHz, rising.
+proc fineCrossings {name file} {
+    pz::Netlist $file
+    set folder [file join $pz::build $name]
+    set control [list "ac dec 20000 0.01 10g" "let tdb = db(-v(out)/v(inn))" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata fine.txt tdb"]
+    pz::simulate $folder [pz::CircuitDeck $file "Fine loop gain" "vin inn 0 dc 0 ac 1" $control]
+    set path [file join $folder fine.txt]
+    if {![file isfile $path]} {
+        error "ngspice wrote no $path"
+    }
+    set channel [open $path]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $rows] < 240000} {
+        error "$path holds [llength $rows] rows, not the 240001 of the sweep"
+    }
+
+    # interpolate each sign change in log frequency
+    set crossings {}
+    set previous {}
+    foreach row [lrange $rows 1 end] {
+        if {[scan $row "%g %g%s" frequency db rest] != 2} {
+            error "garbled row '$row' in $path"
+        }
+        if {[llength $previous] && ($db >= 0) != ([lindex $previous 1] >= 0)} {
+            lassign $previous f0 db0
+            set a [expr {$db0 / ($db0 - $db)}]
+            lappend crossings [expr {$f0 * pow($frequency / $f0, $a) / 1e6}]
+        }
+        set previous [list $frequency $db]
+    }
+    return $crossings
+}
+
+# Compare two lists of crossings in MHz to a fraction
+proc sameCrossings {mine theirs fraction} {
+    if {[llength $mine] != [llength $theirs]} {
+        return "[llength $mine] crossings at {$mine} MHz, ngspice [llength $theirs] at {$theirs} MHz"
+    }
+    foreach f $mine g $theirs {
+        if {abs($f / $g - 1) > $fraction} {
+            return "crossing at $f MHz, ngspice $g MHz"
+        }
+    }
+    return ""
+}
+
+test nodal-12.1 {three crossings of a narrow peak between two grid points, as a fine ngspice sweep finds them} -body {
+    set mine [dict get [narrowModel $narrow] crossing_mhz]
+    puts "  sweeping crossings_narrow_peak.spice at 20000 points a decade"
+    set theirs [fineCrossings nodal-12.1 $narrow]
+    puts "  crossings at [lmap f $mine {format %.5f $f}] MHz, ngspice [lmap f $theirs {format %.5f $f}] MHz"
+    sameCrossings $mine $theirs 1e-4
+} -result ""
+
+test nodal-12.2 {a grid of 20 points a decade sees one crossing of the narrow peak} -body {
+    set figures [narrowModel $narrow]
+    set count 0
+    set previous {}
+    for {set k 0} {$k <= 240} {incr k} {
+        set db [lindex [ravgm::nodal::response $figures [expr {0.01 * pow(10, $k / 20.0)}]] 0]
+        if {[llength $previous] && ($db >= 0) != ($previous >= 0)} {
+            incr count
+        }
+        set previous $db
+    }
+    list $count [format %.2f [lindex [ravgm::nodal::response $figures 3.35e6] 0]]
+} -result {1 0.96}
+
+test nodal-12.3 {a narrow peak that stays below 0 dB adds no crossing} -body {
+    set file [narrowBelow]
+    set mine [dict get [narrowModel $file] crossing_mhz]
+    set theirs [fineCrossings nodal-12.3 $file]
+    puts "  crossings at [lmap f $mine {format %.5f $f}] MHz, ngspice [lmap f $theirs {format %.5f $f}] MHz"
+    sameCrossings $mine $theirs 1e-4
+} -result ""
+
 cleanupTests

@@ -21,10 +21,28 @@ let n = length(time)
 let sample = vector(n)
 let vout = v(out)
 
+* take the ripple over the last 2 us before each edge and before the end
+meas tran ripple_low pp v(out) from=0 to=1.99u
+meas tran ripple_high pp v(out) from=10u to=11.99u
+meas tran ripple_back pp v(out) from=20u to=21.99u
+
+* judge only an output that settled before each edge
+* A ripple of 5 mV is 1 percent of the step, so the levels that the 10 and 90 percent
+* points are taken from hold to about 1 percent. The schematic of the sized OTA moves by
+* less than 0.1 uV there at every sign-off corner, and without Cc it oscillates and
+* swings by more than 100 mV.
+let settled = (ripple_low le 5m) and (ripple_high le 5m) and (ripple_back le 5m)
+if not settled
+  echo "note: the output moved by more than 5 mV before an edge, so no slew figure is given"
+end
+
 * judge only an output that followed both edges
-if (abs(vhigh - vlow - 0.5) gt 0.05) or (abs(vhigh - vback - 0.5) gt 0.05)
+let followed = (abs(vhigh - vlow - 0.5) le 0.05) and (abs(vhigh - vback - 0.5) le 0.05)
+if not followed
   echo "note: the output did not follow the 0.5 V steps, so no slew figure is given"
-else
+end
+
+if settled and followed
   * find the first samples past 10 and 90 percent of the rising edge
   let level10 = vlow + 0.1*(vhigh - vlow)
   let level90 = vlow + 0.9*(vhigh - vlow)

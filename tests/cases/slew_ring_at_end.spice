@@ -1,0 +1,5 @@
+* Follower with 5.25 mV of ripple before the end
+.include slew_ringing.spice
+.subckt ota vdd vss inp inn out ibias
+xfollow vdd vss inp inn out ibias ringing_follower pp=5.25m from=20u to=22u
+.ends ota
