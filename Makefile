@@ -50,15 +50,18 @@ gmid-rebuild:
 
 # Schematics
 # ravgm write makes them from each committed sizing, and xschem netlists them
-# in batch into build/xschem/KIT.
-SCHEMATIC_KITS := $(patsubst designs/ota/%/ota.sch,%,$(wildcard designs/ota/*/ota.sch))
+# in batch into build/xschem/KIT. A missing view stops make with its name.
+SCHEMATIC_KITS := sky130
+SCHEMATIC_VIEWS := ota.sch ota.sym ota_cc.sch ota_cc.sym xschemrc
 SCHEMATIC_SOURCES := bin/ravgm lib/ravgm/kit.tcl lib/ravgm/schematic.tcl
 
-build/xschem/%/ota.spice: designs/ota/%/ota.sch designs/ota/%/ota.sym designs/ota/%/ota_cc.sch designs/ota/%/ota_cc.sym kits/%.tcl $(SCHEMATIC_SOURCES)
+build/xschem/%/ota.spice: $(foreach view,$(SCHEMATIC_VIEWS),designs/ota/%/$(view)) kits/%.tcl $(SCHEMATIC_SOURCES)
 	tclsh bin/ravgm netlist --kit $* --out build/xschem/$*
 
+$(foreach view,$(SCHEMATIC_VIEWS),designs/ota/%/$(view)):
+	@echo "missing $@; remake the views with tclsh bin/ravgm write --kit $*" >&2; exit 1
+
 netlists: $(foreach kit,$(SCHEMATIC_KITS),build/xschem/$(kit)/ota.spice)
-	@test -n "$(SCHEMATIC_KITS)" || { echo "no committed schematic to netlist" >&2; exit 1; }
 
 # Hold the predictions of a kit's sizing against its schematic at tt
 agree: build/xschem/$(KIT)/ota.spice

@@ -18,6 +18,7 @@ set faults {
     robust_scales_one     nodal.test {nodal-11.*}
     robust_gds_scaled     nodal.test {nodal-11.*}
     crossing_points_misplaced nodal.test {nodal-12.1}
+    netlist_left_behind   schematic.test {schematic-3.5 schematic-3.9 schematic-3.10}
 }
 
 # Copy the tree into a folder of its own
@@ -88,7 +89,7 @@ test faults-2.1 {a clean copy of the tree passes each test file that catches a f
         puts "  tests/$file: [dict get $found failed] of [dict get $found total] failed"
         list $file [dict get $found failed]
     }
-} -result {{nodal.test 0} {size.test 0}}
+} -result {{nodal.test 0} {schematic.test 0} {size.test 0}}
 
 puts "faults: each planted bug on a copy of its own"
 

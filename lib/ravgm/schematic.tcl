@@ -68,11 +68,112 @@ proc ravgm::schematic::sizing {kit path} {
             error "sizing file $path: device $device: $message"
         }
     }
-    set sizing [dict create cc [dict get $text cc] devices $devices path $path]
+    set sizing [dict create cc [dict get $text cc] devices $devices path $path refused [Refused $path $text]]
     if {[dict exists $text spec]} {
         dict set sizing spec [dict get $text spec]
     }
     return $sizing
+}
+
+# List the rules on which a sizing file was refused
+# The result is "unjudged" for a file without a verdict. A file's verdict
+# must agree with its verdicts, so that a hand-edited file is not drawn as
+# something it is not.
+proc ravgm::schematic::Refused {path text} {
+    set has [list [dict exists $text verdict] [dict exists $text verdicts]]
+    if {$has eq {0 0}} {
+        return unjudged
+    }
+    if {$has ne {1 1}} {
+        error "sizing file $path has [expr {[lindex $has 0] ? "a verdict but no verdicts" : "verdicts but no verdict"}]"
+    }
+    set rules {}
+    foreach verdict [dict get $text verdicts] {
+        if {[dict get $verdict verdict] eq "fail"} {
+            lappend rules [dict get $verdict rule]
+        }
+    }
+    set rules [lsort -unique $rules]
+    set verdict [dict get $text verdict]
+    if {$verdict ni {accepted refused}} {
+        error "sizing file $path has verdict '$verdict', not accepted or refused"
+    }
+    if {($verdict eq "refused") != ([llength $rules] > 0)} {
+        error "sizing file $path has verdict $verdict with [llength $rules] failing rules"
+    }
+    return $rules
+}
+
+# Name the netlist that a kit's sign-off file signs off as the OTA
+# The path is read from the schematic entry of the file's [library] table,
+# with {cell} standing for the cell's name. An empty result means that the
+# kit has no sign-off file.
+proc ravgm::schematic::signedOff {toml} {
+    if {![file exists $toml]} {
+        return ""
+    }
+    set channel [open $toml]
+    set lines [split [read $channel] \n]
+    close $channel
+    set table ""
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*\[\[?\s*([^]]*?)\s*\]} $line -> table]} continue
+        if {$table ne "library" || ![regexp {^\s*schematic\s*=} $line]} continue
+        if {![regexp {^\s*schematic\s*=\s*"([^"\\]+)"\s*(#.*)?$} $line -> value]} {
+            error "$toml: cannot read the line '$line'"
+        }
+        lappend found $value
+    }
+    if {[llength $found] != 1} {
+        error "$toml has [llength $found] schematic entries in its \[library\] table, not one"
+    }
+    set path [string map {\{cell\} ota} [lindex $found 0]]
+    if {![file isfile [file join $ravgm::kit::root $path]]} {
+        error "$toml signs off $path, which does not exist"
+    }
+    return $path
+}
+
+# Give a path from the project's root where it lies inside it
+# An absolute path is not normalized, because that would follow a linked
+# folder of the tree out of the root.
+proc ravgm::schematic::Relative {path} {
+    set root [file split $ravgm::kit::root]
+    set parts [file split [file join [pwd] $path]]
+    if {[lrange $parts 0 [llength $root]-1] eq $root} {
+        return [file join {*}[lrange $parts [llength $root] end]]
+    }
+    return $path
+}
+
+# Write the note that tells the schematic from the signed-off block
+# The note is a code element, so that it shows on the sheet and goes into
+# the netlist as comment lines of the subcircuit.
+proc ravgm::schematic::Note {kit sizing toml} {
+    set source [Relative [dict get $sizing path]]
+    set refused [dict get $sizing refused]
+    if {$refused eq "unjudged"} {
+        set lines [list "* Sizing of $kit drawn from $source, which holds no verdict of ravgm size."]
+    } elseif {[llength $refused]} {
+        set lines [list "* Closest candidate of ravgm size on $kit, drawn from $source." \
+            "* ravgm size refused it on [join $refused {, }]."]
+    } else {
+        set lines [list "* Sizing of ravgm size on $kit, drawn from $source." \
+            "* ravgm size accepted it on every rule."]
+    }
+    set signed [signedOff $toml]
+    set file [Relative $toml]
+    if {$signed eq ""} {
+        lappend lines "* It is not a signed-off block. No OTA of $kit is signed off, as $file does not exist."
+    } else {
+        lappend lines "* It is not the signed-off block, which is $signed, the schematic of $file."
+    }
+    set text [join $lines \n]
+    if {[regexp {[\{\}"\\]} $text]} {
+        error "the note of the schematic cannot hold braces, quotes or backslashes: $text"
+    }
+    return [format {C {code_shown.sym} -400 -1300 0 0 {name=note only_toplevel=false value="%s"}} $text]
 }
 
 # Work out the side of a square Miller capacitor
@@ -194,6 +295,7 @@ proc ravgm::schematic::ota {kit sizing command} {
     lappend lines "C {ota_cc.sym} 1700 0 0 0 {name=xcc}"
     lappend lines {*}[SymbolLabels 1700 0 {top n1 bot out}]
     lappend lines [format "T {OTA on %s, Cc %.4g pF} -400 -900 0 0 0.4 0.4 {}" $kit [expr {[dict get $sizing cc] * 1e12}]]
+    lappend lines [Note $kit $sizing [file join $ravgm::kit::root signoff ota_$kit.toml]]
     return [join $lines \n]\n
 }
 
@@ -251,7 +353,26 @@ proc ravgm::schematic::cc {kit sizing command} {
     return [join $lines \n]\n
 }
 
-# Write the schematics and symbols of a sizing
+# Write the xschem setup of the written views
+# It sources the kit's own rc file and puts its own folder on the library
+# path, so that the cell symbols are found wherever xschem starts. The kit
+# rc files read their PDK's folder from the PDK variable of the shell, which
+# may name another kit, so PDK is set to the folder of the kit's rc file.
+proc ravgm::schematic::rcfile {kit command} {
+    set path [dict get [Kit $kit] xschem rcfile]
+    if {![regexp {^\$PDK_ROOT/([^/$]+)/} $path -> pdk]} {
+        error "kit file of $kit gives the xschem rcfile $path, which is not in a PDK folder under \$PDK_ROOT"
+    }
+    set kitFile [regsub -all {\$(\w+)} $path {$env(\1)}]
+    return [join [list "# xschem setup of the OTA on $kit" \
+        "# Generated by ravgm write, do not edit. Remake it with the command below." \
+        "# command: $command" "" \
+        "set env(PDK) $pdk" \
+        "source $kitFile" \
+        {append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]}] \n]\n
+}
+
+# Write the schematics, symbols and xschem setup of a sizing
 # Nothing is written unless every file can be made.
 proc ravgm::schematic::write {kit path out command} {
     variable directions
@@ -260,7 +381,8 @@ proc ravgm::schematic::write {kit path out command} {
         ota.sch [ota $kit $sizing $command] \
         ota.sym [symbol $directions $command] \
         ota_cc.sch [cc $kit $sizing $command] \
-        ota_cc.sym [symbol {top inout bot inout} $command]]
+        ota_cc.sym [symbol {top inout bot inout} $command] \
+        xschemrc [rcfile $kit $command]]
     set written {}
     dict for {name text} $files {
         lappend written [ravgm::kit::save $text [file join $out $name]]
@@ -269,15 +391,21 @@ proc ravgm::schematic::write {kit path out command} {
 }
 
 # Netlist a schematic with xschem in batch
-# The kit's rc file gives its symbols, and the schematic's folder holds the
-# cell symbols. xschem needs a ~/.xschem folder, or it may exit without a
-# netlist, and an undo kept in memory, so that runs that start together do
-# not share files.
+# xschem starts with the xschemrc beside the schematic, as a designer's
+# xschem does in that folder. It needs a ~/.xschem folder, or it may exit
+# without a netlist, and an undo kept in memory, so that runs that start
+# together do not share files. xschem writes into a folder of its own, and
+# only a netlist that passes every check is moved into place, so that a
+# failed run leaves no netlist for make to take as made.
 proc ravgm::schematic::netlist {kit schematic out} {
     variable xschem
-    set data [Kit $kit]
+    Kit $kit
     if {![file isfile $schematic]} {
         error "no schematic $schematic"
+    }
+    set rcfile [file join [file dirname $schematic] xschemrc]
+    if {![file isfile $rcfile]} {
+        error "no xschemrc beside $schematic; remake the views with ravgm write --kit $kit"
     }
     if {[auto_execok [lindex $xschem end]] eq ""} {
         error "xschem is not on PATH"
@@ -285,27 +413,55 @@ proc ravgm::schematic::netlist {kit schematic out} {
     if {[info exists ::env(HOME)]} {
         file mkdir [file join $::env(HOME) .xschem]
     }
-    set folder [file normalize [file dirname $schematic]]
+
+    # Clear the last run
     set name [file rootname [file tail $schematic]]
     set target [file join $out $name.spice]
+    set run [file join $out $name.xschem]
+    set log [file join $out $name.xschem.log]
     file mkdir $out
-    file delete -force $target
-    set setup "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$folder"
-    set code [catch {exec {*}$xschem -n -s -q -x --rcfile [ravgm::kit::expand [dict get $data xschem rcfile]] \
-        --tcl $setup -o [file normalize $out] [file normalize $schematic] 2>@1} output]
-    if {$code} {
-        error "xschem failed on $schematic: [string trim $output]"
+    file delete -force $target $run $log
+
+    # Run xschem and check what it wrote
+    set setup "set top_is_subckt 1; set undo_type memory"
+    set code [catch {exec {*}$xschem -n -s -q -x -l [file normalize $log] --rcfile [file normalize $rcfile] \
+        --tcl $setup -o [file normalize $run] [file normalize $schematic] < /dev/null 2>@1} output]
+    if {[catch {Checked $schematic $code $output $log [file join $run $name.spice]} message]} {
+        file delete -force $run
+        error $message
     }
-    if {![file isfile $target]} {
-        error "xschem wrote no netlist $target"
+    file rename $run/$name.spice $target
+    file delete -force $run
+    return $target
+}
+
+# Check an xschem run from its exit, output, log and netlist
+# A missing symbol is only logged, and xschem still exits with 0, so every
+# log line that is not one of its start-up lines fails the run.
+proc ravgm::schematic::Checked {schematic code output log netlist} {
+    if {$code || [string trim $output] ne ""} {
+        error "xschem [expr {$code ? "failed" : "printed"}] on $schematic: [string trim $output]"
     }
-    set channel [open $target]
+    if {![file isfile $log]} {
+        error "xschem wrote no log $log"
+    }
+    set channel [open $log]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    foreach line $lines {
+        if {![regexp {^Using run time directory XSCHEM_SHAREDIR = |^Sourcing \S+ init file$} $line]} {
+            error "xschem on $schematic logged '[string trim $line]'; the log is $log"
+        }
+    }
+    if {![file isfile $netlist]} {
+        error "xschem wrote no netlist $netlist"
+    }
+    set channel [open $netlist]
     set text [read $channel]
     close $channel
     if {[regexp -line {^\*.*IS MISSING.*$} $text line]} {
-        error "xschem netlist $target: [string trim $line]"
+        error "xschem netlist of $schematic: [string trim $line]"
     }
-    return $target
 }
 
 # Read the devices of a netlist that xschem wrote
