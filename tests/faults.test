@@ -19,6 +19,9 @@ set faults {
     robust_gds_scaled     nodal.test {nodal-11.*}
     crossing_points_misplaced nodal.test {nodal-12.1}
     netlist_left_behind   schematic.test {schematic-3.5 schematic-3.9 schematic-3.10}
+    mf5_drain_node        size.test  {size-3.7 size-3.8 size-3.10}
+    routh_undecided_count size.test  {size-14.13}
+    nodes_pole_doubled    size.test  {size-17.1 size-17.3}
 }
 
 # Copy the tree into a folder of its own

@@ -1,0 +1,302 @@
+# Search of the sizer
+
+# Count the fingers that carry a current at a gm/ID at tt
+proc ravgm::size::Fingers {kit device l gm_id current} {
+    set density [ravgm::lookup [Table $kit $device tt] id_w l $l gm_id $gm_id]
+    set finger [dict get [ravgm::kit::load $kit] finger_width]
+    return [expr {max(1, round($current / ($density * 1e-6 * $finger)))}]
+}
+
+# Lay out the devices of a choice
+# A choice holds the currents in fingers of the bias units (tail, stage3,
+# fb_tail and sink), the finger ratio of M8 to M9, the lengths of the pair,
+# the stage 1 mirror and the PMOS output mirror, the pair's gm/ID and the
+# finger count of M6.
+proc ravgm::size::design {kit spec choice} {
+    set plan [Plan $spec $kit]
+    set ibias [dict get $spec fixed ibias]
+    set finger [dict get [ravgm::kit::load $kit] finger_width]
+    set ratio_out [dict get $spec rule ratio_out]
+    set ratio_fc [dict get $spec rule ratio_fc]
+    foreach key {tail stage3 fb_tail sink ratio_a3 pair_l load_l pair_gm_id load_gm_id out_l m6} {
+        if {![dict exists $choice $key]} {
+            error "the choice has no $key"
+        }
+        set $key [dict get $choice $key]
+    }
+    set sizes {}
+    set put [list apply {{sizesName finger device role nf {l ""}} {
+        upvar 1 $sizesName sizes
+        upvar 1 plan plan
+        set entry [dict get $plan $role]
+        if {$l eq ""} {
+            set l [dict get $entry l]
+        }
+        dict set sizes $device [dict create device [dict get $entry device] w [expr {$nf * $finger}] l $l nf $nf]
+    }} sizes $finger]
+
+    # Bias units and the sources that copy them
+    set nbias [dict get $plan bias_n fingers]
+    set pbias [dict get $plan bias_p fingers]
+    set unit_n [expr {$ibias / $nbias}]
+    set unit_p [expr {$ibias / $pbias}]
+    foreach {device nf} [list mb1 $nbias mb2 $nbias m5 $tail ms $sink] {
+        {*}$put $device bias_n $nf
+    }
+    foreach {device nf} [list mb3 $pbias m10 $stage3 mf5 $fb_tail] {
+        {*}$put $device bias_p $nf
+    }
+    set i5 [expr {$tail * $unit_n}]
+    set i10 [expr {$stage3 * $unit_p}]
+    set imf5 [expr {$fb_tail * $unit_p}]
+
+    # Stage 1 at its gm/ID targets
+    foreach {role devices gm_id} [list pair {m1 m2} $pair_gm_id load {m3 m4} $load_gm_id] {
+        set entry [dict get $plan $role]
+        set l [set ${role}_l]
+        set nf [Fingers $kit [dict get $entry device] $l $gm_id [expr {$i5 / 2}]]
+        foreach device $devices {
+            {*}$put $device $role $nf $l
+        }
+    }
+    {*}$put m6 stage2 $m6
+
+    # Diodes of stages 2 and 3 at one current density
+    set entry [dict get $plan diode]
+    set unit [Fingers $kit [dict get $entry device] [dict get $entry l] [dict get $entry gm_id] \
+        [expr {$i10 / (1 + $ratio_a3)}]]
+    foreach {device nf} [list m7 $unit m9 $unit m8 [expr {$ratio_a3 * $unit}]] {
+        {*}$put $device diode $nf
+    }
+
+    # Feedback stage and output mirrors
+    set entry [dict get $plan fb_pair]
+    set nf [Fingers $kit [dict get $entry device] [dict get $entry l] [dict get $entry gm_id] [expr {$imf5 / 2}]]
+    {*}$put mf1 fb_pair $nf
+    {*}$put mf2 fb_pair $nf
+    set entry [dict get $plan fb_diode]
+    set nf [Fingers $kit [dict get $entry device] [dict get $entry l] [dict get $entry gm_id] [expr {$imf5 / 2}]]
+    foreach {device count} [list mf3 $nf mf4 $nf mo2 [expr {$ratio_out * $nf}] mo1 [expr {$ratio_fc * $nf}]] {
+        {*}$put $device fb_diode $count
+    }
+    set unit [dict get $plan out_p fingers]
+    {*}$put mo3 out_p [expr {$unit * $ratio_fc}] $out_l
+    {*}$put mo4 out_p [expr {$unit * $ratio_out}] $out_l
+    return $sizes
+}
+
+# Count the fingers of M6 that match the stage 1 mirror
+# M6 then sits at the VSG of M3, so n1 sits at d1 and stage 1 has no
+# systematic offset from the VDS of its mirror.
+proc ravgm::size::Match {kit spec sizes point} {
+    set op [operate $kit $point $sizes $spec]
+    set vsg [dict get $op devices m3 vgs]
+    set vds [expr {[dict get $point vdd] - [dict get $op nodes n2]}]
+    set one [dict merge [dict get $sizes m6] {nf 1 name m6}]
+    set each [dict get [At $kit $point $one vgs $vsg $vds 0] id]
+    return [expr {max(1, round([dict get $op devices m6 id] / $each))}]
+}
+
+proc ravgm::size::Point {points name} {
+    foreach point $points {
+        if {[dict get $point name] eq $name} {
+            return $point
+        }
+    }
+    error "no point $name"
+}
+
+# Make the choices that follow from the tables at tt
+# The ratio of M8 to M9 and the sink Ms are picked for the target gain of
+# the choice, and then the lengths of the pair and its mirror and the
+# mirror's gm/ID of least gate area in stage 1 and M6 that reach the DC
+# gain, with 3 dB to spare, and the offset share.
+proc ravgm::size::pick {kit spec choice points {folder ""}} {
+    set tt [Point $points tt]
+    set plan [Plan $spec $kit]
+    set choice [Gains $kit $spec $choice $tt $plan]
+
+    set slow [Point $points [dict get $spec row dc_gain corner]]
+    set target [expr {[dict get $spec row dc_gain min] + 3}]
+    set share [expr {[dict get $spec rule offset_share] * [dict get $spec row offset_3sigma max]}]
+    set pairs {}
+    foreach pl [dict get $plan pair lengths] {
+        foreach ll [dict get $plan load lengths] {
+            foreach gm_id [dict get $plan load gm_id] {
+                lappend pairs [list [expr {$pl + $ll}] $pl $ll $gm_id]
+            }
+        }
+    }
+    set entries {}
+    foreach pair $pairs {
+        lassign $pair sum pl ll gm_id
+        dict set choice pair_l $pl
+        dict set choice load_l $ll
+        dict set choice load_gm_id $gm_id
+        dict set choice m6 [Match $kit $spec [design $kit $spec $choice] $tt]
+        set sizes [design $kit $spec $choice]
+        set gain [dict get [gains [values $kit [operate $kit $slow $sizes $spec] 1e-12 \
+            [dict get $spec fixed load] $plan]] a0_db]
+        set offset [dict get [offset $kit [operate $kit $tt $sizes $spec] $folder] three_sigma]
+        set area 0.0
+        foreach device {m1 m2 m3 m4 m6} {
+            set area [expr {$area + [dict get $sizes $device w] * [dict get $sizes $device l]}]
+        }
+        lappend entries [dict create area $area gain $gain offset $offset choice $choice]
+    }
+    set found [dict get [Smallest $entries $target $share] choice]
+
+    # Pick the gains again, because the lengths move M6 and the diodes
+    return [Gains $kit $spec $found $tt $plan]
+}
+
+# Pick the entry of least area that meets the gain target and offset share, else the one of most gain
+proc ravgm::size::Smallest {entries target share} {
+    set found ""
+    set fallback ""
+    foreach entry $entries {
+        set gain [dict get $entry gain]
+        if {$gain >= $target && [dict get $entry offset] <= $share \
+            && ($found eq "" || [dict get $entry area] < [dict get $found area])} {
+            set found $entry
+        }
+        if {$fallback eq "" || $gain > [dict get $fallback gain]} {
+            set fallback $entry
+        }
+    }
+    if {$fallback eq ""} {
+        error "no candidate to pick from"
+    }
+    return [expr {$found eq "" ? $fallback : $found}]
+}
+
+# Pick the ratio of M8 to M9 and the sink Ms for the target gain
+# Each is set to the value that puts A3, then A2, nearest the target, with
+# M6 matched to the stage 1 mirror each time.
+proc ravgm::size::Gains {kit spec choice tt plan} {
+    set middle [dict get $choice gain_target]
+    foreach {key gain} {ratio_a3 a3 sink a2} {
+        set entries {}
+        foreach value [dict get $spec rule $key] {
+            dict set choice $key $value
+            dict set choice m6 [Match $kit $spec [design $kit $spec $choice] $tt]
+            set op [operate $kit $tt [design $kit $spec $choice] $spec]
+            set figure [dict get [gains [values $kit $op 1e-12 [dict get $spec fixed load] $plan]] $gain]
+            lappend entries [dict create value $value figure $figure m6 [dict get $choice m6]]
+        }
+        set best [Nearest $entries $middle]
+        dict set choice $key [dict get $best value]
+        dict set choice m6 [dict get $best m6]
+    }
+    return $choice
+}
+
+# Pick the entry whose figure lies nearest the middle, the first of equal ones
+proc ravgm::size::Nearest {entries middle} {
+    set best ""
+    foreach entry $entries {
+        set distance [expr {abs([dict get $entry figure] - $middle)}]
+        if {$best eq "" || $distance < $least} {
+            set best $entry
+            set least $distance
+        }
+    }
+    if {$best eq ""} {
+        error "no value to pick from"
+    }
+    return $best
+}
+
+# Search the choices and keep the closest candidate
+# Every candidate is checked quickly and ranked by Key, and the best is
+# checked in full for the report.
+proc ravgm::size::search {kit spec points {folder ""}} {
+    set plan [Plan $spec $kit]
+    lassign [dict get $spec rule stage_gain] lowest highest
+    set start [clock milliseconds]
+    set tried {}
+    foreach stage3 [dict get $spec search stage3] {
+        foreach tail [dict get $spec search tail] {
+            foreach pair_gm_id [dict get $plan pair gm_id] {
+                foreach out_l [dict get $plan out_p lengths] {
+                    foreach target [dict get $spec search gain_target] {
+                        if {$target < $lowest || $target > $highest} {
+                            error "the gain target $target lies outside the stage gain range of $lowest to $highest"
+                        }
+                        set fb_tail [lindex [dict get $spec search fb_tail] [expr {[llength [dict get $spec search fb_tail]] / 2}]]
+                        set base [dict create tail $tail stage3 $stage3 fb_tail $fb_tail \
+                            sink [lindex [dict get $spec rule sink] 0] ratio_a3 [lindex [dict get $spec rule ratio_a3] 0] \
+                            pair_l [lindex [dict get $plan pair lengths] 0] load_l [lindex [dict get $plan load lengths] 0] \
+                            pair_gm_id $pair_gm_id load_gm_id [lindex [dict get $plan load gm_id] 0] \
+                            out_l $out_l gain_target $target m6 1]
+                        set picked [pick $kit $spec $base $points $folder]
+                        foreach fb_tail [dict get $spec search fb_tail] {
+                            set choice [dict replace $picked fb_tail $fb_tail]
+                            lappend tried [Try $kit $spec $choice $points $folder]
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    set best [Best $tried]
+    set sizes [design $kit $spec [dict get $best choice]]
+    dict set best result [check $kit $spec $sizes $points "" $folder]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    return [dict create best $best tried $tried seconds $seconds]
+}
+
+# Check one candidate quickly and rank it
+proc ravgm::size::Try {kit spec choice points folder} {
+    set sizes [design $kit $spec $choice]
+    set result [check $kit $spec $sizes $points "" $folder 1]
+    set supplies [lmap {name op} [dict get $result ops] {dict get $op supply}]
+    set supply [expr {[llength $supplies] ? [tcl::mathfunc::max {*}$supplies] : Inf}]
+    set key [Key $result]
+    set rules [lsort -unique [lmap verdict [Failing [dict get $result verdicts] {spec dc stability}] {dict get $verdict rule}]]
+    puts [format "size %s: %s: %s" $kit [join [lmap name {tail stage3 fb_tail pair_gm_id out_l gain_target} {
+        set _ "$name [dict get $choice $name]"}] {, }] \
+        [expr {[llength $rules] ? [format "fails %s, shortfall %.3g" [join $rules {, }] [lindex $key 2]] : "meets every rule"}]]
+    flush stdout
+    return [dict create choice $choice result $result supply $supply key $key]
+}
+
+# Rank a result
+# A result that may be written ranks first, then one that got further
+# through the stages of the check, then the one with the least shortfall
+# summed over every rule and point, then the least shortfall of the stretch
+# rows. The supply current is never ranked.
+proc ravgm::size::Key {result} {
+    set verdicts [dict get $result verdicts]
+    set stage [lsearch -exact {none dc window stability} [dict get $result stage]]
+    return [list [expr {[Writable $verdicts] ? 0 : 1}] [expr {-$stage}] \
+        [Shortfalls $verdicts {spec dc stability}] [Shortfalls $verdicts stretch]]
+}
+
+# Pick the best ranked of the tried candidates
+# The first of equal keys is kept.
+proc ravgm::size::Best {tried} {
+    set best ""
+    foreach entry $tried {
+        if {$best eq "" || [Better [dict get $entry key] [dict get $best key]]} {
+            set best $entry
+        }
+    }
+    if {$best eq ""} {
+        error "no candidate was tried"
+    }
+    return $best
+}
+
+proc ravgm::size::Better {key other} {
+    foreach a $key b $other {
+        if {$a < $b} {
+            return 1
+        }
+        if {$a > $b} {
+            return 0
+        }
+    }
+    return 0
+}

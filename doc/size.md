@@ -6,6 +6,8 @@
 
 The command writes designs/ota/KIT/sizing.md, a report of the chosen candidate, and designs/ota/KIT/sizing.tcl, the sizing that later steps read. sizing.tcl holds every device's kit device, width, length and finger count, the drawn Cc, the choice that made them and a verdict of every rule at every point with its figure. `--tables FOLDER` reads the tables from another folder and `--out FOLDER` writes the two files elsewhere.
 
+The header comment of sizing.tcl says whether the sizer refuses the sizing and on which rules. It also names the block that sign-off judges, which is never the sizing itself but the netlist that signoff/ota_KIT.toml gives as the `schematic` of cell ota in its `[library]` table (designs/ota/sky130/ota.spice on SKY130). Where the kit has no such file, the header says that sign-off judges no block of that kit. A sign-off file without that schematic or without the cell ota stops the sizer before it sizes.
+
 | exit code | meaning |
 | --- | --- |
 | 0 | the sizing meets every rule; both files are written |
@@ -64,6 +66,12 @@ Every device is read at its own VDS and VSB. A point at which any device lies of
 
 The small-signal values of every device come from the same rows: gm, gds, gmbs, the gate capacitances, Cdb, Csb and the drain's transcapacitance from the gate. Each node gets the wiring allowance of the spec file (41 fF on n2 and n3 and 14 fF between them on SKY130, as the extracted block has), and Cc is read at each corner's capacitor corner, whose factor the kit file holds.
 
+## Nodes of the local loop
+
+The report gives every node inside the local loop (n2, n3, fa, fb and fc) at each sign-off corner with its capacitance, its conductance to ground and its own pole, and marks the lowest pole of each corner. The capacitance is the sum of the two-terminal capacitances on the node with the wiring allowance, as the robustness cases scale it, and leaves the transcapacitances out. The conductance is the node's own entry of the nodal model, which is the diode's gm plus the gds of every device on the node, and the own pole is the conductance over the capacitance.
+
+On the signed-off netlist at tt without wiring, `ravgm opmodel` (the command in the README, on commit 3cfd0d4) gives 139, 78, 128, 50 and 596 fF on n2, n3, fa, fb and fc, and fc has the lowest pole at 77 MHz. The sizer reads the same nodes from the tables 2 to 33 percent high, n3 the most, because the tables give each device the junction capacitance of one finger with its own diffusion. Test size-17.3 of `tclsh tests/size.test` prints each ratio and holds every capacitance and pole within a factor of 1.4.
+
 ## Rules
 
 Each rule gets a verdict at every point where it is held, and the robustness rules one at each load.
@@ -98,4 +106,3 @@ Each failing rule of a kit's sizer stands in signoff/pending as `ravgm:size:KIT:
 - Cdd/W and Csb/W are those of one finger with diffusion of its own, so a device of many fingers is given more junction capacitance than it has.
 - Every finger is 5 um wide. The narrow fingers of B3 and the output cascode of A5 are not options yet.
 - The headroom crossings have no tables at tt, sf and fs at -40 C and 125 C, so only ss and ff are crossed.
-- `ravgm write` does not exist yet, so nothing after the sizer prints its verdict.

@@ -125,6 +125,38 @@ The worst of the 17 robustness cases of each figure, with the case that sets it.
 | fs | 100 pF | 54.4 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 5.83 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.046 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
 | fs | 50 pF | 65.5 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 3.83 (fa 1.3 fb 1.3 fc 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.096 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
 
+## Nodes of the local loop
+
+Each node's capacitance sums the two-terminal capacitances on it with the wiring allowance, and its own pole is its conductance to ground (the diode's gm and the gds of every device on it) over that capacitance. The lowest pole of each corner is marked.
+
+| corner | node | capacitance (fF) | conductance (uS) | own pole (MHz) | lowest |
+| --- | --- | --- | --- | --- | --- |
+| tt | n2 | 375.2 | 150.1 | 63.7 | lowest |
+| tt | n3 | 199.8 | 152.6 | 121.5 |  |
+| tt | fa | 203.2 | 209.4 | 164.0 |  |
+| tt | fb | 80.6 | 202.8 | 400.5 |  |
+| tt | fc | 1107.9 | 445.5 | 64.0 |  |
+| ss_hot_low | n2 | 370.7 | 115.1 | 49.4 | lowest |
+| ss_hot_low | n3 | 200.3 | 112.7 | 89.5 |  |
+| ss_hot_low | fa | 194.2 | 149.0 | 122.1 |  |
+| ss_hot_low | fb | 78.1 | 147.8 | 301.0 |  |
+| ss_hot_low | fc | 1043.4 | 342.5 | 52.2 |  |
+| ff_cold_high | n2 | 388.8 | 190.0 | 77.8 |  |
+| ff_cold_high | n3 | 202.0 | 204.2 | 160.9 |  |
+| ff_cold_high | fa | 218.3 | 276.3 | 201.5 |  |
+| ff_cold_high | fb | 85.1 | 258.0 | 482.4 |  |
+| ff_cold_high | fc | 1173.9 | 559.0 | 75.8 | lowest |
+| sf | n2 | 372.9 | 148.8 | 63.5 |  |
+| sf | n3 | 199.6 | 152.2 | 121.4 |  |
+| sf | fa | 201.4 | 210.0 | 165.9 |  |
+| sf | fb | 79.7 | 201.0 | 401.1 |  |
+| sf | fc | 1119.9 | 443.8 | 63.1 | lowest |
+| fs | n2 | 377.8 | 151.5 | 63.8 | lowest |
+| fs | n3 | 200.0 | 153.0 | 121.7 |  |
+| fs | fa | 205.5 | 209.4 | 162.2 |  |
+| fs | fb | 81.6 | 205.2 | 400.2 |  |
+| fs | fc | 1095.9 | 447.8 | 65.0 |  |
+
 ## Offset
 
 Predicted at tt: mean -0.090 mV, sigma 0.685 mV, |mean| + 3 sigma 2.14 mV.
@@ -154,7 +186,7 @@ Spare is VDS less VDSsat less the 50 mV margin, for the device with the least at
 
 ## Candidates
 
-The search checked 64 candidates in 160 s. None reached the stability stage, and 64 stopped at the DC stage.
+The search checked 64 candidates in 388 s. None reached the stability stage, and 64 stopped at the DC stage.
 
 ## Verdicts
 
