@@ -22,6 +22,7 @@ set faults {
     mf5_drain_node        size.test  {size-3.7 size-3.8 size-3.10}
     routh_undecided_count size.test  {size-14.13}
     nodes_pole_doubled    size.test  {size-17.1 size-17.3}
+    gbw_degree_band       agree.test {agree-2.9}
 }
 
 # Copy the tree into a folder of its own
@@ -92,7 +93,7 @@ test faults-2.1 {a clean copy of the tree passes each test file that catches a f
         puts "  tests/$file: [dict get $found failed] of [dict get $found total] failed"
         list $file [dict get $found failed]
     }
-} -result {{nodal.test 0} {schematic.test 0} {size.test 0}}
+} -result {{agree.test 0} {nodal.test 0} {schematic.test 0} {size.test 0}}
 
 puts "faults: each planted bug on a copy of its own"
 

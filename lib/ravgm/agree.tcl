@@ -185,14 +185,15 @@ proc ravgm::agree::judge {name predicted simulated band kind} {
 # Judge the loop gain point by point
 # The points lie at 10 a decade from GBW / 100 to 10 GBW of the bench, on the
 # bench's own curve interpolated in log frequency. The verdict holds the
-# count of points compared and the worst of each kind.
-proc ravgm::agree::points {model points gbw} {
+# count of points compared and the worst of each kind. absent is the reason
+# given when there is no curve.
+proc ravgm::agree::points {model points gbw {absent "no simulated loop gain"}} {
     variable band
     variable degrees
     set verdict [dict create name "loop gain" predicted "" simulated "" band "$band, $degrees deg" kind points \
         measure "" verdict missing reason ""]
     if {[llength $points] < 2} {
-        return [dict set verdict reason "no simulated loop gain"]
+        return [dict set verdict reason $absent]
     }
     if {![ravgm::gmid::Number $gbw] || $gbw <= 0} {
         return [dict set verdict reason "no simulated GBW to place the points"]
@@ -208,7 +209,11 @@ proc ravgm::agree::points {model points gbw} {
         }
         lassign $at db phase
         lassign [ravgm::nodal::response $model $f] mydb myphase
-        set turn [expr {fmod($phase - $myphase + 540.0, 360.0) - 180.0}]
+
+        # Wrap both phases and their difference alike
+        set phase [Wrap $phase]
+        set myphase [Wrap $myphase]
+        set turn [Wrap [expr {$phase - $myphase}]]
         set times [expr {pow(10, abs($db - $mydb) / 20)}]
         set ratio [expr {max($ratio, $times)}]
         set shift [expr {max($shift, abs($turn))}]
@@ -221,7 +226,14 @@ proc ravgm::agree::points {model points gbw} {
     return [dict set verdict reason [join $misses {; }]]
 }
 
+# Wrap an angle in degrees to at least -180 and below 180
+proc ravgm::agree::Wrap {degrees} {
+    return [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
+}
+
 # Interpolate a curve of {Hz dB degrees} points in log frequency
+# The phase step between two points is wrapped first, so that a curve
+# that jumps by 360 degrees between them is followed across the jump.
 proc ravgm::agree::Interpolate {points f} {
     set x [expr {log10($f)}]
     set previous ""
@@ -231,7 +243,7 @@ proc ravgm::agree::Interpolate {points f} {
             lassign $point f1 db1 ph1
             if {$f0 > 0 && $f1 > $f0 && $f >= $f0 && $f <= $f1} {
                 set a [expr {($x - log10($f0)) / (log10($f1) - log10($f0))}]
-                return [list [expr {$db0 + $a * ($db1 - $db0)}] [expr {$ph0 + $a * ($ph1 - $ph0)}]]
+                return [list [expr {$db0 + $a * ($db1 - $db0)}] [expr {$ph0 + $a * [Wrap [expr {$ph1 - $ph0}]]}]]
             }
         }
         set previous $point
@@ -280,10 +292,11 @@ proc ravgm::agree::compare {predicted simulated} {
         [judge A0 [dict get $paper a0_exact] $a0 $band ratio] \
         [judge GBW [expr {[dict get $paper gbw] / 1e6}] $gbw $band ratio] \
         [judge P2 $myp2 $p2 $band ratio]]
-    lappend verdicts [points $model [dict get $simulated loop] [expr {[ravgm::gmid::Number $gbw] ? $gbw * 1e6 : $gbw}]]
+    lappend verdicts [points $model [dict get $simulated loop] [expr {[ravgm::gmid::Number $gbw] ? $gbw * 1e6 : $gbw}] \
+        [Absent $simulated]]
     lappend verdicts [judge "phase margin" $mypm $pm $degrees degrees] \
-        [judge "supply current" [expr {[dict get $predicted supply] * 1e6}] [Simulated $simulated op idd_ua] $band ratio] \
-        [judge "slew rate" [expr {min([dict get $paper slew_rise], [dict get $paper slew_fall]) / 1e6}] $slew $band ratio]
+        [judge "supply current" [expr {[dict get $predicted supply] * 1e6}] [Simulated $simulated op idd_ua] $band ratio]
+    lappend verdicts {*}[Slew $paper $rise $fall]
 
     set known [list \
         [judge "paper P2" [expr {[dict get $paper p2] / 1e6}] $p2 $band ratio] \
@@ -294,13 +307,58 @@ proc ravgm::agree::compare {predicted simulated} {
     return [dict create verdicts $verdicts known $known]
 }
 
+# Give the reason that the bench's loop gain is missing
+proc ravgm::agree::Absent {simulated} {
+    if {[dict exists $simulated errors ac]} {
+        return "the ac bench failed"
+    }
+    if {[dict exists $simulated errors loop]} {
+        return [dict get $simulated errors loop]
+    }
+    return "no simulated loop gain"
+}
+
+# Judge each slew edge against its own prediction, and which edge is slower
+# Each edge alone is not enough, because the rise and fall predictions of
+# the SKY130 block swapped still land at 1.18 and 1.39 times.
+proc ravgm::agree::Slew {paper rise fall} {
+    variable band
+    set myrise [expr {[dict get $paper slew_rise] / 1e6}]
+    set myfall [expr {[dict get $paper slew_fall] / 1e6}]
+    return [list [judge "rising slew" $myrise $rise $band ratio] [judge "falling slew" $myfall $fall $band ratio] \
+        [Slower [list $myrise $myfall] [list $rise $fall]]]
+}
+
+# Hold the predicted slower slew edge against the simulated one
+# Each side is a pair of rise and fall rates. Predictions of exactly equal
+# edges, as when both are held by I5 / Cc, name no slower edge, so the
+# verdict passes and says so.
+proc ravgm::agree::Slower {predicted simulated} {
+    set verdict [dict create name "slower slew edge" predicted "" simulated "" band "" kind edge \
+        measure "" verdict missing reason ""]
+    foreach side {predicted simulated} {
+        lassign [set $side] rise fall
+        if {![ravgm::gmid::Number $rise] || ![ravgm::gmid::Number $fall]} {
+            return [dict set verdict reason "no $side figure of both edges"]
+        }
+        if {$rise <= 0 || $fall <= 0} {
+            return [dict merge $verdict [dict create verdict miss reason "a $side edge is not above zero"]]
+        }
+        dict set verdict $side [expr {$rise < $fall ? "rise" : ($fall < $rise ? "fall" : "neither")}]
+    }
+    if {[dict get $verdict predicted] eq "neither"} {
+        return [dict merge $verdict [dict create verdict pass reason "both edges are predicted equal"]]
+    }
+    return [dict set verdict verdict [expr {[dict get $verdict predicted] eq [dict get $verdict simulated] ? "pass" : "miss"}]]
+}
+
 # Format the verdicts as lines of text
 proc ravgm::agree::report {compared errors} {
-    set units {A0 V/V GBW MHz P2 MHz "phase margin" deg "supply current" uA "slew rate" V/us
+    set units {A0 V/V GBW MHz P2 MHz "phase margin" deg "supply current" uA "rising slew" V/us "falling slew" V/us
         "paper P2" MHz "paper P2 with 1 + A3" MHz "paper Z against the model's RHP zero" MHz "paper slew I5 / Cc" V/us}
     set lines {}
     dict for {bench message} $errors {
-        lappend lines "error in the $bench bench: $message"
+        lappend lines "error in [expr {$bench eq "loop" ? "the ac bench's loop gain" : "the $bench bench"}]: $message"
     }
     foreach verdict [dict get $compared verdicts] {
         lappend lines [Line $verdict [expr {[dict exists $units [dict get $verdict name]] ? [dict get $units [dict get $verdict name]] : ""}]]
@@ -324,8 +382,19 @@ proc ravgm::agree::report {compared errors} {
 proc ravgm::agree::Line {verdict unit {words {pass agrees miss MISS missing MISSING}}} {
     set name [dict get $verdict name]
     set word [dict get $words [dict get $verdict verdict]]
+    set reason [dict get $verdict reason]
     if {[dict get $verdict kind] eq "points"} {
-        set text "$word $name: [dict get $verdict measure], band [dict get $verdict band]"
+        set measure [dict get $verdict measure]
+        if {$measure eq ""} {
+            set measure $reason
+            set reason ""
+        }
+        set text "$word $name: $measure, band [dict get $verdict band]"
+    } elseif {[dict get $verdict kind] eq "edge"} {
+        set show [lmap side {predicted simulated} {
+            expr {[dict get $verdict $side] eq "" ? "none" : [dict get $verdict $side]}
+        }]
+        set text [format "%s %s: predicted %s, simulated %s" $word $name {*}$show]
     } else {
         set show [list apply {{value} {
             if {[ravgm::gmid::Number $value]} {
@@ -340,8 +409,8 @@ proc ravgm::agree::Line {verdict unit {words {pass agrees miss MISS missing MISS
             append text [format ", %s %.3f, band %s" $what [dict get $verdict measure] [dict get $verdict band]]
         }
     }
-    if {[dict get $verdict reason] ne ""} {
-        append text " ([dict get $verdict reason])"
+    if {$reason ne ""} {
+        append text " ($reason)"
     }
     return [regsub -all {  +} $text " "]
 }

@@ -3,6 +3,7 @@
 namespace eval ravgm::sweep {
     variable ngspice ngspice
     variable columns {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w cdg_w}
+    variable faulty {(?i)^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter|unable to open|warning from checkvalid|unknown subckt|could not find|no convergence|misplaced operator|formula\(\) error}
     variable units {l um vgs V vds V vsb V gm_id 1/V id_w uA/um gm_gds V/V ft GHz
         cgg_w fF/um cgs_w fF/um cgd_w fF/um cdd_w fF/um vdsat V vth V gmbs_id 1/V csb_w fF/um cdg_w fF/um}
 }
@@ -101,8 +102,84 @@ proc ravgm::sweep::version {} {
 # ngspice -b exits 0 after many errors, such as an alter of a missing source,
 # and writes its data all the same, so the log is read line by line.
 proc ravgm::sweep::faults {log} {
-    set pattern {(?i)^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter|unable to open|warning from checkvalid|unknown subckt|could not find|no convergence}
-    return [lsearch -all -inline -regexp [split $log \n] $pattern]
+    variable faulty
+    return [lsearch -all -inline -regexp [split $log \n] $faulty]
+}
+
+# Name the included netlist and line that the first error of a log points at
+# ngspice prints "Netlist line no. N" with the line number inside the file
+# that holds the card, but not the file, and echoes a bad value as |w|=|2o5|.
+# The included netlists are searched for that value at line N, then at any
+# line. Where nothing is found the included netlists are named. A deck that
+# includes no netlist gives nothing.
+proc ravgm::sweep::Place {folder deck log} {
+    variable faulty
+    set netlists [lmap {- path} [regexp -all -inline -line {(?i)^\s*\.include\s+"?([^"\s]+)"?} $deck] {
+        file join $folder $path
+    }]
+    if {![llength $netlists]} {
+        return ""
+    }
+    set lines [split $log \n]
+    set first [lsearch -regexp $lines $faulty]
+    set number ""
+    regexp {^\s*Netlist line no\. (\d+):} [lindex $lines $first-1] -> number
+
+    # Take the echoed value from the rest of the same card's messages
+    set value ""
+    foreach line [lrange $lines $first $first+8] {
+        if {[regexp {^\s*Netlist line no\. (\d+):} $line -> other] && $other ne $number} break
+        if {[regexp {\|(\w+)\|=\|([^|]*)\|\s*$} $line -> name given]} {
+            set value [string tolower "$name=$given"]
+            break
+        }
+    }
+
+    # Search the line that ngspice names first, then every line
+    if {$value ne ""} {
+        foreach exact {1 0} {
+            foreach netlist $netlists {
+                set at [Card $netlist $value [expr {$exact ? $number : ""}]]
+                if {$at ne ""} {
+                    return " at $value in line $at of $netlist"
+                }
+            }
+        }
+    }
+    set where [expr {$number eq "" ? "" : " at netlist line $number"}]
+    if {$value ne ""} {
+        return "$where ($value), held by none of the included netlists [join $netlists {, }]"
+    }
+    return "$where (included netlists [join $netlists {, }])"
+}
+
+# Find the line of a netlist whose card holds a parameter value
+# The card is its line with the continuation lines below it, in lower case
+# and with no spaces around an equals sign, and the value must be one of its
+# words. number limits the search to one line. The result is the line
+# number, or nothing.
+proc ravgm::sweep::Card {netlist value number} {
+    if {[catch {open $netlist} channel]} {
+        return ""
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        if {$number ne "" && $index != $number - 1} continue
+        set card [lindex $lines $index]
+        set next [expr {$index + 1}]
+        while {$next < $count && [string index [string trimleft [lindex $lines $next]] 0] eq "+"} {
+            append card " " [string range [string trimleft [lindex $lines $next]] 1 end]
+            incr next
+        }
+        set card [string trim [regsub -all {\s+} [regsub -all {\s*=\s*} [string tolower $card] =] " "]]
+        set words [lmap word [split $card " "] {regsub {=['"\{]+} [string trim $word "'\"\{\}"] =}]
+        if {$value in $words} {
+            return [expr {$index + 1}]
+        }
+    }
+    return ""
 }
 
 # Run a deck of a kit in its own folder and return the log
@@ -156,7 +233,7 @@ proc ravgm::sweep::simulate {kit folder text {label ""}} {
     # Take the first error line of the log, or else the exit status
     set faults [faults $log]
     if {[llength $faults]} {
-        error "ngspice failed on $folder/deck.sp: [string trim [lindex $faults 0]]"
+        error "ngspice failed on $folder/deck.sp: [string trim [lindex $faults 0]][Place $folder $text $log]"
     }
     if {$failed} {
         error "ngspice failed on $folder/deck.sp: [string trim $message]"
