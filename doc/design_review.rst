@@ -5,7 +5,10 @@ The plan of ravgm was reviewed once before any design work (findings R1 to
 R8), and a second review of the plan raised four more cases (S1 to S4). The
 amplifier as built was then reviewed (A1 to A5), and so was the SG13G2 output
 cascode before it is built (B1 to B5). The local loop was reviewed after the
-first run of ``ravgm size`` refused SKY130 (C1 to C6). The table gives each
+first run of ``ravgm size`` refused SKY130 (C1 to C6), and a study of the
+signed-off netlist added C7. The PT100 read-out of release two was reviewed
+before any design work (D1 to D5), and the SG13G2 margin study after it (E1
+and E2). The table gives each
 finding, the fix, and the test or run that covers it in this repository. A
 pending row is named where the cover is not written yet; such a row stays in
 ``signoff/pending`` until it is.
@@ -42,7 +45,13 @@ pending row is named where the cover is not written yet; such a row stays in
        bench's fb_tail_mv, tail1_mv, pair1_mv and fb_pair_mv within 20 mV
        at the five sign-off corners and six crossings (size-6.1), and M1's
        VDS worked by hand from the nodes agrees with pair1_mv at tt within
-       15 mV (size-3.5).
+       15 mV (size-3.5) The VDS of M5, M1 and M2, Mf5, Mf1 and Mf2 that the
+       sizer works out is held against the op bench's own figures at all 11
+       stored points within 15 mV (size-3.8), Mf5's gm and gds against a
+       lookup at the bench's VSD (size-3.7), and every device's VDS and VSB
+       against its own nodes within 10 mV (size-3.10). The planted bug
+       mf5_drain_node, which looks Mf5 up with its drain at the wrong node,
+       must fail size.test.
    * - R2
      - The paper's P2, Z and slew rate miss a clean design by more than the
        agreement band, so the planted GBW fault has no passing baseline.
@@ -62,10 +71,15 @@ pending row is named where the cover is not written yet; such a row stays in
        ``ravgm agree`` holds the committed SKY130 sizing against the ac, op
        and slew benches of its xschem netlist at tt and judges A0, GBW, the
        effective P2, the loop gain, the phase margin, the supply current and
-       the slower slew edge each on its own, and prints the paper's P2, Z
-       and slew equation with their ratios as known misses that do not gate
-       (``tests/agree.test`` agree-4.1 and agree-4.2 on a clean copy,
-       agree-1.1 to agree-3.5 for the judge, and the CI step agree sky130).
+       each slew edge each on its own, requires the predicted slower edge to
+       be the simulated one, and prints the paper's P2, Z and slew equation
+       with their ratios as known misses that do not gate (``tests/agree.test``
+       agree-4.1 and agree-4.2 on a clean copy, agree-1.1 to agree-3.11 for
+       the judge, and the CI step agree sky130). Each gating figure in turn
+       at 1.41 times or 10.1 degrees off misses alone and by name, and at
+       1.39 times or 9.9 degrees agrees (agree-2.9, agree-2.10); the planted
+       bug gbw_degree_band of ``tests/faults.test``, which judges GBW in the
+       degrees band, must fail agree.test.
        The fault gbw_cc_doubled of ``signoff/ota_sky130.toml`` plants the
        doubled Cc and must make it print MISS GBW. The SG13G2 side waits for
        a sizing (ravgm:agreement:sg13g2).
@@ -89,7 +103,13 @@ pending row is named where the cover is not written yet; such a row stays in
        at 70.3 degrees and 6.25 MHz (nodal-5.1, nodal-5.2, figures confirmed
        by ngspice ac and .pz in nodal-8.3 and nodal-8.6); a loop with three
        crossings fails on crossings while its first reads 110 degrees
-       (nodal-5.3); the rules just past each limit and the worst case in both
+       (nodal-5.3); a lightly damped pair whose three crossings lie between
+       two points of the plain grid is found only with the grid's extra
+       points near the root, against a fine ngspice sweep (nodal-12.1 to
+       nodal-12.3, planted bug crossing_points_misplaced); the sizer's Routh
+       rule fails an undecided result that carries a sign-change count of 0
+       (``tests/size.test`` size-14.13, planted bug routh_undecided_count);
+       the rules just past each limit and the worst case in both
        orders (nodal-6.1 to nodal-6.3); the 17 robustness cases
        (nodal-9.1 to nodal-9.3). The SKY130 schematic fails the robustness
        phase margin at tt and ff_cold_high and the robustness damping at
@@ -110,7 +130,14 @@ pending row is named where the cover is not written yet; such a row stays in
      - Stretch rows slew_rise and slew_fall after extraction, with the
        prediction beside them in ``doc/ota_sky130.md``. Both stay unmet inside
        300 uA. ``tests/paper.test`` paper-1.5 gives each edge its own side's
-       ratio. ``ravgm size`` searches the feedback tail current and lists,
+       ratio. ``ravgm agree`` judges each edge against its own prediction and
+       the slower edge by name, so a swapped or doubled edge misses
+       (``tests/agree.test`` agree-2.4 to agree-2.8 and agree-4.4). The slew
+       bench gives no figure where the output moved by more than 5 mV in the
+       2 us before an edge or the end, so an oscillating follower fails the
+       rows (``tests/benches.test`` slew-5.2 to slew-5.5 just inside and
+       past the limit, slew-6.1 and slew-6.2 the SKY130 OTA without Cc at tt
+       and sf, slew-6.3 the committed OTA unchanged within 0.1 percent). ``ravgm size`` searches the feedback tail current and lists,
        for every candidate, the slowest predicted edge beside the worst
        supply current (``designs/ota/sky130/sizing.md``, Candidates).
    * - R5
@@ -420,3 +447,80 @@ pending row is named where the cover is not written yet; such a row stays in
        lighter one's damping; nodal-8.7 holds the figure against the least
        damping of the ngspice .pz poles. The signed-off schematic now reads
        0.47 at tt and 100 pF (``doc/model.md``).
+   * - C7
+     - The plan put C2 and C3 at 0.3 to 0.5 pF and aimed at the n2 and n3
+       poles, while the operating point of the signed-off schematic at tt
+       gives 139 fF on n2 and 78 fF on n3, and the lowest pole inside the
+       local loop is fc at 77 MHz (596 fF of Mo3 and Mo4).
+     - medium
+     - The plan's table of node capacitances and poles. The sizer's report
+       gives every node inside the loop (n2, n3, fa, fb, fc) with its
+       capacitance and own pole at tt and both extreme corners.
+     - ``ravgm size`` reports n2, n3, fa, fb and fc with capacitance,
+       conductance and own pole at every sign-off corner and marks the lowest
+       (``designs/ota/sky130/sizing.md``, section "Nodes of the local loop",
+       made by ``make size-check`` on commit 9b0f074). On the committed
+       sizing the lowest is n2 at 74 MHz at tt, because its wiring
+       allowance is counted. ``tests/size.test`` size-17.1 holds the table
+       at tt and both extreme corners, size-17.2 the mark of the lowest pole
+       in both orders and a node with no capacitance, and size-17.3 the
+       sizer's node totals on the signed-off netlist against a sum over
+       ``ravgm opmodel``'s values within a factor of 1.4 (139, 78, 128, 50
+       and 596 fF at tt, fc lowest at 77 MHz). The planted bug
+       nodes_pole_doubled of ``tests/faults.test`` must fail size.test.
+   * - D1
+     - A bridge hung from VB to ground puts the OTA's inputs near 0.13 V,
+       which cuts off the NMOS input pair's tail.
+     - high
+     - The bridge hangs between VBL and VBH, with its common mode inside the
+       OTA's input range, and the sizer holds stage 1's headroom.
+     - Not built yet (rtd_sky130:*, ravgm:release2:rtd_bridge_sky130). The
+       read-out's op bench rows tail1_mv and pair1_mv and a sizer case with
+       a grounded bridge come with the read-out.
+   * - D2
+     - The gain resistors' own capacitance puts a pole inside the read-out's
+       loop, and with R2 as 20 segments the loop oscillates.
+     - high
+     - A capacitive divider matched to the resistive one, and every resistor
+       a segmented RC line in the sizer's model of the loop.
+     - Not built yet (rtd_sky130:*). The ac and step rows at both loads
+       after extraction and a test of the loop model against an ac run of
+       the segmented resistors come with the read-out.
+   * - D3
+     - A probe at out breaks no feedback path inside the read-out, so the
+       gain margin row passes on any block.
+     - medium
+     - A sense pin at the end of R2, with the probe between out and sense.
+     - Not built yet (rtd_sky130:*). LVS of the sense pin and an ac bench
+       run on a read-out with a known unstable loop come with the read-out.
+   * - D4
+     - The output noise from 0.1 Hz to 1 kHz is about 67 mK against the
+       50 mK stretch row, and the resistor model has no flicker term.
+     - low
+     - VB up to 0.3 V within 0.25 mW of self-heating, and the row stated as
+       near its limit.
+     - Not built yet (rtd_sky130:*). The noise bench and the read-out's
+       datasheet come with the read-out.
+   * - D5
+     - 0.05 percent of the span is not 0.1 C at both ends of the range, and
+       the fit was not named.
+     - low
+     - The inl limit in percent of the span only, against the
+       least-squares line over the 21 points.
+     - Not built yet (ravgm:release2:linearity). The linearity bench's fit
+       script and its tests come with the read-out.
+   * - E1
+     - With the plan's wiring allowance on n2 and n3 the SG13G2 study's
+       gain margin at ff_cold_high falls from 7.6 to 5.8 dB, and at 50 pF
+       four processes cross 0 dB three times.
+     - high
+     - The SG13G2 sizing is judged with the wiring allowance, coupling
+       included, with a narrower feedback pair and a smaller fc mirror.
+     - Not built yet (ota_sg13g2:spec:gain_margin*, ravgm:size:sg13g2:*).
+   * - E2
+     - The sink side's ratio of 7.5 caps the falling slew of the SG13G2
+       study at 1.46 to 1.53 V/us, worst at sf.
+     - low
+     - Each edge is predicted from its own side's ratio at every corner,
+       and the pending row names the worst corner.
+     - Not built yet (ravgm:agreement:sg13g2, ravgm:size:sg13g2:*).

@@ -28,13 +28,17 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
     bin/ravgm opmodel --kit sky130 --netlist designs/ota/sky130/ota.spice \
         --cells designs/ota/sky130/ota_cc.spice --corner tt --out build/ota_tt.tcl
     bin/ravgm analyse build/ota_tt.tcl                 # paper and nodal figures, roots, Routh array, rules
-    bin/ravgm write --kit sky130                      # ota.sch, ota.sym, ota_cc.sch, ota_cc.sym from designs/ota/sky130/sizing.tcl
+    bin/ravgm write --kit sky130                      # ota.sch, ota.sym, ota_cc.sch, ota_cc.sym and xschemrc from designs/ota/sky130/sizing.tcl
     bin/ravgm netlist --kit sky130                    # xschem netlist of designs/ota/sky130/ota.sch in build/xschem/sky130
     bin/ravgm agree --kit sky130                      # predictions of the sizing against the schematic's benches at tt
 
 The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup, the mismatch data and their accuracy, doc/model.md the paper's equations, the nodal model, its rules and its accuracy, and doc/size.md the sizer. `ravgm size` exits with 3 when no sizing meets every rule, after it has written its report with each failing rule, and still writes sizing.tcl with its verdict where the closest candidate meets every binding row and DC rule. With `--choice` it judges one candidate again and exits with 4 when a rule at a point is new or worse than in the file. `make size-check` does that for every committed sizing, and CI runs it. The SKY130 sizing is refused on the robustness rules (doc/ota_sky130.md), and each failing rule of each kit's sizer stands in signoff/pending.
 
-`ravgm write` draws the committed sizing as xschem schematics with the kit's own device symbols, every device with its finger count (nf on SKY130, ng on SG13G2), and the Miller capacitor as its own cell, a square MIM capacitor of the sizing's Cc. The files say which command made them. `ravgm agree` recomputes the predictions of the committed sizing from the tables with the paper's equations and the nodal model, without sizing again, runs the ac, op and slew benches on the schematic's netlist at tt, and judges each figure on its own: A0 and GBW from the paper's forms within a factor of 1.4, the nodal model's effective P2 within 1.4, its loop gain at 31 points from GBW / 100 to 10 GBW within 1.4 times and 10 degrees, its phase margin within 10 degrees, and the supply current and the slower slew edge within 1.4. The schematic has no wiring, so the predictions leave out the sizer's wiring allowance. The paper's P2, Z and slew equation are printed with their ratios as known misses and do not gate. A figure that misses or is missing prints MISS or MISSING with its name, and the command exits with 1. The fault gbw_cc_doubled of signoff/ota_sky130.toml doubles Cc in the paper's GBW equation and must make it print MISS GBW.
+`ravgm write` draws the committed sizing as xschem schematics with the kit's own device symbols, every device with its finger count (nf on SKY130, ng on SG13G2), and the Miller capacitor as its own cell, a square MIM capacitor of the sizing's Cc. The files say which command made them. The schematic also says, on the sheet and in its netlist, whether `ravgm size` refused the sizing and which netlist sign-off judges, and the sizing file says the same in its header. Today the written SKY130 schematic is the sizer's refused closest candidate, and the signed-off block is the hand-sized designs/ota/sky130/ota.spice. To open the written views, start xschem in their folder, where it reads the xschemrc beside them, or give that file from the project's root:
+
+    xschem --rcfile designs/ota/sky130/xschemrc designs/ota/sky130/ota.sch
+
+A failed `ravgm netlist` leaves no netlist behind, and a missing view stops `make netlists` with its name. `ravgm agree` recomputes the predictions of the committed sizing from the tables with the paper's equations and the nodal model, without sizing again, runs the ac, op and slew benches on the schematic's netlist at tt, and judges each figure on its own: A0 and GBW from the paper's forms within a factor of 1.4, the nodal model's effective P2 within 1.4, its loop gain at 31 points from GBW / 100 to 10 GBW within 1.4 times and 10 degrees, its phase margin within 10 degrees, the supply current within 1.4, and each slew edge within 1.4 of its own prediction, with the predicted slower edge the simulated one. The slew bench gives no figure where the follower is not settled before an edge. The schematic has no wiring, so the predictions leave out the sizer's wiring allowance. The paper's P2, Z and slew equation are printed with their ratios as known misses and do not gate. A figure that misses or is missing prints MISS or MISSING with its name, and the command exits with 1. The fault gbw_cc_doubled of signoff/ota_sky130.toml doubles Cc in the paper's GBW equation and must make it print MISS GBW.
 
 ## Tests
 

@@ -93,7 +93,7 @@ The paper's P2 and slew rate miss by more than a factor of 2, as the plan's revi
 
 ## Agreement of the sizing with its schematic
 
-`ravgm write --kit sky130` draws the committed sizing (designs/ota/sky130/sizing.tcl, the closest candidate of the sizer) as designs/ota/sky130/ota.sch with the Miller capacitor cell ota_cc.sch, a 28.4 by 28.4 um cap_mim_m3_1 of 1.630 pF. `make agree KIT=sky130` netlists it with xschem and holds the sizer's predictions, recomputed from the tables without the wiring allowance, against the ac, op and slew benches of that netlist at tt. The figures below are from `make agree KIT=sky130` on commit 07b0a56.
+`ravgm write --kit sky130` draws the committed sizing (designs/ota/sky130/sizing.tcl, the closest candidate of the sizer) as designs/ota/sky130/ota.sch with the Miller capacitor cell ota_cc.sch, a 28.4 by 28.4 um cap_mim_m3_1 of 1.630 pF. `make agree KIT=sky130` netlists it with xschem and holds the sizer's predictions, recomputed from the tables without the wiring allowance, against the ac, op and slew benches of that netlist at tt. The figures below are from `make agree KIT=sky130` on commit d2c8f93. They are those of commit 07b0a56, with the slew figure split into its two edges.
 
 | figure | predicted | simulated | ratio or difference | band |
 | --- | --- | --- | --- | --- |
@@ -103,7 +103,9 @@ The paper's P2 and slew rate miss by more than a factor of 2, as the plan's revi
 | loop gain, 31 points from GBW / 100 to 10 GBW | | | worst 1.31 times and 6.2 deg | 1.4 and 10 deg |
 | phase margin, nodal model | 66.86 deg | 66.77 deg | -0.10 deg | 10 deg |
 | supply current | 231.3 uA | 230.8 uA | 0.998 | 1.4 |
-| slower slew edge, min(I5 / Cc, B I_Mf5 / (CL + Cc)) | 1.791 V/us | 1.701 V/us | 0.949 | 1.4 |
+| rising slew, min(I5 / Cc, B I_Mf5 / (CL + Cc)) with the source side's ratio | 2.358 V/us | 2.105 V/us | 0.893 | 1.4 |
+| falling slew, the same with the sink side's ratio | 1.791 V/us | 1.701 V/us | 0.949 | 1.4 |
+| slower edge | fall | fall | | the same edge |
 | paper's P2, known miss | 37.77 MHz | 17.86 MHz | 0.473 | not gating |
 | paper's P2 with (1 + A3), known miss | 48.34 MHz | 17.86 MHz | 0.370 | not gating |
 | paper's Z against the model's right-half-plane zero, known miss | 2965 MHz | 196 MHz | 0.066 | not gating |
@@ -189,7 +191,9 @@ The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to abo
 | fast local loop, Mf5 30 uA | 429 | 1.462 | 10.8 | 88.0 | 5.50 | 63.0 | 4.33 | 51.1 at ff_cold_high, 100 pF | 0.0603 at ss_hot_low, 50 pF | dc_gain, robust_damping, robust_pm, supply_current |
 | fast local loop, Mf5 40 uA | 521 | 1.463 | 29.9 | 88.6 | 5.50 | 67.1 | 4.33 | 57.1 at ff_cold_high, 100 pF | -0.0028 at ss_hot_low, 50 pF | dc_gain, robust_crossings, robust_damping, robust_gm, robust_pm, supply_current |
 
-The fast local loop (Mo3 and Mo4 at L = 0.5 um, the PMOS bias at L = 1 um, twice the current in stage 3 and in M7 and M9, a narrower input pair) lifts the least damping at 50 pF from -0.11 to 0.23, still short of 0.4, but its P2 then lies too low for the phase margin, and more feedback tail current to lift P2 brings the damping down again at over 400 uA. Together with the 64 candidates of the sizer's own search, none of these meets both cases inside 300 uA. The structural answer is a smaller spread of GBW over the corners, such as a bias of stage 1 whose gm tracks a resistor (finding B1), which changes the amplifier and is reviewed before it is built.
+The fast local loop (Mo3 and Mo4 at L = 0.5 um, the PMOS bias at L = 1 um, twice the current in stage 3 and in M7 and M9, a narrower input pair) lifts the least damping at 50 pF from -0.11 to 0.23, still short of 0.4, but its P2 then lies too low for the phase margin, and more feedback tail current to lift P2 brings the damping down again at over 400 uA. Together with the 64 candidates of the sizer's own search, none of these meets both cases inside 300 uA. A bias law does not help. The GBW row binds at ss_hot_low and the supply row at ff, 125 C, 1.98 V, both at 125 C, so a PTAT bias gives the same current and the same GBW where both rows bind, and a bias of stage 1 alone whose gm tracks a resistor keeps GBW while P2 falls at 125 C. The plan ("ravgm architecture", section "Local loop") therefore keeps the fixed ibias and withdraws that suggestion (design review of the local loop, finding C3).
+
+What has to change are the poles inside the local loop, because lowering gf lowers P2 with it and closes the window of Cc. The lowest of them is fc, set by the wide PMOS mirror Mo3 and Mo4, not n2 or n3 (finding C7). A study of the signed-off netlist outside the project moved the feedback pair to L = 0.35 um at half its width and Mo3 and Mo4 to L = 0.5 um at half their width. That lifted the fc pole from 78 to 301 MHz and the least damping at 50 pF from 0.001 to 0.19, still short of 0.4, and cost 5.7 dB of DC gain at ss_hot_low. Source followers in front of the feedback pair and Cc taken to the source of a cascode on the input pair were both tried on the same netlist, and neither helped. The robustness rules are therefore expected to be out of reach for this amplifier inside 300 uA. They stay as they are, and they stay listed until the analysis and three recorded attempts of the local-loop work show it.
 
 ## Design iterations
 
