@@ -374,12 +374,14 @@ test schematic-4.7 {the signed-off netlist is read from the library table of a s
         [ravgm::schematic::signedOff $cases/none.toml]
 } -result {designs/ota/sky130/ota.spice designs/ota/sky130/ota.spice {}}
 
-test schematic-4.8 {a sign-off file with no, two, unread or absent schematics in its library is refused} -body {
-    lmap name {outside twice quoted absent} {
-        catch {ravgm::schematic::signedOff $cases/schematic_$name.toml} message
-        string map [list $cases/ ""] $message
+test schematic-4.8 {a sign-off file with no, two, unread or absent schematics in its library, or without the cell ota, is refused} -body {
+    set paths [lmap name {outside twice quoted absent} {file join $cases schematic_$name.toml}]
+    lappend paths [scratchFile schematic_nocell.toml "\[library\]\ncells = \[\"ota_cc\"\]\nschematic = \"designs/ota/sky130/{cell}.spice\"\n"]
+    lmap path $paths {
+        catch {ravgm::schematic::signedOff $path} message
+        string map [list $cases/ "" $scratch/ ""] $message
     }
-} -result {{schematic_outside.toml has 0 schematic entries in its [library] table, not one} {schematic_twice.toml has 2 schematic entries in its [library] table, not one} {schematic_quoted.toml: cannot read the line 'schematic = 'designs/ota/sky130/{cell}.spice''} {schematic_absent.toml signs off designs/ota/sky130/ota_none.spice, which does not exist}}
+} -result {{schematic_outside.toml has 0 schematic entries in its [library] table, not one} {schematic_twice.toml has 2 schematic entries in its [library] table, not one} {schematic_quoted.toml: cannot read the line 'schematic = 'designs/ota/sky130/{cell}.spice''} {schematic_absent.toml signs off designs/ota/sky130/ota_none.spice, which does not exist} {schematic_nocell.toml does not list the cell ota in its [library] table}}
 
 test schematic-4.9 {a note that would break the schematic's quoting is refused} -body {
     ravgm::schematic::Note sky130 [dict create path {/tmp/odd"name.tcl} refused {}] $cases/none.toml

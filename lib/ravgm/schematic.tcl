@@ -104,33 +104,69 @@ proc ravgm::schematic::Refused {path text} {
     return $rules
 }
 
-# Name the netlist that a kit's sign-off file signs off as the OTA
-# The path is read from the schematic entry of the file's [library] table,
-# with {cell} standing for the cell's name. An empty result means that the
-# kit has no sign-off file.
-proc ravgm::schematic::signedOff {toml} {
-    if {![file exists $toml]} {
-        return ""
-    }
+# Read the schematic and cells entries of a sign-off file's [library] table
+# Only the one-line forms of either entry are read. Any other form is
+# refused rather than read in part.
+proc ravgm::schematic::Library {toml} {
     set channel [open $toml]
     set lines [split [read $channel] \n]
     close $channel
+    set patterns {schematic {"([^"\\]+)"} cells {\[([^]]*)\]}}
+    set found {schematic {} cells {}}
     set table ""
-    set found {}
     foreach line $lines {
         if {[regexp {^\s*\[\[?\s*([^]]*?)\s*\]} $line -> table]} continue
-        if {$table ne "library" || ![regexp {^\s*schematic\s*=} $line]} continue
-        if {![regexp {^\s*schematic\s*=\s*"([^"\\]+)"\s*(#.*)?$} $line -> value]} {
+        if {$table ne "library" || ![regexp {^\s*(schematic|cells)\s*=} $line -> key]} continue
+        if {![regexp "^\\s*$key\\s*=\\s*[dict get $patterns $key]\\s*(#.*)?\$" $line -> value]} {
             error "$toml: cannot read the line '$line'"
         }
-        lappend found $value
+
+        # Take the names of a cells array, which may end in a comma
+        if {$key eq "cells"} {
+            set names {}
+            foreach item [split $value ,] {
+                set item [string trim $item]
+                if {$item eq ""} continue
+                if {![regexp {^"([^"\\]+)"$} $item -> name]} {
+                    error "$toml: cannot read the line '$line'"
+                }
+                lappend names $name
+            }
+            set value $names
+        }
+        dict lappend found $key $value
     }
-    if {[llength $found] != 1} {
-        error "$toml has [llength $found] schematic entries in its \[library\] table, not one"
+    return $found
+}
+
+# Name the netlist that a sign-off file signs off as the OTA
+# The path is read from the schematic entry of the file's [library] table,
+# with {cell} standing for the cell's name. It must exist under the tree
+# that holds the file, which is the project's root unless another is given,
+# and the table must list the cell ota. An empty result means that there
+# is no sign-off file.
+proc ravgm::schematic::signedOff {toml {top ""}} {
+    if {$top eq ""} {
+        set top $ravgm::kit::root
     }
-    set path [string map {\{cell\} ota} [lindex $found 0]]
-    if {![file isfile [file join $ravgm::kit::root $path]]} {
+    if {![file exists $toml]} {
+        return ""
+    }
+    set found [Library $toml]
+
+    # Check the entries
+    foreach key {schematic cells} {
+        set count [llength [dict get $found $key]]
+        if {$count > 1 || ($key eq "schematic" && $count == 0)} {
+            error "$toml has $count $key entries in its \[library\] table, not one"
+        }
+    }
+    set path [string map {\{cell\} ota} [lindex [dict get $found schematic] 0]]
+    if {![file isfile [file join $top $path]]} {
         error "$toml signs off $path, which does not exist"
+    }
+    if {"ota" ni [lindex [dict get $found cells] 0]} {
+        error "$toml does not list the cell ota in its \[library\] table"
     }
     return $path
 }

@@ -204,7 +204,10 @@ proc ravgm::size::Standing {kit verdicts top} {
     } else {
         set lines [list "# The sizing meets every rule of the sizer."]
     }
-    set block [Signed $kit $top]
+    if {$top eq ""} {
+        set top $ravgm::kit::root
+    }
+    set block [ravgm::schematic::signedOff [file join $top signoff ota_$kit.toml] $top]
     if {$block eq ""} {
         lappend lines "# Sign-off judges no block of $kit, because signoff/ota_$kit.toml does not exist."
     } else {
@@ -212,38 +215,6 @@ proc ravgm::size::Standing {kit verdicts top} {
             "# the schematic of cell ota in signoff/ota_$kit.toml."
     }
     return $lines
-}
-
-# Read the netlist of cell ota that a kit's sign-off file gives as its schematic
-# Returns nothing where the kit has no sign-off file, and stops on a file
-# whose [library] table gives no schematic or does not list the cell ota.
-proc ravgm::size::Signed {kit {top ""}} {
-    if {$top eq ""} {
-        set top $ravgm::kit::root
-    }
-    set path [file join $top signoff ota_$kit.toml]
-    if {![file exists $path]} {
-        return ""
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set table ""
-    set found {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {[regexp {^\[+([^\]]*)\]+$} $line -> table]} continue
-        if {$table eq "library" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            dict set found $key $value
-        }
-    }
-    if {![dict exists $found schematic] || ![regexp {^"([^"]+)"$} [dict get $found schematic] -> schematic]} {
-        error "$path gives no schematic in its \[library\] table"
-    }
-    if {![dict exists $found cells] || "\"ota\"" ni [split [string trim [dict get $found cells] {[] }] ", "]} {
-        error "$path does not list the cell ota in its \[library\] table"
-    }
-    return [string map {{{cell}} ota} $schematic]
 }
 
 # Write the pending rows of the failing rules
@@ -511,8 +482,8 @@ proc ravgm::size::Candidates {spec kit search} {
 }
 
 # Load what a sizing needs
-# A missing table or mismatch entry, or a garbled sign-off file, stops the
-# sizer before it sizes.
+# A missing table or mismatch entry, or a sign-off file that is garbled or
+# names a missing netlist, stops the sizer before it sizes.
 proc ravgm::size::Setup {kit path folder} {
     ravgm::kit::load $kit
     set spec [spec $path]
@@ -522,7 +493,7 @@ proc ravgm::size::Setup {kit path folder} {
     foreach role {pair load} {
         Avt $kit [dict get $plan $role device] ""
     }
-    Signed $kit
+    ravgm::schematic::signedOff [file join $ravgm::kit::root signoff ota_$kit.toml]
     return [list $spec $points]
 }
 
