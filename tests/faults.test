@@ -45,15 +45,59 @@ proc copyTree {name} {
     return $top
 }
 
-# Run one test file of a tree and list the tests that failed
-# A file that prints no totals is an error, never a pass.
+# Start one test file of a tree in the background
+# Its output and exit status go to files beside the copy, so that many runs
+# can share the cores.
+proc startFile {top file} {
+    set out $top/$file.out
+    set status $top/$file.status
+    file delete -force $out $status
+    set command [list {*}[limited $::toolSeconds] [info nameofexecutable] $top/tests/$file]
+    exec sh -c {status=$1; shift; "$@" > "$0" 2>&1; echo $? > "$status"} $out $status {*}$command &
+}
+
+# Run test files of trees, as many at once as there are cores
+# Each job is a tree and a file. Progress is printed as each run ends.
+proc runAll {jobs} {
+    set cores 2
+    catch {set cores [exec nproc]}
+    set waiting $jobs
+    set running {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < $cores} {
+            set job [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            startFile {*}$job
+            lappend running $job
+            puts "  started tests/[lindex $job 1] in [lindex $job 0]"
+            flush stdout
+        }
+        after 500
+        set still {}
+        foreach job $running {
+            lassign $job top file
+            if {[file exists $top/$file.status] && [file size $top/$file.status] > 0} {
+                puts "  ended tests/$file in $top"
+                flush stdout
+            } else {
+                lappend still $job
+            }
+        }
+        set running $still
+    }
+}
+
+# Read the run of one test file of a tree and list the tests that failed
+# A run that timed out or printed no totals is an error, never a pass.
 proc runFile {top file} {
-    puts "  running tests/$file in $top"
-    flush stdout
-    catch {tool [info nameofexecutable] $top/tests/$file} output
-    set channel [open $top/$file.out w]
-    puts $channel $output
+    set status [string trim [read [set channel [open $top/$file.status]]]]
     close $channel
+    set channel [open $top/$file.out]
+    set output [read $channel]
+    close $channel
+    if {$status in {124 137}} {
+        error "tests/$file of $top timed out after $::toolSeconds s; its output is in $top/$file.out"
+    }
     set counts [totals $output]
     if {![llength $counts]} {
         error "tests/$file of $top printed no totals; its output is in $top/$file.out"
@@ -62,6 +106,24 @@ proc runFile {top file} {
     set names [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
     return [dict create total $total failed $failed names [lmap {- name} $names {set name}]]
 }
+
+# Make every copy and run the files on all of them
+# A patch that does not apply is kept as an error for its test.
+puts "faults: the copies and their runs"
+set files [lsort -unique [lmap {name file tests} $faults {set file}]]
+set clean [copyTree clean]
+set jobs [lmap file $files {list $clean $file}]
+set applied {}
+foreach {name file tests} $faults {
+    set top [copyTree $name]
+    if {[catch {tool patch --batch --forward -p1 -d $top -i $root/tests/faults/$name.patch} message]} {
+        dict set applied $name $message
+        continue
+    }
+    dict set applied $name ""
+    lappend jobs [list $top $file]
+}
+runAll $jobs
 
 test faults-1.1 {every patch under tests/faults says in its first line that it is a deliberate test bug} -body {
     set wrong {}
@@ -86,10 +148,8 @@ test faults-1.2 {every planted bug of the list has its patch} -body {
 puts "faults: the test files on a clean copy"
 
 test faults-2.1 {a clean copy of the tree passes each test file that catches a fault} -body {
-    set top [copyTree clean]
-    set files [lsort -unique [lmap {name file tests} $faults {set file}]]
     lmap file $files {
-        set found [runFile $top $file]
+        set found [runFile $clean $file]
         puts "  tests/$file: [dict get $found failed] of [dict get $found total] failed"
         list $file [dict get $found failed]
     }
@@ -99,10 +159,9 @@ puts "faults: each planted bug on a copy of its own"
 
 foreach {name file tests} $faults {
     test faults-3.$name "tests/$file catches the planted bug $name" -body {
-        set top [copyTree $name]
-        set code [catch {tool patch --batch --forward -p1 -d $top -i $root/tests/faults/$name.patch} message]
-        if {$code} {
-            error "tests/faults/$name.patch does not apply: $message"
+        set top $scratch/$name
+        if {[dict get $applied $name] ne ""} {
+            error "tests/faults/$name.patch does not apply: [dict get $applied $name]"
         }
         set found [runFile $top $file]
         set caught {}
