@@ -3,7 +3,7 @@
 TOOLS := ngspice magic netgen klayout xschem signoff tclsh
 KIT ?= sky130
 
-.PHONY: all tools gds netlists agree signoff test tables mismatch gmid-rebuild size-check clean
+.PHONY: all tools gds netlists agree signoff test tables mismatch gmid-rebuild size-check size clean
 
 all: signoff
 
@@ -81,6 +81,29 @@ size-check:
 	  code=$$?; \
 	  if [ $$code -ne 0 ] && [ $$code -ne 3 ]; then echo "size-check: $$kit failed with $$code" >&2; exit 1; fi; \
 	done
+
+# Search the grid of a kit outside CI
+# JOBS workers each judge every JOBS-th candidate into build/size/KIT/part_K,
+# and the merge writes the report and sizing into build/size/KIT/search.
+# LIMIT keeps the first candidates of the grid. The merge exits with 3 for a
+# refused sizing, which still counts as a finished search.
+JOBS ?= 1
+LIMIT ?=
+SIZE_DIR := build/size/$(KIT)
+
+size:
+	@rm -rf $(SIZE_DIR)/part_* $(SIZE_DIR)/search
+	@pids=""; folders=""; part=0; \
+	while [ $$part -lt $(JOBS) ]; do \
+	  tclsh bin/ravgm size --kit $(KIT) --spec designs/ota/spec.tcl --part $$part --parts $(JOBS) \
+	    $(if $(LIMIT),--limit $(LIMIT)) --out $(SIZE_DIR)/part_$$part & \
+	  pids="$$pids $$!"; folders="$$folders $(SIZE_DIR)/part_$$part"; part=$$((part + 1)); \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	if [ $$failed -ne 0 ]; then echo "size: a worker failed" >&2; exit 1; fi; \
+	tclsh bin/ravgm size --kit $(KIT) --spec designs/ota/spec.tcl --merge "$$folders" --out $(SIZE_DIR)/search; \
+	code=$$?; \
+	if [ $$code -ne 0 ] && [ $$code -ne 3 ]; then echo "size: the merge failed with $$code" >&2; exit 1; fi
 
 gds: tools build/gds/ota.gds build/gds/ota_cc.gds
 

@@ -34,24 +34,27 @@ rule gbw_margin 0.10
 rule offset_share 0.8
 
 # Output mirrors
-# Mo2 copies Mf3 with the ratio B. Mo1 copies Mf4 at a ratio of 3 and the
-# PMOS mirror Mo3, Mo4 makes up the rest, so the fc branch carries 3/10 of
-# the output current.
-rule ratio_out 10
-rule ratio_fc 3
+# Mo2 copies Mf3 with the ratio B. Mo1 copies Mf4 at the fc share and the
+# PMOS mirror Mo3, Mo4 makes up the rest, so at B of 10 and a share of 3 the
+# fc branch carries 3/10 of the output current. The search tries each value,
+# and the first is the one a choice without it takes.
+rule ratio_out {10 7}
+rule ratio_fc {3 2}
 
 # Devices and lengths of each kit
 # Each role names the kit device, its length in um and the gm/ID that sets
 # its finger count at tt, where the count is not set by a current ratio.
-# Where a role lists lengths or gm/ID values, the sizer searches them.
+# Where a role lists lengths or gm/ID values, the sizer searches them, and
+# a choice that does not name the diodes' or the feedback pair's takes the
+# first.
 kit sky130 {
     bias_n     {device nfet_01v8 l 1 fingers 2}
     bias_p     {device pfet_01v8 l 2 fingers 2}
     pair       {device nfet_01v8 lengths {1 2 4} gm_id {22 12}}
     load       {device pfet_01v8 lengths {1 2 4} gm_id {10 14}}
     stage2     {device pfet_01v8 l 0.5}
-    diode      {device nfet_01v8 l 0.35 gm_id 19}
-    fb_pair    {device pfet_01v8_lvt l 0.5 gm_id 16}
+    diode      {device nfet_01v8 l 0.35 gm_id {19 22}}
+    fb_pair    {device pfet_01v8_lvt lengths {0.5 0.35} gm_id {16 12}}
     fb_diode   {device nfet_01v8 l 0.35 gm_id 18}
     out_p      {device pfet_01v8_lvt lengths {1 0.5} fingers 2}
     wiring     {n1 10e-15 n2 41e-15 n3 41e-15 fa 5e-15 fb 5e-15 fc 10e-15 out 20e-15}
@@ -82,6 +85,6 @@ rule ratio_a3 {2 3 4 5 6}
 # Currents are in fingers of the bias units, so every source is a whole
 # number of copies of its diode's finger.
 search tail        {3 4}
-search stage3      {13}
+search stage3      {13 16}
 search fb_tail     {7 8 9 10}
 search gain_target {3.2 3.8}

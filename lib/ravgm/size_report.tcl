@@ -34,6 +34,11 @@ proc ravgm::size::choice {path} {
             error "sizing file $path: the choice has no number $key"
         }
     }
+    foreach key {diode_gm_id fb_l fb_gm_id ratio_out ratio_fc} {
+        if {[dict exists $choice $key] && ![ravgm::gmid::Number [dict get $choice $key]]} {
+            error "sizing file $path: the choice's $key is '[dict get $choice $key]', not a number"
+        }
+    }
     if {[dict exists $text cc] && (![ravgm::gmid::Number [dict get $text cc]] || [dict get $text cc] <= 0)} {
         error "sizing file $path: cc is '[dict get $text cc]', not a capacitance"
     }
@@ -439,21 +444,28 @@ proc ravgm::size::Points {spec result} {
 }
 
 # List the candidates of the search that reached the stability stage
+# The rest are counted by the stage at which they stopped.
 proc ravgm::size::Candidates {spec kit search} {
     set tried [dict get $search tried]
-    set stages {}
     set listed {}
-    foreach entry $tried {
-        set stage [dict get $entry result stage]
+    set stopped {}
+    foreach record $tried {
+        set stage [dict get $record stage]
         if {$stage eq "stability"} {
-            lappend listed $entry
+            lappend listed $record
         } else {
-            dict incr stages $stage
+            dict incr stopped $stage
         }
     }
-    set names {dc DC window window none "operating point"}
-    set counts [join [lmap {stage count} $stages {format "%d stopped at the %s stage" $count [dict get $names $stage]}] " and "]
-    set text [format "The search checked %d candidates in %.0f s." [llength $tried] [dict get $search seconds]]
+    set names {none "operating point" dc DC window window}
+    set counts [join [lmap {stage name} $names {
+        if {![dict exists $stopped $stage]} continue
+        format "%d stopped at the %s stage" [dict get $stopped $stage] $name
+    }] " and "]
+    set seconds [dict get $search seconds]
+    set rate [expr {$seconds > 0 ? [format ", %.3g candidates per core-second" [expr {[llength $tried] / $seconds}]] : ""}]
+    set text [format "The search judged %d candidates of a grid of %d in %.0f s of worker time%s." \
+        [llength $tried] [dict get $search size] $seconds $rate]
     if {![llength $listed]} {
         append text " None reached the stability stage, and $counts."
         return [list "## Candidates" "" $text ""]
@@ -462,23 +474,202 @@ proc ravgm::size::Candidates {spec kit search} {
     if {$counts ne ""} {
         append text " Of the rest, $counts."
     }
-    set lines [list "## Candidates" "" $text "" \
-        "Each finger of Mf5 carries [Si [expr {[dict get $spec fixed ibias] / [dict get $spec kit $kit bias_p fingers]}] A 3]." "" \
-        "| tail | stage3 | fb_tail | pair gm/ID | L out | gain target | sink | M8/M9 | L pair | L load | worst supply (uA) | shortfall | stretch shortfall | failing rules |" \
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-    foreach entry [lsort -command [list apply {{a b} {
+    return [list "## Candidates" "" $text "" {*}[Listed $spec $kit $listed] ""]
+}
+
+# Tabulate the listed candidates in the order of their rank
+proc ravgm::size::Listed {spec kit listed} {
+    set lines [list "Each finger of Mf5 carries [Si [expr {[dict get $spec fixed ibias] / [dict get $spec kit $kit bias_p fingers]}] A 3]." "" \
+        "| candidate | tail | stage3 | fb_tail | pair gm/ID | L out | gain target | diode gm/ID | L fb pair | fb pair gm/ID | B | fc share | sink | M8/M9 | L pair | L load | worst supply (uA) | shortfall | stretch shortfall | failing rules |" \
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    foreach record [lsort -command [list apply {{a b} {
         expr {[ravgm::size::Better [dict get $a key] [dict get $b key]] ? -1 : [ravgm::size::Better [dict get $b key] [dict get $a key]]}
     }}] $listed] {
-        set choice [dict get $entry choice]
-        set rules [lsort -unique [lmap verdict [Failing [dict get $entry result verdicts]] {dict get $verdict rule}]]
-        lappend lines [format "| %d | %d | %d | %g | %g | %g | %d | %d | %g | %g | %.1f | %.3g | %.3g | %s |" [dict get $choice tail] \
-            [dict get $choice stage3] [dict get $choice fb_tail] [dict get $choice pair_gm_id] [dict get $choice out_l] \
-            [dict get $choice gain_target] [dict get $choice sink] [dict get $choice ratio_a3] \
-            [dict get $choice pair_l] [dict get $choice load_l] [expr {1e6 * [dict get $entry supply]}] \
-            [lindex [dict get $entry key] 2] [lindex [dict get $entry key] 3] \
-            [expr {[llength $rules] ? [join $rules {, }] : "none"}]]
+        set choice [dict get $record choice]
+        set rules [dict get $record rules]
+        set cells [list [dict get $record index]]
+        foreach name {tail stage3 fb_tail pair_gm_id out_l gain_target diode_gm_id fb_l fb_gm_id ratio_out ratio_fc
+            sink ratio_a3 pair_l load_l} {
+            lappend cells [format %g [dict get $choice $name]]
+        }
+        lappend cells [format %.1f [expr {1e6 * [dict get $record supply]}]] \
+            [format %.3g [lindex [dict get $record key] 2]] [format %.3g [lindex [dict get $record key] 3]] \
+            [expr {[llength $rules] ? [join $rules {, }] : "none"}]
+        lappend lines "| [join $cells { | }] |"
     }
-    return [lappend lines ""]
+    return $lines
+}
+
+# Write the records of one part of a search
+proc ravgm::size::part {spec found command} {
+    set lines [list "# Part [dict get $found part] of [dict get $found parts] of the sizer's search on [dict get $found kit]" \
+        "# Generated by ravgm size, do not edit. Remake it with the command below." "# command: $command"]
+    foreach key {kit size total part parts limit seconds} {
+        lappend lines [list $key [dict get $found $key]]
+    }
+    lappend lines [list spec [dict get $spec path]] [list specification [dict remove $spec path]] "tried \{"
+    foreach record [dict get $found tried] {
+        lappend lines "    [list $record]"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+# Read the part file of a search
+# Every field and every record is checked, so that a garbled file stops the
+# merge with its name rather than drop or misrank a candidate.
+proc ravgm::size::Part {path} {
+    if {![file isfile $path]} {
+        error "no part file $path"
+    }
+    set channel [open $path]
+    set text [join [lmap line [split [read $channel] \n] {
+        if {[string match "#*" [string trimleft $line]]} continue
+        set line
+    }] \n]
+    close $channel
+    if {[catch {dict size $text}]} {
+        error "part file $path is not a list of names and values"
+    }
+    foreach key {kit spec specification size total part parts limit seconds tried} {
+        if {![dict exists $text $key]} {
+            error "part file $path has no $key"
+        }
+    }
+    foreach key {size total part parts} {
+        if {![string is entier -strict [dict get $text $key]] || [dict get $text $key] < 0} {
+            error "part file $path: $key is '[dict get $text $key]', not a count"
+        }
+    }
+    if {![ravgm::gmid::Number [dict get $text seconds]] || [dict get $text seconds] < 0} {
+        error "part file $path: seconds is '[dict get $text seconds]', not a time"
+    }
+    set limit [dict get $text limit]
+    if {$limit ne "" && (![string is entier -strict $limit] || $limit < 1)} {
+        error "part file $path: limit is '$limit', not a count"
+    }
+    foreach record [dict get $text tried] {
+        Entry $path $record
+    }
+    return $text
+}
+
+# Stop on a record of a part file that cannot be merged
+proc ravgm::size::Entry {path record} {
+    if {[catch {dict size $record}]} {
+        error "part file $path: the record '$record' is not a list of names and values"
+    }
+    foreach key {index choice stage supply key rules} {
+        if {![dict exists $record $key]} {
+            error "part file $path: a record has no $key: $record"
+        }
+    }
+    set index [dict get $record index]
+    if {![string is entier -strict $index] || $index < 0} {
+        error "part file $path: a record has the index '$index', not a count"
+    }
+    if {[dict get $record stage] ni {none dc window stability}} {
+        error "part file $path: candidate $index has the stage '[dict get $record stage]'"
+    }
+    set key [dict get $record key]
+    if {[llength $key] != 4 || [llength [lmap value $key {if {[ravgm::gmid::Number $value]} continue; set value}]]} {
+        error "part file $path: candidate $index has the key '$key', not four numbers"
+    }
+    if {![ravgm::gmid::Number [dict get $record supply]] && [dict get $record supply] ne "Inf"} {
+        error "part file $path: candidate $index has the supply '[dict get $record supply]', not a current"
+    }
+    if {[catch {dict size [dict get $record choice]}]} {
+        error "part file $path: the choice of candidate $index is not a list of names and values"
+    }
+}
+
+# Merge the part files of a search into the result of one worker
+# The parts must be every part of one partition of the same grid, each
+# candidate judged once by the part that owns it. The records are put in
+# the order of their index, so the merge ranks them as one worker would
+# whatever the order in which the parts finished.
+proc ravgm::size::merge {kit spec paths} {
+    if {![llength $paths]} {
+        error "no part file to merge"
+    }
+    set settings {}
+    set owners {}
+    set tried {}
+    set seconds 0.0
+    foreach path $paths {
+        set found [Part $path]
+        if {![info exists first]} {
+            set first $found
+            set settings [grid $kit $spec [dict get $found limit]]
+        }
+        Matching $path $kit $spec $found $first [llength $settings]
+        set part [dict get $found part]
+        if {[dict exists $owners $part]} {
+            error "part file $path holds part $part of [dict get $found parts], as [dict get $owners $part] does"
+        }
+        dict set owners $part $path
+        set seconds [expr {$seconds + [dict get $found seconds]}]
+        lappend tried {*}[Owned $path $found $settings]
+    }
+    set parts [dict get $first parts]
+    for {set part 0} {$part < $parts} {incr part} {
+        if {![dict exists $owners $part]} {
+            error "the merge has no part $part of $parts"
+        }
+    }
+    return [dict create kit $kit size [dict get $first size] total [llength $settings] part 0 parts $parts \
+        limit [dict get $first limit] seconds $seconds tried [lsort -command [list apply {{a b} {
+            expr {[dict get $a index] - [dict get $b index]}
+        }}] $tried]]
+}
+
+# Stop where a part file is not of the partition and grid of the first
+proc ravgm::size::Matching {path kit spec found first count} {
+    if {[dict get $found kit] ne $kit} {
+        error "part file $path is of kit [dict get $found kit], not $kit"
+    }
+    foreach key {spec parts limit total size} {
+        if {[dict get $found $key] ne [dict get $first $key]} {
+            error "part file $path has $key '[dict get $found $key]' where the first part has '[dict get $first $key]'"
+        }
+    }
+    if {[dict get $found total] != $count} {
+        error "part file $path has a grid of [dict get $found total] candidates, where [dict get $spec path] gives $count"
+    }
+    if {[dict get $found specification] ne [dict remove $spec path]} {
+        error "part file $path was made from another specification than [dict get $spec path] now holds"
+    }
+    if {[dict get $found part] >= [dict get $found parts]} {
+        error "part file $path is part [dict get $found part] of only [dict get $found parts]"
+    }
+}
+
+# Check that a part judged exactly its own settings, each once
+proc ravgm::size::Owned {path found settings} {
+    set part [dict get $found part]
+    set parts [dict get $found parts]
+    set judged {}
+    foreach record [dict get $found tried] {
+        set index [dict get $record index]
+        if {$index >= [llength $settings] || $index % $parts != $part} {
+            error "part file $path holds candidate $index, which is not of part $part of $parts"
+        }
+        if {[dict exists $judged $index]} {
+            error "part file $path holds candidate $index twice"
+        }
+        dict for {name value} [lindex $settings $index] {
+            if {![dict exists $record choice $name] || [dict get $record choice $name] != $value} {
+                error "part file $path: candidate $index is not the grid's setting of $name $value"
+            }
+        }
+        dict set judged $index 1
+    }
+    foreach index [share [llength $settings] $part $parts] {
+        if {![dict exists $judged $index]} {
+            error "part file $path lacks candidate $index of part $part"
+        }
+    }
+    return [dict get $found tried]
 }
 
 # Load what a sizing needs
@@ -521,15 +712,48 @@ proc ravgm::size::Done {result out worse} {
 
 # Size the OTA of a kit and write its sizing and report
 # An error writes nothing.
-proc ravgm::size::run {kit path {out ""} {folder ""}} {
+proc ravgm::size::run {kit path {out ""} {folder ""} {limit ""}} {
     lassign [Setup $kit $path $folder] spec points
+    set found [search $kit $spec $points $folder 0 1 $limit]
+    return [Finish $kit $spec $points $folder $found $path $out]
+}
+
+# Search one part of the grid and write its part file
+proc ravgm::size::worker {kit path part parts out {folder ""} {limit ""}} {
+    lassign [Setup $kit $path $folder] spec points
+    set found [search $kit $spec $points $folder $part $parts $limit]
+    set command "ravgm size --kit $kit --spec $path --part $part --parts $parts"
+    if {$limit ne ""} {
+        append command " --limit $limit"
+    }
+    set target [file join $out part.tcl]
+    ravgm::kit::save [ravgm::size::part $spec $found $command] $target
+    return [dict create found $found file $target]
+}
+
+# Merge the part files in some folders and write the sizing and report
+proc ravgm::size::gather {kit path folders {out ""} {folder ""}} {
+    set spec [spec $path]
+    set found [merge $kit $spec [lmap name $folders {file join $name part.tcl}]]
+    lassign [Setup $kit $path $folder] spec points
+    return [Finish $kit $spec $points $folder $found $path $out]
+}
+
+# Check the best ranked candidate in full and write its sizing and report
+# The command named in the files is that of one worker, which gives the
+# same result as any partition of the same grid.
+proc ravgm::size::Finish {kit spec points folder found path out} {
     if {$out eq ""} {
         set out [file join $ravgm::kit::root designs ota $kit]
     }
-    set found [search $kit $spec $points $folder]
-    set result [dict get $found best result]
-    dict set result choice [dict get $found best choice]
-    save $kit $spec $result "ravgm size --kit $kit --spec $path" $out $found
+    set best [Best [dict get $found tried]]
+    set result [check $kit $spec [design $kit $spec [dict get $best choice]] $points "" $folder]
+    dict set result choice [dict get $best choice]
+    set command "ravgm size --kit $kit --spec $path"
+    if {[dict get $found limit] ne ""} {
+        append command " --limit [dict get $found limit]"
+    }
+    save $kit $spec $result $command $out $found
     return [Done $result $out {}]
 }
 

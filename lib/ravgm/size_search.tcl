@@ -11,14 +11,16 @@ proc ravgm::size::Fingers {kit device l gm_id current} {
 # A choice holds the currents in fingers of the bias units (tail, stage3,
 # fb_tail and sink), the finger ratio of M8 to M9, the lengths of the pair,
 # the stage 1 mirror and the PMOS output mirror, the pair's gm/ID and the
-# finger count of M6.
+# finger count of M6. It may also hold the gm/ID of the diodes, the length
+# and gm/ID of the feedback pair, B and the fc share, each of which is
+# otherwise the first value of its list in the spec.
 proc ravgm::size::design {kit spec choice} {
     set plan [Plan $spec $kit]
     set ibias [dict get $spec fixed ibias]
     set finger [dict get [ravgm::kit::load $kit] finger_width]
-    set ratio_out [dict get $spec rule ratio_out]
-    set ratio_fc [dict get $spec rule ratio_fc]
-    foreach key {tail stage3 fb_tail sink ratio_a3 pair_l load_l pair_gm_id load_gm_id out_l m6} {
+    set choice [dict merge [Defaults $kit $spec] $choice]
+    foreach key {tail stage3 fb_tail sink ratio_a3 pair_l load_l pair_gm_id load_gm_id out_l m6
+        diode_gm_id fb_l fb_gm_id ratio_out ratio_fc} {
         if {![dict exists $choice $key]} {
             error "the choice has no $key"
         }
@@ -63,17 +65,16 @@ proc ravgm::size::design {kit spec choice} {
 
     # Diodes of stages 2 and 3 at one current density
     set entry [dict get $plan diode]
-    set unit [Fingers $kit [dict get $entry device] [dict get $entry l] [dict get $entry gm_id] \
-        [expr {$i10 / (1 + $ratio_a3)}]]
+    set unit [Fingers $kit [dict get $entry device] [dict get $entry l] $diode_gm_id [expr {$i10 / (1 + $ratio_a3)}]]
     foreach {device nf} [list m7 $unit m9 $unit m8 [expr {$ratio_a3 * $unit}]] {
         {*}$put $device diode $nf
     }
 
     # Feedback stage and output mirrors
     set entry [dict get $plan fb_pair]
-    set nf [Fingers $kit [dict get $entry device] [dict get $entry l] [dict get $entry gm_id] [expr {$imf5 / 2}]]
-    {*}$put mf1 fb_pair $nf
-    {*}$put mf2 fb_pair $nf
+    set nf [Fingers $kit [dict get $entry device] $fb_l $fb_gm_id [expr {$imf5 / 2}]]
+    {*}$put mf1 fb_pair $nf $fb_l
+    {*}$put mf2 fb_pair $nf $fb_l
     set entry [dict get $plan fb_diode]
     set nf [Fingers $kit [dict get $entry device] [dict get $entry l] [dict get $entry gm_id] [expr {$imf5 / 2}]]
     foreach {device count} [list mf3 $nf mf4 $nf mo2 [expr {$ratio_out * $nf}] mo1 [expr {$ratio_fc * $nf}]] {
@@ -83,6 +84,20 @@ proc ravgm::size::design {kit spec choice} {
     {*}$put mo3 out_p [expr {$unit * $ratio_fc}] $out_l
     {*}$put mo4 out_p [expr {$unit * $ratio_out}] $out_l
     return $sizes
+}
+
+# Give the first value of each quantity that an older choice may lack
+proc ravgm::size::Defaults {kit spec} {
+    set plan [Plan $spec $kit]
+    return [dict create diode_gm_id [lindex [dict get $plan diode gm_id] 0] fb_l [lindex [Lengths $plan fb_pair] 0] \
+        fb_gm_id [lindex [dict get $plan fb_pair gm_id] 0] ratio_out [lindex [dict get $spec rule ratio_out] 0] \
+        ratio_fc [lindex [dict get $spec rule ratio_fc] 0]]
+}
+
+# List the lengths of a role, a single l or a list of lengths
+proc ravgm::size::Lengths {plan role} {
+    set entry [dict get $plan $role]
+    return [expr {[dict exists $entry lengths] ? [dict get $entry lengths] : [dict get $entry l]}]
 }
 
 # Count the fingers of M6 that match the stage 1 mirror
@@ -207,44 +222,141 @@ proc ravgm::size::Nearest {entries middle} {
     return $best
 }
 
-# Search the choices and keep the closest candidate
-# Every candidate is checked quickly and ranked by Key, and the best is
-# checked in full for the report.
-proc ravgm::size::search {kit spec points {folder ""}} {
+# Quantities of the grid
+# Each set of the picked quantities is picked once at tt, and the tried
+# ones are then laid onto that choice, so the pick is shared among them.
+namespace eval ravgm::size {
+    variable picked {stage3 tail pair_gm_id out_l gain_target diode_gm_id}
+    variable varied {fb_tail fb_l fb_gm_id ratio_out ratio_fc}
+}
+
+# List each quantity of the grid with its values, outermost first
+proc ravgm::size::Axes {kit spec} {
     set plan [Plan $spec $kit]
     lassign [dict get $spec rule stage_gain] lowest highest
-    set start [clock milliseconds]
-    set tried {}
-    foreach stage3 [dict get $spec search stage3] {
-        foreach tail [dict get $spec search tail] {
-            foreach pair_gm_id [dict get $plan pair gm_id] {
-                foreach out_l [dict get $plan out_p lengths] {
-                    foreach target [dict get $spec search gain_target] {
-                        if {$target < $lowest || $target > $highest} {
-                            error "the gain target $target lies outside the stage gain range of $lowest to $highest"
-                        }
-                        set fb_tail [lindex [dict get $spec search fb_tail] [expr {[llength [dict get $spec search fb_tail]] / 2}]]
-                        set base [dict create tail $tail stage3 $stage3 fb_tail $fb_tail \
-                            sink [lindex [dict get $spec rule sink] 0] ratio_a3 [lindex [dict get $spec rule ratio_a3] 0] \
-                            pair_l [lindex [dict get $plan pair lengths] 0] load_l [lindex [dict get $plan load lengths] 0] \
-                            pair_gm_id $pair_gm_id load_gm_id [lindex [dict get $plan load gm_id] 0] \
-                            out_l $out_l gain_target $target m6 1]
-                        set picked [pick $kit $spec $base $points $folder]
-                        foreach fb_tail [dict get $spec search fb_tail] {
-                            set choice [dict replace $picked fb_tail $fb_tail]
-                            lappend tried [Try $kit $spec $choice $points $folder]
-                        }
-                    }
-                }
-            }
+    foreach target [dict get $spec search gain_target] {
+        if {$target < $lowest || $target > $highest} {
+            error "the gain target $target lies outside the stage gain range of $lowest to $highest"
         }
     }
+    set axes [list stage3 [dict get $spec search stage3] tail [dict get $spec search tail] \
+        pair_gm_id [dict get $plan pair gm_id] out_l [dict get $plan out_p lengths] \
+        gain_target [dict get $spec search gain_target] diode_gm_id [dict get $plan diode gm_id] \
+        fb_tail [dict get $spec search fb_tail] fb_l [Lengths $plan fb_pair] \
+        fb_gm_id [dict get $plan fb_pair gm_id] ratio_out [dict get $spec rule ratio_out] \
+        ratio_fc [dict get $spec rule ratio_fc]]
+    foreach {name values} $axes {
+        if {![llength $values]} {
+            error "the search has no value of $name"
+        }
+    }
+    return $axes
+}
 
-    set best [Best $tried]
-    set sizes [design $kit $spec [dict get $best choice]]
-    dict set best result [check $kit $spec $sizes $points "" $folder]
+# Enumerate the settings of the grid in a fixed order
+# A limit keeps the first settings of the order, so every worker of a
+# limited search sees the same grid.
+proc ravgm::size::grid {kit spec {limit ""}} {
+    set rows [list {}]
+    foreach {name values} [Axes $kit $spec] {
+        set next {}
+        foreach row $rows {
+            foreach value $values {
+                lappend next [dict replace $row $name $value]
+            }
+        }
+        set rows $next
+    }
+    if {$limit ne "" && $limit < [llength $rows]} {
+        set rows [lrange $rows 0 [expr {$limit - 1}]]
+    }
+    return $rows
+}
+
+# List the indices of the settings that one worker of a partition judges
+# Worker part of parts takes every index whose remainder by parts is part.
+proc ravgm::size::share {count part parts} {
+    set indices {}
+    for {set index $part} {$index < $count} {incr index $parts} {
+        lappend indices $index
+    }
+    return $indices
+}
+
+# Search one part of the grid
+# Returns the grid's size, the number of settings judged by every part
+# together, the records of this part in the order of their index and the
+# seconds that this part took.
+proc ravgm::size::search {kit spec points {folder ""} {part 0} {parts 1} {limit ""}} {
+    set start [clock milliseconds]
+    set size [llength [grid $kit $spec]]
+    set settings [grid $kit $spec $limit]
+    set total [llength $settings]
+    set mine [share $total $part $parts]
+    set prefix [expr {$parts > 1 ? "size $kit part $part of $parts" : "size $kit"}]
+    puts "$prefix: judging [llength $mine] of $total candidates (the grid holds $size)"
+    flush stdout
+
+    set picks {}
+    set tried {}
+    set closest ""
+    foreach index $mine {
+        set choice [Picked $kit $spec [lindex $settings $index] $points $folder picks]
+        set record [Record $index [Try $kit $spec $choice $points $folder]]
+        lappend tried $record
+        if {$closest eq "" || [Better [dict get $record key] [dict get $closest key]]} {
+            set closest $record
+        }
+        puts [Progress $prefix [llength $tried] [llength $mine] $record $closest]
+        flush stdout
+    }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    return [dict create best $best tried $tried seconds $seconds]
+    return [dict create kit $kit size $size total $total part $part parts $parts limit $limit \
+        seconds $seconds tried $tried]
+}
+
+# Pick the choice of a setting, once for each set of its picked quantities
+# The pick runs at the middle feedback tail and the first value of every
+# other tried quantity.
+proc ravgm::size::Picked {kit spec setting points folder picksName} {
+    variable picked
+    variable varied
+    upvar 1 $picksName picks
+    set plan [Plan $spec $kit]
+    set key [dict create]
+    foreach name $picked {
+        dict set key $name [dict get $setting $name]
+    }
+    if {![dict exists $picks $key]} {
+        set tails [dict get $spec search fb_tail]
+        set base [dict merge [Defaults $kit $spec] $key [dict create fb_tail [lindex $tails [expr {[llength $tails] / 2}]] \
+            sink [lindex [dict get $spec rule sink] 0] ratio_a3 [lindex [dict get $spec rule ratio_a3] 0] \
+            pair_l [lindex [dict get $plan pair lengths] 0] load_l [lindex [dict get $plan load lengths] 0] \
+            load_gm_id [lindex [dict get $plan load gm_id] 0] m6 1]]
+        dict set picks $key [pick $kit $spec $base $points $folder]
+    }
+    set choice [dict get $picks $key]
+    foreach name $varied {
+        dict set choice $name [dict get $setting $name]
+    }
+    return $choice
+}
+
+# Keep what the report and the merge need of a tried candidate
+proc ravgm::size::Record {index entry} {
+    set verdicts [dict get $entry result verdicts]
+    return [dict create index $index choice [dict get $entry choice] stage [dict get $entry result stage] \
+        supply [dict get $entry supply] key [dict get $entry key] \
+        rules [lsort -unique [lmap verdict [Failing $verdicts] {dict get $verdict rule}]]]
+}
+
+# Say how far a part has got and which candidate is the closest so far
+proc ravgm::size::Progress {prefix done count record closest} {
+    set rules [dict get $record rules]
+    set verdict [expr {[llength $rules] ? "fails [join $rules {, }]" : "meets every rule"}]
+    return [format "%s: %d of %d judged; candidate %d reached %s and %s, shortfall %.3g; closest so far %d (%s, shortfall %.3g)" \
+        $prefix $done $count [dict get $record index] [dict get $record stage] $verdict [lindex [dict get $record key] 2] \
+        [dict get $closest index] [dict get $closest stage] [lindex [dict get $closest key] 2]]
 }
 
 # Check one candidate quickly and rank it
@@ -253,13 +365,7 @@ proc ravgm::size::Try {kit spec choice points folder} {
     set result [check $kit $spec $sizes $points "" $folder 1]
     set supplies [lmap {name op} [dict get $result ops] {dict get $op supply}]
     set supply [expr {[llength $supplies] ? [tcl::mathfunc::max {*}$supplies] : Inf}]
-    set key [Key $result]
-    set rules [lsort -unique [lmap verdict [Failing [dict get $result verdicts] {spec dc stability}] {dict get $verdict rule}]]
-    puts [format "size %s: %s: %s" $kit [join [lmap name {tail stage3 fb_tail pair_gm_id out_l gain_target} {
-        set _ "$name [dict get $choice $name]"}] {, }] \
-        [expr {[llength $rules] ? [format "fails %s, shortfall %.3g" [join $rules {, }] [lindex $key 2]] : "meets every rule"}]]
-    flush stdout
-    return [dict create choice $choice result $result supply $supply key $key]
+    return [dict create choice $choice result $result supply $supply key [Key $result]]
 }
 
 # Rank a result

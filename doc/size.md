@@ -23,7 +23,7 @@ A refused sizing is still written when it misses only stability or stretch rules
 
     bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl --choice designs/ota/sky130/sizing.tcl --out build/size/sky130
 
-FILE is a committed sizing.tcl or a file that you write. It must hold a `choice`, the dict that the search builds (tail, stage3, fb_tail and sink in fingers of the bias units, ratio_a3, pair_l, load_l, pair_gm_id, load_gm_id, out_l and m6). Where it gives `cc`, that Cc is judged. Otherwise Cc is placed in its window as the search places it. Where it lists `devices`, they must be those that the choice gives, and a difference stops the command with the device and the key. Where it holds `verdicts`, each fresh verdict is compared with the file's. A rule that fails at a point where the file has it passing, or has no verdict, is new. A failing rule whose shortfall exceeds the file's by more than a millionth of its limit is worse, and a verdict of the file that is not judged again is missing. Each is printed and the command exits with 4.
+FILE is a committed sizing.tcl or a file that you write. It must hold a `choice`, the dict that the search builds (tail, stage3, fb_tail and sink in fingers of the bias units, ratio_a3, pair_l, load_l, pair_gm_id, load_gm_id, out_l and m6). It may also give diode_gm_id, fb_l, fb_gm_id, ratio_out (B) and ratio_fc (the fc share), and each one it leaves out takes the first value of its list in the spec file, so a choice written before these were searched still gives the same devices. Where it gives `cc`, that Cc is judged. Otherwise Cc is placed in its window as the search places it. Where it lists `devices`, they must be those that the choice gives, and a difference stops the command with the device and the key. Where it holds `verdicts`, each fresh verdict is compared with the file's. A rule that fails at a point where the file has it passing, or has no verdict, is new. A failing rule whose shortfall exceeds the file's by more than a millionth of its limit is worse, and a verdict of the file that is not judged again is missing. Each is printed and the command exits with 4.
 
 CI never runs the search. `make size-check` judges each committed designs/ota/KIT/sizing.tcl again into build/size/KIT and fails on exit codes other than 0 and 3, so a verdict that gets worse at any point fails CI. On commit 58067ef the check of the SKY130 sizing took 9 s, and the search took 227 s on SKY130 and 160 s on SG13G2, each on one core.
 
@@ -38,14 +38,32 @@ designs/ota/spec.tcl holds the specification's rows (`row`), in SI units and wit
 | pair | M1, M2 | gm/ID target at tt, length searched |
 | load | M3, M4 | gm/ID target at tt, length searched |
 | stage2 | M6 | finger count that puts M6 at the VSG of M3, so that stage 1 has no systematic offset from its mirror |
-| diode | M7, M9, M8 | M7 and M9 at the gm/ID target, M8 at a whole ratio of M9 |
-| fb_pair | Mf1, Mf2 | gm/ID target at tt |
-| fb_diode | Mf3, Mf4, Mo1, Mo2 | gm/ID target, Mo2 at B times Mf3 and Mo1 at 3 times Mf4 |
-| out_p | Mo3, Mo4 | a unit of two fingers times 3 and times B, length searched |
+| diode | M7, M9, M8 | M7 and M9 at the gm/ID target, searched, M8 at a whole ratio of M9 |
+| fb_pair | Mf1, Mf2 | gm/ID target at tt and length, both searched |
+| fb_diode | Mf3, Mf4, Mo1, Mo2 | gm/ID target, Mo2 at B times Mf3 and Mo1 at the fc share times Mf4 |
+| out_p | Mo3, Mo4 | a unit of two fingers times the fc share and times B, length searched |
 
 ## How a candidate is made and ranked
 
-Currents are counted in fingers of the bias units, 2.5 uA each, so every tail, source and sink is a whole number of copies of its diode's finger. For each tail current, stage 3 current, pair gm/ID, output mirror length and target gain of stages 2 and 3 the sizer picks at tt the ratio of M8 to M9 and the finger count of Ms that put A3 and A2 nearest the target, inside 3 to 4, and then the shortest pair and mirror lengths that reach the dc_gain row with 3 dB to spare and keep the offset under 80 percent of its row. It then tries every feedback tail current of the search list, which sets gf, the slew rate and 7.5 uA of supply per microampere (A4).
+Currents are counted in fingers of the bias units, 2.5 uA each, so every tail, source and sink is a whole number of copies of its diode's finger. For each tail current, stage 3 current, pair gm/ID, output mirror length and target gain of stages 2 and 3 the sizer picks at tt the ratio of M8 to M9 and the finger count of Ms that put A3 and A2 nearest the target, inside 3 to 4, and then the shortest pair and mirror lengths that reach the dc_gain row with 3 dB to spare and keep the offset under 80 percent of its row. It then tries every feedback tail current of the search list, which sets gf, the slew rate and 7.5 uA of supply per microampere (A4), with every length and gm/ID of the feedback pair, every B and every fc share. These are laid onto the picked choice without a new pick, because they leave A2 and A3 at tt nearly where they were. The pick runs at the middle feedback tail and the first value of each of the others.
+
+The grid is every combination of these lists, in a fixed order with the stage 3 current outermost and the fc share innermost:
+
+| quantity | list in designs/ota/spec.tcl | picked or tried |
+| --- | --- | --- |
+| stage3 | `search stage3` | picked |
+| tail | `search tail` | picked |
+| pair_gm_id | `gm_id` of the pair | picked |
+| out_l | `lengths` of out_p | picked |
+| gain_target | `search gain_target` | picked |
+| diode_gm_id | `gm_id` of the diode | picked |
+| fb_tail | `search fb_tail` | tried |
+| fb_l | `lengths` (or `l`) of fb_pair | tried |
+| fb_gm_id | `gm_id` of fb_pair | tried |
+| ratio_out | `rule ratio_out` | tried |
+| ratio_fc | `rule ratio_fc` | tried |
+
+The first value of each list is the one that the committed sizing was made with, so that sizing stays a point of the grid. You extend the search by adding values to a list. On SKY130 the grid holds 4,096 candidates. Note that M7 and M9 are one finger each at the committed stage 3 current and a gm/ID of 19, so a lower gm/ID cannot make them smaller, and the diode list goes up to 22 (three fingers each) instead.
 
 Each candidate is checked in three stages: DC, the window of Cc and stability. A candidate that misses a binding row or a DC rule stops at the stage where it misses. One that meets them all is checked at every point, because it may be written.
 
@@ -56,7 +74,24 @@ The candidates are ranked in this order:
 3. its shortfall, summed over every rule and point;
 4. the shortfall of its stretch rows.
 
-The shortfall of a failing verdict is its distance from its limit as a share of the limit (of one where the limit is zero, as for the Routh array's sign changes), and a figure that could not be found, such as a phase margin with no crossing, counts as 10. Supply current is never ranked. Of equal keys the first candidate of the search is kept. The best candidate is then checked in full for the report. The report gives the number of candidates and the time, lists those that reached the stability stage in the order of their rank, and counts the rest by the stage at which they stopped.
+The shortfall of a failing verdict is its distance from its limit as a share of the limit (of one where the limit is zero, as for the Routh array's sign changes), and a figure that could not be found, such as a phase margin with no crossing, counts as 10. Supply current is never ranked. Of equal keys the first candidate of the search is kept. The best candidate is then checked in full for the report. The report gives the number of candidates judged, the size of the grid, the worker time and the candidates judged per core-second, lists those that reached the stability stage in the order of their rank with their index in the grid, and counts the rest by the stage at which they stopped.
+
+## Searching in parts
+
+A search of the whole grid takes hours on one core, so it runs outside CI and is split among worker processes by a fixed partition of the grid:
+
+    make size KIT=sky130 JOBS=4 LIMIT=40
+
+Worker K of N judges every candidate whose index in the grid leaves K when divided by N, and writes its records to build/size/KIT/part_K/part.tcl. Each record holds the candidate's index, its choice, the stage it reached, its rank key, its worst supply current and its failing rules. When every worker has finished, the merge reads the part files, puts the records in the order of their index and ranks them exactly as one worker would, so the report and sizing in build/size/KIT/search are those of `ravgm size` run alone on the same grid, apart from the time. The committed sizing is never written by `make size`. To commit a candidate, judge it with `--choice`.
+
+`LIMIT` (or `--limit COUNT`) keeps the first COUNT candidates of the grid, and every worker and the merge see the same limited grid. The underlying commands are:
+
+    bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl --part K --parts N [--limit COUNT] [--out FOLDER]
+    bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl --merge "FOLDER..." [--out FOLDER]
+
+Each worker prints a line for every candidate it judges, with its count out of the worker's share, the stage the candidate reached and the closest candidate so far. The merge stops with the file's name where a part file is missing or garbled, where a part of the partition is missing or given twice, where a part holds a candidate twice, lacks one of its own or holds one of another part, and where the part files were made from another specification, grid, limit or partition than the merge is given. Each part file keeps the whole specification that its worker read for this check.
+
+Each worker picks once for every combination of the picked quantities among its candidates, so N workers repeat a pick up to N times. A pick costs about as much as three candidates, and each pick serves the 64 combinations of the tried quantities on SKY130.
 
 ## Operating points from the tables
 
