@@ -384,9 +384,19 @@ pending row is named where the cover is not written yet; such a row stays in
      - The tables carry every transcapacitance that ``ravgm opmodel`` uses,
        and a test holds the table-built model of the committed sizing against
        the opmodel-built one at tt within 1 degree and 0.5 dB.
-     - Not written yet. The tables hold the drain's transcapacitance from
-       the gate only (``doc/size.md``), and the test comes with the work on
-       the local loop.
+     - The tables hold every transcapacitance of the kit file's optrans
+       entries (dg, ds, sg, sd and ss as cdg_w, cds_w, csg_w, csd_w and
+       css_w, ``doc/gmid.md``), and the sizer fills the nodal model with
+       all five. ``tests/tables.test`` tables-4.2 holds the table-built model
+       of the committed sizing against the opmodel-built one of its xschem
+       netlist at tt and 100 pF within 1 degree, 0.5 dB and 0.05 of damping
+       (66.73 against 66.86 degrees, 12.52 against 12.98 dB, 0.518 against
+       0.564), with the band checked just inside and past each limit in both
+       orders. At 50 pF the gain margin misses by 0.74 dB, because the tables
+       give each finger its own junctions (known miss tables-4.3). A missing
+       or garbled transcapacitance column stops ``ravgm size`` with the
+       table's path (tables-2.1 to tables-2.4), and the planted bug
+       transcap_one_finger of ``tests/faults.test`` must fail tables.test.
    * - C3
      - A PTAT bias law wins nothing at the supply limit, because the GBW and
        supply rows both bind at 125 C, and it was judged with an ideal
@@ -432,9 +442,18 @@ pending row is named where the cover is not written yet; such a row stays in
        seconds, and the search runs outside CI.
      - ``make size-check`` judges the committed SKY130 choice in 9 s on
        one core (``doc/size.md``). On commit 58067ef the search took 227 s
-       on SKY130 and 160 s on SG13G2, and it is not run in CI. Its split into processes by a
-       fixed partition of the grid is not built yet; it comes with the wider
-       search of the local loop.
+       on SKY130 and 160 s on SG13G2, and it is not run in CI. The wider search of the local loop
+       (4,096 candidates on SKY130) runs outside CI in worker processes that
+       each take a fixed share of the grid (candidate index modulo the
+       worker count), started by ``make size KIT=sky130 JOBS=N``, and a merge
+       ranks every part as one worker would (``doc/size.md``). ``tests/search.test``
+       holds the shares (every candidate judged exactly once by two workers,
+       in both orders of finishing), the merged report against one worker's,
+       the stage counts adding up to the candidate count, and a missing or
+       garbled part, with the planted bugs merge_unsorted and share_overlap
+       of ``tests/faults.test``. It judges about 0.13 candidates per
+       core-second, so the whole SKY130 grid takes 8 to 9 core-hours and has
+       not been run.
    * - C6
      - The damping figure takes the closed-loop pair nearest the imaginary
        axis, which on the signed-off schematic at tt reads 0.96 while the

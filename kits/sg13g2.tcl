@@ -42,7 +42,8 @@ kit vsb {0 0.4 0.8}
 # Operating-point quantities of PSP 103
 # PSP reports the overlap capacitances apart from the intrinsic ones, and
 # gives cgs and cgd already as positive values.
-# gmbs, csb and cdg are summed as in opmodel and optrans below, so that the
+# gmbs, csb and the transcapacitances cdg, cds, csg, csd and css are summed as
+# gmbs, csb, dg, ds, sg, sd and ss in opmodel and optrans below, so that the
 # sizer reads the same figures from the tables as from an operating point.
 kit quantities {
     id    {+ids}
@@ -57,6 +58,10 @@ kit quantities {
     gmbs  {+gmb}
     csb   {+cbs +cjs}
     cdg   {+cgd -cdg}
+    cds   {-cds}
+    csg   {+cgs -csg}
+    csd   {-csd}
+    css   {+css -cgs -cbs}
 }
 
 # Small-signal values of a device in the OTA

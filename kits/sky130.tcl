@@ -38,7 +38,8 @@ kit vsb {0 0.6 1.2}
 # Operating-point quantities of BSIM4
 # The capacitances add the overlap and junction terms that BSIM4 reports apart
 # from the intrinsic ones. BSIM4 gives cgs and cgd as dQg/dV, so they are negated.
-# gmbs, csb and cdg are summed as in opmodel and optrans below, so that the
+# gmbs, csb and the transcapacitances cdg, cds, csg, csd and css are summed as
+# gmbs, csb, dg, ds, sg, sd and ss in opmodel and optrans below, so that the
 # sizer reads the same figures from the tables as from an operating point.
 kit quantities {
     id    {+id}
@@ -53,6 +54,10 @@ kit quantities {
     gmbs  {+gmbs}
     csb   {+capbs -cbs}
     cdg   {+cdg -cgd}
+    cds   {+cds}
+    csg   {+csg -cgs}
+    csd   {+csd}
+    css   {+css +cgs +cbs}
 }
 
 # Small-signal values of a device in the OTA

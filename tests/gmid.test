@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 # Write a small table of nfet_01v8 at tt whose columns a lookup reproduces exactly
 # ID/W goes as 1/L and fT as 1/L^2, as the lookup assumes between lengths,
 # Cgg/W rises along every axis and gm/gds falls along every axis. Csb/W falls
-# with VSB and Cdg/W is negative, as in saturation. gm/ID rises
+# with VSB, and Cdg/W and Css/W are negative, as in saturation. gm/ID rises
 # over the first two VGS points and falls after them, as a real curve does
 # between deep weak inversion and strong inversion, unless other values of
 # gm/ID at L = 0 are given. The edit is a command prefix that gets the list of
@@ -21,7 +21,8 @@ proc smallTable {name {edit {}} {bases {20 26 22 18 14}}} {
         "# corner: tt"
         "# finger_width: 5.0"
     }
-    lappend lines [join {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w cdg_w} \t]
+    lappend lines [join {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w
+        cdg_w cds_w csg_w csd_w css_w} \t]
     foreach l {0.5 1 2} {
         foreach vds {0.45 0.9} {
             foreach vsb {0 0.6} {
@@ -35,7 +36,11 @@ proc smallTable {name {edit {}} {bases {20 26 22 18 14}}} {
                         [expr {0.05 + 0.1 * $vgs}] [expr {0.5 + 0.1 * $vsb}] \
                         [expr {0.25 * ($base + $l)}] \
                         [expr {1.5 - $vsb + $vgs}] \
-                        [expr {-1 - $l - $vds - $vgs}]] \t]
+                        [expr {-1 - $l - $vds - $vgs}] \
+                        [expr {1.2 + $l + $vgs}] \
+                        [expr {1 + $l + $vsb + $vgs}] \
+                        [expr {0.01 * $vds}] \
+                        [expr {-1.2 - $l - $vgs}]] \t]
                 }
             }
         }
@@ -191,12 +196,13 @@ test gmid-1.14 {the ends of the ID/W range of a block are inside the table} -bod
     list [near [ravgm::lookup $table vgs l 1 id_w 10] 0] [near [ravgm::lookup $table vgs l 1 id_w 10.4] 0.4]
 } -result {ok ok}
 
-test gmid-1.15 {gmbs/ID, Csb/W and Cdg/W blend between grid points, and Cdg/W stays negative} -body {
+test gmid-1.15 {gmbs/ID, Csb/W and the transcapacitances blend between grid points, and keep their signs} -body {
     set table [ravgm::table sky130 nfet_01v8 tt [smallTable plain]]
     set answer [ravgm::lookup $table all l 0.75 vds 0.6 vsb 0.3 vgs 0.15]
     list [near [dict get $answer csb_w] 1.35] [near [dict get $answer cdg_w] -2.5] \
-        [near [dict get $answer gmbs_id] [expr {0.25 * 24.75}]]
-} -result {ok ok ok}
+        [near [dict get $answer gmbs_id] [expr {0.25 * 24.75}]] [near [dict get $answer cds_w] 2.1] \
+        [near [dict get $answer csg_w] 2.2] [near [dict get $answer csd_w] 0.006] [near [dict get $answer css_w] -2.1]
+} -result {ok ok ok ok ok ok ok}
 
 # Lookups just past each end of each axis
 set past {
@@ -227,7 +233,7 @@ test gmid-3.1 {a garbled value names the file and line} -body {
 
 test gmid-3.2 {a row with a field missing names the file and line} -body {
     ravgm::table sky130 nfet_01v8 tt [smallTable short {replaceLine 9 "0.5\t0.3\t0.45\t0\t18.5"}]
-} -returnCodes error -match glob -result {*nfet_01v8_tt.tsv line 10: garbled row of 5 fields where the header has 17}
+} -returnCodes error -match glob -result {*nfet_01v8_tt.tsv line 10: garbled row of 5 fields where the header has 21}
 
 test gmid-3.3 {a table with a grid point missing is refused} -body {
     ravgm::table sky130 nfet_01v8 tt [smallTable gap {dropLine 8}]
@@ -542,8 +548,9 @@ proc freshPoints {kit points corner} {
         lappend lines "alter vg$number dc = $gate" "alter vd$number dc = $drain" "alter vb$number dc = $body"
     }
     set omega "(2 * pi * 1e6)"
-    foreach {driven readings} [list g {cgg "-imag(i(vg<n>))" cdg "-imag(i(vd<n>))"} \
-            d {cgd "imag(i(vg<n>))" cdd "-imag(i(vd<n>))"} s {cgs "imag(i(vg<n>))" csb "imag(i(vb<n>))"}] {
+    foreach {driven readings} [list g {cgg "-imag(i(vg<n>))" cdg "-imag(i(vd<n>))" csg "-imag(i(vs<n>))"} \
+            d {cgd "imag(i(vg<n>))" cdd "-imag(i(vd<n>))" csd "-imag(i(vs<n>))"} \
+            s {cgs "imag(i(vg<n>))" csb "imag(i(vb<n>))" cds "-imag(i(vd<n>))" css "-imag(i(vs<n>))"}] {
         foreach {number gate drain body sense} $sources {
             lappend lines "alter v$driven$number acmag = 1"
         }
@@ -570,7 +577,10 @@ proc freshPoints {kit points corner} {
     # Form the figures of each point
     # The drain's ac current from the gate is the whole of dQd/dVg, of which the
     # two-terminal Cgd is one part and the kit's entry dg the rest, so Cgd is
-    # added back to it.
+    # added back to it. The source's rows are formed alike: Cgs is added back
+    # to dQs/dVg, and Cgs and Csb are taken from dQs/dVs. No two-terminal
+    # capacitance joins drain and source, so dQd/dVs and dQs/dVd are the
+    # entries ds and sd as they are.
     set figures {}
     set number 0
     foreach {device l gmid width fingers vsb} $points {
@@ -587,7 +597,11 @@ proc freshPoints {kit points corner} {
             cdd_w [expr {[dict get $reading cdd] * 1e15 / $width}] \
             gmbs_id [expr {($current - [dict get $reading id_3]) / 0.005 / (([dict get $reading id_3] + $current) / 2)}] \
             csb_w [expr {[dict get $reading csb] * 1e15 / $width}] \
-            cdg_w [expr {([dict get $reading cdg] + [dict get $reading cgd]) * 1e15 / $width}]]
+            cdg_w [expr {([dict get $reading cdg] + [dict get $reading cgd]) * 1e15 / $width}] \
+            cds_w [expr {[dict get $reading cds] * 1e15 / $width}] \
+            csg_w [expr {([dict get $reading csg] + [dict get $reading cgs]) * 1e15 / $width}] \
+            csd_w [expr {[dict get $reading csd] * 1e15 / $width}] \
+            css_w [expr {([dict get $reading css] - [dict get $reading cgs] - [dict get $reading csb]) * 1e15 / $width}]]
     }
     return $figures
 }
@@ -671,7 +685,7 @@ foreach {kit devices} {sky130 {nfet_01v8 pfet_01v8 pfet_01v8_lvt} sg13g2 {sg13_l
         foreach device $devices {
             lappend points $device 1 15 5 1 0 $device 0.5 8 5 1 0
         }
-        freshCompare $kit $points {gm_gds gmbs_id cgg_w cgs_w cgd_w cdd_w csb_w cdg_w} 0.1
+        freshCompare $kit $points {gm_gds gmbs_id cgg_w cgs_w cgd_w cdd_w csb_w cdg_w cds_w csg_w css_w} 0.1
     } -result ""
 }
 
@@ -733,7 +747,7 @@ test gmid-11.2 {ravgm lookup prints every quantity at a gm/ID} -body {
     set output [tool tclsh $root/bin/ravgm lookup --kit sky130 --device nfet_01v8 --corner tt \
         --l 1 --vds 0.45 --gm_id 21 --tables [smallTable plain]]
     list [llength [split $output \n]] [regexp -line {^vgs = 0.25$} $output]
-} -result {14 1}
+} -result {18 1}
 
 test gmid-11.3 {ravgm stops with a message and exit code 1 on the kit nokit} -body {
     list [catch {tool tclsh $root/bin/ravgm sweep --kit nokit 2>@1} message] [lindex [split $message \n] 0]

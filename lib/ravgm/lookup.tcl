@@ -1,7 +1,8 @@
 # gm/ID table lookup
 
 namespace eval ravgm::gmid {
-    variable values {vgs gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w cdg_w}
+    variable values {vgs gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w
+        cdg_w cds_w csg_w csd_w css_w}
     variable names {l L vds VDS vsb VSB vgs VGS gm_id gm/ID id_w ID/W}
     variable units {l um vds V vsb V vgs V gm_id 1/V id_w uA/um}
 

@@ -243,9 +243,9 @@ proc ravgm::size::Output {kit point sizes vsgb n2} {
 }
 
 # Build the nodal model's values of an operating point
-# Capacitances come from the tables at each device's own bias. The table
-# holds only the drain row's transcapacitance from the gate, the largest of
-# the rest of the charge matrix.
+# Capacitances come from the tables at each device's own bias, the
+# transcapacitances dg, ds, sg, sd and ss among them, as ravgm opmodel reads
+# them from an operating point.
 proc ravgm::size::values {kit op cc cl plan} {
     set devices {}
     dict for {device row} [dict get $op devices] {
@@ -255,12 +255,15 @@ proc ravgm::size::values {kit op cc cl plan} {
         set cgg [expr {[dict get $row cgg_w] * $scale}]
         set cgs [expr {[dict get $row cgs_w] * $scale}]
         set cgd [expr {[dict get $row cgd_w] * $scale}]
+        set transcap [dict map {key column} {dg cdg_w ds cds_w sg csg_w sd csd_w ss css_w} {
+            expr {[dict get $row $column] * $scale}
+        }]
         dict set devices $device [dict create model [dict get $row device] id $id gm $gm \
             gds [expr {$gm / [dict get $row gm_gds]}] gmbs [expr {[dict get $row gmbs_id] * $id}] \
             cgs $cgs cgd $cgd cgb [expr {max(0.0, $cgg - $cgs - $cgd)}] \
             cdb [expr {max(0.0, [dict get $row cdd_w] * $scale - $cgd)}] \
             csb [expr {max(0.0, [dict get $row csb_w] * $scale)}] \
-            transcap [dict create dg [expr {[dict get $row cdg_w] * $scale}]]]
+            transcap $transcap]
     }
     return [dict create kit $kit corner [dict get $op point name] cc $cc cl $cl devices $devices \
         wiring [dict get $plan wiring] coupling [dict get $plan coupling]]

@@ -2,10 +2,16 @@
 
 namespace eval ravgm::sweep {
     variable ngspice ngspice
-    variable columns {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w cdg_w}
+    variable columns {l vgs vds vsb gm_id id_w gm_gds ft cgg_w cgs_w cgd_w cdd_w vdsat vth gmbs_id csb_w
+        cdg_w cds_w csg_w csd_w css_w}
     variable faulty {(?i)^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|failed!|no such vector|undefined parameter|unable to open|warning from checkvalid|unknown subckt|could not find|no convergence|misplaced operator|formula\(\) error}
     variable units {l um vgs V vds V vsb V gm_id 1/V id_w uA/um gm_gds V/V ft GHz
-        cgg_w fF/um cgs_w fF/um cgd_w fF/um cdd_w fF/um vdsat V vth V gmbs_id 1/V csb_w fF/um cdg_w fF/um}
+        cgg_w fF/um cgs_w fF/um cgd_w fF/um cdd_w fF/um vdsat V vth V gmbs_id 1/V csb_w fF/um
+        cdg_w fF/um cds_w fF/um csg_w fF/um csd_w fF/um css_w fF/um}
+
+    # Quantities that the kit file must form, the transcapacitances last
+    variable transcaps {cdg cds csg csd css}
+    variable needed [concat {id gm gds vth vdsat cgg cgs cgd cdd gmbs csb} $transcaps]
 }
 
 # Name the table of a device at a corner
@@ -275,6 +281,7 @@ proc ravgm::sweep::Columns {file names points} {
 proc ravgm::sweep::table {kit device corner out {folder ""}} {
     variable columns
     variable units
+    variable needed
     set data [ravgm::kit::load $kit]
     set entry [ravgm::kit::device $kit $device]
     set place [ravgm::kit::corner $kit $corner]
@@ -282,6 +289,11 @@ proc ravgm::sweep::table {kit device corner out {folder ""}} {
         set folder [file join $ravgm::kit::root build sweep $kit ${device}_$corner]
     }
     set target [path $out $kit $device $corner]
+    foreach quantity $needed {
+        if {![dict exists $data quantities $quantity]} {
+            error "kit file of $kit gives no '$quantity' in its quantities, so no table can be swept"
+        }
+    }
 
     # Remove the old outputs first, so that a failed run leaves no table
     file delete -force $folder $target
@@ -359,8 +371,10 @@ proc ravgm::sweep::Rows {kit device folder} {
 }
 
 # Work out one row of the table from the device's quantities
-# cdg may be zero or negative, so only id, gds and cgg are held non-zero.
+# The transcapacitances may be zero or negative, so only id, gds and cgg are
+# held non-zero.
 proc ravgm::sweep::Row {length vgs vds vsb value width where} {
+    variable transcaps
     set id [expr {abs([dict get $value id])}]
     foreach quantity {id gds cgg} {
         if {[dict get $value $quantity] == 0} {
@@ -382,7 +396,7 @@ proc ravgm::sweep::Row {length vgs vds vsb value width where} {
         [dict get $value vth] \
         [expr {[dict get $value gmbs] / $id}] \
         [expr {[dict get $value csb] * 1e15 / $width}] \
-        [expr {[dict get $value cdg] * 1e15 / $width}]] {
+        {*}[lmap quantity $transcaps {expr {[dict get $value $quantity] * 1e15 / $width}}]] {
         lappend row [format %.4g $figure]
     }
     return $row

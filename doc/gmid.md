@@ -42,8 +42,12 @@ The sizer reads every device at its own VDS and VSB, and a point outside the gri
 | gmbs_id | 1/V | body transconductance over the drain current, gmbs / ID |
 | csb_w | fF/um | source-bulk capacitance, intrinsic and source junction |
 | cdg_w | fF/um | transcapacitance from the gate voltage into the drain, beyond Cgd |
+| cds_w | fF/um | transcapacitance from the source voltage into the drain |
+| csg_w | fF/um | transcapacitance from the gate voltage into the source, beyond Cgs |
+| csd_w | fF/um | transcapacitance from the drain voltage into the source |
+| css_w | fF/um | the source's own dQs/dVs, beyond Cgs and Csb |
 
-The kit file states how each capacitance is formed from the model's operating-point figures, because BSIM4 (SKY130) and PSP (SG13G2) report them with different signs and split the overlap terms differently. gmbs_id, csb_w and cdg_w are formed from the same sums as the kit's `opmodel` and `optrans` entries (`gmbs`, `csb` and `dg`), so the tables give the sizer's nodal model the figures that `ravgm opmodel` reads from a netlist. Cdg/W is the part of the drain's dQd/dVg that the two-terminal Cgd leaves out. It is negative wherever the device conducts. In saturation it grows with L and exceeds Cgd/W (at gm/ID = 10 /V and L = 1 um it is 7 times Cgd/W on nfet_01v8 and 4 times on sg13_lv_nmos).
+The kit file states how each capacitance is formed from the model's operating-point figures, because BSIM4 (SKY130) and PSP (SG13G2) report them with different signs and split the overlap terms differently. gmbs_id, csb_w and the five transcapacitances are formed from the same sums as the kit's `opmodel` and `optrans` entries (`gmbs`, `csb`, `dg`, `ds`, `sg`, `sd` and `ss`), so the tables give the sizer's nodal model every figure that `ravgm opmodel` reads from a netlist. A transcapacitance is the part of a drain or source row of the charge matrix that the two-terminal capacitances leave out, and the sizer scales each column by the device's width. Cdg/W is negative wherever the device conducts. In saturation it grows with L and exceeds Cgd/W (at gm/ID = 10 /V and L = 1 um it is 7 times Cgd/W on nfet_01v8 and 4 times on sg13_lv_nmos). Cds/W and Csg/W are positive and Css/W negative in saturation. Csd/W is small there, because the source's charge depends little on the drain voltage.
 
 ## Making the tables
 
@@ -80,7 +84,7 @@ The lookup refuses a table whose finger width is not the kit's, and the kit refu
 
 ## Accuracy
 
-The figures below were printed by `tclsh tests/gmid.test`, on commit 4d18f07 except for the rows of gmbs/ID, Csb and Cdg, which came with those columns. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain, gmbs from a 5 mV step of the body away from the source and the capacitances from ac currents at 1 MHz. Cdg is the drain's ac current with the gate driven, plus Cgd. A difference is the fresh value over the table's, less one.
+The figures below were printed by `tclsh tests/gmid.test`, on commit 4d18f07 except for the rows of gmbs/ID and the capacitances of the source and the charge matrix, which came with those columns. Each compares a lookup with a fresh ngspice run that does not read the model's operating-point figures: the drain current from the drain source, gm from a 2 mV step of the gate, gds from a 20 mV step of the drain, gmbs from a 5 mV step of the body away from the source and the capacitances from ac currents at 1 MHz. Cdg is the drain's ac current with the gate driven, plus Cgd. Csg is the source's current with the gate driven, plus Cgs, and Css the source's current with the source driven, less Cgs and Csb. Cds and Csd are the drain's current with the source driven and the source's with the drain driven. A difference is the fresh value over the table's, less one.
 
 | comparison | worst difference |
 | --- | --- |
@@ -90,9 +94,12 @@ The figures below were printed by `tclsh tests/gmid.test`, on commit 4d18f07 exc
 | Cgg, Cgs, Cgd and Cdd of one finger at a table length | 1.7 % (Cgd of pfet_01v8_lvt, 0.02 fF/um) |
 | gmbs/ID of one finger at a table length, and of 8 fingers at the largest VSB | 0.9 % (pfet_01v8, L = 0.5 um) |
 | Csb and Cdg of one finger at a table length | 1.4 % (Cdg of sg13_lv_nmos, L = 0.5 um) |
+| Cds, Csg and Css of one finger at a table length | 1.9 % (Cds and Css of nfet_01v8, L = 0.5 um) |
 | ID/W between lengths (0.6, 1.25, 3 and 6 um) | 8.8 % (pfet_01v8_lvt, 0.6 um, the table reads high) |
 | Cgg/W between lengths | 1.6 % |
 | gm/gds between lengths, printed and not held | 17 % (nfet_01v8, 0.6 um, the table reads low) |
+
+Csd is not compared, because it is too small in saturation for a ratio to mean anything.
 
 gm/gds between lengths is poor on SKY130 because the models are binned in L (bins at 0.5, 1, 2, 4 and 8 um on nfet_01v8), which bends the curve between the table's lengths. Size on the table's own lengths where the intrinsic gain matters.
 
@@ -118,9 +125,10 @@ Note that 30 samples estimate sigma only to about 13 percent. dVGS of a diode pa
 
 ## What the tables leave out
 
-- Cdd/W and Csb/W hold the drain and source junctions of one finger with diffusion of its own. A device of several fingers shares drains and sources between them and has less, so the sizer must add the junctions of the drawn geometry itself.
+- Cdd/W and Csb/W hold the drain and source junctions of one finger with diffusion of its own. A device of several fingers shares drains and sources between them and has less. The sizer takes them as they are, so on the committed SKY130 sizing at tt its Cdb reads 1.35 to 1.74 times and its Csb up to 1.41 times the operating point of its written schematic on every device of more than one finger. Mostly for that reason its nodal model reads the gain margin 0.46 dB low at 100 pF and 0.74 dB low at 50 pF against the model that `ravgm opmodel` reads from the schematic (`tclsh tests/tables.test`).
 - VDS has five points, so gm/gds between 0.9 and 2.0 V on SKY130 is a straight line.
 - BSIM4 reads a VDSsat of about 45 mV in weak inversion, below the 4 UT (about 100 mV) that a weak-inversion device needs to saturate. A headroom rule built on the table's VDSsat must allow for that.
 - Some rows hold small negative values, as the models give them. Cgd of pfet_01v8 at L = 0.15 um is slightly negative in saturation at several corners (down to -0.040 fF/um at ff_cold_high and VSB = 1.2 V). gm/ID of sg13_lv_pmos, and of sg13_lv_nmos at ss_cold_low, turns negative at VGS of 0.2 V and below, where the current is a leakage current. gmbs/ID turns negative in the same region, and Cdg/W slightly positive (below 0.001 fF/um). gmbs/ID of nfet_01v8 and pfet_01v8 at L = 0.15 um and VSB = 1.2 V is slightly negative at VGS of 1.4 V and above (down to -0.011 /V on pfet_01v8 at ff_cold_high).
 - gm/ID of pfet_01v8_lvt turns slightly negative in deep triode, at VDS = 0.1 V, VSB of 0.6 V and above and VGS of 1.975 V and above (down to -0.043 /V at L = 1.5 um and ss_cold_low). At that L, VDS = 0.1 V and VSB = 1.2 V, ID/W falls by 0.05 % over the last step of VGS. An ID/W lookup searches only the rising run that ends at the top of the sweep, so it refuses every point whose L, VDS and VSB lie next to that curve.
+- On SKY130 the short devices turn some transcapacitances round in triode. Csg/W is negative at L of 0.5 um and below, VDS of 0.2 V and below and VGS of 0.825 V and above (down to -0.154 fF/um on pfet_01v8 at L = 0.15 um and ff_cold_high). Cds/W of nfet_01v8 at L = 0.15 um is negative, and Css/W positive, at VDS of 0.2 V and below and VGS of 1.075 V and above (down to -0.065 fF/um at sf). No such row is found on SG13G2.
 - Csb/W of pfet_01v8_lvt is negative in triode at L of 0.5 um and above (down to -3.9 fF/um at L = 8 um, VGS = 2 V, VDS = 0.2 V and fs). That of nfet_01v8 at L = 0.5 um is slightly negative at VGS above 1.2 V, VDS of 0.2 V and below and VSB of 0.6 V and above (down to -0.13 fF/um at sf, VDS = 0.1 V and VSB = 1.2 V). That of pfet_01v8 at L of 2 and 4 um is slightly negative at VGS above 1.8 V, VDS = 0.1 V and VSB = 1.2 V (down to -0.11 fF/um at fs). BSIM4 gives the bulk charge that way. Csb/W is positive wherever a device is in saturation.

@@ -117,7 +117,7 @@ On the SKY130 schematic the model built by `ravgm opmodel` agrees with the ac be
 | ff_cold_high, 1 nF, model | 101.14 | 6.573 | 25.02 | 7.41 | 3.07 |
 | ff_cold_high, 1 nF, two-terminal only | 101.14 | 6.549 | 28.30 | 9.36 | 3.53 |
 
-The rows marked two-terminal only leave out the transcapacitances, as a model built from the gm/ID tables does today. The input pair's right-half-plane zero near 120 MHz then goes missing, the phase margin reads 3.3 to 4.9 degrees high and the effective P2 up to 28 percent high, and the loop phase is more than 10 degrees off from twice GBW up. tests/block.test keeps that case as a known miss (block-1.3).
+The rows marked two-terminal only leave out the transcapacitances, as a model built from the gm/ID tables did before the tables gained the columns of every transcapacitance. The input pair's right-half-plane zero near 120 MHz then goes missing, the phase margin reads 3.3 to 4.9 degrees high and the effective P2 up to 28 percent high, and the loop phase is more than 10 degrees off from twice GBW up. tests/block.test keeps that case as a known miss (block-1.3).
 
 ## The SKY130 block under the rules
 

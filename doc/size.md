@@ -99,7 +99,7 @@ At each point the sizer solves the DC operating point of the follower with inp a
 
 Every device is read at its own VDS and VSB. A point at which any device lies off its table's grid (VDS of 0.1 V to 2 V and VSB up to 1.2 V on SKY130, doc/gmid.md) gets a failing headroom verdict that names the device and the voltage, and nothing else is judged there. Such a point is never judged from a value at the table's end. A point with no DC solution fails the rule operating_point in the same way.
 
-The small-signal values of every device come from the same rows: gm, gds, gmbs, the gate capacitances, Cdb, Csb and the drain's transcapacitance from the gate. Each node gets the wiring allowance of the spec file (41 fF on n2 and n3 and 14 fF between them on SKY130, as the extracted block has), and Cc is read at each corner's capacitor corner, whose factor the kit file holds.
+The small-signal values of every device come from the same rows: gm, gds, gmbs, the gate capacitances, Cdb, Csb and the five transcapacitances of the drain and source rows of the charge matrix (dg, ds, sg, sd and ss, the kit file's optrans entries), each scaled by the device's width. Each node gets the wiring allowance of the spec file (41 fF on n2 and n3 and 14 fF between them on SKY130, as the extracted block has), and Cc is read at each corner's capacitor corner, whose factor the kit file holds.
 
 ## Nodes of the local loop
 
@@ -137,7 +137,6 @@ Each failing rule of a kit's sizer stands in signoff/pending as `ravgm:size:KIT:
 
 ## What the sizer leaves out
 
-- The tables hold one transcapacitance of the charge matrix, from the gate into the drain. The rest, which `ravgm opmodel` gives, is left out.
-- Cdd/W and Csb/W are those of one finger with diffusion of its own, so a device of many fingers is given more junction capacitance than it has.
+- Cdd/W and Csb/W are those of one finger with diffusion of its own, so a device of many fingers is given more junction capacitance than it has (Cdb 1.35 to 1.74 times and Csb up to 1.41 times the operating point's on the multi-finger devices of the committed sizing). Held against `ravgm opmodel` on the schematic of the committed sizing at tt, the sizer reads the gain margin 0.46 dB low at 100 pF and 0.74 dB low at 50 pF, and the least damping 0.05 and 0.03 low (`tclsh tests/tables.test`, tables-4.2 and the known miss tables-4.3).
 - Every finger is 5 um wide. The narrow fingers of B3 and the output cascode of A5 are not options yet.
 - The headroom crossings have no tables at tt, sf and fs at -40 C and 125 C, so only ss and ff are crossed.

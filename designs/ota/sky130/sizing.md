@@ -8,40 +8,41 @@ It meets every binding row of the specification and every DC rule, so sizing.tcl
 
 | rule | point | load | figure | limit |
 | --- | --- | --- | --- | --- |
-| robust_pm | tt | 100 pF | 55.4 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | tt | 100 pF | 0.13 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | tt | 50 pF | -0.29 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
-| robust_crossings | tt | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | tt | 50 pF | -0.039 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_pm | tt | 100 pF | 55.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | tt | 100 pF | 0.128 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | tt | 50 pF | -0.249 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
+| robust_crossings | tt | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
+| robust_damping | tt | 50 pF | -0.0393 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
 | slew_fall | tt |  | 1.79 V/us | 2 V/us |
-| pm_load_range | tt |  | 72.6 deg at 50 pF, 22.9 deg at 1 nF | 45 deg |
-| robust_damping | ss_hot_low | 100 pF | 0.0876 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | ss_hot_low | 50 pF | 3.96 dB in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
-| robust_crossings | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
-| robust_damping | ss_hot_low | 50 pF | -0.0691 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| pm_load_range | tt |  | 72.5 deg at 50 pF, 22.8 deg at 1 nF | 45 deg |
+| robust_damping | ss_hot_low | 100 pF | 0.0861 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | ss_hot_low | 50 pF | 4.15 dB in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
+| robust_crossings | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 |
+| robust_damping | ss_hot_low | 50 pF | -0.0697 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
 | slew_fall | ss_hot_low |  | 1.75 V/us | 2 V/us |
-| pm_load_range | ss_hot_low |  | 75.6 deg at 50 pF, 28.2 deg at 1 nF | 45 deg |
-| robust_pm | ff_cold_high | 100 pF | 51.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | ff_cold_high | 100 pF | 0.152 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | ff_cold_high | 50 pF | 3.49 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
+| pm_load_range | ss_hot_low |  | 75.5 deg at 50 pF, 28.1 deg at 1 nF | 45 deg |
+| robust_pm | ff_cold_high | 100 pF | 50.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | ff_cold_high | 100 pF | 0.149 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | ff_cold_high | 50 pF | 3.48 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
 | robust_crossings | ff_cold_high | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 |
 | robust_damping | ff_cold_high | 50 pF | -0.0261 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
 | slew_fall | ff_cold_high |  | 1.86 V/us | 2 V/us |
-| pm_load_range | ff_cold_high |  | 70.4 deg at 50 pF, 19.8 deg at 1 nF | 45 deg |
-| robust_pm | sf | 100 pF | 56.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | sf | 100 pF | 0.12 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | sf | 50 pF | -4.03 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
+| pm_load_range | ff_cold_high |  | 70.3 deg at 50 pF, 19.7 deg at 1 nF | 45 deg |
+| gm_load_range | ff_cold_high |  | 10.8 dB at 50 pF, 6.0 dB at 1 nF | 6 dB |
+| robust_pm | sf | 100 pF | 55.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | sf | 100 pF | 0.119 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | sf | 50 pF | -3.89 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
 | robust_crossings | sf | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
-| robust_damping | sf | 50 pF | -0.046 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_damping | sf | 50 pF | -0.0462 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
 | slew_fall | sf |  | 1.80 V/us | 2 V/us |
-| pm_load_range | sf |  | 72.8 deg at 50 pF, 23.4 deg at 1 nF | 45 deg |
-| robust_pm | fs | 100 pF | 54.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | fs | 100 pF | 0.146 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | fs | 50 pF | 2.86 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
+| pm_load_range | sf |  | 72.7 deg at 50 pF, 23.3 deg at 1 nF | 45 deg |
+| robust_pm | fs | 100 pF | 54 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | fs | 100 pF | 0.144 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | fs | 50 pF | 2.74 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
 | robust_crossings | fs | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | fs | 50 pF | -0.0278 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_damping | fs | 50 pF | -0.0283 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
 | slew_fall | fs |  | 1.78 V/us | 2 V/us |
-| pm_load_range | fs |  | 72.2 deg at 50 pF, 22.1 deg at 1 nF | 45 deg |
+| pm_load_range | fs |  | 72.1 deg at 50 pF, 22.0 deg at 1 nF | 45 deg |
 
 ## Devices
 
@@ -81,17 +82,17 @@ At 100 pF, with each corner's capacitor corner and the wiring allowance.
 
 | corner | A1 (dB) | A2 | A3 | Af (dB) | A0 (dB) | gf (mS) | GBW (MHz) | PM (deg) | GM (dB) | crossings | P2 (MHz) | damping |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 40.5 | 3.75 | 3.57 | 28.6 | 93.8 | 1.77 | 7.69 | 66.4 | 10.66 | 1 | 17.6 | 0.38 |
-| ss_hot_low | 39.7 | 3.84 | 3.67 | 28.5 | 93.3 | 1.51 | 5.50 | 70.7 | 11.32 | 1 | 15.7 | 0.31 |
-| ff_cold_high | 40.9 | 3.82 | 3.32 | 29.1 | 94.4 | 2.22 | 10.08 | 63.4 | 10.24 | 1 | 20.1 | 0.42 |
-| sf | 39.6 | 3.70 | 3.86 | 28.2 | 93.0 | 1.72 | 7.75 | 66.8 | 10.81 | 1 | 18.1 | 0.36 |
-| fs | 41.3 | 3.81 | 3.15 | 29.1 | 94.4 | 1.87 | 7.63 | 65.6 | 10.42 | 1 | 16.8 | 0.40 |
+| tt | 40.5 | 3.75 | 3.57 | 28.6 | 93.8 | 1.77 | 7.72 | 66.3 | 10.17 | 1 | 17.6 | 0.37 |
+| ss_hot_low | 39.7 | 3.84 | 3.67 | 28.5 | 93.3 | 1.51 | 5.52 | 70.6 | 10.85 | 1 | 15.7 | 0.30 |
+| ff_cold_high | 40.9 | 3.82 | 3.32 | 29.1 | 94.4 | 2.22 | 10.14 | 63.2 | 9.69 | 1 | 20.1 | 0.41 |
+| sf | 39.6 | 3.70 | 3.86 | 28.2 | 93.0 | 1.72 | 7.79 | 66.7 | 10.30 | 1 | 18.1 | 0.36 |
+| fs | 41.3 | 3.81 | 3.15 | 29.1 | 94.4 | 1.87 | 7.66 | 65.5 | 9.96 | 1 | 16.8 | 0.40 |
 
 Open-loop poles at tt (MHz, real and imaginary part):
 
--0.0001837, -7.781, -22.8, -36.22, -13.22-34.18j, -13.22+34.18j, -118.7, -182.3, -240.6-53.43j, -240.6+53.43j, -345.1, -474.9
+-0.0001837, -7.781, -22.81, -36.19, -13.2+34.19j, -13.2-34.19j, -173.9, -182.1, -240.2+52.74j, -240.2-52.74j, -350.6, -544.7
 
-The window of Cc runs from 1.443 pF (phase margin at ff_cold_high) to 1.631 pF (GBW at ss_hot_low).
+The window of Cc runs from 1.457 pF (phase margin at ff_cold_high) to 1.636 pF (GBW at ss_hot_low).
 
 ## Robustness
 
@@ -99,16 +100,16 @@ The worst of the 17 robustness cases of each figure, with the case that sets it.
 
 | corner | load | PM (deg) | GM (dB) | crossings | damping |
 | --- | --- | --- | --- | --- | --- |
-| tt | 100 pF | 55.4 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 8.20 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.130 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| tt | 50 pF | 66.9 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -0.29 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | -0.039 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ss_hot_low | 100 pF | 61.9 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 8.30 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.088 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ss_hot_low | 50 pF | 71.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 3.96 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.069 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ff_cold_high | 100 pF | 51.2 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.62 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.152 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ff_cold_high | 50 pF | 64.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 3.49 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | -0.026 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| sf | 100 pF | 56.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 8.30 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.120 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| sf | 50 pF | 67.3 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -4.03 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.046 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| fs | 100 pF | 54.2 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 8.04 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.146 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| fs | 50 pF | 66.3 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 2.86 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | -0.028 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| tt | 100 pF | 55.2 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.96 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.128 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| tt | 50 pF | 66.8 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -0.25 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.039 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ss_hot_low | 100 pF | 61.8 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.82 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.086 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ss_hot_low | 50 pF | 71.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 4.15 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.070 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ff_cold_high | 100 pF | 50.9 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.35 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.149 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ff_cold_high | 50 pF | 63.9 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 3.48 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | -0.026 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| sf | 100 pF | 55.9 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 8.05 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.119 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| sf | 50 pF | 67.2 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -3.89 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.046 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| fs | 100 pF | 54.0 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.81 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.144 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| fs | 50 pF | 66.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 2.74 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | -0.028 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
 
 ## Nodes of the local loop
 
@@ -200,112 +201,113 @@ Spare is VDS less VDSsat less the 50 mV margin, for the device with the least at
 | supply_current | spec | ff_hot_high |  | 253.5 uA | 300 uA | pass |
 | dc_gain | spec | ss_hot_low |  | 93.3 dB (A1 39.7 dB, A2 (1 + A3) 25.1 dB, Af 28.5 dB) | 90 dB | pass |
 | offset_3sigma | spec | tt |  | 3.81 mV (mean -0.06 mV, sigma 1.252 mV) | 5 mV | pass |
-| cc_window | dc | ff_cold_high and ss_hot_low |  | 1.443 to 1.631 pF, 13.0 percent | 10 percent | pass |
-| gbw | spec | tt |  | 7.69 MHz | 5 MHz | pass |
-| phase_margin | spec | tt |  | 66.4 deg | 60 deg | pass |
-| gain_margin | spec | tt |  | 10.7 dB | 6 dB | pass |
+| cc_window | dc | ff_cold_high and ss_hot_low |  | 1.457 to 1.636 pF, 12.3 percent | 10 percent | pass |
+| gbw | spec | tt |  | 7.72 MHz | 5 MHz | pass |
+| phase_margin | spec | tt |  | 66.3 deg | 60 deg | pass |
+| gain_margin | spec | tt |  | 10.2 dB | 6 dB | pass |
 | cc | spec | tt |  | 1.63 pF | 2 pF | pass |
 | crossings | stability | tt |  | 1 | 1 | pass |
 | routh | stability | tt |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | tt |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | tt | 100 pF | 55.4 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | tt | 100 pF | 8.2 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_pm | stability | tt | 100 pF | 55.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | tt | 100 pF | 7.96 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | tt | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | tt | 100 pF | 0.13 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | tt | 50 pF | 66.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | tt | 50 pF | -0.29 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
-| robust_crossings | stability | tt | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | tt | 50 pF | -0.039 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_damping | stability | tt | 100 pF | 0.128 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | tt | 50 pF | 66.8 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | tt | 50 pF | -0.249 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_crossings | stability | tt | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
+| robust_damping | stability | tt | 50 pF | -0.0393 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
 | slew_rise | stretch | tt |  | 2.36 V/us | 2 V/us | pass |
 | slew_fall | stretch | tt |  | 1.79 V/us | 2 V/us | fail |
-| pm_load_range | stretch | tt |  | 72.6 deg at 50 pF, 22.9 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | tt |  | 11.6 dB at 50 pF, 6.8 dB at 1 nF | 6 dB | pass |
-| gbw | spec | ss_hot_low |  | 5.50 MHz | 5 MHz | pass |
-| phase_margin | spec | ss_hot_low |  | 70.7 deg | 60 deg | pass |
-| gain_margin | spec | ss_hot_low |  | 11.3 dB | 6 dB | pass |
+| pm_load_range | stretch | tt |  | 72.5 deg at 50 pF, 22.8 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | tt |  | 10.9 dB at 50 pF, 6.7 dB at 1 nF | 6 dB | pass |
+| gbw | spec | ss_hot_low |  | 5.52 MHz | 5 MHz | pass |
+| phase_margin | spec | ss_hot_low |  | 70.6 deg | 60 deg | pass |
+| gain_margin | spec | ss_hot_low |  | 10.9 dB | 6 dB | pass |
 | cc | spec | ss_hot_low |  | 1.83 pF | 2 pF | pass |
 | crossings | stability | ss_hot_low |  | 1 | 1 | pass |
 | routh | stability | ss_hot_low |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | ss_hot_low |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | ss_hot_low | 100 pF | 61.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ss_hot_low | 100 pF | 8.3 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | pass |
+| robust_pm | stability | ss_hot_low | 100 pF | 61.8 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | ss_hot_low | 100 pF | 7.82 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | pass |
 | robust_crossings | stability | ss_hot_low | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | ss_hot_low | 100 pF | 0.0876 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_damping | stability | ss_hot_low | 100 pF | 0.0861 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
 | robust_pm | stability | ss_hot_low | 50 pF | 71.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ss_hot_low | 50 pF | 3.96 dB in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
-| robust_crossings | stability | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | ss_hot_low | 50 pF | -0.0691 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_gm | stability | ss_hot_low | 50 pF | 4.15 dB in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_crossings | stability | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
+| robust_damping | stability | ss_hot_low | 50 pF | -0.0697 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
 | slew_rise | stretch | ss_hot_low |  | 2.26 V/us | 2 V/us | pass |
 | slew_fall | stretch | ss_hot_low |  | 1.75 V/us | 2 V/us | fail |
-| pm_load_range | stretch | ss_hot_low |  | 75.6 deg at 50 pF, 28.2 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | ss_hot_low |  | 11.0 dB at 50 pF, 7.8 dB at 1 nF | 6 dB | pass |
-| gbw | spec | ff_cold_high |  | 10.08 MHz | 5 MHz | pass |
-| phase_margin | spec | ff_cold_high |  | 63.4 deg | 60 deg | pass |
-| gain_margin | spec | ff_cold_high |  | 10.2 dB | 6 dB | pass |
+| pm_load_range | stretch | ss_hot_low |  | 75.5 deg at 50 pF, 28.1 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | ss_hot_low |  | 10.4 dB at 50 pF, 7.7 dB at 1 nF | 6 dB | pass |
+| gbw | spec | ff_cold_high |  | 10.14 MHz | 5 MHz | pass |
+| phase_margin | spec | ff_cold_high |  | 63.2 deg | 60 deg | pass |
+| gain_margin | spec | ff_cold_high |  | 9.7 dB | 6 dB | pass |
 | cc | spec | ff_cold_high |  | 1.441 pF | 2 pF | pass |
 | crossings | stability | ff_cold_high |  | 1 | 1 | pass |
 | routh | stability | ff_cold_high |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | ff_cold_high |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | ff_cold_high | 100 pF | 51.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | ff_cold_high | 100 pF | 7.62 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_pm | stability | ff_cold_high | 100 pF | 50.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | ff_cold_high | 100 pF | 7.35 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | ff_cold_high | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | ff_cold_high | 100 pF | 0.152 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | ff_cold_high | 50 pF | 64.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ff_cold_high | 50 pF | 3.49 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_damping | stability | ff_cold_high | 100 pF | 0.149 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | ff_cold_high | 50 pF | 63.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | ff_cold_high | 50 pF | 3.48 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
 | robust_crossings | stability | ff_cold_high | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
 | robust_damping | stability | ff_cold_high | 50 pF | -0.0261 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
 | slew_rise | stretch | ff_cold_high |  | 2.66 V/us | 2 V/us | pass |
 | slew_fall | stretch | ff_cold_high |  | 1.86 V/us | 2 V/us | fail |
-| pm_load_range | stretch | ff_cold_high |  | 70.4 deg at 50 pF, 19.8 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | ff_cold_high |  | 11.6 dB at 50 pF, 6.0 dB at 1 nF | 6 dB | pass |
-| gbw | spec | sf |  | 7.75 MHz | 5 MHz | pass |
-| phase_margin | spec | sf |  | 66.8 deg | 60 deg | pass |
-| gain_margin | spec | sf |  | 10.8 dB | 6 dB | pass |
+| pm_load_range | stretch | ff_cold_high |  | 70.3 deg at 50 pF, 19.7 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | ff_cold_high |  | 10.8 dB at 50 pF, 6.0 dB at 1 nF | 6 dB | fail |
+| gbw | spec | sf |  | 7.79 MHz | 5 MHz | pass |
+| phase_margin | spec | sf |  | 66.7 deg | 60 deg | pass |
+| gain_margin | spec | sf |  | 10.3 dB | 6 dB | pass |
 | cc | spec | sf |  | 1.63 pF | 2 pF | pass |
 | crossings | stability | sf |  | 1 | 1 | pass |
 | routh | stability | sf |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | sf |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | sf | 100 pF | 56.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | sf | 100 pF | 8.3 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_pm | stability | sf | 100 pF | 55.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | sf | 100 pF | 8.05 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | sf | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | sf | 100 pF | 0.12 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | sf | 50 pF | 67.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | sf | 50 pF | -4.03 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_damping | stability | sf | 100 pF | 0.119 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | sf | 50 pF | 67.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | sf | 50 pF | -3.89 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
 | robust_crossings | stability | sf | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | sf | 50 pF | -0.046 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_damping | stability | sf | 50 pF | -0.0462 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
 | slew_rise | stretch | sf |  | 2.16 V/us | 2 V/us | pass |
 | slew_fall | stretch | sf |  | 1.80 V/us | 2 V/us | fail |
-| pm_load_range | stretch | sf |  | 72.8 deg at 50 pF, 23.4 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | sf |  | 11.5 dB at 50 pF, 6.8 dB at 1 nF | 6 dB | pass |
-| gbw | spec | fs |  | 7.63 MHz | 5 MHz | pass |
-| phase_margin | spec | fs |  | 65.6 deg | 60 deg | pass |
-| gain_margin | spec | fs |  | 10.4 dB | 6 dB | pass |
+| pm_load_range | stretch | sf |  | 72.7 deg at 50 pF, 23.3 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | sf |  | 10.8 dB at 50 pF, 6.7 dB at 1 nF | 6 dB | pass |
+| gbw | spec | fs |  | 7.66 MHz | 5 MHz | pass |
+| phase_margin | spec | fs |  | 65.5 deg | 60 deg | pass |
+| gain_margin | spec | fs |  | 10.0 dB | 6 dB | pass |
 | cc | spec | fs |  | 1.63 pF | 2 pF | pass |
 | crossings | stability | fs |  | 1 | 1 | pass |
 | routh | stability | fs |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | fs |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | fs | 100 pF | 54.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | fs | 100 pF | 8.04 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_pm | stability | fs | 100 pF | 54 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | fs | 100 pF | 7.81 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | fs | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | fs | 100 pF | 0.146 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | fs | 50 pF | 66.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | fs | 50 pF | 2.86 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_damping | stability | fs | 100 pF | 0.144 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | fs | 50 pF | 66.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | fs | 50 pF | 2.74 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
 | robust_crossings | stability | fs | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | fs | 50 pF | -0.0278 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_damping | stability | fs | 50 pF | -0.0283 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
 | slew_rise | stretch | fs |  | 2.68 V/us | 2 V/us | pass |
 | slew_fall | stretch | fs |  | 1.78 V/us | 2 V/us | fail |
-| pm_load_range | stretch | fs |  | 72.2 deg at 50 pF, 22.1 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | fs |  | 11.5 dB at 50 pF, 6.7 dB at 1 nF | 6 dB | pass |
+| pm_load_range | stretch | fs |  | 72.1 deg at 50 pF, 22.0 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | fs |  | 10.8 dB at 50 pF, 6.7 dB at 1 nF | 6 dB | pass |
 
 ## Pending rows
 
 Each failing rule stands in signoff/pending with this row.
 
 ```
-ravgm:size:sky130:robust_pm  fails at tt, ff_cold_high, sf, fs at 100 pF; worst 51.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 at ff_cold_high, 100 pF, limit 60 deg
-ravgm:size:sky130:robust_damping  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 100 pF; tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -0.0691 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 at ss_hot_low, 50 pF, limit 0.4
-ravgm:size:sky130:robust_gm  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -4.03 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 at sf, 50 pF, limit 6 dB
-ravgm:size:sky130:robust_crossings  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 at tt, 50 pF, limit 1
+ravgm:size:sky130:robust_pm  fails at tt, ff_cold_high, sf, fs at 100 pF; worst 50.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 at ff_cold_high, 100 pF, limit 60 deg
+ravgm:size:sky130:robust_damping  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 100 pF; tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -0.0697 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 at ss_hot_low, 50 pF, limit 0.4
+ravgm:size:sky130:robust_gm  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -3.89 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 at sf, 50 pF, limit 6 dB
+ravgm:size:sky130:robust_crossings  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 at tt, 50 pF, limit 1
 ravgm:size:sky130:slew_fall  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 1.75 V/us at ss_hot_low, limit 2 V/us
-ravgm:size:sky130:pm_load_range  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 70.4 deg at 50 pF, 19.8 deg at 1 nF at ff_cold_high, limit 45 deg
+ravgm:size:sky130:pm_load_range  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 70.3 deg at 50 pF, 19.7 deg at 1 nF at ff_cold_high, limit 45 deg
+ravgm:size:sky130:gm_load_range  fails at ff_cold_high; worst 10.8 dB at 50 pF, 6.0 dB at 1 nF at ff_cold_high, limit 6 dB
 ```
