@@ -144,17 +144,17 @@ A negative damping is a closed-loop pair in the right half plane. In the robustn
 
 ### The sizer's model of the signed-off schematic
 
-The sizer takes its operating points and small-signal values from the gm/ID tables. Read on the signed-off netlist, without the wiring allowance and with Cc at 1.585 pF and each corner's capacitor corner, they agree with the schematic's op and ac benches. The sizer's figures are from `tclsh doc/size_accuracy.tcl` on commit d62b131, the benches' from `signoff sim signoff/ota_sky130.toml op ac --schematic` on commit 8905a9e, whose netlist this commit keeps. Each cell gives the sizer's figure, then the bench's.
+The sizer takes its operating points and small-signal values from the gm/ID tables. Read on the signed-off netlist, without the wiring allowance and with Cc at 1.585 pF and each corner's capacitor corner, they agree with the schematic's op and ac benches. The sizer's figures are from `tclsh doc/size_accuracy.tcl` on commit 33054b2, the benches' from `signoff sim signoff/ota_sky130.toml op ac --schematic` on commit 8905a9e, whose netlist this commit keeps. Each cell gives the sizer's figure, then the bench's.
 
 | point | supply (uA) | fb_tail (mV) | tail1 (mV) | pair1 (mV) | fb_pair (mV) | A2 | A3 | A0 (dB) | GBW (MHz) | PM (deg) | GM (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 244.8 / 244.3 | 615 / 616 | 291 / 285 | 360 / 365 | 504 / 503 | 3.86 / 3.87 | 4.20 / 4.21 | 101.2 / 100.9 | 8.05 / 8.20 | 67.0 / 67.4 | 11.13 / 10.50 |
-| ss_hot_low | 241.1 / 243.5 | 564 / 567 | 265 / 261 | 335 / 339 | 408 / 405 | 3.95 / 4.00 | 4.28 / 4.36 | 100.1 / 100.5 | 5.60 / 5.72 | 71.1 / 72.2 | 12.37 / 11.80 |
-| ff_cold_high | 252.8 / 248.1 | 714 / 715 | 334 / 328 | 415 / 421 | 560 / 559 | 3.92 / 3.87 | 4.08 / 3.96 | 102.1 / 101.1 | 10.98 / 11.17 | 63.5 / 63.0 | 10.14 / 9.33 |
-| ss, -40 C, 1.62 V | 221.2 / 225.3 | 234 / 233 | 158 / 154 | 209 / 215 | 651 / 652 | | | | | | |
-| ff, 125 C, 1.98 V | 264.9 / 260.4 | 1038 / 1053 | 439 / 436 | 543 / 546 | 324 / 310 | | | | | | |
+| tt | 244.8 / 244.3 | 615 / 616 | 291 / 285 | 360 / 365 | 503 / 503 | 3.86 / 3.87 | 4.21 / 4.21 | 101.2 / 100.9 | 8.14 / 8.20 | 66.7 / 67.4 | 9.81 / 10.50 |
+| ss_hot_low | 241.1 / 243.5 | 564 / 567 | 265 / 261 | 335 / 339 | 408 / 405 | 3.95 / 4.00 | 4.28 / 4.36 | 100.1 / 100.5 | 5.64 / 5.72 | 70.9 / 72.2 | 11.00 / 11.80 |
+| ff_cold_high | 252.8 / 248.1 | 718 / 715 | 334 / 328 | 415 / 421 | 555 / 559 | 3.92 / 3.87 | 4.08 / 3.96 | 102.2 / 101.1 | 11.15 / 11.17 | 63.1 / 63.0 | 8.80 / 9.33 |
+| ss, -40 C, 1.62 V | 221.0 / 225.3 | 234 / 233 | 159 / 154 | 210 / 215 | 651 / 652 | | | | | | |
+| ff, 125 C, 1.98 V | 265.0 / 260.4 | 1053 / 1053 | 439 / 436 | 543 / 546 | 309 / 310 | | | | | | |
 
-`tests/size.test` holds these at the three corners and six crossings, and the op figures at sf and fs as well (size-6.1 and size-6.2). A test holds the hash of each netlist, bench and sign-off file that the stored bench outputs came from, so a changed bench fails until the outputs are made again (size-16.1). The gain margin reads 0.6 to 0.8 dB high, because the tables hold only the drain's transcapacitance from the gate. The offset estimate is 1.056 mV of sigma with a mean of -0.59 mV, against 1.03 mV of sigma from 30 samples of the offset bench on the same schematic (`signoff sim signoff/ota_sky130.toml offset --schematic --samples 30`), a ratio of 1.03 (size-3.4).
+`tests/size.test` holds these at the three corners and six crossings, and the op figures at sf and fs as well (size-6.1 and size-6.2). A test holds the hash of each netlist, bench and sign-off file that the stored bench outputs came from, so a changed bench fails until the outputs are made again (size-16.1). With every transcapacitance in the tables the gain margin reads 0.5 to 0.8 dB low, because the tables give each finger its own junctions, where it read 0.6 to 0.8 dB high with the drain's transcapacitance from the gate alone. The offset estimate is 1.056 mV of sigma with a mean of -0.59 mV, against 1.03 mV of sigma from 30 samples of the offset bench on the same schematic (`signoff sim signoff/ota_sky130.toml offset --schematic --samples 30`), a ratio of 1.03 (size-3.4).
 
 ### The closest candidate beside the signed-off block
 
@@ -181,19 +181,78 @@ The candidate's figures are from its report, and those of the signed-off block a
 
 ### Why no candidate meets the robustness cases
 
-The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at ff_cold_high drops 10 to 13 degrees below its nominal value. With A2 and A3 at 1.3 times and C2 and C3 at 1.3 times, the local Miller loop crosses 1.7 times higher while the n2, n3 and fc poles fall, and its closed-loop pair near 35 MHz loses its damping. The first wants a higher P2, the second a local loop far below its own poles. GBW spreads by a factor of 2 between ss_hot_low and ff_cold_high, so P2 cannot be bought back with a smaller GBW. `tclsh doc/size_study.tcl` on commit 58067ef gives the attempts, each judged at 100 pF and 50 pF.
+The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at 100 pF drops below 60 degrees at ff_cold_high. With A2, A3, C2 and C3 all at 1.3 times, the local Miller loop crosses higher while the n2 and n3 poles fall, and at 50 pF its closed-loop pair loses its damping. The first case wants a high P2 and the second a local loop far below its own poles. Lowering gf lowers P2 with it and closes the window of Cc, so the loop cannot simply be slowed. The poles inside it have to rise.
 
-| sizing | supply (uA) | Cc (pF) | window (percent) | A0 at ss_hot_low (dB) | GBW at ss_hot_low (MHz) | PM at ff_cold_high (deg) | offset (mV) | worst robust_pm (deg) | worst robust_damping | failing rules |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| signed-off, drawn Cc | 265 | 1.585 | 13.2 | 100.1 | 5.65 | 63.0 | 3.76 | 50.4 at ff_cold_high, 100 pF | -0.11 at ss_hot_low, 50 pF | robust_crossings, robust_damping, robust_gm, robust_pm |
-| signed-off | 265 | 1.626 | 13.2 | 100.1 | 5.50 | 63.7 | 3.76 | 51.6 at ff_cold_high, 100 pF | -0.11 at ss_hot_low, 50 pF | robust_crossings, robust_damping, robust_gm, robust_pm |
-| fast local loop | 330 | 1.674 | -13.5 | 88.6 | 4.77 | 60.0 | 4.33 | 47.3 at ff_cold_high, 100 pF | 0.23 at ss_hot_low, 50 pF | cc_window, dc_gain, gbw, robust_damping, robust_pm, supply_current |
-| fast local loop, Mf5 30 uA | 429 | 1.462 | 10.8 | 88.0 | 5.50 | 63.0 | 4.33 | 51.1 at ff_cold_high, 100 pF | 0.0603 at ss_hot_low, 50 pF | dc_gain, robust_damping, robust_pm, supply_current |
-| fast local loop, Mf5 40 uA | 521 | 1.463 | 29.9 | 88.6 | 5.50 | 67.1 | 4.33 | 57.1 at ff_cold_high, 100 pF | -0.0028 at ss_hot_low, 50 pF | dc_gain, robust_crossings, robust_damping, robust_gm, robust_pm, supply_current |
+The figures below are from `tclsh doc/size_study.tcl` on commit 323a294 (89 s on one core). The script prints the hand check and then the attempts.
 
-The fast local loop (Mo3 and Mo4 at L = 0.5 um, the PMOS bias at L = 1 um, twice the current in stage 3 and in M7 and M9, a narrower input pair) lifts the least damping at 50 pF from -0.11 to 0.23, still short of 0.4, but its P2 then lies too low for the phase margin, and more feedback tail current to lift P2 brings the damping down again at over 400 uA. Together with the 64 candidates of the sizer's own search, none of these meets both cases inside 300 uA. A bias law does not help. The GBW row binds at ss_hot_low and the supply row at ff, 125 C, 1.98 V, both at 125 C, so a PTAT bias gives the same current and the same GBW where both rows bind, and a bias of stage 1 alone whose gm tracks a resistor keeps GBW while P2 falls at 125 C. The plan ("ravgm architecture", section "Local loop") therefore keeps the fixed ibias and withdraws that suggestion (design review of the local loop, finding C3).
+#### What the poles inside the local loop must reach
 
-What has to change are the poles inside the local loop, because lowering gf lowers P2 with it and closes the window of Cc. The lowest of them is fc, set by the wide PMOS mirror Mo3 and Mo4, not n2 or n3 (finding C7). A study of the signed-off netlist outside the project moved the feedback pair to L = 0.35 um at half its width and Mo3 and Mo4 to L = 0.5 um at half their width. That lifted the fc pole from 78 to 301 MHz and the least damping at 50 pF from 0.001 to 0.19, still short of 0.4, and cost 5.7 dB of DC gain at ss_hot_low. Source followers in front of the feedback pair and Cc taken to the source of a cascode on the input pair were both tried on the same netlist, and neither helped. The robustness rules are therefore expected to be out of reach for this amplifier inside 300 uA. They stay as they are, and they stay listed until the analysis and three recorded attempts of the local-loop work show it.
+The local loop crosses near gf A2 (1 + A3) / CL. For the committed sizing at ss_hot_low, where the damping is worst, gf is 1.509 mS, A2 3.84 and A3 3.67, so the loop crosses near 86 MHz at 50 pF. The worst case raises this by 1.3 (1 + 1.3 A3) / (1 + A3), to 139 MHz, and lowers the n2 and n3 poles by 1/1.3. A damping of 0.4 of the closed pair needs about 40 to 45 degrees of phase margin in the local loop, so the inner poles may lag by about 47 degrees in total at 139 MHz. Summed over n2, n3, fa, fb and fc at their present ratios, that is reached when every pole rises by about 8.7 times, to 500 MHz on n2 and 1.3 to 2.3 GHz on fa, fb and fc.
+
+The estimate was held against the nodal model at one point. Every inner node's capacitance of the committed sizing was scaled by one factor, the worst case at ss_hot_low and 50 pF was solved, and the factor was bisected until its damping reached 0.4. This happens at 0.124 times, and the poles then lie at the needed figures below, within 10 percent of the hand estimate.
+
+| node | capacitance (fF) | wiring (fF) | conductance (uS) | own pole (MHz) | pole without wiring (MHz) | pole needed (MHz) |
+| --- | --- | --- | --- | --- | --- | --- |
+| n2 | 253 | 55 | 91 | 57 | 73 | 463 |
+| n3 | 189 | 55 | 114 | 96 | 135 | 777 |
+| fa | 151 | 5 | 155 | 164 | 169 | 1324 |
+| fb | 76 | 5 | 125 | 263 | 281 | 2125 |
+| fc | 284 | 10 | 268 | 150 | 156 | 1215 |
+
+The wiring on n2 and n3 counts the 14 fF between them on each. The pole without wiring is the most that more current can give at the present gm/ID and lengths, because the devices' capacitance grows with their current. Every node needs 6 to 8 times that, so each device on the loop must become 6 to 8 times faster, through a lower gm/ID or a shorter L, and then pay for the wiring in current.
+
+#### What that costs in supply current
+
+For n2 and n3, a floor is set by the wiring and the feedback pair's gates alone. With the pair at its shortest length (L = 0.35 um, gm/ID of 12, about 20 fF a gate at ss_hot_low), each node carries at least 75 fF. n3 then needs at least 366 uS and n2 218 uS, and at A3 = 3.67 and A2 = 3.84 the drivers M8 and M6 need 1.34 mS and 0.84 mS. At a gm/ID of 12 for M8 and M9 and 10 for M6, stages 2 and 3 take at least 227 uA, against 68 uA today, which puts the supply at 412 uA or more against 300 uA. The drivers' own capacitance, which this floor leaves out, raises the figure much further.
+
+The mirror nodes do not reach their poles at any current. fc is set by the PMOS mirror Mo3 to Mo4, whose ratio of 10/3 puts most of its gate capacitance on the node. The fastest pfet_01v8_lvt in the tables (L = 0.35 um, gm/ID of 6) has an fT of 2.6 GHz at ss_hot_low against 0.69 GHz for Mo3 today, so fc tops out near 580 MHz against the 1215 MHz needed. fa would need Mo2 at L = 0.15 um, where its gm/gds at a gm/ID of 12 falls from 75 to 29, and Rf with it.
+
+#### Three attempts
+
+Each attempt starts from the committed sizing, and several values were tried for each. The row kept for attempts 1 and 2 is the one that fits inside 300 uA together with the other attempt. The row kept for attempt 3 has the highest damping. Every row is judged by `ravgm::size::check` at the five sign-off corners, at 100 pF and at 50 pF.
+
+1. Faster n2 and n3 at the same stage gains. M7, M8 and M9 are at L = 0.25 um and M6 at 0.35 um, with 1.4 times the current in stages 2 and 3 (M6 35/0.35 um, Ms 85/1 um, M10 90/2 um).
+2. A narrower feedback pair and a lower B. Mf1 and Mf2 are at 35/0.5 um, and B is 8 with the fc share kept at 3 (Mo2 40/0.35 um, Mo3 15/0.5 um, Mo4 40/0.5 um), and Mf5 is at 45/2 um to hold gf. A second row puts the pair at 30/0.35 um and Mo3 and Mo4 at half width, as the earlier netlist study had it, and the sizer then finds no operating point at one of the headroom crossings.
+3. Less capacitance on n2 and n3 at lower stage gains. Ms is at 20/0.5 um and M10 at 35/1 um, and M8 at 20/0.35 um gives A3 near 3.
+
+| sizing | supply (uA) | Cc (pF) | window (percent) | A0 at ss_hot_low (dB) | GBW at ss_hot_low (MHz) | PM at ff_cold_high (deg) | offset (mV) | worst robust_pm (deg) | worst robust_gm (dB) | most robust_crossings | worst robust_damping | n2, n3, fa, fb, fc at ss_hot_low (MHz) | failing rules |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| signed-off, drawn Cc | 265 | 1.585 | 11.6 | 100.1 | 5.70 | 62.5 | 3.76 | 49.5 at ff_cold_high, 100 pF | -1.57 at ss_hot_low, 50 pF | 3 at tt, 100 pF | -0.112 at ss_hot_low, 50 pF | 63, 93, 180, 357, 64 | robust_crossings, robust_damping, robust_gm, robust_pm |
+| signed-off | 265 | 1.639 | 11.6 | 100.1 | 5.50 | 63.5 | 3.76 | 51.1 at ff_cold_high, 100 pF | -1.65 at ss_hot_low, 50 pF | 3 at tt, 50 pF | -0.112 at ss_hot_low, 50 pF | 63, 93, 180, 357, 64 | robust_crossings, robust_damping, robust_gm, robust_pm |
+| fast local loop | 330 | 1.683 | -13.7 | 88.6 | 4.76 | 60.0 | 4.33 | 47.3 at ff_cold_high, 100 pF | 10.4 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.23 at ss_hot_low, 50 pF | 111, 184, 192, 334, 162 | cc_window, dc_gain, gbw, robust_damping, robust_pm, supply_current |
+| fast local loop, Mf5 30 uA | 429 | 1.467 | 10.2 | 88.0 | 5.50 | 62.9 | 4.33 | 51 at ff_cold_high, 100 pF | 9.46 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.0605 at ss_hot_low, 50 pF | 101, 171, 162, 288, 140 | dc_gain, robust_damping, robust_pm, supply_current |
+| fast local loop, Mf5 40 uA | 521 | 1.468 | 28.8 | 88.6 | 5.50 | 67.0 | 4.33 | 57 at ff_cold_high, 100 pF | -2.98 at ss_hot_low, 50 pF | 3 at ss_hot_low, 50 pF | -0.00244 at ss_hot_low, 50 pF | 94, 151, 195, 347, 165 | dc_gain, robust_crossings, robust_damping, robust_gm, robust_pm, supply_current |
+| committed | 253 | 1.635 | 12.3 | 93.3 | 5.50 | 63.3 | 3.81 | 51.1 at ff_cold_high, 100 pF | -3.9 at sf, 50 pF | 3 at tt, 50 pF | -0.0696 at ss_hot_low, 50 pF | 57, 96, 164, 263, 150 | robust_crossings, robust_damping, robust_gm, robust_pm |
+| attempt 1, faster n2 and n3 | 281 | 1.622 | 15.0 | 94.4 | 5.50 | 63.8 | 4.29 | 52.7 at ff_cold_high, 100 pF | -3.3 at sf, 50 pF | 3 at tt, 50 pF | -0.0345 at ss_hot_low, 50 pF | 78, 129, 163, 262, 150 | robust_crossings, robust_damping, robust_gm, robust_pm |
+| attempt 2, narrower pair, B of 8 | 264 | 1.629 | 11.0 | 94.1 | 5.50 | 62.9 | 3.81 | 50.8 at ff_cold_high, 100 pF | 4.23 at ss_hot_low, 50 pF | 3 at ss_hot_low, 50 pF | 0.014 at ss_hot_low, 50 pF | 64, 101, 241, 394, 266 | robust_crossings, robust_damping, robust_gm, robust_pm |
+| attempt 2, pair at L = 0.35 um | 250 | 1.626 | 9.7 | 94.0 | 5.50 | 62.6 | 3.81 | 50.5 at ff_cold_high, 100 pF | 2.08 at ss_hot_low, 50 pF | 3 at ss_hot_low, 50 pF | 0.00509 at ss_hot_low, 50 pF | 70, 117, 180, 345, 206 | cc_window, operating_point, robust_crossings, robust_damping, robust_gm, robust_pm |
+| attempt 3, lighter n2 and n3 | 250 | 2.427 | -35.8 | 86.0 | 3.62 | 60.0 | 4.22 | 47.9 at ff_cold_high, 100 pF | 11.7 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.228 at ss_hot_low, 50 pF | 96, 150, 163, 262, 150 | cc, cc_window, dc_gain, gbw, robust_damping, robust_pm |
+| attempts 1 and 2 | 292 | 1.617 | 13.6 | 95.2 | 5.50 | 63.4 | 4.29 | 52.3 at ff_cold_high, 100 pF | 9.8 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.0598 at ss_hot_low, 50 pF | 87, 135, 240, 393, 266 | robust_damping, robust_pm |
+
+The first five rows start from the signed-off netlist. The fast local loop there shortens the PMOS output mirror and the PMOS bias, narrows the input pair and doubles the current of stage 3 and of the diodes M7 and M9, and two more rows add feedback tail current on top of it.
+
+Attempt 1 lifts the n2 and n3 poles by about a third and gains 1.6 degrees of robust_pm, but the damping stays below zero. Attempt 2 lifts the fa, fb and fc poles and brings the damping just above zero. Attempt 3 gives the highest damping, 0.23, at lower stage gains, and it loses the GBW, DC gain, Cc and window rows. Attempts 1 and 2 together meet every rule but robust_damping and robust_pm, with one 0 dB crossing and at least 9.8 dB of gain margin in every case. Their damping of 0.06 is still far from 0.4, as the hand check predicts, because the poles rose by 1.4 to 1.8 times where about 8 times is needed.
+
+#### Conclusion
+
+The robustness rules robust_damping and robust_pm are out of reach for this amplifier inside 300 uA. The damping at 50 pF needs every pole inside the local loop about 8 times higher than today, which puts the supply above 400 uA for n2 and n3 alone and which the PMOS mirror of fc cannot give at any current. A bias law does not help either (design review of the local loop, finding C3), and source followers in front of the feedback pair and Cc taken to a cascode on the input pair did not help on the netlist. The rules stay as they are, and their rows stay in signoff/pending.
+
+The most robust sizing found is attempts 1 and 2 together. It changes these devices of the committed sizing and keeps the others:
+
+| device | committed | most robust |
+| --- | --- | --- |
+| M6 | 25/0.5 um, 5 fingers | 35/0.35 um, 7 fingers |
+| M7, M9 | 5/0.35 um | 5/0.25 um |
+| M8 | 25/0.35 um, 5 fingers | 25/0.25 um, 5 fingers |
+| Ms | 60/1 um, 12 fingers | 85/1 um, 17 fingers |
+| M10 | 65/2 um, 13 fingers | 90/2 um, 18 fingers |
+| Mf5 | 35/2 um, 7 fingers | 45/2 um, 9 fingers |
+| Mf1, Mf2 | 60/0.5 um, 12 fingers | 35/0.5 um, 7 fingers |
+| Mo2 | 50/0.35 um, 10 fingers | 40/0.35 um, 8 fingers |
+| Mo3 | 30/0.5 um, 6 fingers | 15/0.5 um, 3 fingers |
+| Mo4 | 100/0.5 um, 20 fingers | 40/0.5 um, 8 fingers |
+
+It fails robust_damping (0.060 at ss_hot_low and 50 pF) and robust_pm (52.3 degrees at ff_cold_high and 100 pF), where the committed sizing also fails robust_gm and robust_crossings, and it takes 292 uA at the worst crossing.
 
 ## Design iterations
 
