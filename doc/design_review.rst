@@ -443,7 +443,7 @@ pending row is named where the cover is not written yet; such a row stays in
      - ``make size-check`` judges the committed SKY130 choice in 9 s on
        one core (``doc/size.md``). On commit 58067ef the search took 227 s
        on SKY130 and 160 s on SG13G2, and it is not run in CI. The wider search of the local loop
-       (4,096 candidates on SKY130) runs outside CI in worker processes that
+       (13,824 candidates on SKY130) runs outside CI in worker processes that
        each take a fixed share of the grid (candidate index modulo the
        worker count), started by ``make size KIT=sky130 JOBS=N``, and a merge
        ranks every part as one worker would (``doc/size.md``). ``tests/search.test``

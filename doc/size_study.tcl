@@ -11,11 +11,40 @@ set points [ravgm::size::points $kit $spec]
 ravgm::size::tables $kit $spec $points
 set plan [ravgm::size::Plan $spec $kit]
 set hand [ravgm::size::netlist $kit $root/designs/ota/sky130/ota.spice]
-set committed [ravgm::size::choice $root/designs/ota/sky130/sizing.tcl]
-set chosen [dict get $committed devices]
+
+# First sizing of the tool
+# The sizing that designs/ota/sky130/sizing.tcl held up to commit db301da.
+# The hand check and the attempts start from it, so the study does not move
+# when a later sizing is committed.
+set first [dict create cc 1.63e-12 devices {
+    mb1  {device nfet_01v8 w 10 l 1 nf 2}
+    mb2  {device nfet_01v8 w 10 l 1 nf 2}
+    m5   {device nfet_01v8 w 15 l 1 nf 3}
+    ms   {device nfet_01v8 w 60 l 1 nf 12}
+    mb3  {device pfet_01v8 w 10 l 2 nf 2}
+    m10  {device pfet_01v8 w 65 l 2 nf 13}
+    mf5  {device pfet_01v8 w 35 l 2 nf 7}
+    m1   {device nfet_01v8 w 25 l 1 nf 5}
+    m2   {device nfet_01v8 w 25 l 1 nf 5}
+    m3   {device pfet_01v8 w 20 l 2 nf 4}
+    m4   {device pfet_01v8 w 20 l 2 nf 4}
+    m6   {device pfet_01v8 w 25 l 0.5 nf 5}
+    m7   {device nfet_01v8 w 5 l 0.35 nf 1}
+    m9   {device nfet_01v8 w 5 l 0.35 nf 1}
+    m8   {device nfet_01v8 w 25 l 0.35 nf 5}
+    mf1  {device pfet_01v8_lvt w 60 l 0.5 nf 12}
+    mf2  {device pfet_01v8_lvt w 60 l 0.5 nf 12}
+    mf3  {device nfet_01v8 w 5 l 0.35 nf 1}
+    mf4  {device nfet_01v8 w 5 l 0.35 nf 1}
+    mo2  {device nfet_01v8 w 50 l 0.35 nf 10}
+    mo1  {device nfet_01v8 w 15 l 0.35 nf 3}
+    mo3  {device pfet_01v8_lvt w 30 l 0.5 nf 6}
+    mo4  {device pfet_01v8_lvt w 100 l 0.5 nf 20}
+}]
+set chosen [dict get $first devices]
 
 # Hand check of the local loop
-# Every inner node's capacitance of the committed sizing is scaled by one
+# Every inner node's capacitance of the first sizing is scaled by one
 # factor until the worst robustness case at 50 pF reaches the damping limit.
 # The case's own 1.3 on C2 and C3 multiplies that factor, as the sizer scales
 # a node's whole capacitance.
@@ -24,7 +53,7 @@ set load 50e-12
 set limit [dict get $ravgm::nodal::limits damping]
 set point [ravgm::size::Point $points $corner]
 set op [ravgm::size::operate $kit $point $chosen $spec]
-set model [ravgm::size::values $kit $op [expr {[dict get $committed cc] * [dict get $point cap]}] $load $plan]
+set model [ravgm::size::values $kit $op [expr {[dict get $first cc] * [dict get $point cap]}] $load $plan]
 set nodes [ravgm::size::nodes $model]
 set gains [ravgm::size::gains $model]
 
@@ -80,13 +109,13 @@ dict for {node entry} $nodes {
 puts ""
 flush stdout
 
-# Variants of the signed-off and the committed sizes
+# Variants of the signed-off and the first sizes of the tool
 # Each is a name, the sizes it starts from, a list of device, key and value,
 # and a drawn Cc or nothing. The fast local loop shortens the PMOS output
 # mirror and the PMOS bias, narrows the input pair and doubles the current of
 # stage 3 and of the diodes M7 and M9, so that the n2, n3 and fc poles rise.
 # Two more rows add current to the feedback tail and the output mirrors on
-# top of it. The attempts start from the committed sizing.
+# top of it. The attempts start from the first sizing of the tool.
 set fast {mo3 l 0.5 mo4 l 0.5 m1 nf 3 m2 nf 3 mb3 l 1 m10 l 1 mf5 l 1
     m10 nf 26 m9 nf 2 m7 nf 2 m8 nf 8 ms nf 16}
 set output {mf3 nf 2 mf4 nf 2 mo2 nf 20 mo1 nf 6 mo3 nf 12 mo4 nf 40}
@@ -111,7 +140,7 @@ set variants [list \
     "fast local loop" $hand $fast "" \
     "fast local loop, Mf5 30 uA" $hand [concat $fast $output {mf5 nf 12 mf1 nf 12 mf2 nf 12}] "" \
     "fast local loop, Mf5 40 uA" $hand [concat $fast $output {mf5 nf 16 mf1 nf 16 mf2 nf 16}] "" \
-    "committed" $chosen {} "" \
+    "first sizing of the tool" $chosen {} "" \
     "attempt 1, faster n2 and n3" $chosen $faster "" \
     "attempt 2, narrower pair, B of 8" $chosen $narrow "" \
     "attempt 2, pair at L = 0.35 um" $chosen {mf1 l 0.35 mf2 l 0.35 mf1 nf 6 mf2 nf 6 mo3 nf 3 mo4 nf 10} "" \

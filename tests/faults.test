@@ -26,6 +26,7 @@ set faults {
     merge_unsorted        search.test {search-2.2 search-2.3}
     share_overlap         search.test {search-1.3 search-2.1}
     transcap_one_finger   tables.test {tables-4.2}
+    stage2_length_ignored search.test {search-1.6 search-1.7}
 }
 
 # Copy the tree into a folder of its own

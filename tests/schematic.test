@@ -79,7 +79,7 @@ test schematic-1.2 {xschem netlists the SKY130 schematic with every device of th
     puts "schematic: xschem netlists the SKY130 schematic"
     set netlist [ravgm::schematic::netlist sky130 $scratch/sky130/ota.sch $scratch/sky130/netlist]
     list [sameDevices sky130 $netlist $sizing] [capacitor $netlist sky130_fd_pr__cap_mim_m3_1]
-} -result {{} {XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=28.4 L=28.4 MF=1 m=1}}
+} -result {{} {XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=28.28 L=28.28 MF=1 m=1}}
 
 test schematic-1.3 {the subcircuit of the SKY130 netlist has the ports of the signed-off cell in order} -body {
     set ports {}
@@ -116,7 +116,7 @@ test schematic-2.2 {the drawn SKY130 Cc measures its sizing's Cc in the cc bench
     set text [ravgm::agree::deck sky130 tt cc [list $scratch/sky130/netlist/ota.spice] 100p]
     set log [ravgm::sweep::simulate sky130 $folder $text]
     set pf [dict get [ravgm::agree::figures $log cap_pf] cap_pf]
-    expr {abs($pf / 1.63 - 1) < 0.005 ? "within 0.5 percent" : "$pf pF"}
+    expr {abs($pf / 1.617 - 1) < 0.005 ? "within 0.5 percent" : "$pf pF"}
 } -result {within 0.5 percent}
 
 test schematic-2.3 {a side that is not a capacitance is refused} -body {

@@ -51,9 +51,12 @@ test search-1.1 {the grid holds every combination of the spec's lists, and its f
         [dict get $first fb_l] [dict get $first fb_gm_id] [dict get $first diode_gm_id] \
         [dict get $first ratio_out] [dict get $first ratio_fc] \
         [expr {[dict filter [ravgm::size::Defaults sky130 $spec] script {name value} {
-            expr {[dict get $first $name] != $value}
-        }] eq ""}]
-} -result {4096 4096 4096 0.5 16 19 10 3 1}
+            expr {[dict exists $first $name] && [dict get $first $name] != $value}
+        }] eq ""}] \
+        [lsort [dict keys [dict filter [ravgm::size::Defaults sky130 $spec] script {name value} {
+            expr {![dict exists $first $name]}
+        }]]]
+} -result {13824 13824 13824 0.5 16 19 10 3 1 {diode_l out_fingers stage2_l}}
 
 test search-1.2 {the committed SKY130 choice is a setting of the grid} -body {
     set choice [dict merge [ravgm::size::Defaults sky130 $spec] [dict get [ravgm::size::choice $root/designs/ota/sky130/sizing.tcl] choice]]
@@ -91,8 +94,8 @@ test search-1.3 {the workers of every partition take each index exactly once} -b
 test search-1.4 {a limit keeps the first settings of the grid, and a limit past its end keeps them all} -body {
     set grid [ravgm::size::grid sky130 $spec]
     list [expr {[ravgm::size::grid sky130 $spec 40] eq [lrange $grid 0 39]}] \
-        [llength [ravgm::size::grid sky130 $spec 5000]]
-} -result {1 4096}
+        [llength [ravgm::size::grid sky130 $spec 20000]]
+} -result {1 13824}
 
 test search-1.5 {a gain target outside the stage gain range stops the grid} -body {
     set changed $spec
@@ -114,7 +117,26 @@ test search-1.6 {design takes each new quantity from the choice, and the committ
         [expr {[dict get $new m7 nf] > [dict get $old m7 nf]}] [expr {[dict get $new mf1 nf] < [dict get $old mf1 nf]}] \
         [expr {[dict get $new mo2 nf] == 7 * [dict get $new mf3 nf]}] [expr {[dict get $new mo1 nf] == 2 * [dict get $new mf4 nf]}] \
         [dict get $new mo4 nf] [dict get $new mo3 nf]
-} -result {0.35 0.35 1 1 1 1 14 4}
+} -result {0.35 0.35 1 1 1 1 7 2}
+
+test search-1.7 {design takes the lengths of M6 and the diodes and the output mirror's unit count, and a choice without them takes the spec's first values} -body {
+    set choice [dict get [ravgm::size::choice $root/designs/ota/sky130/sizing.tcl] choice]
+    set bare [dict remove $choice stage2_l diode_l out_fingers]
+    set old [ravgm::size::design sky130 $spec $bare]
+    set new [ravgm::size::design sky130 $spec [dict merge $bare {stage2_l 0.35 diode_l 0.25 out_fingers 3}]]
+    list [expr {$old eq [ravgm::size::design sky130 $spec [dict merge $bare {stage2_l 0.5 diode_l 0.35 out_fingers 2}]]}] \
+        [dict get $old m6 l] [dict get $new m6 l] [dict get $old m6 nf] [dict get $new m6 nf] \
+        [lmap device {m7 m8 m9} {dict get $new $device l}] [dict get $old mf3 l] \
+        [dict get $new mo3 nf] [dict get $new mo4 nf] [dict get $new mo3 l] [dict get $new mo4 w]
+} -result {1 0.5 0.35 7 7 {0.25 0.25 0.25} 0.35 9 24 0.5 120.0}
+
+test search-1.8 {a garbled length or unit count of the choice stops design} -body {
+    set choice [dict get [ravgm::size::choice $root/designs/ota/sky130/sizing.tcl] choice]
+    lmap change {{stage2_l 0.35um} {diode_l 0} {diode_l -0.25} {out_fingers 1.5} {out_fingers {}}} {
+        catch {ravgm::size::design sky130 $spec [dict merge $choice $change]} message
+        set message
+    }
+} -result {{the choice's stage2_l is '0.35um', not a positive number} {the choice's diode_l is '0', not a positive number} {the choice's diode_l is '-0.25', not a positive number} {the choice's out_fingers is '1.5', not a whole number} {the choice's out_fingers is '', not a positive number}}
 
 # Stand in for the tables and checks from here on
 source $cases/search_stubs.tcl
@@ -286,7 +308,7 @@ test search-4.5 {a part of another grid, limit or specification, or a candidate 
         [string map [list $scratch/ "" $root/ ""] $message] \
         [catch {ravgm::size::merge sky130 [dict replace $smallSpec row [dict replace [dict get $smallSpec row] gbw {min 6e6 unit Hz}]] \
             [list $good/part.tcl]} message] [string map [list $scratch/ "" $root/ ""] $message]
-} -result {{part file changed/limit/part.tcl has limit '5' where the first part has ''} {part file changed/setting/part.tcl: candidate 0 is not the grid's setting of fb_tail 7} 1 {part file finish01/part_1/part.tcl has a grid of 12 candidates, where designs/ota/spec.tcl gives 4096} 1 {part file finish01/part_1/part.tcl was made from another specification than tests/cases/search_spec.tcl now holds}}
+} -result {{part file changed/limit/part.tcl has limit '5' where the first part has ''} {part file changed/setting/part.tcl: candidate 0 is not the grid's setting of fb_tail 7} 1 {part file finish01/part_1/part.tcl has a grid of 12 candidates, where designs/ota/spec.tcl gives 13824} 1 {part file finish01/part_1/part.tcl was made from another specification than tests/cases/search_spec.tcl now holds}}
 
 puts "search: options of ravgm size"
 

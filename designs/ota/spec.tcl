@@ -38,15 +38,17 @@ rule offset_share 0.8
 # PMOS mirror Mo3, Mo4 makes up the rest, so at B of 10 and a share of 3 the
 # fc branch carries 3/10 of the output current. The search tries each value,
 # and the first is the one a choice without it takes.
-rule ratio_out {10 7}
+rule ratio_out {10 7 8}
 rule ratio_fc {3 2}
 
 # Devices and lengths of each kit
 # Each role names the kit device, its length in um and the gm/ID that sets
 # its finger count at tt, where the count is not set by a current ratio.
-# Where a role lists lengths or gm/ID values, the sizer searches them, and
-# a choice that does not name the diodes' or the feedback pair's takes the
-# first.
+# Where a role lists lengths or gm/ID values, the sizer searches them. A
+# choice that does not name the length or gm/ID of the diodes, M6 or the
+# feedback pair, or the unit finger count of the PMOS output mirror, takes
+# the first. The search does not try the lengths of M6 and the diodes or the
+# unit count, so only a written choice changes them.
 kit sky130 {
     bias_n     {device nfet_01v8 l 1 fingers 2}
     bias_p     {device pfet_01v8 l 2 fingers 2}
@@ -54,7 +56,7 @@ kit sky130 {
     load       {device pfet_01v8 lengths {1 2 4} gm_id {10 14}}
     stage2     {device pfet_01v8 l 0.5}
     diode      {device nfet_01v8 l 0.35 gm_id {19 22}}
-    fb_pair    {device pfet_01v8_lvt lengths {0.5 0.35} gm_id {16 12}}
+    fb_pair    {device pfet_01v8_lvt lengths {0.5 0.35} gm_id {16 12 14.2}}
     fb_diode   {device nfet_01v8 l 0.35 gm_id 18}
     out_p      {device pfet_01v8_lvt lengths {1 0.5} fingers 2}
     wiring     {n1 10e-15 n2 41e-15 n3 41e-15 fa 5e-15 fb 5e-15 fc 10e-15 out 20e-15}
@@ -78,13 +80,13 @@ kit sg13g2 {
 # Both stay between 3 and 4, so that the n2 and n3 poles stay out of the
 # local Miller loop. The sink Ms sets A2 and the finger ratio of M8 to M9 sets A3.
 rule stage_gain {3 4}
-rule sink {6 7 8 9 10 11 12 13 14 15 16}
+rule sink {6 7 8 9 10 11 12 13 14 15 16 17}
 rule ratio_a3 {2 3 4 5 6}
 
 # Search
 # Currents are in fingers of the bias units, so every source is a whole
 # number of copies of its diode's finger.
 search tail        {3 4}
-search stage3      {13 16}
+search stage3      {13 16 18}
 search fb_tail     {7 8 9 10}
 search gain_target {3.2 3.8}

@@ -12,78 +12,102 @@ proc ravgm::size::Fingers {kit device l gm_id current} {
 # fb_tail and sink), the finger ratio of M8 to M9, the lengths of the pair,
 # the stage 1 mirror and the PMOS output mirror, the pair's gm/ID and the
 # finger count of M6. It may also hold the gm/ID of the diodes, the length
-# and gm/ID of the feedback pair, B and the fc share, each of which is
-# otherwise the first value of its list in the spec.
+# and gm/ID of the feedback pair, B, the fc share, the lengths of M6 and of
+# the diodes and the unit finger count of the PMOS output mirror, each of
+# which is otherwise the first value of its list in the spec.
 proc ravgm::size::design {kit spec choice} {
     set plan [Plan $spec $kit]
-    set ibias [dict get $spec fixed ibias]
-    set finger [dict get [ravgm::kit::load $kit] finger_width]
     set choice [dict merge [Defaults $kit $spec] $choice]
     foreach key {tail stage3 fb_tail sink ratio_a3 pair_l load_l pair_gm_id load_gm_id out_l m6
-        diode_gm_id fb_l fb_gm_id ratio_out ratio_fc} {
+        diode_gm_id fb_l fb_gm_id ratio_out ratio_fc stage2_l diode_l out_fingers} {
         if {![dict exists $choice $key]} {
             error "the choice has no $key"
         }
-        set $key [dict get $choice $key]
     }
-    set sizes {}
-    set put [list apply {{sizesName finger device role nf {l ""}} {
-        upvar 1 $sizesName sizes
-        upvar 1 plan plan
-        set entry [dict get $plan $role]
-        if {$l eq ""} {
-            set l [dict get $entry l]
+    foreach key {stage2_l diode_l out_fingers} {
+        set value [dict get $choice $key]
+        if {![ravgm::gmid::Number $value] || $value <= 0} {
+            error "the choice's $key is '$value', not a positive number"
         }
-        dict set sizes $device [dict create device [dict get $entry device] w [expr {$nf * $finger}] l $l nf $nf]
-    }} sizes $finger]
+    }
+    if {[dict get $choice out_fingers] != round([dict get $choice out_fingers])} {
+        error "the choice's out_fingers is '[dict get $choice out_fingers]', not a whole number"
+    }
 
-    # Bias units and the sources that copy them
+    set sizes [Sources $kit $spec $plan $choice]
+    Amplifier $kit $spec $plan $choice sizes
+    Feedback $kit $spec $plan $choice sizes
+    return $sizes
+}
+
+# Place one device at a finger count and length
+proc ravgm::size::Place {sizesName kit plan device role nf l} {
+    upvar 1 $sizesName sizes
+    set finger [dict get [ravgm::kit::load $kit] finger_width]
+    dict set sizes $device [dict create device [dict get $plan $role device] w [expr {$nf * $finger}] l $l nf $nf]
+}
+
+# Lay out the bias units and the sources that copy them
+proc ravgm::size::Sources {kit spec plan choice} {
+    set sizes {}
     set nbias [dict get $plan bias_n fingers]
     set pbias [dict get $plan bias_p fingers]
-    set unit_n [expr {$ibias / $nbias}]
-    set unit_p [expr {$ibias / $pbias}]
-    foreach {device nf} [list mb1 $nbias mb2 $nbias m5 $tail ms $sink] {
-        {*}$put $device bias_n $nf
+    foreach {device nf} [list mb1 $nbias mb2 $nbias m5 [dict get $choice tail] ms [dict get $choice sink]] {
+        Place sizes $kit $plan $device bias_n $nf [dict get $plan bias_n l]
     }
-    foreach {device nf} [list mb3 $pbias m10 $stage3 mf5 $fb_tail] {
-        {*}$put $device bias_p $nf
+    foreach {device nf} [list mb3 $pbias m10 [dict get $choice stage3] mf5 [dict get $choice fb_tail]] {
+        Place sizes $kit $plan $device bias_p $nf [dict get $plan bias_p l]
     }
-    set i5 [expr {$tail * $unit_n}]
-    set i10 [expr {$stage3 * $unit_p}]
-    set imf5 [expr {$fb_tail * $unit_p}]
+    return $sizes
+}
 
-    # Stage 1 at its gm/ID targets
-    foreach {role devices gm_id} [list pair {m1 m2} $pair_gm_id load {m3 m4} $load_gm_id] {
-        set entry [dict get $plan $role]
-        set l [set ${role}_l]
-        set nf [Fingers $kit [dict get $entry device] $l $gm_id [expr {$i5 / 2}]]
+# Lay out stage 1 at its gm/ID targets and stages 2 and 3
+# The diodes M7, M9 and M8 share one current density.
+proc ravgm::size::Amplifier {kit spec plan choice sizesName} {
+    upvar 1 $sizesName sizes
+    set ibias [dict get $spec fixed ibias]
+    set i5 [expr {[dict get $choice tail] * $ibias / [dict get $plan bias_n fingers]}]
+    set i10 [expr {[dict get $choice stage3] * $ibias / [dict get $plan bias_p fingers]}]
+
+    # Size the pair and its mirror
+    foreach {role devices} {pair {m1 m2} load {m3 m4}} {
+        set l [dict get $choice ${role}_l]
+        set nf [Fingers $kit [dict get $plan $role device] $l [dict get $choice ${role}_gm_id] [expr {$i5 / 2}]]
         foreach device $devices {
-            {*}$put $device $role $nf $l
+            Place sizes $kit $plan $device $role $nf $l
         }
     }
-    {*}$put m6 stage2 $m6
+    Place sizes $kit $plan m6 stage2 [dict get $choice m6] [dict get $choice stage2_l]
 
-    # Diodes of stages 2 and 3 at one current density
-    set entry [dict get $plan diode]
-    set unit [Fingers $kit [dict get $entry device] [dict get $entry l] $diode_gm_id [expr {$i10 / (1 + $ratio_a3)}]]
-    foreach {device nf} [list m7 $unit m9 $unit m8 [expr {$ratio_a3 * $unit}]] {
-        {*}$put $device diode $nf
+    # Size the diodes of stages 2 and 3
+    set l [dict get $choice diode_l]
+    set ratio [dict get $choice ratio_a3]
+    set unit [Fingers $kit [dict get $plan diode device] $l [dict get $choice diode_gm_id] [expr {$i10 / (1 + $ratio)}]]
+    foreach {device nf} [list m7 $unit m9 $unit m8 [expr {$ratio * $unit}]] {
+        Place sizes $kit $plan $device diode $nf $l
     }
+}
 
-    # Feedback stage and output mirrors
-    set entry [dict get $plan fb_pair]
-    set nf [Fingers $kit [dict get $entry device] $fb_l $fb_gm_id [expr {$imf5 / 2}]]
-    {*}$put mf1 fb_pair $nf $fb_l
-    {*}$put mf2 fb_pair $nf $fb_l
+# Lay out the feedback stage and the output mirrors
+proc ravgm::size::Feedback {kit spec plan choice sizesName} {
+    upvar 1 $sizesName sizes
+    set imf5 [expr {[dict get $choice fb_tail] * [dict get $spec fixed ibias] / [dict get $plan bias_p fingers]}]
+    set l [dict get $choice fb_l]
+    set nf [Fingers $kit [dict get $plan fb_pair device] $l [dict get $choice fb_gm_id] [expr {$imf5 / 2}]]
+    Place sizes $kit $plan mf1 fb_pair $nf $l
+    Place sizes $kit $plan mf2 fb_pair $nf $l
+
+    # Copy the feedback diodes into the output mirrors
     set entry [dict get $plan fb_diode]
     set nf [Fingers $kit [dict get $entry device] [dict get $entry l] [dict get $entry gm_id] [expr {$imf5 / 2}]]
-    foreach {device count} [list mf3 $nf mf4 $nf mo2 [expr {$ratio_out * $nf}] mo1 [expr {$ratio_fc * $nf}]] {
-        {*}$put $device fb_diode $count
+    set out [dict get $choice ratio_out]
+    set share [dict get $choice ratio_fc]
+    foreach {device count} [list mf3 $nf mf4 $nf mo2 [expr {$out * $nf}] mo1 [expr {$share * $nf}]] {
+        Place sizes $kit $plan $device fb_diode $count [dict get $entry l]
     }
-    set unit [dict get $plan out_p fingers]
-    {*}$put mo3 out_p [expr {$unit * $ratio_fc}] $out_l
-    {*}$put mo4 out_p [expr {$unit * $ratio_out}] $out_l
-    return $sizes
+    set unit [dict get $choice out_fingers]
+    Place sizes $kit $plan mo3 out_p [expr {$unit * $share}] [dict get $choice out_l]
+    Place sizes $kit $plan mo4 out_p [expr {$unit * $out}] [dict get $choice out_l]
 }
 
 # Give the first value of each quantity that an older choice may lack
@@ -91,7 +115,8 @@ proc ravgm::size::Defaults {kit spec} {
     set plan [Plan $spec $kit]
     return [dict create diode_gm_id [lindex [dict get $plan diode gm_id] 0] fb_l [lindex [Lengths $plan fb_pair] 0] \
         fb_gm_id [lindex [dict get $plan fb_pair gm_id] 0] ratio_out [lindex [dict get $spec rule ratio_out] 0] \
-        ratio_fc [lindex [dict get $spec rule ratio_fc] 0]]
+        ratio_fc [lindex [dict get $spec rule ratio_fc] 0] stage2_l [lindex [Lengths $plan stage2] 0] \
+        diode_l [lindex [Lengths $plan diode] 0] out_fingers [lindex [dict get $plan out_p fingers] 0]]
 }
 
 # List the lengths of a role, a single l or a list of lengths

@@ -23,7 +23,7 @@ A refused sizing is still written when it misses only stability or stretch rules
 
     bin/ravgm size --kit sky130 --spec designs/ota/spec.tcl --choice designs/ota/sky130/sizing.tcl --out build/size/sky130
 
-FILE is a committed sizing.tcl or a file that you write. It must hold a `choice`, the dict that the search builds (tail, stage3, fb_tail and sink in fingers of the bias units, ratio_a3, pair_l, load_l, pair_gm_id, load_gm_id, out_l and m6). It may also give diode_gm_id, fb_l, fb_gm_id, ratio_out (B) and ratio_fc (the fc share), and each one it leaves out takes the first value of its list in the spec file, so a choice written before these were searched still gives the same devices. Where it gives `cc`, that Cc is judged. Otherwise Cc is placed in its window as the search places it. Where it lists `devices`, they must be those that the choice gives, and a difference stops the command with the device and the key. Where it holds `verdicts`, each fresh verdict is compared with the file's. A rule that fails at a point where the file has it passing, or has no verdict, is new. A failing rule whose shortfall exceeds the file's by more than a millionth of its limit is worse, and a verdict of the file that is not judged again is missing. Each is printed and the command exits with 4.
+FILE is a committed sizing.tcl or a file that you write. It must hold a `choice`, the dict that the search builds (tail, stage3, fb_tail and sink in fingers of the bias units, ratio_a3, pair_l, load_l, pair_gm_id, load_gm_id, out_l and m6). It may also give diode_gm_id, fb_l, fb_gm_id, ratio_out (B), ratio_fc (the fc share), stage2_l and diode_l (the lengths of M6 and of M7, M8 and M9 in um) and out_fingers (the unit finger count of the PMOS output mirror Mo3, Mo4), and each one it leaves out takes the first value of its list in the spec file, so a choice written before these were added still gives the same devices. The search does not try stage2_l, diode_l or out_fingers, so only a choice that you write changes them. Where it gives `cc`, that Cc is judged. Otherwise Cc is placed in its window as the search places it. Where it lists `devices`, they must be those that the choice gives, and a difference stops the command with the device and the key. Where it holds `verdicts`, each fresh verdict is compared with the file's. A rule that fails at a point where the file has it passing, or has no verdict, is new. A failing rule whose shortfall exceeds the file's by more than a millionth of its limit is worse, and a verdict of the file that is not judged again is missing. Each is printed and the command exits with 4.
 
 CI never runs the search. `make size-check` judges each committed designs/ota/KIT/sizing.tcl again into build/size/KIT and fails on exit codes other than 0 and 3, so a verdict that gets worse at any point fails CI. On commit 58067ef the check of the SKY130 sizing took 9 s, and the search took 227 s on SKY130 and 160 s on SG13G2, each on one core.
 
@@ -63,7 +63,7 @@ The grid is every combination of these lists, in a fixed order with the stage 3 
 | ratio_out | `rule ratio_out` | tried |
 | ratio_fc | `rule ratio_fc` | tried |
 
-The first value of each list is the one that the committed sizing was made with, so that sizing stays a point of the grid. You extend the search by adding values to a list. On SKY130 the grid holds 4,096 candidates. Note that M7 and M9 are one finger each at the committed stage 3 current and a gm/ID of 19, so a lower gm/ID cannot make them smaller, and the diode list goes up to 22 (three fingers each) instead.
+The first value of each list is the one that the first committed sizing was made with, so a choice written before a list grew keeps its devices. You extend the search by adding values to the end of a list. On SKY130 the grid holds 13,824 candidates. The committed SKY130 sizing takes later values of stage3, fb_gm_id and ratio_out (18, 14.2 and 8), and these quantities of its choice are a setting of the grid. Its choice also gives M6 seven fingers, where the pick would match M6 to the stage 1 mirror with three, and the lengths of M6 and the diodes and the output mirror's unit count, which the search does not try. Note that M7 and M9 are one finger each at the committed stage 3 current and a gm/ID of 19, so a lower gm/ID cannot make them smaller, and the diode list goes up to 22 (three fingers each) instead.
 
 Each candidate is checked in three stages: DC, the window of Cc and stability. A candidate that misses a binding row or a DC rule stops at the stage where it misses. One that meets them all is checked at every point, because it may be written.
 
@@ -91,7 +91,7 @@ Worker K of N judges every candidate whose index in the grid leaves K when divid
 
 Each worker prints a line for every candidate it judges, with its count out of the worker's share, the stage the candidate reached and the closest candidate so far. The merge stops with the file's name where a part file is missing or garbled, where a part of the partition is missing or given twice, where a part holds a candidate twice, lacks one of its own or holds one of another part, and where the part files were made from another specification, grid, limit or partition than the merge is given. Each part file keeps the whole specification that its worker read for this check.
 
-Each worker picks once for every combination of the picked quantities among its candidates, so N workers repeat a pick up to N times. A pick costs about as much as three candidates, and each pick serves the 64 combinations of the tried quantities on SKY130.
+Each worker picks once for every combination of the picked quantities among its candidates, so N workers repeat a pick up to N times. A pick costs about as much as three candidates, and each pick serves the 144 combinations of the tried quantities on SKY130.
 
 ## Operating points from the tables
 

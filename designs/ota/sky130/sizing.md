@@ -8,41 +8,30 @@ It meets every binding row of the specification and every DC rule, so sizing.tcl
 
 | rule | point | load | figure | limit |
 | --- | --- | --- | --- | --- |
-| robust_pm | tt | 100 pF | 55.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | tt | 100 pF | 0.128 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | tt | 50 pF | -0.249 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
-| robust_crossings | tt | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
-| robust_damping | tt | 50 pF | -0.0393 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| slew_fall | tt |  | 1.79 V/us | 2 V/us |
-| pm_load_range | tt |  | 72.5 deg at 50 pF, 22.8 deg at 1 nF | 45 deg |
-| robust_damping | ss_hot_low | 100 pF | 0.0861 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | ss_hot_low | 50 pF | 4.15 dB in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
-| robust_crossings | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | ss_hot_low | 50 pF | -0.0697 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| slew_fall | ss_hot_low |  | 1.75 V/us | 2 V/us |
-| pm_load_range | ss_hot_low |  | 75.5 deg at 50 pF, 28.1 deg at 1 nF | 45 deg |
-| robust_pm | ff_cold_high | 100 pF | 50.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | ff_cold_high | 100 pF | 0.149 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | ff_cold_high | 50 pF | 3.48 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
-| robust_crossings | ff_cold_high | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | ff_cold_high | 50 pF | -0.0261 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| slew_fall | ff_cold_high |  | 1.86 V/us | 2 V/us |
-| pm_load_range | ff_cold_high |  | 70.3 deg at 50 pF, 19.7 deg at 1 nF | 45 deg |
-| gm_load_range | ff_cold_high |  | 10.8 dB at 50 pF, 6.0 dB at 1 nF | 6 dB |
-| robust_pm | sf | 100 pF | 55.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | sf | 100 pF | 0.119 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | sf | 50 pF | -3.89 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
-| robust_crossings | sf | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
-| robust_damping | sf | 50 pF | -0.0462 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| slew_fall | sf |  | 1.80 V/us | 2 V/us |
-| pm_load_range | sf |  | 72.7 deg at 50 pF, 23.3 deg at 1 nF | 45 deg |
-| robust_pm | fs | 100 pF | 54 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | fs | 100 pF | 0.144 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | fs | 50 pF | 2.74 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
-| robust_crossings | fs | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | fs | 50 pF | -0.0283 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| slew_fall | fs |  | 1.78 V/us | 2 V/us |
-| pm_load_range | fs |  | 72.1 deg at 50 pF, 22.0 deg at 1 nF | 45 deg |
+| robust_pm | tt | 100 pF | 55.8 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | tt | 100 pF | 0.316 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_damping | tt | 50 pF | 0.0948 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| slew_fall | tt |  | 1.83 V/us | 2 V/us |
+| pm_load_range | tt |  | 72.3 deg at 50 pF, 24.6 deg at 1 nF | 45 deg |
+| robust_damping | ss_hot_low | 100 pF | 0.26 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_damping | ss_hot_low | 50 pF | 0.0598 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| slew_fall | ss_hot_low |  | 1.79 V/us | 2 V/us |
+| pm_load_range | ss_hot_low |  | 75.2 deg at 50 pF, 29.5 deg at 1 nF | 45 deg |
+| robust_pm | ff_cold_high | 100 pF | 52.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | ff_cold_high | 100 pF | 0.344 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_damping | ff_cold_high | 50 pF | 0.109 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| slew_fall | ff_cold_high |  | 1.90 V/us | 2 V/us |
+| pm_load_range | ff_cold_high |  | 70.2 deg at 50 pF, 22.0 deg at 1 nF | 45 deg |
+| robust_pm | sf | 100 pF | 56.4 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | sf | 100 pF | 0.302 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_damping | sf | 50 pF | 0.0867 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| slew_fall | sf |  | 1.84 V/us | 2 V/us |
+| pm_load_range | sf |  | 72.5 deg at 50 pF, 25.1 deg at 1 nF | 45 deg |
+| robust_pm | fs | 100 pF | 54.7 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | fs | 100 pF | 0.337 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_damping | fs | 50 pF | 0.108 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| slew_fall | fs |  | 1.83 V/us | 2 V/us |
+| pm_load_range | fs |  | 71.9 deg at 50 pF, 23.8 deg at 1 nF | 45 deg |
 
 ## Devices
 
@@ -53,28 +42,28 @@ Operating point at tt, from the tables.
 | mb1 | bias_n | nfet_01v8 | 10 | 1 | 2 | 5.00 | 19.3 | 0.618 | 0.618 | 0.073 |
 | mb2 | bias_n | nfet_01v8 | 10 | 1 | 2 | 5.00 | 19.3 | 0.618 | 0.621 | 0.073 |
 | m5 | bias_n | nfet_01v8 | 15 | 1 | 3 | 7.12 | 19.4 | 0.618 | 0.284 | 0.073 |
-| ms | bias_n | nfet_01v8 | 60 | 1 | 12 | 30.10 | 19.3 | 0.618 | 0.645 | 0.073 |
+| ms | bias_n | nfet_01v8 | 85 | 1 | 17 | 42.83 | 19.3 | 0.618 | 0.679 | 0.073 |
 | mb3 | bias_p | pfet_01v8 | 10 | 2 | 2 | 5.00 | 10.5 | 1.180 | 1.180 | 0.159 |
-| m10 | bias_p | pfet_01v8 | 65 | 2 | 13 | 32.49 | 10.5 | 1.180 | 1.139 | 0.159 |
-| mf5 | bias_p | pfet_01v8 | 35 | 2 | 7 | 17.32 | 10.5 | 1.180 | 0.642 | 0.159 |
+| m10 | bias_p | pfet_01v8 | 90 | 2 | 18 | 44.97 | 10.5 | 1.180 | 1.110 | 0.159 |
+| mf5 | bias_p | pfet_01v8 | 45 | 2 | 9 | 22.23 | 10.5 | 1.180 | 0.575 | 0.159 |
 | m1 | pair | nfet_01v8 | 25 | 1 | 5 | 3.56 | 22.5 | 0.619 | 0.420 | 0.055 |
-| m2 | pair | nfet_01v8 | 25 | 1 | 5 | 3.56 | 22.5 | 0.619 | 0.426 | 0.055 |
+| m2 | pair | nfet_01v8 | 25 | 1 | 5 | 3.56 | 22.5 | 0.618 | 0.482 | 0.055 |
 | m3 | load | pfet_01v8 | 20 | 2 | 4 | 3.56 | 14.4 | 1.096 | 1.096 | 0.104 |
-| m4 | load | pfet_01v8 | 20 | 2 | 4 | 3.56 | 14.4 | 1.096 | 1.090 | 0.104 |
-| m6 | stage2 | pfet_01v8 | 25 | 0.5 | 5 | 35.23 | 11.8 | 1.090 | 1.155 | 0.144 |
-| m7 | diode | nfet_01v8 | 5 | 0.35 | 1 | 5.12 | 20.0 | 0.645 | 0.645 | 0.065 |
-| m9 | diode | nfet_01v8 | 5 | 0.35 | 1 | 7.06 | 19.2 | 0.661 | 0.661 | 0.071 |
-| m8 | diode | nfet_01v8 | 25 | 0.35 | 5 | 25.71 | 20.0 | 0.645 | 0.661 | 0.065 |
-| mf1 | fb_pair | pfet_01v8_lvt | 60 | 0.5 | 12 | 9.84 | 16.6 | 0.515 | 0.480 | 0.067 |
-| mf2 | fb_pair | pfet_01v8_lvt | 60 | 0.5 | 12 | 7.48 | 17.1 | 0.498 | 0.494 | 0.062 |
-| mf3 | fb_diode | nfet_01v8 | 5 | 0.35 | 1 | 9.84 | 18.1 | 0.679 | 0.679 | 0.079 |
-| mf4 | fb_diode | nfet_01v8 | 5 | 0.35 | 1 | 7.48 | 19.0 | 0.664 | 0.664 | 0.073 |
-| mo2 | fb_diode | nfet_01v8 | 50 | 0.35 | 10 | 103.46 | 18.0 | 0.679 | 0.900 | 0.079 |
-| mo1 | fb_diode | nfet_01v8 | 15 | 0.35 | 3 | 25.64 | 18.6 | 0.664 | 1.294 | 0.074 |
-| mo3 | out_p | pfet_01v8_lvt | 30 | 0.5 | 6 | 25.64 | 11.6 | 0.506 | 0.506 | 0.126 |
-| mo4 | out_p | pfet_01v8_lvt | 100 | 0.5 | 20 | 103.47 | 11.0 | 0.506 | 0.900 | 0.126 |
+| m4 | load | pfet_01v8 | 20 | 2 | 4 | 3.56 | 14.4 | 1.096 | 1.034 | 0.104 |
+| m6 | stage2 | pfet_01v8 | 35 | 0.35 | 7 | 50.04 | 12.9 | 1.034 | 1.121 | 0.125 |
+| m7 | diode | nfet_01v8 | 5 | 0.25 | 1 | 7.22 | 20.2 | 0.679 | 0.679 | 0.065 |
+| m9 | diode | nfet_01v8 | 5 | 0.25 | 1 | 9.07 | 19.6 | 0.690 | 0.690 | 0.069 |
+| m8 | diode | nfet_01v8 | 25 | 0.25 | 5 | 36.23 | 20.2 | 0.679 | 0.690 | 0.065 |
+| mf1 | fb_pair | pfet_01v8_lvt | 35 | 0.5 | 7 | 12.08 | 15.0 | 0.548 | 0.535 | 0.084 |
+| mf2 | fb_pair | pfet_01v8_lvt | 35 | 0.5 | 7 | 10.16 | 15.3 | 0.536 | 0.545 | 0.079 |
+| mf3 | fb_diode | nfet_01v8 | 5 | 0.35 | 1 | 12.08 | 17.4 | 0.690 | 0.690 | 0.084 |
+| mf4 | fb_diode | nfet_01v8 | 5 | 0.35 | 1 | 10.16 | 18.0 | 0.681 | 0.681 | 0.080 |
+| mo2 | fb_diode | nfet_01v8 | 40 | 0.35 | 8 | 101.13 | 17.3 | 0.690 | 0.900 | 0.085 |
+| mo1 | fb_diode | nfet_01v8 | 15 | 0.35 | 3 | 33.88 | 17.7 | 0.681 | 1.200 | 0.081 |
+| mo3 | out_p | pfet_01v8_lvt | 15 | 0.5 | 3 | 33.88 | 8.5 | 0.600 | 0.600 | 0.190 |
+| mo4 | out_p | pfet_01v8_lvt | 40 | 0.5 | 8 | 101.14 | 8.2 | 0.600 | 0.900 | 0.190 |
 
-Cc is 1.63 pF drawn. The choice: tail 3 stage3 13 fb_tail 7 sink 12 ratio_a3 5 pair_l 1 load_l 2 pair_gm_id 22 load_gm_id 14 out_l 0.5 gain_target 3.8 m6 5.
+Cc is 1.617 pF drawn. The choice: tail 3 stage3 18 fb_tail 9 sink 17 ratio_a3 5 pair_l 1 load_l 2 pair_gm_id 22 load_gm_id 14 out_l 0.5 gain_target 3.8 m6 7 fb_gm_id 14.2 ratio_out 8 stage2_l 0.35 diode_l 0.25 out_fingers 1.
 
 ## Stages and stability
 
@@ -82,17 +71,17 @@ At 100 pF, with each corner's capacitor corner and the wiring allowance.
 
 | corner | A1 (dB) | A2 | A3 | Af (dB) | A0 (dB) | gf (mS) | GBW (MHz) | PM (deg) | GM (dB) | crossings | P2 (MHz) | damping |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 40.5 | 3.75 | 3.57 | 28.6 | 93.8 | 1.77 | 7.72 | 66.3 | 10.17 | 1 | 17.6 | 0.37 |
-| ss_hot_low | 39.7 | 3.84 | 3.67 | 28.5 | 93.3 | 1.51 | 5.52 | 70.6 | 10.85 | 1 | 15.7 | 0.30 |
-| ff_cold_high | 40.9 | 3.82 | 3.32 | 29.1 | 94.4 | 2.22 | 10.14 | 63.2 | 9.69 | 1 | 20.1 | 0.41 |
-| sf | 39.6 | 3.70 | 3.86 | 28.2 | 93.0 | 1.72 | 7.79 | 66.7 | 10.30 | 1 | 18.1 | 0.36 |
-| fs | 41.3 | 3.81 | 3.15 | 29.1 | 94.4 | 1.87 | 7.66 | 65.5 | 9.96 | 1 | 16.8 | 0.40 |
+| tt | 41.1 | 3.94 | 3.75 | 29.2 | 95.8 | 1.54 | 7.67 | 66.2 | 13.10 | 1 | 17.3 | 0.66 |
+| ss_hot_low | 40.5 | 4.02 | 3.89 | 28.8 | 95.2 | 1.28 | 5.50 | 70.3 | 14.00 | 1 | 15.3 | 0.56 |
+| ff_cold_high | 41.3 | 4.01 | 3.50 | 29.7 | 96.1 | 1.95 | 10.03 | 63.4 | 12.63 | 1 | 20.1 | 0.71 |
+| sf | 40.3 | 3.90 | 4.03 | 28.9 | 95.0 | 1.51 | 7.73 | 66.6 | 13.32 | 1 | 17.8 | 0.63 |
+| fs | 41.5 | 4.00 | 3.40 | 29.5 | 95.8 | 1.57 | 7.60 | 65.4 | 12.76 | 1 | 16.6 | 0.70 |
 
 Open-loop poles at tt (MHz, real and imaginary part):
 
--0.0001837, -7.781, -22.81, -36.19, -13.2+34.19j, -13.2-34.19j, -173.9, -182.1, -240.2+52.74j, -240.2-52.74j, -350.6, -544.7
+-0.0001439, -5.875, -20.93, -34.77, -24.93+34.83j, -24.93-34.83j, -173, -279.2, -363.7+52.95j, -363.7-52.95j, -549.9, -772.5
 
-The window of Cc runs from 1.457 pF (phase margin at ff_cold_high) to 1.636 pF (GBW at ss_hot_low).
+The window of Cc runs from 1.424 pF (phase margin at ff_cold_high) to 1.617 pF (GBW at ss_hot_low).
 
 ## Robustness
 
@@ -100,16 +89,16 @@ The worst of the 17 robustness cases of each figure, with the case that sets it.
 
 | corner | load | PM (deg) | GM (dB) | crossings | damping |
 | --- | --- | --- | --- | --- | --- |
-| tt | 100 pF | 55.2 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.96 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.128 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| tt | 50 pF | 66.8 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -0.25 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.039 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ss_hot_low | 100 pF | 61.8 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.82 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.086 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ss_hot_low | 50 pF | 71.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 4.15 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.070 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ff_cold_high | 100 pF | 50.9 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.35 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.149 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ff_cold_high | 50 pF | 63.9 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 3.48 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | -0.026 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| sf | 100 pF | 55.9 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 8.05 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.119 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| sf | 50 pF | 67.2 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -3.89 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.046 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| fs | 100 pF | 54.0 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.81 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.144 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| fs | 50 pF | 66.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 2.74 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | -0.028 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| tt | 100 pF | 55.8 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 10.37 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.316 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| tt | 50 pF | 66.7 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 12.59 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.095 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ss_hot_low | 100 pF | 61.6 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 11.34 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.260 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ss_hot_low | 50 pF | 70.7 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 11.88 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.060 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ff_cold_high | 100 pF | 52.3 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 9.80 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.344 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ff_cold_high | 50 pF | 64.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 12.18 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.109 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| sf | 100 pF | 56.4 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 10.51 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.302 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| sf | 50 pF | 67.0 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 12.80 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.087 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| fs | 100 pF | 54.7 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 10.13 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.337 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| fs | 50 pF | 66.0 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 12.26 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.108 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
 
 ## Nodes of the local loop
 
@@ -117,35 +106,35 @@ Each node's capacitance sums the two-terminal capacitances on it with the wiring
 
 | corner | node | capacitance (fF) | conductance (uS) | own pole (MHz) | lowest |
 | --- | --- | --- | --- | --- | --- |
-| tt | n2 | 238.9 | 111.0 | 74.0 | lowest |
-| tt | n3 | 175.3 | 144.2 | 130.9 |  |
-| tt | fa | 151.7 | 189.7 | 199.1 |  |
-| tt | fb | 73.9 | 150.8 | 324.8 |  |
-| tt | fc | 261.2 | 316.8 | 193.0 |  |
-| ss_hot_low | n2 | 252.9 | 90.8 | 57.1 | lowest |
-| ss_hot_low | n3 | 188.9 | 113.9 | 96.0 |  |
-| ss_hot_low | fa | 151.2 | 155.4 | 163.6 |  |
-| ss_hot_low | fb | 76.0 | 125.3 | 262.5 |  |
-| ss_hot_low | fc | 283.7 | 267.6 | 150.1 |  |
-| ff_cold_high | n2 | 229.1 | 128.9 | 89.5 | lowest |
-| ff_cold_high | n3 | 164.7 | 180.3 | 174.2 |  |
-| ff_cold_high | fa | 153.4 | 228.4 | 237.0 |  |
-| ff_cold_high | fb | 72.3 | 169.3 | 372.5 |  |
-| ff_cold_high | fc | 245.2 | 372.1 | 241.5 |  |
-| sf | n2 | 231.5 | 112.6 | 77.4 | lowest |
-| sf | n3 | 173.8 | 135.1 | 123.7 |  |
-| sf | fa | 152.9 | 182.0 | 189.4 |  |
-| sf | fb | 75.4 | 156.0 | 329.1 |  |
-| sf | fc | 245.3 | 336.8 | 218.6 |  |
-| fs | n2 | 247.9 | 109.1 | 70.0 | lowest |
-| fs | n3 | 177.5 | 160.8 | 144.2 |  |
-| fs | fa | 150.5 | 201.2 | 212.8 |  |
-| fs | fb | 72.3 | 143.4 | 315.7 |  |
-| fs | fc | 282.0 | 284.1 | 160.3 |  |
+| tt | n2 | 227.6 | 163.3 | 114.2 | lowest |
+| tt | n3 | 164.7 | 195.1 | 188.5 |  |
+| tt | fa | 120.6 | 221.6 | 292.6 |  |
+| tt | fb | 64.6 | 193.1 | 476.1 |  |
+| tt | fc | 151.8 | 308.5 | 323.5 |  |
+| ss_hot_low | n2 | 241.7 | 132.3 | 87.1 | lowest |
+| ss_hot_low | n3 | 177.3 | 150.9 | 135.4 |  |
+| ss_hot_low | fa | 119.6 | 180.6 | 240.3 |  |
+| ss_hot_low | fb | 65.5 | 161.6 | 392.7 |  |
+| ss_hot_low | fc | 157.5 | 263.0 | 265.8 |  |
+| ff_cold_high | n2 | 215.9 | 192.1 | 141.6 | lowest |
+| ff_cold_high | n3 | 153.9 | 246.5 | 254.8 |  |
+| ff_cold_high | fa | 122.4 | 265.7 | 345.5 |  |
+| ff_cold_high | fb | 64.1 | 219.6 | 545.2 |  |
+| ff_cold_high | fc | 147.7 | 361.9 | 389.9 |  |
+| sf | n2 | 217.6 | 165.1 | 120.8 | lowest |
+| sf | n3 | 163.6 | 183.1 | 178.1 |  |
+| sf | fa | 121.1 | 214.3 | 281.6 |  |
+| sf | fb | 65.3 | 198.0 | 482.6 |  |
+| sf | fc | 142.2 | 331.0 | 370.4 |  |
+| fs | n2 | 238.1 | 160.5 | 107.3 | lowest |
+| fs | n3 | 166.3 | 211.6 | 202.5 |  |
+| fs | fa | 120.0 | 231.2 | 306.6 |  |
+| fs | fb | 63.8 | 187.7 | 468.4 |  |
+| fs | fc | 162.4 | 277.3 | 271.8 |  |
 
 ## Offset
 
-Predicted at tt: mean -0.058 mV, sigma 1.252 mV, |mean| + 3 sigma 3.81 mV.
+Predicted at tt: mean -0.537 mV, sigma 1.252 mV, |mean| + 3 sigma 4.29 mV.
 
 | device | AVT (mV um) | sigma(VT) (mV) | gain to the input | share of sigma (mV) |
 | --- | --- | --- | --- | --- |
@@ -158,17 +147,17 @@ Spare is VDS less VDSsat less the 50 mV margin, for the device with the least at
 
 | point | vdd (V) | n2 (mV) | Ms spare (mV) | Mf5 spare (mV) | least spare | supply (uA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.80 | 644 | 522 | 433 | m5 161 mV | 231.3 |
-| ss_hot_low | 1.62 | 604 | 461 | 358 | m5 110 mV | 227.7 |
-| ff_cold_high | 1.98 | 672 | 565 | 553 | m5 222 mV | 240.0 |
-| sf | 1.80 | 613 | 491 | 337 | m5 185 mV | 228.2 |
-| fs | 1.80 | 675 | 554 | 530 | m5 137 mV | 235.4 |
-| ss_125C_1.98V | 1.98 | 605 | 463 | 657 | mo3 225 mV | 243.5 |
-| ff_-40C_1.62V | 1.62 | 671 | 564 | 255 | m5 73 mV | 217.2 |
-| ss_cold_low | 1.62 | 708 | 600 | 71 | m5 45 mV | 207.2 |
-| ss_-40C_1.98V | 1.98 | 710 | 602 | 361 | m5 194 mV | 230.1 |
-| ff_125C_1.62V | 1.62 | 563 | 423 | 547 | mo3 29 mV | 237.2 |
-| ff_hot_high | 1.98 | 564 | 425 | 846 | mo3 30 mV | 253.5 |
+| tt | 1.80 | 678 | 556 | 366 | m5 161 mV | 269.4 |
+| ss_hot_low | 1.62 | 636 | 493 | 290 | m5 110 mV | 265.3 |
+| ff_cold_high | 1.98 | 707 | 600 | 489 | m5 222 mV | 277.9 |
+| sf | 1.80 | 645 | 522 | 274 | m5 185 mV | 266.7 |
+| fs | 1.80 | 711 | 590 | 461 | m5 137 mV | 272.4 |
+| ss_125C_1.98V | 1.98 | 637 | 495 | 587 | mo3 257 mV | 281.6 |
+| ff_-40C_1.62V | 1.62 | 706 | 598 | 193 | m5 73 mV | 253.6 |
+| ss_cold_low | 1.62 | 737 | 629 | 13 | mf5 13 mV | 243.8 |
+| ss_-40C_1.98V | 1.98 | 739 | 631 | 305 | m5 194 mV | 268.7 |
+| ff_125C_1.62V | 1.62 | 601 | 460 | 468 | mo3 59 mV | 274.7 |
+| ff_hot_high | 1.98 | 602 | 462 | 770 | mo3 61 mV | 291.6 |
 
 ## Verdicts
 
@@ -179,135 +168,132 @@ Spare is VDS less VDSsat less the 50 mV margin, for the device with the least at
 | headroom | dc | ff_cold_high |  | m5 keeps 222 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
 | headroom | dc | sf |  | m5 keeps 185 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
 | headroom | dc | fs |  | m5 keeps 137 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ss_125C_1.98V |  | mo3 keeps 225 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ss_125C_1.98V |  | mo3 keeps 257 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
 | headroom | dc | ff_-40C_1.62V |  | m5 keeps 73 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ss_cold_low |  | m5 keeps 45 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ss_cold_low |  | mf5 keeps 13 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
 | headroom | dc | ss_-40C_1.98V |  | m5 keeps 194 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ff_125C_1.62V |  | mo3 keeps 29 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ff_hot_high |  | mo3 keeps 30 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| n2_low | dc | ff_125C_1.62V |  | n2 at 563 mV: ms keeps 423 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| n2_low | dc | ff_hot_high |  | n2 at 564 mV: ms keeps 425 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| n2_high | dc | ss_cold_low |  | n2 at 708 mV: mf5 keeps 71 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| supply_current | spec | tt |  | 231.3 uA | 300 uA | pass |
-| supply_current | spec | ss_hot_low |  | 227.7 uA | 300 uA | pass |
-| supply_current | spec | ff_cold_high |  | 240.0 uA | 300 uA | pass |
-| supply_current | spec | sf |  | 228.2 uA | 300 uA | pass |
-| supply_current | spec | fs |  | 235.4 uA | 300 uA | pass |
-| supply_current | spec | ss_125C_1.98V |  | 243.5 uA | 300 uA | pass |
-| supply_current | spec | ff_-40C_1.62V |  | 217.2 uA | 300 uA | pass |
-| supply_current | spec | ss_cold_low |  | 207.2 uA | 300 uA | pass |
-| supply_current | spec | ss_-40C_1.98V |  | 230.1 uA | 300 uA | pass |
-| supply_current | spec | ff_125C_1.62V |  | 237.2 uA | 300 uA | pass |
-| supply_current | spec | ff_hot_high |  | 253.5 uA | 300 uA | pass |
-| dc_gain | spec | ss_hot_low |  | 93.3 dB (A1 39.7 dB, A2 (1 + A3) 25.1 dB, Af 28.5 dB) | 90 dB | pass |
-| offset_3sigma | spec | tt |  | 3.81 mV (mean -0.06 mV, sigma 1.252 mV) | 5 mV | pass |
-| cc_window | dc | ff_cold_high and ss_hot_low |  | 1.457 to 1.636 pF, 12.3 percent | 10 percent | pass |
-| gbw | spec | tt |  | 7.72 MHz | 5 MHz | pass |
-| phase_margin | spec | tt |  | 66.3 deg | 60 deg | pass |
-| gain_margin | spec | tt |  | 10.2 dB | 6 dB | pass |
-| cc | spec | tt |  | 1.63 pF | 2 pF | pass |
+| headroom | dc | ff_125C_1.62V |  | mo3 keeps 59 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ff_hot_high |  | mo3 keeps 61 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| n2_low | dc | ff_125C_1.62V |  | n2 at 601 mV: ms keeps 460 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| n2_low | dc | ff_hot_high |  | n2 at 602 mV: ms keeps 462 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| n2_high | dc | ss_cold_low |  | n2 at 737 mV: mf5 keeps 13 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| supply_current | spec | tt |  | 269.4 uA | 300 uA | pass |
+| supply_current | spec | ss_hot_low |  | 265.3 uA | 300 uA | pass |
+| supply_current | spec | ff_cold_high |  | 277.9 uA | 300 uA | pass |
+| supply_current | spec | sf |  | 266.7 uA | 300 uA | pass |
+| supply_current | spec | fs |  | 272.4 uA | 300 uA | pass |
+| supply_current | spec | ss_125C_1.98V |  | 281.6 uA | 300 uA | pass |
+| supply_current | spec | ff_-40C_1.62V |  | 253.6 uA | 300 uA | pass |
+| supply_current | spec | ss_cold_low |  | 243.8 uA | 300 uA | pass |
+| supply_current | spec | ss_-40C_1.98V |  | 268.7 uA | 300 uA | pass |
+| supply_current | spec | ff_125C_1.62V |  | 274.7 uA | 300 uA | pass |
+| supply_current | spec | ff_hot_high |  | 291.6 uA | 300 uA | pass |
+| dc_gain | spec | ss_hot_low |  | 95.2 dB (A1 40.5 dB, A2 (1 + A3) 25.9 dB, Af 28.8 dB) | 90 dB | pass |
+| offset_3sigma | spec | tt |  | 4.29 mV (mean -0.54 mV, sigma 1.252 mV) | 5 mV | pass |
+| cc_window | dc | ff_cold_high and ss_hot_low |  | 1.424 to 1.617 pF, 13.6 percent | 10 percent | pass |
+| gbw | spec | tt |  | 7.67 MHz | 5 MHz | pass |
+| phase_margin | spec | tt |  | 66.2 deg | 60 deg | pass |
+| gain_margin | spec | tt |  | 13.1 dB | 6 dB | pass |
+| cc | spec | tt |  | 1.617 pF | 2 pF | pass |
 | crossings | stability | tt |  | 1 | 1 | pass |
 | routh | stability | tt |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | tt |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | tt | 100 pF | 55.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | tt | 100 pF | 7.96 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_pm | stability | tt | 100 pF | 55.8 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | tt | 100 pF | 10.4 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | tt | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | tt | 100 pF | 0.128 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | tt | 50 pF | 66.8 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | tt | 50 pF | -0.249 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
-| robust_crossings | stability | tt | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | tt | 50 pF | -0.0393 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | tt |  | 2.36 V/us | 2 V/us | pass |
-| slew_fall | stretch | tt |  | 1.79 V/us | 2 V/us | fail |
-| pm_load_range | stretch | tt |  | 72.5 deg at 50 pF, 22.8 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | tt |  | 10.9 dB at 50 pF, 6.7 dB at 1 nF | 6 dB | pass |
-| gbw | spec | ss_hot_low |  | 5.52 MHz | 5 MHz | pass |
-| phase_margin | spec | ss_hot_low |  | 70.6 deg | 60 deg | pass |
-| gain_margin | spec | ss_hot_low |  | 10.9 dB | 6 dB | pass |
-| cc | spec | ss_hot_low |  | 1.83 pF | 2 pF | pass |
+| robust_damping | stability | tt | 100 pF | 0.316 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | tt | 50 pF | 66.7 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | tt | 50 pF | 12.6 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_crossings | stability | tt | 50 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
+| robust_damping | stability | tt | 50 pF | 0.0948 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | tt |  | 2.18 V/us | 2 V/us | pass |
+| slew_fall | stretch | tt |  | 1.83 V/us | 2 V/us | fail |
+| pm_load_range | stretch | tt |  | 72.3 deg at 50 pF, 24.6 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | tt |  | 15.7 dB at 50 pF, 8.2 dB at 1 nF | 6 dB | pass |
+| gbw | spec | ss_hot_low |  | 5.50 MHz | 5 MHz | pass |
+| phase_margin | spec | ss_hot_low |  | 70.3 deg | 60 deg | pass |
+| gain_margin | spec | ss_hot_low |  | 14.0 dB | 6 dB | pass |
+| cc | spec | ss_hot_low |  | 1.815 pF | 2 pF | pass |
 | crossings | stability | ss_hot_low |  | 1 | 1 | pass |
 | routh | stability | ss_hot_low |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | ss_hot_low |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | ss_hot_low | 100 pF | 61.8 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ss_hot_low | 100 pF | 7.82 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | pass |
+| robust_pm | stability | ss_hot_low | 100 pF | 61.6 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | ss_hot_low | 100 pF | 11.3 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | ss_hot_low | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | ss_hot_low | 100 pF | 0.0861 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | ss_hot_low | 50 pF | 71.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ss_hot_low | 50 pF | 4.15 dB in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
-| robust_crossings | stability | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | ss_hot_low | 50 pF | -0.0697 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | ss_hot_low |  | 2.26 V/us | 2 V/us | pass |
-| slew_fall | stretch | ss_hot_low |  | 1.75 V/us | 2 V/us | fail |
-| pm_load_range | stretch | ss_hot_low |  | 75.5 deg at 50 pF, 28.1 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | ss_hot_low |  | 10.4 dB at 50 pF, 7.7 dB at 1 nF | 6 dB | pass |
-| gbw | spec | ff_cold_high |  | 10.14 MHz | 5 MHz | pass |
-| phase_margin | spec | ff_cold_high |  | 63.2 deg | 60 deg | pass |
-| gain_margin | spec | ff_cold_high |  | 9.7 dB | 6 dB | pass |
-| cc | spec | ff_cold_high |  | 1.441 pF | 2 pF | pass |
+| robust_damping | stability | ss_hot_low | 100 pF | 0.26 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | ss_hot_low | 50 pF | 70.7 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | ss_hot_low | 50 pF | 11.9 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | pass |
+| robust_crossings | stability | ss_hot_low | 50 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
+| robust_damping | stability | ss_hot_low | 50 pF | 0.0598 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | ss_hot_low |  | 2.06 V/us | 2 V/us | pass |
+| slew_fall | stretch | ss_hot_low |  | 1.79 V/us | 2 V/us | fail |
+| pm_load_range | stretch | ss_hot_low |  | 75.2 deg at 50 pF, 29.5 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | ss_hot_low |  | 16.3 dB at 50 pF, 9.3 dB at 1 nF | 6 dB | pass |
+| gbw | spec | ff_cold_high |  | 10.03 MHz | 5 MHz | pass |
+| phase_margin | spec | ff_cold_high |  | 63.4 deg | 60 deg | pass |
+| gain_margin | spec | ff_cold_high |  | 12.6 dB | 6 dB | pass |
+| cc | spec | ff_cold_high |  | 1.429 pF | 2 pF | pass |
 | crossings | stability | ff_cold_high |  | 1 | 1 | pass |
 | routh | stability | ff_cold_high |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | ff_cold_high |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | ff_cold_high | 100 pF | 50.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | ff_cold_high | 100 pF | 7.35 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_pm | stability | ff_cold_high | 100 pF | 52.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | ff_cold_high | 100 pF | 9.8 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | ff_cold_high | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | ff_cold_high | 100 pF | 0.149 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | ff_cold_high | 50 pF | 63.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ff_cold_high | 50 pF | 3.48 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
-| robust_crossings | stability | ff_cold_high | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | ff_cold_high | 50 pF | -0.0261 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | ff_cold_high |  | 2.66 V/us | 2 V/us | pass |
-| slew_fall | stretch | ff_cold_high |  | 1.86 V/us | 2 V/us | fail |
-| pm_load_range | stretch | ff_cold_high |  | 70.3 deg at 50 pF, 19.7 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | ff_cold_high |  | 10.8 dB at 50 pF, 6.0 dB at 1 nF | 6 dB | fail |
-| gbw | spec | sf |  | 7.79 MHz | 5 MHz | pass |
-| phase_margin | spec | sf |  | 66.7 deg | 60 deg | pass |
-| gain_margin | spec | sf |  | 10.3 dB | 6 dB | pass |
-| cc | spec | sf |  | 1.63 pF | 2 pF | pass |
+| robust_damping | stability | ff_cold_high | 100 pF | 0.344 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | ff_cold_high | 50 pF | 64.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | ff_cold_high | 50 pF | 12.2 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_crossings | stability | ff_cold_high | 50 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
+| robust_damping | stability | ff_cold_high | 50 pF | 0.109 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | ff_cold_high |  | 2.41 V/us | 2 V/us | pass |
+| slew_fall | stretch | ff_cold_high |  | 1.90 V/us | 2 V/us | fail |
+| pm_load_range | stretch | ff_cold_high |  | 70.2 deg at 50 pF, 22.0 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | ff_cold_high |  | 15.4 dB at 50 pF, 7.5 dB at 1 nF | 6 dB | pass |
+| gbw | spec | sf |  | 7.73 MHz | 5 MHz | pass |
+| phase_margin | spec | sf |  | 66.6 deg | 60 deg | pass |
+| gain_margin | spec | sf |  | 13.3 dB | 6 dB | pass |
+| cc | spec | sf |  | 1.617 pF | 2 pF | pass |
 | crossings | stability | sf |  | 1 | 1 | pass |
 | routh | stability | sf |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | sf |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | sf | 100 pF | 55.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | sf | 100 pF | 8.05 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_pm | stability | sf | 100 pF | 56.4 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | sf | 100 pF | 10.5 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | sf | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | sf | 100 pF | 0.119 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | sf | 50 pF | 67.2 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | sf | 50 pF | -3.89 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
-| robust_crossings | stability | sf | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | sf | 50 pF | -0.0462 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | sf |  | 2.16 V/us | 2 V/us | pass |
-| slew_fall | stretch | sf |  | 1.80 V/us | 2 V/us | fail |
-| pm_load_range | stretch | sf |  | 72.7 deg at 50 pF, 23.3 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | sf |  | 10.8 dB at 50 pF, 6.7 dB at 1 nF | 6 dB | pass |
-| gbw | spec | fs |  | 7.66 MHz | 5 MHz | pass |
-| phase_margin | spec | fs |  | 65.5 deg | 60 deg | pass |
-| gain_margin | spec | fs |  | 10.0 dB | 6 dB | pass |
-| cc | spec | fs |  | 1.63 pF | 2 pF | pass |
+| robust_damping | stability | sf | 100 pF | 0.302 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | sf | 50 pF | 67 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | sf | 50 pF | 12.8 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_crossings | stability | sf | 50 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
+| robust_damping | stability | sf | 50 pF | 0.0867 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | sf |  | 2.03 V/us | 2 V/us | pass |
+| slew_fall | stretch | sf |  | 1.84 V/us | 2 V/us | fail |
+| pm_load_range | stretch | sf |  | 72.5 deg at 50 pF, 25.1 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | sf |  | 15.9 dB at 50 pF, 8.3 dB at 1 nF | 6 dB | pass |
+| gbw | spec | fs |  | 7.60 MHz | 5 MHz | pass |
+| phase_margin | spec | fs |  | 65.4 deg | 60 deg | pass |
+| gain_margin | spec | fs |  | 12.8 dB | 6 dB | pass |
+| cc | spec | fs |  | 1.617 pF | 2 pF | pass |
 | crossings | stability | fs |  | 1 | 1 | pass |
 | routh | stability | fs |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | fs |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | fs | 100 pF | 54 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | fs | 100 pF | 7.81 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_pm | stability | fs | 100 pF | 54.7 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | fs | 100 pF | 10.1 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
 | robust_crossings | stability | fs | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | fs | 100 pF | 0.144 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | fs | 50 pF | 66.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | fs | 50 pF | 2.74 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
-| robust_crossings | stability | fs | 50 pF | 3 in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | fs | 50 pF | -0.0283 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | fs |  | 2.68 V/us | 2 V/us | pass |
-| slew_fall | stretch | fs |  | 1.78 V/us | 2 V/us | fail |
-| pm_load_range | stretch | fs |  | 72.1 deg at 50 pF, 22.0 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | fs |  | 10.8 dB at 50 pF, 6.7 dB at 1 nF | 6 dB | pass |
+| robust_damping | stability | fs | 100 pF | 0.337 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | fs | 50 pF | 66 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | fs | 50 pF | 12.3 dB in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 6 dB | pass |
+| robust_crossings | stability | fs | 50 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
+| robust_damping | stability | fs | 50 pF | 0.108 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | fs |  | 2.37 V/us | 2 V/us | pass |
+| slew_fall | stretch | fs |  | 1.83 V/us | 2 V/us | fail |
+| pm_load_range | stretch | fs |  | 71.9 deg at 50 pF, 23.8 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | fs |  | 15.3 dB at 50 pF, 8.1 dB at 1 nF | 6 dB | pass |
 
 ## Pending rows
 
 Each failing rule stands in signoff/pending with this row.
 
 ```
-ravgm:size:sky130:robust_pm  fails at tt, ff_cold_high, sf, fs at 100 pF; worst 50.9 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 at ff_cold_high, 100 pF, limit 60 deg
-ravgm:size:sky130:robust_damping  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 100 pF; tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -0.0697 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 at ss_hot_low, 50 pF, limit 0.4
-ravgm:size:sky130:robust_gm  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -3.89 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 at sf, 50 pF, limit 6 dB
-ravgm:size:sky130:robust_crossings  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 at tt, 50 pF, limit 1
-ravgm:size:sky130:slew_fall  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 1.75 V/us at ss_hot_low, limit 2 V/us
-ravgm:size:sky130:pm_load_range  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 70.3 deg at 50 pF, 19.7 deg at 1 nF at ff_cold_high, limit 45 deg
-ravgm:size:sky130:gm_load_range  fails at ff_cold_high; worst 10.8 dB at 50 pF, 6.0 dB at 1 nF at ff_cold_high, limit 6 dB
+ravgm:size:sky130:robust_pm  fails at tt, ff_cold_high, sf, fs at 100 pF; worst 52.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 at ff_cold_high, 100 pF, limit 60 deg
+ravgm:size:sky130:robust_damping  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 100 pF; tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst 0.0598 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 at ss_hot_low, 50 pF, limit 0.4
+ravgm:size:sky130:slew_fall  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 1.79 V/us at ss_hot_low, limit 2 V/us
+ravgm:size:sky130:pm_load_range  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 70.2 deg at 50 pF, 22.0 deg at 1 nF at ff_cold_high, limit 45 deg
 ```
