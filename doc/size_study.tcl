@@ -84,7 +84,7 @@ set a2 [dict get $gains a2]
 set a3 [dict get $gains a3]
 set crossing [expr {[dict get $gains gf] * $a2 * (1 + $a3) / (2 * acos(-1) * $load)}]
 set rise [expr {1.3 * (1 + 1.3 * $a3) / (1 + $a3)}]
-puts [format "Committed sizing at %s: gf %.3f mS, A2 %.2f, A3 %.2f, gf A2 (1 + A3) / CL at %s %.1f MHz, %.1f MHz with A2 and A3 at 1.3 times." \
+puts [format "First sizing of the tool at %s: gf %.3f mS, A2 %.2f, A3 %.2f, gf A2 (1 + A3) / CL at %s %.1f MHz, %.1f MHz with A2 and A3 at 1.3 times." \
     $corner [expr {1e3 * [dict get $gains gf]}] $a2 $a3 [ravgm::size::Si $load F] [expr {$crossing / 1e6}] [expr {$rise * $crossing / 1e6}]]
 puts [format "The worst case reaches a damping of %g with every inner capacitance at %.3f times (damping %.3f at 1 times)." \
     $limit $factor [damping $model 1.0]]

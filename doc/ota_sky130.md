@@ -93,25 +93,76 @@ The paper's P2 and slew rate miss by more than a factor of 2, as the plan's revi
 
 ## Agreement of the sizing with its schematic
 
-`ravgm write --kit sky130` draws the committed sizing (designs/ota/sky130/sizing.tcl, the closest candidate of the sizer) as designs/ota/sky130/ota.sch with the Miller capacitor cell ota_cc.sch, a 28.4 by 28.4 um cap_mim_m3_1 of 1.630 pF. `make agree KIT=sky130` netlists it with xschem and holds the sizer's predictions, recomputed from the tables without the wiring allowance, against the ac, op and slew benches of that netlist at tt. The figures below are from `make agree KIT=sky130` on commit d2c8f93. They are those of commit 07b0a56, with the slew figure split into its two edges.
+`ravgm write --kit sky130` draws the committed sizing (designs/ota/sky130/sizing.tcl, the most robust sizing of the robustness study below, still refused by the sizer) as designs/ota/sky130/ota.sch with the Miller capacitor cell ota_cc.sch, a 28.28 by 28.28 um cap_mim_m3_1 of 1.617 pF. `make agree KIT=sky130` netlists it with xschem and holds the sizer's predictions, recomputed from the tables without the wiring allowance, against the ac, op and slew benches of that netlist at tt. The figures below are from `make agree KIT=sky130` on commit d9da90f.
 
 | figure | predicted | simulated | ratio or difference | band |
 | --- | --- | --- | --- | --- |
-| A0, with (1 + A3) | 4.915e4 V/V | 4.454e4 V/V | 0.906 | 1.4 |
-| GBW = gm1 / Cc | 7.831 MHz | 7.667 MHz | 0.979 | 1.4 |
-| effective P2, nodal model | 17.77 MHz | 17.86 MHz | 1.005 | 1.4 |
-| loop gain, 31 points from GBW / 100 to 10 GBW | | | worst 1.31 times and 6.2 deg | 1.4 and 10 deg |
-| phase margin, nodal model | 66.86 deg | 66.77 deg | -0.10 deg | 10 deg |
-| supply current | 231.3 uA | 230.8 uA | 0.998 | 1.4 |
-| rising slew, min(I5 / Cc, B I_Mf5 / (CL + Cc)) with the source side's ratio | 2.358 V/us | 2.105 V/us | 0.893 | 1.4 |
-| falling slew, the same with the sink side's ratio | 1.791 V/us | 1.701 V/us | 0.949 | 1.4 |
+| A0, with (1 + A3) | 6.152e4 V/V | 5.568e4 V/V | 0.905 | 1.4 |
+| GBW = gm1 / Cc | 7.892 MHz | 7.646 MHz | 0.969 | 1.4 |
+| effective P2, nodal model | 17.48 MHz | 17.65 MHz | 1.010 | 1.4 |
+| loop gain, 31 points from GBW / 100 to 10 GBW | | | worst 1.03 times and 7.2 deg | 1.4 and 10 deg |
+| phase margin, nodal model | 66.51 deg | 66.58 deg | 0.07 deg | 10 deg |
+| supply current | 269.4 uA | 268.8 uA | 0.998 | 1.4 |
+| rising slew, min(I5 / Cc, B I_Mf5 / (CL + Cc)) with the source side's ratio | 2.179 V/us | 1.988 V/us | 0.912 | 1.4 |
+| falling slew, the same with the sink side's ratio | 1.832 V/us | 1.729 V/us | 0.944 | 1.4 |
 | slower edge | fall | fall | | the same edge |
-| paper's P2, known miss | 37.77 MHz | 17.86 MHz | 0.473 | not gating |
-| paper's P2 with (1 + A3), known miss | 48.34 MHz | 17.86 MHz | 0.370 | not gating |
-| paper's Z against the model's right-half-plane zero, known miss | 2965 MHz | 196 MHz | 0.066 | not gating |
-| paper's slew rate I5 / Cc, known miss | 4.366 V/us | 1.701 V/us | 0.389 | not gating |
+| paper's P2, known miss | 36.22 MHz | 17.65 MHz | 0.487 | not gating |
+| paper's P2 with (1 + A3), known miss | 45.89 MHz | 17.65 MHz | 0.385 | not gating |
+| paper's Z against the model's right-half-plane zero, known miss | 2838 MHz | 320.6 MHz | 0.113 | not gating |
+| paper's slew rate I5 / Cc, known miss | 4.401 V/us | 1.729 V/us | 0.393 | not gating |
 
-With the wiring allowance of the sizer kept (41 fF on n2 and n3, 14 fF between them), the model's loop phase lags the schematic's by up to 30 degrees from 4 GBW up and its loop gain misses the band (worst 1.87 times and 29.7 degrees, `tests/agree.test` agree-4.3 on commit 07b0a56). That allowance stands for the layout, so the schematic is held against the model without it. The paper's Z is held against the nodal model's right-half-plane zero, because no bench measures a zero and a pole-zero run of the transistor netlist is no reference (finding A3).
+With the wiring allowance of the sizer kept (41 fF on n2 and n3, 14 fF between them), the model's loop phase lags the schematic's by up to 30 degrees from 4 GBW up and its loop gain misses the band (worst 1.87 times and 29.7 degrees, `tests/agree.test` agree-4.3 on commit 07b0a56, with the first sizing of the tool). That allowance stands for the layout, so the schematic is held against the model without it. The paper's Z is held against the nodal model's right-half-plane zero, because no bench measures a zero and a pole-zero run of the transistor netlist is no reference (finding A3).
+
+## Robustness case in simulation
+
+The sizer's worst robustness case is also simulated on the written schematic, as a second simulation of the figure that refuses the sizing. `tclsh doc/robust_sim.tcl`, run from the project's root, writes the committed sizing's views into build/robust, netlists them with xschem and judges the sizing again with `ravgm size --choice`. It then runs `signoff sim` with `--schematic` on a copy of signoff/ota_sky130.toml whose schematic is that netlist, with the ac and step benches at the five corners at 100 pF and 50 pF and the op bench at the five corners. The figures below are from that script on commit d9da90f (28 s).
+
+| corner | load | A0 (dB) | GBW (MHz) | PM (deg) | PM model (deg) | GM (dB) | GM model (dB) | crossings | overshoot (%) | settling (ns) | supply (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 100 pF | 94.9 | 7.65 | 66.6 | 66.5 | 15.52 | 15.10 | 1 | 1.15 | 68 | 268.8 |
+| tt | 50 pF | 94.9 | 7.65 | 72.5 | 72.4 | 18.91 | 18.33 | 1 | 0.07 | 58 | 268.8 |
+| ss_hot_low | 100 pF | 95.0 | 5.53 | 71.1 | 70.5 | 16.69 | 16.03 | 1 | 0.00 | 81 | 267.6 |
+| ss_hot_low | 50 pF | 95.0 | 5.52 | 75.7 | 75.3 | 19.80 | 19.00 | 1 | 0.00 | 95 | 267.6 |
+| ff_cold_high | 100 pF | 94.7 | 9.91 | 63.3 | 63.9 | 14.80 | 14.61 | 1 | 3.10 | 61 | 273.2 |
+| ff_cold_high | 50 pF | 94.7 | 9.95 | 70.1 | 70.4 | 18.38 | 18.03 | 1 | 0.63 | 40 | 273.2 |
+| sf | 100 pF | 94.0 | 7.66 | 65.9 | 66.9 | 15.64 | 15.46 | 1 | 1.51 | 72 | 263.0 |
+| sf | 50 pF | 94.0 | 7.68 | 72.1 | 72.6 | 19.15 | 18.76 | 1 | 0.10 | 57 | 263.0 |
+| fs | 100 pF | 95.6 | 7.63 | 67.1 | 65.8 | 15.28 | 14.58 | 1 | 0.88 | 48 | 274.7 |
+| fs | 50 pF | 95.6 | 7.63 | 72.8 | 72.1 | 18.55 | 17.72 | 1 | 0.05 | 59 | 274.7 |
+
+The model columns are the sizer's nodal model of the same corner and load without its wiring allowance, because the schematic has no wiring.
+
+The sizer's worst case, for both the gain margin and the damping, is C2 1.3 C3 1.3 A2 1.3 A3 1.3 at ss_hot_low and 50 pF. The script places it in copies of the ac and step benches as explicit elements on the inner nets. A node's capacitance is raised by a capacitor to ground of 0.3 times the sizer's own total on that node without wiring. A stage gain is raised by a VCCS beside its driver (M6 for A2, M8 for A3) of 0.3 times the sizer's gm of that driver, because the sizer scales the driver's gm and leaves the n2 and n3 poles where they are. The VCCS reads the driver's gate-source voltage through a high-pass of 1000 s, so it carries no DC current and leaves the operating point alone.
+
+```
+* robustness case C2 1.3 C3 1.3 A2 1.3 A3 1.3 of ravgm size
+* Scale each node's capacitance by the sizer's own total on it, without wiring.
+crobust_n2 xdut.n2 0 5.60164e-14
+crobust_n3 xdut.n3 0 3.67007e-14
+* Scale each stage's gm by a VCCS beside its driver, at the sizer's own gm.
+* The VCCS reads the driver's gate-source voltage through a 1000 s high-pass,
+* so that it carries no DC current and leaves the operating point as it is.
+egain_m6 gain_m6 0 xdut.n1 vdd 1
+cgain_m6 gain_m6 gain_m6_ac 1k
+rgain_m6 gain_m6_ac 0 1
+ggain_m6 xdut.n2 vdd gain_m6_ac 0 0.000159715
+egain_m8 gain_m8 0 xdut.n2 0 1
+cgain_m8 gain_m8 gain_m8_ac 1k
+rgain_m8 gain_m8_ac 0 1
+ggain_m8 xdut.n3 0 gain_m8_ac 0 0.00017606
+```
+
+| figure | sizer, with wiring | sizer, without wiring | schematic with the case | schematic, nominal |
+| --- | --- | --- | --- | --- |
+| GBW (MHz) | 5.47 | 5.45 | 5.52 | 5.52 |
+| phase margin (deg) | 77.1 | 77.2 | 77.5 | 75.7 |
+| gain margin (dB) | 11.88 | 17.21 | 17.94 | 19.80 |
+| 0 dB crossings | 1 | 1 | 1 | 1 |
+| least damping | 0.060 | 0.119 | not measured | not measured |
+| step overshoot (%) | not modelled | not modelled | 0.00 | 0.00 |
+| settling to 1 % (ns) | not modelled | not modelled | 99 | 95 |
+
+The model without wiring and the schematic with the case agree on the margins (17.2 against 17.9 dB, one crossing each). The step of the follower settles with no overshoot in 99 ns, against 95 ns at nominal values, while the model reads a damping of 0.12 for the local loop's closed pair. This suggests that a step at the input excites that pair only weakly, which was not examined further, so the step alone is no proof of the pair's damping. The sizer's damping rule is the stricter judge of the local loop, and with its wiring allowance it reads 0.060. An earlier run of the same script on the first sizing of the tool (commit dbd1524, with the transcapacitance columns of the tables still in progress in the work tree) found the worst damping case with three 0 dB crossings on the schematic and a follower that did not settle after a 10 mV step, which the probe's phase and gain margins would have passed.
 
 ## Nodal model
 
@@ -127,20 +178,18 @@ These are schematic figures, so they lie above the extracted ones of the table a
 
 ## Sizing with ravgm size
 
-The SKY130 sizing is refused. `ravgm size --kit sky130 --spec designs/ota/spec.tcl` (doc/size.md) finds no candidate that meets the robustness rules of the nodal model, and the signed-off block fails the same rules. The closest candidate meets every binding row of the specification and every DC rule, so the sizer writes it to designs/ota/sky130/sizing.tcl with its verdict, for the steps after it to read, and exits with 3. Its report is designs/ota/sky130/sizing.md, from the run on commit 58067ef (227 s on one core).
+The SKY130 sizing is refused. No candidate of `ravgm size --kit sky130 --spec designs/ota/spec.tcl` (doc/size.md) and no attempt of the robustness study below meets the robustness rules of the nodal model, and the signed-off block fails the same rules. The committed sizing is the most robust one that the study found (attempts 1 and 2 together). It meets every binding row of the specification and every DC rule, so it stands in designs/ota/sky130/sizing.tcl with its verdict, for the steps after it to read, and the sizer exits with 3. Its report is designs/ota/sky130/sizing.md, made by `ravgm size --choice designs/ota/sky130/sizing.tcl` on commit d9da90f.
 
-The closest candidate fails these rules. Each figure is the worst over the sign-off corners, from the report.
+It fails these rules. Each figure is the worst over the sign-off corners, from the report.
 
 | rule | where it fails | worst figure | limit |
 | --- | --- | --- | --- |
-| robust_pm | tt, ff_cold_high, sf, fs at 100 pF | 51.2 deg at ff_cold_high (C2, C3 at 1.3, A2, A3 at 0.7) | 60 deg |
-| robust_damping | every sign-off corner at 100 pF and 50 pF | -0.069 at ss_hot_low and 50 pF (all four at 1.3) | 0.4 |
-| robust_gm | every sign-off corner at 50 pF | -4.03 dB at sf and 50 pF | 6 dB |
-| robust_crossings | every sign-off corner at 50 pF | 3 crossings | 1 |
-| slew_fall (stretch) | every sign-off corner | 1.75 V/us at ss_hot_low | 2 V/us |
-| pm_load_range (stretch) | every sign-off corner | 19.8 deg at 1 nF and ff_cold_high | 45 deg |
+| robust_pm | tt, ff_cold_high, sf, fs at 100 pF | 52.3 deg at ff_cold_high (C2, C3 at 1.3, A2, A3 at 0.7) | 60 deg |
+| robust_damping | every sign-off corner at 100 pF and 50 pF | 0.060 at ss_hot_low and 50 pF (all four at 1.3) | 0.4 |
+| slew_fall (stretch) | every sign-off corner | 1.79 V/us at ss_hot_low | 2 V/us |
+| pm_load_range (stretch) | every sign-off corner | 22.0 deg at 1 nF and ff_cold_high | 45 deg |
 
-A negative damping is a closed-loop pair in the right half plane. In the robustness case with C2, C3, A2 and A3 all at 1.3 times, the follower of this candidate would oscillate at 50 pF at every sign-off corner. At nominal values it is stable at both loads, with one 0 dB crossing and at least 63.4 degrees and 10.2 dB at 100 pF. Every failing rule stands in signoff/pending as ravgm:size:sky130:RULE, and CI judges the committed choice again (`make size-check`) and fails if any verdict gets worse.
+The first sizing of the tool, committed until commit db301da, also failed robust_gm (-3.9 dB at sf and 50 pF) and robust_crossings (3 crossings at 50 pF). Its damping in the case with C2, C3, A2 and A3 all at 1.3 times was below zero, a closed-loop pair in the right half plane, so its follower would oscillate at 50 pF in that case. The committed sizing keeps that pair in the left half plane at every corner and has one 0 dB crossing in every case, at 292 uA against 253 uA. Every failing rule stands in signoff/pending as ravgm:size:sky130:RULE, and CI judges the committed choice again (`make size-check`) and fails if any verdict gets worse.
 
 ### The sizer's model of the signed-off schematic
 
@@ -183,13 +232,13 @@ The candidate's figures are from its report, and those of the signed-off block a
 
 The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at 100 pF drops below 60 degrees at ff_cold_high. With A2, A3, C2 and C3 all at 1.3 times, the local Miller loop crosses higher while the n2 and n3 poles fall, and at 50 pF its closed-loop pair loses its damping. The first case wants a high P2 and the second a local loop far below its own poles. Lowering gf lowers P2 with it and closes the window of Cc, so the loop cannot simply be slowed. The poles inside it have to rise.
 
-The figures below are from `tclsh doc/size_study.tcl` on commit 323a294 (89 s on one core). The script prints the hand check and then the attempts.
+The figures below are from `tclsh doc/size_study.tcl` on commit 323a294 (89 s on one core). The script was run again on the tree of commit d9da90f with its base sizing held as the first sizing of the tool, and every figure came out the same. The script prints the hand check and then the attempts.
 
 #### What the poles inside the local loop must reach
 
-The local loop crosses near gf A2 (1 + A3) / CL. For the committed sizing at ss_hot_low, where the damping is worst, gf is 1.509 mS, A2 3.84 and A3 3.67, so the loop crosses near 86 MHz at 50 pF. The worst case raises this by 1.3 (1 + 1.3 A3) / (1 + A3), to 139 MHz, and lowers the n2 and n3 poles by 1/1.3. A damping of 0.4 of the closed pair needs about 40 to 45 degrees of phase margin in the local loop, so the inner poles may lag by about 47 degrees in total at 139 MHz. Summed over n2, n3, fa, fb and fc at their present ratios, that is reached when every pole rises by about 8.7 times, to 500 MHz on n2 and 1.3 to 2.3 GHz on fa, fb and fc.
+The local loop crosses near gf A2 (1 + A3) / CL. For the first sizing of the tool at ss_hot_low, where the damping is worst, gf is 1.509 mS, A2 3.84 and A3 3.67, so the loop crosses near 86 MHz at 50 pF. The worst case raises this by 1.3 (1 + 1.3 A3) / (1 + A3), to 139 MHz, and lowers the n2 and n3 poles by 1/1.3. A damping of 0.4 of the closed pair needs about 40 to 45 degrees of phase margin in the local loop, so the inner poles may lag by about 47 degrees in total at 139 MHz. Summed over n2, n3, fa, fb and fc at their present ratios, that is reached when every pole rises by about 8.7 times, to 500 MHz on n2 and 1.3 to 2.3 GHz on fa, fb and fc.
 
-The estimate was held against the nodal model at one point. Every inner node's capacitance of the committed sizing was scaled by one factor, the worst case at ss_hot_low and 50 pF was solved, and the factor was bisected until its damping reached 0.4. This happens at 0.124 times, and the poles then lie at the needed figures below, within 10 percent of the hand estimate.
+The estimate was held against the nodal model at one point. Every inner node's capacitance of that sizing was scaled by one factor, the worst case at ss_hot_low and 50 pF was solved, and the factor was bisected until its damping reached 0.4. This happens at 0.124 times, and the poles then lie at the needed figures below, within 10 percent of the hand estimate.
 
 | node | capacitance (fF) | wiring (fF) | conductance (uS) | own pole (MHz) | pole without wiring (MHz) | pole needed (MHz) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -209,7 +258,7 @@ The mirror nodes do not reach their poles at any current. fc is set by the PMOS 
 
 #### Three attempts
 
-Each attempt starts from the committed sizing, and several values were tried for each. The row kept for attempts 1 and 2 is the one that fits inside 300 uA together with the other attempt. The row kept for attempt 3 has the highest damping. Every row is judged by `ravgm::size::check` at the five sign-off corners, at 100 pF and at 50 pF.
+Each attempt starts from the first sizing of the tool, and several values were tried for each. The row kept for attempts 1 and 2 is the one that fits inside 300 uA together with the other attempt. The row kept for attempt 3 has the highest damping. Every row is judged by `ravgm::size::check` at the five sign-off corners, at 100 pF and at 50 pF.
 
 1. Faster n2 and n3 at the same stage gains. M7, M8 and M9 are at L = 0.25 um and M6 at 0.35 um, with 1.4 times the current in stages 2 and 3 (M6 35/0.35 um, Ms 85/1 um, M10 90/2 um).
 2. A narrower feedback pair and a lower B. Mf1 and Mf2 are at 35/0.5 um, and B is 8 with the fc share kept at 3 (Mo2 40/0.35 um, Mo3 15/0.5 um, Mo4 40/0.5 um), and Mf5 is at 45/2 um to hold gf. A second row puts the pair at 30/0.35 um and Mo3 and Mo4 at half width, as the earlier netlist study had it, and the sizer then finds no operating point at one of the headroom crossings.
@@ -222,7 +271,7 @@ Each attempt starts from the committed sizing, and several values were tried for
 | fast local loop | 330 | 1.683 | -13.7 | 88.6 | 4.76 | 60.0 | 4.33 | 47.3 at ff_cold_high, 100 pF | 10.4 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.23 at ss_hot_low, 50 pF | 111, 184, 192, 334, 162 | cc_window, dc_gain, gbw, robust_damping, robust_pm, supply_current |
 | fast local loop, Mf5 30 uA | 429 | 1.467 | 10.2 | 88.0 | 5.50 | 62.9 | 4.33 | 51 at ff_cold_high, 100 pF | 9.46 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.0605 at ss_hot_low, 50 pF | 101, 171, 162, 288, 140 | dc_gain, robust_damping, robust_pm, supply_current |
 | fast local loop, Mf5 40 uA | 521 | 1.468 | 28.8 | 88.6 | 5.50 | 67.0 | 4.33 | 57 at ff_cold_high, 100 pF | -2.98 at ss_hot_low, 50 pF | 3 at ss_hot_low, 50 pF | -0.00244 at ss_hot_low, 50 pF | 94, 151, 195, 347, 165 | dc_gain, robust_crossings, robust_damping, robust_gm, robust_pm, supply_current |
-| committed | 253 | 1.635 | 12.3 | 93.3 | 5.50 | 63.3 | 3.81 | 51.1 at ff_cold_high, 100 pF | -3.9 at sf, 50 pF | 3 at tt, 50 pF | -0.0696 at ss_hot_low, 50 pF | 57, 96, 164, 263, 150 | robust_crossings, robust_damping, robust_gm, robust_pm |
+| first sizing of the tool | 253 | 1.635 | 12.3 | 93.3 | 5.50 | 63.3 | 3.81 | 51.1 at ff_cold_high, 100 pF | -3.9 at sf, 50 pF | 3 at tt, 50 pF | -0.0696 at ss_hot_low, 50 pF | 57, 96, 164, 263, 150 | robust_crossings, robust_damping, robust_gm, robust_pm |
 | attempt 1, faster n2 and n3 | 281 | 1.622 | 15.0 | 94.4 | 5.50 | 63.8 | 4.29 | 52.7 at ff_cold_high, 100 pF | -3.3 at sf, 50 pF | 3 at tt, 50 pF | -0.0345 at ss_hot_low, 50 pF | 78, 129, 163, 262, 150 | robust_crossings, robust_damping, robust_gm, robust_pm |
 | attempt 2, narrower pair, B of 8 | 264 | 1.629 | 11.0 | 94.1 | 5.50 | 62.9 | 3.81 | 50.8 at ff_cold_high, 100 pF | 4.23 at ss_hot_low, 50 pF | 3 at ss_hot_low, 50 pF | 0.014 at ss_hot_low, 50 pF | 64, 101, 241, 394, 266 | robust_crossings, robust_damping, robust_gm, robust_pm |
 | attempt 2, pair at L = 0.35 um | 250 | 1.626 | 9.7 | 94.0 | 5.50 | 62.6 | 3.81 | 50.5 at ff_cold_high, 100 pF | 2.08 at ss_hot_low, 50 pF | 3 at ss_hot_low, 50 pF | 0.00509 at ss_hot_low, 50 pF | 70, 117, 180, 345, 206 | cc_window, operating_point, robust_crossings, robust_damping, robust_gm, robust_pm |
@@ -237,9 +286,9 @@ Attempt 1 lifts the n2 and n3 poles by about a third and gains 1.6 degrees of ro
 
 The robustness rules robust_damping and robust_pm are out of reach for this amplifier inside 300 uA. The damping at 50 pF needs every pole inside the local loop about 8 times higher than today, which puts the supply above 400 uA for n2 and n3 alone and which the PMOS mirror of fc cannot give at any current. A bias law does not help either (design review of the local loop, finding C3), and source followers in front of the feedback pair and Cc taken to a cascode on the input pair did not help on the netlist. The rules stay as they are, and their rows stay in signoff/pending.
 
-The most robust sizing found is attempts 1 and 2 together. It changes these devices of the committed sizing and keeps the others:
+The most robust sizing found is attempts 1 and 2 together, and it is the committed sizing since commit d9da90f. It changes these devices of the first sizing of the tool and keeps the others:
 
-| device | committed | most robust |
+| device | first sizing | most robust, committed |
 | --- | --- | --- |
 | M6 | 25/0.5 um, 5 fingers | 35/0.35 um, 7 fingers |
 | M7, M9 | 5/0.35 um | 5/0.25 um |
@@ -252,7 +301,7 @@ The most robust sizing found is attempts 1 and 2 together. It changes these devi
 | Mo3 | 30/0.5 um, 6 fingers | 15/0.5 um, 3 fingers |
 | Mo4 | 100/0.5 um, 20 fingers | 40/0.5 um, 8 fingers |
 
-It fails robust_damping (0.060 at ss_hot_low and 50 pF) and robust_pm (52.3 degrees at ff_cold_high and 100 pF), where the committed sizing also fails robust_gm and robust_crossings, and it takes 292 uA at the worst crossing.
+It fails robust_damping (0.060 at ss_hot_low and 50 pF) and robust_pm (52.3 degrees at ff_cold_high and 100 pF), where the first sizing also failed robust_gm and robust_crossings, and it takes 292 uA at the worst crossing.
 
 ## Design iterations
 
