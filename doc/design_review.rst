@@ -119,8 +119,13 @@ pending row is named where the cover is not written yet; such a row stays in
        candidate of its search, and none of the attempts of
        ``doc/size_study.tcl`` up to 521 uA, meets both the robust_pm and the
        robust_damping cases (``doc/ota_sky130.md``, Sizing with ravgm size).
-       The closest SKY130 candidate is written with its verdict, and each
-       failing rule stands in ``signoff/pending`` (C4).
+       The most robust SKY130 sizing of the study is committed with its
+       verdict (robust_damping 0.060 and robust_pm 52.3 degrees at worst),
+       each failing rule stands in ``signoff/pending`` (C4), and its worst
+       case simulated on the written schematic with the case's elements
+       added agrees with the model without wiring on the gain margin and
+       the crossings (``tclsh doc/robust_sim.tcl``, ``doc/ota_sky130.md``,
+       Robustness case in simulation).
    * - R4
      - The output stage is class A, so it slews at its quiescent range into
        CL plus Cc, not at I5 / Cc.
@@ -390,10 +395,11 @@ pending row is named where the cover is not written yet; such a row stays in
        all five. ``tests/tables.test`` tables-4.2 holds the table-built model
        of the committed sizing against the opmodel-built one of its xschem
        netlist at tt and 100 pF within 1 degree, 0.5 dB and 0.05 of damping
-       (66.73 against 66.86 degrees, 12.52 against 12.98 dB, 0.518 against
-       0.564), with the band checked just inside and past each limit in both
-       orders. At 50 pF the gain margin misses by 0.74 dB, because the tables
-       give each finger its own junctions (known miss tables-4.3). A missing
+       (66.51 against 66.69 degrees, 15.10 against 15.59 dB, 0.814 against
+       0.813 on the sizing of commit d9da90f), with the band checked just
+       inside and past each limit in both orders. At 50 pF the gain margin
+       misses by 0.66 dB, because the tables give each finger its own
+       junctions (known miss tables-4.3). A missing
        or garbled transcapacitance column stops ``ravgm size`` with the
        table's path (tables-2.1 to tables-2.4), and the planted bug
        transcap_one_finger of ``tests/faults.test`` must fail tables.test.
@@ -404,7 +410,11 @@ pending row is named where the cover is not written yet; such a row stays in
      - medium
      - The law is dropped with the bias suggestion of B1. The bias stays a
        fixed ibias.
-     - This record. No PTAT bias is built.
+     - This record. No PTAT bias is built, so no test covers one. The
+       SKY130 datasheet (``doc/ota_sky130.md``, Why no candidate meets the
+       robustness cases) gives why neither a bias law nor a bias of stage 1
+       alone helps, and its cost analysis of the local loop assumes the fixed
+       ibias of ``designs/ota/spec.tcl``.
    * - C4
      - A written refused sizing hides a rule that gets worse at another
        point, and the headroom check clamps a point outside the table.
@@ -430,8 +440,8 @@ pending row is named where the cover is not written yet; such a row stays in
        the tables now reach VDS of 0.1 V and VSB of 1.2 V (0.8 V on SG13G2,
        ``doc/gmid.md``), so the committed sizing has no point off the grid.
        At ff, 125 C, 1.62 V, the case of the finding, Mf1 is read at its own
-       VSD and the least spare there is that of Mo3 (29 mV,
-       ``designs/ota/sky130/sizing.md``). Every failing rule of each kit's
+       VSD and the least spare there is that of Mo3 (59 mV on the sizing of
+       commit d9da90f, ``designs/ota/sky130/sizing.md``). Every failing rule of each kit's
        sizer stands in ``signoff/pending`` as ravgm:size:KIT:RULE with its
        points and worst figure, held to the reports by size-13.1 to
        size-13.3.
@@ -478,8 +488,8 @@ pending row is named where the cover is not written yet; such a row stays in
      - ``ravgm size`` reports n2, n3, fa, fb and fc with capacitance,
        conductance and own pole at every sign-off corner and marks the lowest
        (``designs/ota/sky130/sizing.md``, section "Nodes of the local loop",
-       made by ``make size-check`` on commit 9b0f074). On the committed
-       sizing the lowest is n2 at 74 MHz at tt, because its wiring
+       made by ``ravgm size --choice`` on commit d9da90f). On the committed
+       sizing the lowest is n2 at 114 MHz at tt, because its wiring
        allowance is counted. ``tests/size.test`` size-17.1 holds the table
        at tt and both extreme corners, size-17.2 the mark of the lowest pole
        in both orders and a node with no capacitance, and size-17.3 the
