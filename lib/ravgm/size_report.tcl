@@ -50,16 +50,21 @@ proc ravgm::size::choice {path} {
     return $text
 }
 
-# Stop on a verdict of a sizing file that cannot be compared
-proc ravgm::size::Garbled {path verdict} {
-    if {[catch {dict size $verdict}]} {
-        error "sizing file $path: the verdict '$verdict' is not a list of names and values"
+# Stop on an entry of a file that is no dict of the given keys
+proc ravgm::size::Fields {file noun entry keys} {
+    if {[catch {dict size $entry}]} {
+        error "$file: the $noun '$entry' is not a list of names and values"
     }
-    foreach key {rule point load kind verdict value sense bound} {
-        if {![dict exists $verdict $key]} {
-            error "sizing file $path: a verdict has no $key: $verdict"
+    foreach key $keys {
+        if {![dict exists $entry $key]} {
+            error "$file: a $noun has no $key: $entry"
         }
     }
+}
+
+# Stop on a verdict of a sizing file that cannot be compared
+proc ravgm::size::Garbled {path verdict} {
+    Fields "sizing file $path" verdict $verdict {rule point load kind verdict value sense bound}
     set where "the verdict of [dict get $verdict rule] at [dict get $verdict point]"
     if {[dict get $verdict verdict] ni {pass fail} || [dict get $verdict sense] ni {min max equal}} {
         error "sizing file $path: $where is garbled: $verdict"
@@ -556,14 +561,7 @@ proc ravgm::size::Part {path} {
 
 # Stop on a record of a part file that cannot be merged
 proc ravgm::size::Entry {path record} {
-    if {[catch {dict size $record}]} {
-        error "part file $path: the record '$record' is not a list of names and values"
-    }
-    foreach key {index choice stage supply key rules} {
-        if {![dict exists $record $key]} {
-            error "part file $path: a record has no $key: $record"
-        }
-    }
+    Fields "part file $path" record $record {index choice stage supply key rules}
     set index [dict get $record index]
     if {![string is entier -strict $index] || $index < 0} {
         error "part file $path: a record has the index '$index', not a count"
