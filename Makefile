@@ -3,7 +3,7 @@
 TOOLS := ngspice magic netgen klayout xschem signoff tclsh
 KIT ?= sky130
 
-.PHONY: all tools gds netlists agree signoff test tables mismatch gmid-rebuild size-check size clean
+.PHONY: all tools gds netlists benches agree signoff test tables mismatch gmid-rebuild size-check size clean
 
 all: signoff
 
@@ -63,6 +63,27 @@ $(foreach view,$(SCHEMATIC_VIEWS),designs/ota/%/$(view)):
 
 netlists: $(foreach kit,$(SCHEMATIC_KITS),build/xschem/$(kit)/ota.spice)
 
+# Testbenches
+# ravgm write --benches draws one per template of designs/ota/benches, and
+# xschem netlists them in batch into build/benches/KIT. A missing bench
+# schematic stops make with its name.
+BENCH_NAMES := $(basename $(notdir $(wildcard designs/ota/benches/*.spice)))
+BENCH_SOURCES := bin/ravgm lib/ravgm/kit.tcl lib/ravgm/schematic.tcl lib/ravgm/bench.tcl
+
+define bench_netlists
+$(foreach name,$(BENCH_NAMES),build/benches/$(1)/$(name).spice) &: \
+  $(foreach name,$(BENCH_NAMES),designs/ota/$(1)/benches/tb_$(name).sch) designs/ota/$(1)/benches/xschemrc \
+  designs/ota/$(1)/ota.sym designs/ota/$(1)/ota_cc.sym kits/$(1).tcl $(BENCH_SOURCES)
+	tclsh bin/ravgm write --kit $(1) --benches --netlist build/benches/$(1)
+
+designs/ota/$(1)/benches/%:
+	@echo "missing $$@; remake the benches with tclsh bin/ravgm write --kit $(1) --benches" >&2; exit 1
+endef
+
+$(foreach kit,$(SCHEMATIC_KITS),$(eval $(call bench_netlists,$(kit))))
+
+benches: $(foreach kit,$(SCHEMATIC_KITS),$(foreach name,$(BENCH_NAMES),build/benches/$(kit)/$(name).spice))
+
 # Hold the predictions of a kit's sizing against its schematic at tt
 agree: build/xschem/$(KIT)/ota.spice
 	tclsh bin/ravgm agree --kit $(KIT)
@@ -107,7 +128,7 @@ size:
 
 gds: tools build/gds/ota.gds build/gds/ota_cc.gds
 
-signoff: gds netlists gmid-rebuild
+signoff: gds netlists benches gmid-rebuild
 	signoff run signoff/ota_$(KIT).toml
 
 test: tools

@@ -22,6 +22,11 @@ fixed load 100e-12
 fixed loads {50e-12 1e-9}
 fixed supply {sky130 {1.62 1.98} sg13g2 {1.08 1.32}}
 fixed corners {tt ss_hot_low ff_cold_high sf fs}
+# The benches hold the follower's input at input_share of the supply, and the
+# step and slew benches move it by step and slew_step volts.
+fixed input_share 0.5
+fixed step 10e-3
+fixed slew_step 0.5
 
 # Rules of the sizer
 # Every device keeps VDSsat plus 50 mV, the Cc that meets the phase margin

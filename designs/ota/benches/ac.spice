@@ -1,14 +1,16 @@
 * OTA loop gain in a unity-gain follower
 .param vdd=1.8
 .param cload=100p
+.param ibias=5u
+.param vinput={vdd/2}
 .param vac=1
 .param iac=0
 
 * follower with a Tian probe at the output
 xdut vdd 0 inp fbk out ibias ota
 vsupply vdd 0 {vdd}
-ib vdd ibias 5u
-vin inp 0 {vdd/2}
+ib vdd ibias {ibias}
+vin inp 0 {vinput}
 cl out 0 {cload}
 vprobe out fbk dc 0 ac {vac}
 iinj 0 fbk dc 0 ac {iac}

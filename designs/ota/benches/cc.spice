@@ -1,9 +1,10 @@
 * Capacitance of the OTA compensation capacitor
 .param vdd=1.8
+.param vinput={vdd/2}
 
 * drive the top plate at mid-supply, bottom plate grounded
 xcc top 0 ota_cc
-vtop top 0 dc {vdd/2} ac 1
+vtop top 0 dc {vinput} ac 1
 
 .control
 set num_threads=1

@@ -1,12 +1,16 @@
 * OTA slew rate in a unity-gain follower
 .param vdd=1.8
 .param cload=100p
+.param ibias=5u
+.param vinput={vdd/2}
+.param vslew=0.5
+.csparam vslew={vslew}
 
-* follower with a 0.5 V step up at 2 us and down at 12 us
+* follower with a large step up at 2 us and down at 12 us
 xdut vdd 0 inp out out ibias ota
 vsupply vdd 0 {vdd}
-ib vdd ibias 5u
-vin inp 0 pulse({vdd/2-0.25} {vdd/2+0.25} 2u 1n 1n 10u 40u)
+ib vdd ibias {ibias}
+vin inp 0 pulse({vinput-vslew/2} {vinput+vslew/2} 2u 1n 1n 10u 40u)
 cl out 0 {cload}
 
 .control
@@ -37,9 +41,9 @@ if not settled
 end
 
 * judge only an output that followed both edges
-let followed = (abs(vhigh - vlow - 0.5) le 0.05) and (abs(vhigh - vback - 0.5) le 0.05)
+let followed = (abs(vhigh - vlow - vslew) le 0.1*vslew) and (abs(vhigh - vback - vslew) le 0.1*vslew)
 if not followed
-  echo "note: the output did not follow the 0.5 V steps, so no slew figure is given"
+  echo "note: the output did not follow the steps, so no slew figure is given"
 end
 
 if settled and followed

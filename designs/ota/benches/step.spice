@@ -1,12 +1,16 @@
 * OTA small-step response in a unity-gain follower
 .param vdd=1.8
 .param cload=100p
+.param ibias=5u
+.param vinput={vdd/2}
+.param vstep=10m
+.csparam vstep={vstep}
 
-* follower with a 10 mV step at 1 us
+* follower with a small step at 1 us
 xdut vdd 0 inp out out ibias ota
 vsupply vdd 0 {vdd}
-ib vdd ibias 5u
-vin inp 0 pulse({vdd/2} {vdd/2+10m} 1u 1n 1n 1 2)
+ib vdd ibias {ibias}
+vin inp 0 pulse({vinput} {vinput+vstep} 1u 1n 1n 1 2)
 cl out 0 {cload}
 
 .control
@@ -21,8 +25,8 @@ let vpeak = vecmax(v(out))
 let swing = vend - vstart
 
 * judge only an output that followed the step
-if abs(swing - 10m) gt 1m
-  echo "note: the output moved by $&swing V for a 10 mV step, so no figure is given"
+if abs(swing - vstep) gt 0.1*vstep
+  echo "note: the output moved by $&swing V for a step of $&vstep V, so no figure is given"
 else
   let overshoot_pct = 100*(vpeak - vend)/swing
   print overshoot_pct

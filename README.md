@@ -30,6 +30,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPE
     bin/ravgm analyse build/ota_tt.tcl                 # paper and nodal figures, roots, Routh array, rules
     bin/ravgm write --kit sky130                      # ota.sch, ota.sym, ota_cc.sch, ota_cc.sym and xschemrc from designs/ota/sky130/sizing.tcl
     bin/ravgm netlist --kit sky130                    # xschem netlist of designs/ota/sky130/ota.sch in build/xschem/sky130
+    bin/ravgm write --kit sky130 --benches; make benches   # testbench schematics in designs/ota/sky130/benches, netlists in build/benches/sky130
     bin/ravgm agree --kit sky130                      # predictions of the sizing against the schematic's benches at tt
 
 The kit files (kits/sky130.tcl, kits/sg13g2.tcl) hold the model loading, devices, corners, sweep grid, finger width and the rules that form each small-signal value. doc/gmid.md describes the tables, the lookup, the mismatch data and their accuracy, doc/model.md the paper's equations, the nodal model, its rules and its accuracy, and doc/size.md the sizer. `ravgm size` exits with 3 when no sizing meets every rule, after it has written its report with each failing rule, and still writes sizing.tcl with its verdict where the closest candidate meets every binding row and DC rule. With `--choice` it judges one candidate again and exits with 4 when a rule at a point is new or worse than in the file. `make size-check` does that for every committed sizing, and CI runs it. The SKY130 sizing is refused on the robustness rules (doc/ota_sky130.md), and each failing rule of each kit's sizer stands in signoff/pending.
