@@ -222,8 +222,149 @@ test slew-5.5 {slew bench gives no figure for a ripple just past the limit befor
     rippled {*}[measure slew-5.5 slew slew_ring_at_end]
 } -result {}
 
+# Figures of the supply, common-mode and noise benches
+dict set printed psrr {psrr_db psrr_f3_hz}
+dict set printed cmrr {cmrr_db}
+dict set printed noise {vn_nv vn_uv}
+dict lappend printed op sink_mv
+
+# Run a script and name the bench in any error it raises
+proc named {bench script} {
+    if {[catch {uplevel 1 $script} result]} {
+        return -code error "$bench bench: $result"
+    }
+    return $result
+}
+
+# Supply rejection
+# psrr_zero.spice is an ideal follower with out = inp + k (1 + s/wz) vdd, k = 1e-3 and a zero
+# at fz = 10 kHz. At 1 kHz the bench reads -20 log10(1e-3 sqrt(1.01)) = 59.957 dB. It falls by
+# 20 dB where 1 + x^2 = 100 (1 + 0.01) with x = f/fz, so at x = 10 and f = 100 kHz.
+test psrr-7.1 {psrr bench reads a supply gain with a zero at 10 kHz} -body {
+    named psrr {
+        lassign [measure psrr-7.1 psrr psrr_zero] found
+        report [near $found psrr_db 59.957 0.01] \
+            [relative $found psrr_f3_hz 100e3 0.01]
+    }
+} -result {}
+
+# A flat supply gain of 0.01 gives 40 dB at every frequency, so there is no point 20 dB down.
+test psrr-7.2 {psrr bench gives no frequency for a rejection that never falls} -body {
+    named psrr {
+        lassign [measure psrr-7.2 psrr psrr_flat] found output
+        report [near $found psrr_db 40.0 0.01] \
+            [absent $found psrr_f3_hz] \
+            [expr {[string match "*stays within 20 dB*" $output] ? "" : "the bench does not say that the PSRR stays within 20 dB"}]
+    }
+} -result {}
+
+# A pole at fp above the zero of psrr_zero.spice flattens the supply gain at fp/fz times its low
+# value. The rejection then falls by 20 log10(fp/fz) less the 0.043 dB that the zero takes at
+# 1 kHz, which is 19.870 dB for fp = 99 kHz and 20.043 dB for fp = 101 kHz. For 101 kHz the
+# 20 dB point follows from (1 + x^2)/(1 + (x fz/fp)^2) = 100 g, g = 1.01/(1 + (1 kHz/fp)^2),
+# as x^2 = (100 g - 1)/(1 - 100 g (fz/fp)^2) = 10001, so f = 1.00005 MHz.
+test psrr-7.3 {psrr bench gives no frequency for a rejection that falls by just under 20 dB} -body {
+    named psrr {
+        lassign [measure psrr-7.3 psrr psrr_shelf_9_9] found
+        report [near $found psrr_db 59.957 0.01] [absent $found psrr_f3_hz]
+    }
+} -result {}
+
+test psrr-7.4 {psrr bench reads the frequency of a rejection that falls by just over 20 dB} -body {
+    named psrr {
+        lassign [measure psrr-7.4 psrr psrr_shelf_10_1] found
+        report [near $found psrr_db 59.957 0.01] \
+            [relative $found psrr_f3_hz 1.00005e6 0.01]
+    }
+} -result {}
+
+test psrr-7.5 {psrr bench gives no figure for an output that does not follow vdd} -body {
+    named psrr {
+        lassign [measure psrr-7.5 psrr psrr_ideal] found output
+        report [absent $found psrr_db] [absent $found psrr_f3_hz] \
+            [expr {[string match "*does not follow vdd*" $output] ? "" : "the bench does not say that the output does not follow vdd"}]
+    }
+} -result {}
+
+# Common-mode rejection
+# With out = ad (inp - inn) + acm (inp + inn)/2, ad = 20 and acm = 0.5, the rejection is
+# 20 log10(40) = 32.041 dB. Reading it as the inverse of the follower's common-mode gain gives
+# (1 + ad - acm/2)/acm = 41.5 (32.361 dB), and adding the 1/2 in place of taking it off gives
+# 41 (32.256 dB) or, with acm = -0.5, 39 (31.821 dB).
+test cmrr-8.1 {cmrr bench reads a common-mode gain of 0.5 against 20} -body {
+    named cmrr {
+        lassign [measure cmrr-8.1 cmrr cmrr_flat] found
+        report [near $found cmrr_db 32.041 0.02]
+    }
+} -result {}
+
+test cmrr-8.2 {cmrr bench reads a common-mode gain of -0.5 against 20} -body {
+    named cmrr {
+        lassign [measure cmrr-8.2 cmrr cmrr_inverted] found
+        report [near $found cmrr_db 32.041 0.02]
+    }
+} -result {}
+
+# A pole at 1 kHz in the common-mode path makes acm = 0.5/(1 + j) there, so ad/acm = 40 (1 + j)
+# and the rejection is 20 log10(40 sqrt(2)) = 35.051 dB.
+test cmrr-8.3 {cmrr bench reads the common-mode gain at 1 kHz} -body {
+    named cmrr {
+        lassign [measure cmrr-8.3 cmrr cmrr_pole] found
+        report [near $found cmrr_db 35.051 0.02]
+    }
+} -result {}
+
+test cmrr-8.4 {cmrr bench gives no figure for an output that does not follow the common mode} -body {
+    named cmrr {
+        lassign [measure cmrr-8.4 cmrr cmrr_ideal] found output
+        report [absent $found cmrr_db] \
+            [expr {[string match "*does not follow the common-mode input*" $output] ? "" : "the bench does not say that the output does not follow the common mode"}]
+    }
+} -result {}
+
+# Input noise
+# noise_resistor.spice adds the voltage of 10 kohm in parallel with 1.5915 nF (a pole at
+# fc = 10 kHz) to inp, and closes the loop with a gain of 1, so the follower passes half of
+# the input and half of the noise. Its input noise is 4kTR/(1 + (f/fc)^2) at 27 C. Integrated
+# from 0.1 Hz to 1 MHz that gives 4kTR fc (atan(1 MHz/fc) - atan(0.1 Hz/fc)).
+proc resistorNoise {} {
+    set kt4r [expr {4 * 1.380649e-23 * 300.15 * 10e3}]
+    set spot [expr {sqrt($kt4r/1.01) * 1e9}]
+    set total [expr {sqrt($kt4r * 10e3 * (atan(100.0) - atan(1e-5))) * 1e6}]
+    return [list $spot $total]
+}
+
+test noise-9.1 {noise bench reads the input noise of a resistor behind a pole} -body {
+    named noise {
+        lassign [resistorNoise] spot total
+        lassign [measure noise-9.1 noise noise_resistor] found
+        report [relative $found vn_nv $spot 0.01] \
+            [relative $found vn_uv $total 0.01]
+    }
+} -result {}
+
+# Without the capacitor the noise is white at 4kTR, 12.875 nV per root hertz, and the band of
+# 1 MHz makes it sqrt(4kTR (1 MHz - 0.1 Hz)) = 12.875 uV. A band that ran to 10 MHz would
+# give sqrt(10) times that.
+test noise-9.3 {noise bench integrates a white noise over 1 MHz} -body {
+    named noise {
+        set kt4r [expr {4 * 1.380649e-23 * 300.15 * 10e3}]
+        lassign [measure noise-9.3 noise noise_flat] found
+        report [relative $found vn_nv [expr {sqrt($kt4r) * 1e9}] 0.01] \
+            [relative $found vn_uv [expr {sqrt($kt4r * (1e6 - 0.1)) * 1e6}] 0.01]
+    }
+} -result {}
+
+test noise-9.2 {noise bench gives no figure for a noiseless follower} -body {
+    named noise {
+        lassign [measure noise-9.2 noise noise_silent] found output
+        report [absent $found vn_nv] [absent $found vn_uv] \
+            [expr {[string match "*input noise at 1 kHz is not above zero*" $output] ? "" : "the bench does not say that there is no noise"}]
+    }
+} -result {}
+
 # The SKY130 OTA
-# These run the slew bench in the agreement test's deck on designs/ota/sky130.
+# These run the benches in the agreement test's deck on designs/ota/sky130.
 set scratch $root/build/tests/benches
 file delete -force $scratch
 file mkdir $scratch
@@ -270,6 +411,87 @@ test slew-6.3 {slew bench reads the settled SKY130 OTA at tt as it did before th
         [relative $found fall_vus 1.950575 0.001]
 } -result {}
 
+# Headroom of the stage 2 sink
+# The op stand-in with n2 moved to 450 mV puts n3 at 0.6 + 3.5 * 0.15 = 1.125 V, so sink_mv
+# must read n2 and nothing else.
+proc sinkModel {from to} {
+    set channel [open $::cases/op_model.spice]
+    set model [read $channel]
+    close $channel
+    if {[string first $from $model] < 0} {
+        error "tests/cases/op_model.spice holds no '$from'"
+    }
+    set copy [scratchFile op_model_sink.spice [string map [list $from $to] $model]]
+    return [string map [list $::cases/op_model.spice $copy] [deck op op_model]]
+}
+
+test sink-10.1 {op bench reads the drain of the sink Ms on n2} -body {
+    named op {
+        set output [simulate sink-10.1 [sinkModel "en2 n2 vss vol='0.6 " "en2 n2 vss vol='0.45 "]]
+        set found [figures $output [dict get $printed op]]
+        report [near $found sink_mv 450 0.1]
+    }
+} -result {}
+
+test sink-10.2 {op bench fails on a cell without n2} -body {
+    simulate sink-10.2 [sinkModel "en2 n2 vss" "en2 n2_gone vss"]
+} -returnCodes error -match glob -result "ngspice failed*"
+
+# Run one bench on the SKY130 OTA at tt in the agreement test's deck
+proc kitBench {run bench} {
+    puts "  $run: $bench bench on the SKY130 OTA at tt"
+    flush stdout
+    set folder $::scratch/$run
+    file mkdir $folder
+    set cells [lmap cell {ota ota_cc} {file join $::root designs ota sky130 $cell.spice}]
+    set output [ravgm::sweep::simulate sky130 $folder [ravgm::agree::deck sky130 tt $bench $cells 100p]]
+    return [figures $output [dict get $::printed $bench]]
+}
+
+# Ranges of a working three-stage OTA at tt
+# These catch a bench that reads the wrong node, source or unit on the real netlist, and no
+# more. The 20 dB point of the PSRR must lie above 1 kHz and below the GBW of about 7 MHz.
+proc within {found name low high} {
+    set value [figure $found $name]
+    if {$value < $low || $value > $high} {
+        return "$name = $value, outside $low to $high"
+    }
+    return ""
+}
+
+test kit-11.1 {psrr bench reads the SKY130 OTA at tt within 60 to 100 dB} -body {
+    named psrr {
+        set found [kitBench kit-11.1 psrr]
+        report [within $found psrr_db 60 100] [within $found psrr_f3_hz 1e3 7e6]
+    }
+} -result {}
+
+test kit-11.2 {cmrr bench reads the SKY130 OTA at tt within 60 to 100 dB} -body {
+    named cmrr {
+        set found [kitBench kit-11.2 cmrr]
+        report [within $found cmrr_db 60 100]
+    }
+} -result {}
+
+# A white floor of tens of nV per root hertz over 1 MHz gives tens of uV.
+test kit-11.3 {noise bench reads the SKY130 OTA at tt within 10 to 100 uV from 0.1 Hz to 1 MHz} -body {
+    named noise {
+        set found [kitBench kit-11.3 noise]
+        report [within $found vn_uv 10 100]
+    }
+} -result {}
+
+# The spot noise at 1 kHz was expected at tens of nV per root hertz. The bench reads 167 nV,
+# and the spectrum of the same deck falls from 452 nV at 100 Hz to 67 nV at 10 kHz and 30 nV
+# at 1 MHz, so flicker noise of the SKY130 models sets it up to about 30 kHz.
+miss kit-11.4 {noise bench reads the SKY130 OTA at tt within 10 to 100 nV per root hertz at 1 kHz} ravgm \
+    {*vn_nv = 167.* outside 10 to 100*} -body {
+    named noise {
+        set found [kitBench kit-11.4 noise]
+        report [within $found vn_nv 10 100]
+    }
+} -result {}
+
 # Bad input
 proc readCase {name} {
     set channel [open $::cases/$name]
@@ -299,5 +521,24 @@ test input-4.3 {a missing ngspice fails with a clear message} -setup {
 test input-4.4 {a deck that ngspice cannot simulate fails the run} -body {
     measure input-4.4 ac no_ota
 } -returnCodes error -match glob -result {ngspice failed in *: *unknown subckt*}
+
+test input-4.5 {a missing psrr figure stops the test with the bench's name} -body {
+    named psrr {
+        set found [figures [readCase psrr_output_missing.txt] [dict get $printed psrr]]
+        figure $found psrr_db
+    }
+} -returnCodes error -result {psrr bench: figure psrr_db was not printed}
+
+test input-4.6 {a garbled cmrr figure stops the test with the bench's name} -body {
+    named cmrr {
+        figures [readCase cmrr_output_garbled.txt] [dict get $printed cmrr]
+    }
+} -returnCodes error -result {cmrr bench: garbled figure line: 'cmrr_db = nan'}
+
+test input-4.7 {a noise figure with a unit stops the test with the bench's name} -body {
+    named noise {
+        figures [readCase noise_output_garbled.txt] [dict get $printed noise]
+    }
+} -returnCodes error -result {noise bench: garbled figure line: 'vn_uv = 1.6084504253e+00 uV'}
 
 cleanupTests

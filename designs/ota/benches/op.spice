@@ -25,6 +25,12 @@ print tail1_mv
 print pair1_mv
 print fb_pair_mv
 
+* read the drain of the stage 2 sink Ms, whose source is vss
+* The row's limit holds the VDSsat of Ms, as for fb_tail_mv. The extracted
+* netlist renumbers the devices, and @m...[vdsat] cannot name Ms there.
+let sink_mv = v(xdut.n2)*1e3
+print sink_mv
+
 * read the gains of stages 2 and 3 at 1 kHz, where the loop holds n1 still
 ac lin 1 1k 1k
 let stage2_gain = mag(v(xdut.n2)/v(xdut.n1))
