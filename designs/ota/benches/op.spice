@@ -1,10 +1,11 @@
 * OTA operating point in a unity-gain follower
 .param vdd=1.8
+.param ibias=5u
 
 * follower at mid-supply
 xdut vdd 0 inp out out ibias ota
 vsupply vdd 0 {vdd}
-ib vdd ibias 5u
+ib vdd ibias {ibias}
 vin inp 0 dc {vdd/2} ac 1
 
 .control
