@@ -222,12 +222,6 @@ test slew-5.5 {slew bench gives no figure for a ripple just past the limit befor
     rippled {*}[measure slew-5.5 slew slew_ring_at_end]
 } -result {}
 
-# Figures of the supply, common-mode and noise benches
-dict set printed psrr {psrr_db psrr_f3_hz}
-dict set printed cmrr {cmrr_db}
-dict set printed noise {vn_nv vn_uv}
-dict lappend printed op sink_mv
-
 # Run a script and name the bench in any error it raises
 proc named {bench script} {
     if {[catch {uplevel 1 $script} result]} {
@@ -481,9 +475,11 @@ test kit-11.3 {noise bench reads the SKY130 OTA at tt within 10 to 100 uV from 0
     }
 } -result {}
 
-# The spot noise at 1 kHz was expected at tens of nV per root hertz. The bench reads 167 nV,
-# and the spectrum of the same deck falls from 452 nV at 100 Hz to 67 nV at 10 kHz and 30 nV
-# at 1 MHz, so flicker noise of the SKY130 models sets it up to about 30 kHz.
+# The range of this case is wrong, not the bench. It was written from a guess of tens of nV
+# per root hertz at 1 kHz, but the OTA's input noise at 1 kHz is flicker noise, 167 nV per
+# root hertz at tt. Review finding D4 gives 10 uV per root hertz at 0.1 Hz, which a 1/f law
+# brings down to about 100 nV at 1 kHz. The spectrum of the same deck falls from 452 nV at
+# 100 Hz to 67 nV at 10 kHz and 30 nV at 1 MHz. The case stays a known miss with its range.
 miss kit-11.4 {noise bench reads the SKY130 OTA at tt within 10 to 100 nV per root hertz at 1 kHz} ravgm \
     {*vn_nv = 167.* outside 10 to 100*} -body {
     named noise {

@@ -8,9 +8,12 @@ set printed {
     ac {gain_db gbw_mhz pm_deg gm_db crossings}
     step {overshoot_pct settle_ns}
     slew {rise_vus fall_vus}
-    op {idd_ua fb_tail_mv tail1_mv pair1_mv fb_pair_mv stage2_gain stage3_gain}
+    op {idd_ua fb_tail_mv tail1_mv pair1_mv fb_pair_mv sink_mv stage2_gain stage3_gain}
     offset {vos_mv}
     cc {cap_pf}
+    psrr {psrr_db psrr_f3_hz}
+    cmrr {cmrr_db}
+    noise {vn_nv vn_uv}
 }
 
 # Build a deck from a bench and a model
