@@ -26,6 +26,7 @@ set faults {
     merge_unsorted        search.test {search-2.2 search-2.3}
     share_overlap         search.test {search-1.3 search-2.1}
     transcap_one_finger   tables.test {tables-4.2}
+    bench_template_values   bench_writer.test {bench_writer-1.1 bench_writer-1.4}
 }
 
 # Copy the tree into a folder of its own
@@ -156,7 +157,7 @@ test faults-2.1 {a clean copy of the tree passes each test file that catches a f
         puts "  tests/$file: [dict get $found failed] of [dict get $found total] failed"
         list $file [dict get $found failed]
     }
-} -result {{agree.test 0} {nodal.test 0} {schematic.test 0} {search.test 0} {size.test 0} {tables.test 0}}
+} -result {{agree.test 0} {bench_writer.test 0} {nodal.test 0} {schematic.test 0} {search.test 0} {size.test 0} {tables.test 0}}
 
 puts "faults: each planted bug on a copy of its own"
 
