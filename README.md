@@ -71,4 +71,4 @@ The OTA uses sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__
 | designs/ota/benches | the ngspice testbenches that signoff runs |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tcltest suites, their own inputs (tests/cases) and planted faults (tests/faults) |
-| doc | datasheet, gm/ID tables, nodal model, design review table, crossing runs and CI time |
+| doc | datasheet with its plots (doc/img, drawn by doc/plotdata.tcl and doc/plots.py), gm/ID tables, nodal model, design review table, crossing runs and CI time |

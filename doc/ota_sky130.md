@@ -74,7 +74,46 @@ Phase margin and gain margin against load (stretch rows pm_load_range and gm_loa
 | 470 pF | 35.4 deg, 6.3 dB | 43.8 deg, 7.6 dB | 29.6 deg, 5.2 dB | 36.1 deg, 6.5 dB | 34.4 deg, 6.1 dB |
 | 1 nF | 22.4 deg, 5.8 dB | 28.8 deg, 7.1 dB | 18.1 deg, 4.7 dB | 22.9 deg, 5.9 dB | 21.7 deg, 5.7 dB |
 
-The headroom rows and the crossing runs are in `doc/crossings.md`. The planted faults cc_cut (Cc drawn at half its length, caught by phase_margin) and cc_cut_lvs (caught by LVS of ota_cc) both fail the run as they must.
+The headroom rows and the crossing runs are in `doc/crossings.md`. The rows sink_headroom_cold and sink_headroom_hot hold the drain of the stage 2 sink Ms (sink_mv of the op bench) above 110 mV at -40 C and 145 mV at 125 C, at every process corner and both supply ends. After extraction its least value is 658.7 mV at -40 C and 555.5 mV at 125 C, both at sf and 1.62 V (`signoff run signoff/ota_sky130.toml --only spec` on commit 84b7212). The planted faults cc_cut (Cc drawn at half its length, caught by phase_margin) and cc_cut_lvs (caught by LVS of ota_cc) both fail the run as they must.
+
+## PSRR, CMRR and noise
+
+The psrr, cmrr and noise benches run the follower of the op bench at 100 pF. psrr_db is the rejection from vdd to out at 1 kHz, and psrr_f3_hz is the frequency where it has fallen 20 dB below that. cmrr_db is the common-mode rejection at 1 kHz, with the operating point held by the follower. vn_nv is the input-referred noise at 1 kHz, and vn_uv is that noise integrated from 0.1 Hz to 1 MHz. The specification has no row for these figures, so they gate nothing. `signoff run` leaves out a bench that no row names, and says so in a note, so the figures below are from `signoff sim signoff/ota_sky130.toml psrr cmrr noise` on commit fbffd6f, on the netlists that Magic extracts with resistance and capacitance.
+
+| figure | tt | ss_hot_low | ff_cold_high | sf | fs |
+| --- | --- | --- | --- | --- | --- |
+| psrr_db (dB) | 68.5 | 62.1 | 74.2 | 64.9 | 70.9 |
+| psrr_f3_hz (kHz) | 28.8 | 42.4 | 20.3 | 44.2 | 21.6 |
+| cmrr_db (dB) | 67.7 | 62.2 | 71.9 | 64.6 | 69.8 |
+| vn_nv (nV/rtHz) | 167 | 191 | 153 | 166 | 168 |
+| vn_uv (uV rms) | 36.1 | 45.7 | 30.1 | 35.9 | 36.3 |
+
+The noise at 1 kHz is flicker noise of the SKY130 models, which sets the spectrum up to about 30 kHz (see the noise plot below). Design review finding D4 gives 10 uV per root hertz at 0.1 Hz, and a 1/f law brings that to about 100 nV at 1 kHz. Both the flicker part and the flat part above 30 kHz add to vn_uv.
+
+## Plots
+
+The plots are drawn at tt from the netlists that Magic extracts, and are not made in CI. To draw them again, build the layout, extract it, write the data files into build/plots and draw them into doc/img (the last step needs matplotlib):
+
+    make gds
+    signoff extract signoff/ota_sky130.toml ota ota_cc
+    tclsh doc/plotdata.tcl
+    python3 doc/plots.py
+
+![Loop gain magnitude and phase at 50 pF, 100 pF and 1 nF](img/loop_gain.png)
+
+Loop gain of the ac bench's Tian probe at 50 pF, 100 pF and 1 nF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit f162123.
+
+![Step response](img/step.png)
+
+Output of the step bench for a 10 mV step at 1 us, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit f162123.
+
+![PSRR against frequency](img/psrr.png)
+
+Rejection from vdd to out of the psrr bench, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit f162123.
+
+![Input noise against frequency](img/noise.png)
+
+Input-referred noise of the noise bench from 0.1 Hz to 10 MHz, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit f162123.
 
 ## Predictions beside the figures
 
