@@ -243,8 +243,16 @@ pending row is named where the cover is not written yet; such a row stays in
        (``tests/size.test`` size-1.4 and size-1.5, each just past its limit,
        the worse of two points in both orders, and a failing Mf5 at the high
        supply left to the headroom rule). The SG13G2 sizing without the
-       cascode fails n2_high (``doc/ota_sg13g2.md``). ``sink_mv`` and its
-       rows are not written yet.
+       cascode fails n2_high (``doc/ota_sg13g2.md``). The op bench prints
+       ``sink_mv``, the drain voltage of Ms, and the rows sink_headroom_cold
+       (at least 110 mV at -40 C) and sink_headroom_hot (at least 145 mV at
+       125 C) of ``signoff/ota_sky130.toml`` hold it after extraction at
+       every process corner and both supply ends. Each limit is the largest
+       VDSsat of Ms on the schematic at that temperature plus 50 mV. The
+       extracted SKY130 block keeps at least 658.7 mV and 555.5 mV
+       (``signoff run signoff/ota_sky130.toml --only spec`` on commit
+       84b7212). SG13G2 has no sign-off configuration yet, so its rows are
+       not written.
    * - A2
      - A fault in the GBW equation stops the sizer, so the agreement test
        never sees it and never names GBW.
