@@ -1,10 +1,11 @@
 * OTA operating point in a unity-gain follower
 .param vdd=1.8
+.param ibias=5u
 
 * follower at mid-supply
 xdut vdd 0 inp out out ibias ota
 vsupply vdd 0 {vdd}
-ib vdd ibias 5u
+ib vdd ibias {ibias}
 vin inp 0 dc {vdd/2} ac 1
 
 .control
@@ -24,6 +25,12 @@ let fb_pair_mv = (v(xdut.ftail) - max(v(xdut.fa), v(xdut.fb)))*1e3
 print tail1_mv
 print pair1_mv
 print fb_pair_mv
+
+* read the drain of the stage 2 sink Ms, whose source is vss
+* The row's limit holds the VDSsat of Ms, as for fb_tail_mv. The extracted
+* netlist renumbers the devices, and @m...[vdsat] cannot name Ms there.
+let sink_mv = v(xdut.n2)*1e3
+print sink_mv
 
 * read the gains of stages 2 and 3 at 1 kHz, where the loop holds n1 still
 ac lin 1 1k 1k
