@@ -8,55 +8,56 @@ It misses a binding row of the specification or a DC rule, so no sizing.tcl is w
 
 | rule | point | load | figure | limit |
 | --- | --- | --- | --- | --- |
-| headroom | ss_cold_low |  | mf5 is 45 mV short of VDSsat + 50 mV | VDSsat + 50 mV |
-| headroom | ff_125C_1.08V |  | m8 is 4 mV short of VDSsat + 50 mV | VDSsat + 50 mV |
-| n2_high | ss_cold_low |  | n2 at 380 mV: mf5 is 45 mV short of VDSsat + 50 mV | VDSsat + 50 mV |
-| supply_current | tt |  | 310.7 uA | 300 uA |
-| supply_current | ff_cold_high |  | 352.1 uA | 300 uA |
-| supply_current | sf |  | 308.0 uA | 300 uA |
-| supply_current | fs |  | 313.3 uA | 300 uA |
-| supply_current | ss_125C_1.32V |  | 327.8 uA | 300 uA |
-| supply_current | ss_-40C_1.32V |  | 300.4 uA | 300 uA |
-| supply_current | ff_125C_1.08V |  | 331.2 uA | 300 uA |
-| supply_current | ff_hot_high |  | 375.6 uA | 300 uA |
-| dc_gain | ss_hot_low |  | 79.1 dB (A1 28.6 dB, A2 (1 + A3) 25.6 dB, Af 24.9 dB), short by 10.9 dB; M2 gives 91 percent of the conductance at n1 and Mo2 89 percent of that at out | 90 dB |
-| cc_window | ff_cold_high and ss_hot_low |  | 1.910 to 1.666 pF, -12.8 percent | 10 percent |
-| robust_pm | tt | 100 pF | 55.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | tt | 100 pF | 0.0456 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | tt | 50 pF | 3.95 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB |
-| robust_crossings | tt | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | tt | 50 pF | -0.0964 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| pm_load_range | tt |  | 71.0 deg at 50 pF, 21.3 deg at 1 nF | 45 deg |
-| gm_load_range | tt |  | 9.2 dB at 50 pF, 5.1 dB at 1 nF | 6 dB |
-| gbw | ss_hot_low |  | 4.79 MHz | 5 MHz |
-| cc | ss_hot_low |  | 2.1 pF | 2 pF |
-| robust_damping | ss_hot_low | 100 pF | 0.0602 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_crossings | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | ss_hot_low | 50 pF | -0.0868 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| pm_load_range | ss_hot_low |  | 73.8 deg at 50 pF, 26.7 deg at 1 nF | 45 deg |
-| robust_pm | ff_cold_high | 100 pF | 46.7 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_gm | ff_cold_high | 100 pF | 4.91 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB |
-| robust_damping | ff_cold_high | 100 pF | 0.0436 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | ff_cold_high | 50 pF | 2.95 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB |
+| headroom | ss_cold_low |  | mf5 is 33 mV short of VDSsat + 50 mV | VDSsat + 50 mV |
+| headroom | ff_125C_1.08V |  | m8 is 6 mV short of VDSsat + 50 mV | VDSsat + 50 mV |
+| n2_high | ss_cold_low |  | n2 at 380 mV: mf5 is 33 mV short of VDSsat + 50 mV | VDSsat + 50 mV |
+| supply_current | ff_cold_high |  | 306.7 uA | 300 uA |
+| supply_current | ff_hot_high |  | 326.2 uA | 300 uA |
+| dc_gain | ss_hot_low |  | 80.2 dB (A1 28.6 dB, A2 (1 + A3) 25.6 dB, Af 26.0 dB), short by 9.8 dB; M2 gives 91 percent of the conductance at n1 and Mo2 89 percent of that at out | 90 dB |
+| cc_window | ff_cold_high and ss_hot_low |  | 2.076 to 1.694 pF, -18.4 percent | 10 percent |
+| cc | tt |  | 2.076 pF | 2 pF |
+| robust_pm | tt | 100 pF | 55 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_gm | tt | 100 pF | 5.99 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB |
+| robust_damping | tt | 100 pF | 0.0746 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | tt | 50 pF | -21.6 dB in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 6 dB |
+| robust_crossings | tt | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
+| robust_damping | tt | 50 pF | -0.0612 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| pm_load_range | tt |  | 71.4 deg at 50 pF, 22.0 deg at 1 nF | 45 deg |
+| gm_load_range | tt |  | 8.7 dB at 50 pF, 5.5 dB at 1 nF | 6 dB |
+| gbw | ss_hot_low |  | 4.46 MHz | 5 MHz |
+| cc | ss_hot_low |  | 2.283 pF | 2 pF |
+| robust_damping | ss_hot_low | 100 pF | 0.0934 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | ss_hot_low | 50 pF | -9.34 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB |
+| robust_crossings | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
+| robust_damping | ss_hot_low | 50 pF | -0.0485 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| slew_rise | ss_hot_low |  | 1.92 V/us | 2 V/us |
+| slew_fall | ss_hot_low |  | 1.92 V/us | 2 V/us |
+| pm_load_range | ss_hot_low |  | 74.2 deg at 50 pF, 27.3 deg at 1 nF | 45 deg |
+| robust_pm | ff_cold_high | 100 pF | 46.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_gm | ff_cold_high | 100 pF | 4.61 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB |
+| robust_damping | ff_cold_high | 100 pF | 0.0665 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | ff_cold_high | 50 pF | -38.3 dB in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 6 dB |
 | robust_crossings | ff_cold_high | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | ff_cold_high | 50 pF | -0.0979 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| pm_load_range | ff_cold_high |  | 66.9 deg at 50 pF, 14.2 deg at 1 nF | 45 deg |
-| gm_load_range | ff_cold_high |  | 7.9 dB at 50 pF, 3.5 dB at 1 nF | 6 dB |
-| robust_pm | sf | 100 pF | 56.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_damping | sf | 100 pF | 0.0445 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | sf | 50 pF | 3.89 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB |
-| robust_crossings | sf | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | sf | 50 pF | -0.0971 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| pm_load_range | sf |  | 71.3 deg at 50 pF, 22.1 deg at 1 nF | 45 deg |
-| gm_load_range | sf |  | 9.3 dB at 50 pF, 5.3 dB at 1 nF | 6 dB |
-| robust_pm | fs | 100 pF | 54.4 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
-| robust_gm | fs | 100 pF | 5.83 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB |
-| robust_damping | fs | 100 pF | 0.0457 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| robust_gm | fs | 50 pF | 3.83 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB |
-| robust_crossings | fs | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 |
-| robust_damping | fs | 50 pF | -0.0963 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
-| pm_load_range | fs |  | 70.6 deg at 50 pF, 20.5 deg at 1 nF | 45 deg |
-| gm_load_range | fs |  | 9.0 dB at 50 pF, 4.9 dB at 1 nF | 6 dB |
+| robust_damping | ff_cold_high | 50 pF | -0.0657 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| pm_load_range | ff_cold_high |  | 67.3 deg at 50 pF, 15.3 deg at 1 nF | 45 deg |
+| gm_load_range | ff_cold_high |  | 7.3 dB at 50 pF, 3.9 dB at 1 nF | 6 dB |
+| cc | sf |  | 2.076 pF | 2 pF |
+| robust_pm | sf | 100 pF | 56.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_damping | sf | 100 pF | 0.0736 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | sf | 50 pF | 5.8 dB in case C2 1.3 C3 1.3 A2 0.7 A3 1.3 | 6 dB |
+| robust_crossings | sf | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
+| robust_damping | sf | 50 pF | -0.0625 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| pm_load_range | sf |  | 71.8 deg at 50 pF, 22.8 deg at 1 nF | 45 deg |
+| gm_load_range | sf |  | 9.0 dB at 50 pF, 5.7 dB at 1 nF | 6 dB |
+| cc | fs |  | 2.076 pF | 2 pF |
+| robust_pm | fs | 100 pF | 54.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg |
+| robust_gm | fs | 100 pF | 5.74 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB |
+| robust_damping | fs | 100 pF | 0.0745 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| robust_gm | fs | 50 pF | -13.9 dB in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 6 dB |
+| robust_crossings | fs | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 |
+| robust_damping | fs | 50 pF | -0.0608 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 |
+| pm_load_range | fs |  | 71.1 deg at 50 pF, 21.3 deg at 1 nF | 45 deg |
+| gm_load_range | fs |  | 8.5 dB at 50 pF, 5.3 dB at 1 nF | 6 dB |
 
 ## Devices
 
@@ -69,26 +70,26 @@ Operating point at tt, from the tables.
 | m5 | bias_n | sg13_lv_nmos | 15 | 1 | 3 | 8.04 | 21.3 | 0.257 | 0.333 | 0.121 |
 | ms | bias_n | sg13_lv_nmos | 55 | 1 | 11 | 28.98 | 21.4 | 0.257 | 0.313 | 0.121 |
 | mb3 | bias_p | sg13_lv_pmos | 10 | 2 | 2 | 6.74 | 10.1 | 0.518 | 0.518 | 0.184 |
-| m10 | bias_p | sg13_lv_pmos | 65 | 2 | 13 | 44.39 | 10.0 | 0.518 | 0.884 | 0.184 |
-| mf5 | bias_p | sg13_lv_pmos | 35 | 2 | 7 | 23.35 | 10.1 | 0.518 | 0.359 | 0.184 |
+| m10 | bias_p | sg13_lv_pmos | 65 | 2 | 13 | 44.39 | 10.0 | 0.518 | 0.885 | 0.184 |
+| mf5 | bias_p | sg13_lv_pmos | 40 | 2 | 8 | 26.72 | 10.1 | 0.518 | 0.375 | 0.184 |
 | m1 | pair | sg13_lv_nmos | 30 | 4 | 6 | 4.02 | 21.9 | 0.258 | 0.427 | 0.120 |
 | m2 | pair | sg13_lv_nmos | 30 | 4 | 6 | 4.02 | 21.9 | 0.258 | 0.430 | 0.120 |
 | m3 | load | sg13_lv_pmos | 15 | 2 | 3 | 4.02 | 14.4 | 0.442 | 0.442 | 0.145 |
 | m4 | load | sg13_lv_pmos | 15 | 2 | 3 | 4.02 | 14.4 | 0.442 | 0.438 | 0.145 |
-| m6 | stage2 | sg13_lv_pmos | 45 | 0.5 | 9 | 36.31 | 15.9 | 0.438 | 0.887 | 0.139 |
-| m7 | diode | sg13_lv_nmos | 5 | 1 | 1 | 7.33 | 16.0 | 0.313 | 0.313 | 0.139 |
-| m9 | diode | sg13_lv_nmos | 5 | 1 | 1 | 7.76 | 15.7 | 0.316 | 0.316 | 0.140 |
-| m8 | diode | sg13_lv_nmos | 25 | 1 | 5 | 36.74 | 16.0 | 0.313 | 0.316 | 0.139 |
-| mf1 | fb_pair | sg13_lv_pmos | 10 | 0.5 | 2 | 11.95 | 13.4 | 0.529 | 0.507 | 0.155 |
-| mf2 | fb_pair | sg13_lv_pmos | 10 | 0.5 | 2 | 11.41 | 13.7 | 0.526 | 0.509 | 0.153 |
-| mf3 | fb_diode | sg13_lv_nmos | 5 | 0.5 | 1 | 11.95 | 16.5 | 0.334 | 0.334 | 0.136 |
-| mf4 | fb_diode | sg13_lv_nmos | 5 | 0.5 | 1 | 11.41 | 16.8 | 0.332 | 0.332 | 0.135 |
-| mo2 | fb_diode | sg13_lv_nmos | 50 | 0.5 | 10 | 143.98 | 15.6 | 0.334 | 0.600 | 0.136 |
-| mo1 | fb_diode | sg13_lv_nmos | 15 | 0.5 | 3 | 42.90 | 15.7 | 0.332 | 0.670 | 0.135 |
-| mo3 | out_p | sg13_lv_pmos | 30 | 1 | 6 | 42.90 | 9.8 | 0.530 | 0.530 | 0.189 |
-| mo4 | out_p | sg13_lv_pmos | 100 | 1 | 20 | 143.99 | 9.7 | 0.530 | 0.600 | 0.189 |
+| m6 | stage2 | sg13_lv_pmos | 45 | 0.5 | 9 | 36.33 | 15.9 | 0.438 | 0.887 | 0.139 |
+| m7 | diode | sg13_lv_nmos | 5 | 1 | 1 | 7.35 | 16.0 | 0.313 | 0.313 | 0.139 |
+| m9 | diode | sg13_lv_nmos | 5 | 1 | 1 | 7.65 | 15.7 | 0.315 | 0.315 | 0.140 |
+| m8 | diode | sg13_lv_nmos | 25 | 1 | 5 | 36.81 | 15.9 | 0.313 | 0.315 | 0.139 |
+| mf1 | fb_pair | sg13_lv_pmos | 15 | 0.5 | 3 | 13.60 | 14.9 | 0.513 | 0.483 | 0.146 |
+| mf2 | fb_pair | sg13_lv_pmos | 15 | 0.5 | 3 | 13.12 | 15.1 | 0.510 | 0.485 | 0.145 |
+| mf3 | fb_diode | sg13_lv_nmos | 5 | 0.5 | 1 | 13.60 | 15.9 | 0.342 | 0.342 | 0.139 |
+| mf4 | fb_diode | sg13_lv_nmos | 5 | 0.5 | 1 | 13.12 | 16.1 | 0.340 | 0.340 | 0.138 |
+| mo2 | fb_diode | sg13_lv_nmos | 35 | 0.5 | 7 | 113.25 | 15.0 | 0.342 | 0.600 | 0.139 |
+| mo1 | fb_diode | sg13_lv_nmos | 10 | 0.5 | 2 | 32.17 | 15.1 | 0.340 | 0.657 | 0.138 |
+| mo3 | out_p | sg13_lv_pmos | 20 | 1 | 4 | 32.17 | 9.3 | 0.542 | 0.542 | 0.196 |
+| mo4 | out_p | sg13_lv_pmos | 70 | 1 | 14 | 113.26 | 9.3 | 0.542 | 0.600 | 0.196 |
 
-Cc is 1.91 pF drawn. The choice: tail 3 stage3 13 fb_tail 7 sink 11 ratio_a3 5 pair_l 4 load_l 2 pair_gm_id 22 load_gm_id 14 out_l 1 gain_target 3.8 m6 9.
+Cc is 2.076 pF drawn. The choice: diode_gm_id 19 fb_l 0.5 fb_gm_id 16 ratio_out 7 ratio_fc 2 stage2_l 0.5 diode_l 1 out_fingers 2 stage3 13 tail 3 pair_gm_id 22 out_l 1 gain_target 3.8 fb_tail 8 sink 11 ratio_a3 5 pair_l 4 load_l 2 load_gm_id 14 m6 9.
 
 ## Stages and stability
 
@@ -96,17 +97,17 @@ At 100 pF, with each corner's capacitor corner and the wiring allowance.
 
 | corner | A1 (dB) | A2 | A3 | Af (dB) | A0 (dB) | gf (mS) | GBW (MHz) | PM (deg) | GM (dB) | crossings | P2 (MHz) | damping |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 30.9 | 3.84 | 3.84 | 26.2 | 82.5 | 1.95 | 7.13 | 65.5 | 9.00 | 1 | 15.6 | 0.24 |
-| ss_hot_low | 28.6 | 4.05 | 3.71 | 24.9 | 79.1 | 1.44 | 4.79 | 69.1 | 9.96 | 1 | 12.6 | 0.26 |
-| ff_cold_high | 32.9 | 3.64 | 3.80 | 27.5 | 85.2 | 2.55 | 10.42 | 60.0 | 7.63 | 1 | 18.1 | 0.24 |
-| sf | 31.1 | 3.89 | 3.83 | 26.2 | 82.7 | 1.94 | 6.92 | 66.1 | 9.30 | 1 | 15.6 | 0.24 |
-| fs | 30.7 | 3.80 | 3.86 | 26.3 | 82.3 | 1.97 | 7.34 | 65.0 | 8.70 | 1 | 15.7 | 0.24 |
+| tt | 30.9 | 3.84 | 3.87 | 27.4 | 83.7 | 1.70 | 6.67 | 65.6 | 8.12 | 1 | 14.7 | 0.27 |
+| ss_hot_low | 28.6 | 4.04 | 3.73 | 26.0 | 80.2 | 1.25 | 4.46 | 69.3 | 9.23 | 1 | 11.8 | 0.29 |
+| ff_cold_high | 32.9 | 3.63 | 3.85 | 28.7 | 86.5 | 2.23 | 9.83 | 60.0 | 6.67 | 1 | 17.0 | 0.26 |
+| sf | 31.1 | 3.88 | 3.86 | 27.4 | 84.0 | 1.68 | 6.47 | 66.2 | 8.40 | 1 | 14.7 | 0.26 |
+| fs | 30.7 | 3.79 | 3.89 | 27.5 | 83.5 | 1.71 | 6.87 | 65.1 | 7.86 | 1 | 14.8 | 0.27 |
 
 Open-loop poles at tt (MHz, real and imaginary part):
 
--0.0006238, -6.577, -21.26, -7.349+30.95j, -7.349-30.95j, -42.72-4.526j, -42.72+4.526j, -88.72, -197.9, -262.7, -442.5, -547.4
+-0.000499, -6.285, -21.63, -7.895+28.42j, -7.895-28.42j, -49.53, -56.67, -87.02, -259-51.58j, -259+51.58j, -547.3, -679.1
 
-The window of Cc runs from 1.91 pF (phase margin at ff_cold_high) to 1.666 pF (GBW at ss_hot_low).
+The window of Cc runs from 2.076 pF (phase margin at ff_cold_high) to 1.694 pF (GBW at ss_hot_low).
 
 ## Robustness
 
@@ -114,16 +115,16 @@ The worst of the 17 robustness cases of each figure, with the case that sets it.
 
 | corner | load | PM (deg) | GM (dB) | crossings | damping |
 | --- | --- | --- | --- | --- | --- |
-| tt | 100 pF | 55.3 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 6.08 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.046 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| tt | 50 pF | 66.0 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 3.95 (fa 1.3 fb 1.3 fc 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.096 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ss_hot_low | 100 pF | 60.6 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.59 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.060 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ss_hot_low | 50 pF | 69.6 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 6.71 (fa 1.3 fb 1.3 fc 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.087 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ff_cold_high | 100 pF | 46.7 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 4.91 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.044 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| ff_cold_high | 50 pF | 60.6 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 2.95 (fa 1.3 fb 1.3 fc 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.098 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| sf | 100 pF | 56.3 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 6.28 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.045 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| sf | 50 pF | 66.5 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 3.89 (fa 1.3 fb 1.3 fc 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.097 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| fs | 100 pF | 54.4 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 5.83 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.046 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
-| fs | 50 pF | 65.5 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 3.83 (fa 1.3 fb 1.3 fc 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.096 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| tt | 100 pF | 55.0 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 5.99 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.075 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| tt | 50 pF | 66.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -21.61 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.061 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ss_hot_low | 100 pF | 60.4 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 7.31 (C2 1.3 C3 1.3 A2 0.7 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.093 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ss_hot_low | 50 pF | 69.8 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -9.34 (C2 1.3 C3 0.7 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.048 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ff_cold_high | 100 pF | 46.3 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 4.61 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.066 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| ff_cold_high | 50 pF | 60.6 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -38.27 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 0.7 A2 1.3 A3 1.3) | -0.066 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| sf | 100 pF | 56.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 6.23 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.074 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| sf | 50 pF | 66.7 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 5.80 (C2 1.3 C3 1.3 A2 0.7 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.062 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| fs | 100 pF | 54.1 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | 5.74 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) | 1 (C2 0.7 C3 0.7 A2 0.7 A3 0.7) | 0.075 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
+| fs | 50 pF | 65.6 (C2 1.3 C3 1.3 A2 0.7 A3 0.7) | -13.93 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | 3 (C2 0.7 C3 1.3 A2 1.3 A3 1.3) | -0.061 (C2 1.3 C3 1.3 A2 1.3 A3 1.3) |
 
 ## Nodes of the local loop
 
@@ -131,35 +132,35 @@ Each node's capacitance sums the two-terminal capacitances on it with the wiring
 
 | corner | node | capacitance (fF) | conductance (uS) | own pole (MHz) | lowest |
 | --- | --- | --- | --- | --- | --- |
-| tt | n2 | 375.2 | 150.1 | 63.7 | lowest |
-| tt | n3 | 199.8 | 152.6 | 121.5 |  |
-| tt | fa | 203.2 | 209.4 | 164.0 |  |
-| tt | fb | 80.6 | 202.8 | 400.5 |  |
-| tt | fc | 1107.9 | 445.5 | 64.0 |  |
-| ss_hot_low | n2 | 370.7 | 115.1 | 49.4 | lowest |
-| ss_hot_low | n3 | 200.3 | 112.7 | 89.5 |  |
-| ss_hot_low | fa | 194.2 | 149.0 | 122.1 |  |
-| ss_hot_low | fb | 78.1 | 147.8 | 301.0 |  |
-| ss_hot_low | fc | 1043.4 | 342.5 | 52.2 |  |
-| ff_cold_high | n2 | 388.8 | 190.0 | 77.8 |  |
-| ff_cold_high | n3 | 202.0 | 204.2 | 160.9 |  |
-| ff_cold_high | fa | 218.3 | 276.3 | 201.5 |  |
-| ff_cold_high | fb | 85.1 | 258.0 | 482.4 |  |
-| ff_cold_high | fc | 1173.9 | 559.0 | 75.8 | lowest |
-| sf | n2 | 372.9 | 148.8 | 63.5 |  |
-| sf | n3 | 199.6 | 152.2 | 121.4 |  |
-| sf | fa | 201.4 | 210.0 | 165.9 |  |
-| sf | fb | 79.7 | 201.0 | 401.1 |  |
-| sf | fc | 1119.9 | 443.8 | 63.1 | lowest |
-| fs | n2 | 377.8 | 151.5 | 63.8 | lowest |
-| fs | n3 | 200.0 | 153.0 | 121.7 |  |
-| fs | fa | 205.5 | 209.4 | 162.2 |  |
-| fs | fb | 81.6 | 205.2 | 400.2 |  |
-| fs | fc | 1095.9 | 447.8 | 65.0 |  |
+| tt | n2 | 393.9 | 150.3 | 60.7 | lowest |
+| tt | n3 | 218.2 | 151.5 | 110.5 |  |
+| tt | fa | 157.9 | 229.1 | 230.9 |  |
+| tt | fb | 68.4 | 223.4 | 519.7 |  |
+| tt | fc | 777.0 | 318.3 | 65.2 |  |
+| ss_hot_low | n2 | 387.8 | 115.2 | 47.3 | lowest |
+| ss_hot_low | n3 | 217.4 | 112.2 | 82.1 |  |
+| ss_hot_low | fa | 151.7 | 163.9 | 172.0 |  |
+| ss_hot_low | fb | 66.9 | 163.9 | 390.0 |  |
+| ss_hot_low | fc | 733.8 | 246.3 | 53.4 |  |
+| ff_cold_high | n2 | 409.2 | 190.5 | 74.1 | lowest |
+| ff_cold_high | n3 | 221.9 | 201.6 | 144.6 |  |
+| ff_cold_high | fa | 168.5 | 301.6 | 284.9 |  |
+| ff_cold_high | fb | 71.6 | 284.3 | 631.9 |  |
+| ff_cold_high | fc | 821.7 | 397.7 | 77.0 |  |
+| sf | n2 | 391.9 | 149.1 | 60.5 | lowest |
+| sf | n3 | 218.2 | 151.1 | 110.2 |  |
+| sf | fa | 156.5 | 229.5 | 233.4 |  |
+| sf | fb | 67.8 | 221.4 | 519.8 |  |
+| sf | fc | 785.6 | 317.3 | 64.3 |  |
+| fs | n2 | 396.2 | 151.7 | 60.9 | lowest |
+| fs | n3 | 218.3 | 152.0 | 110.8 |  |
+| fs | fa | 159.6 | 229.1 | 228.4 |  |
+| fs | fb | 69.2 | 226.0 | 519.6 |  |
+| fs | fc | 768.5 | 320.1 | 66.3 |  |
 
 ## Offset
 
-Predicted at tt: mean -0.090 mV, sigma 0.685 mV, |mean| + 3 sigma 2.14 mV.
+Predicted at tt: mean -0.089 mV, sigma 0.685 mV, |mean| + 3 sigma 2.14 mV.
 
 | device | AVT (mV um) | sigma(VT) (mV) | gain to the input | share of sigma (mV) |
 | --- | --- | --- | --- | --- |
@@ -172,166 +173,168 @@ Spare is VDS less VDSsat less the 50 mV margin, for the device with the least at
 
 | point | vdd (V) | n2 (mV) | Ms spare (mV) | Mf5 spare (mV) | least spare | supply (uA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.20 | 313 | 142 | 124 | mf5 124 mV | 310.7 |
-| ss_hot_low | 1.08 | 300 | 93 | 6 | mf5 6 mV | 279.1 |
-| ff_cold_high | 1.32 | 307 | 159 | 275 | m8 149 mV | 352.1 |
-| sf | 1.20 | 334 | 164 | 127 | mf5 127 mV | 308.0 |
-| fs | 1.20 | 292 | 121 | 122 | m8 105 mV | 313.3 |
-| ss_125C_1.32V | 1.32 | 308 | 102 | 182 | m8 82 mV | 327.8 |
-| ff_-40C_1.08V | 1.08 | 301 | 154 | 88 | mf5 88 mV | 297.8 |
-| ss_cold_low | 1.08 | 380 | 235 | -45 | mf5 -45 mV | 244.7 |
-| ss_-40C_1.32V | 1.32 | 387 | 241 | 138 | mf5 138 mV | 300.4 |
-| ff_125C_1.08V | 1.08 | 223 | 15 | 139 | m8 -4 mV | 331.2 |
-| ff_hot_high | 1.32 | 230 | 22 | 325 | m8 3 mV | 375.6 |
+| tt | 1.20 | 313 | 142 | 141 | m8 126 mV | 272.7 |
+| ss_hot_low | 1.08 | 300 | 94 | 24 | mf5 24 mV | 247.3 |
+| ff_cold_high | 1.32 | 307 | 160 | 291 | m8 148 mV | 306.7 |
+| sf | 1.20 | 334 | 164 | 144 | mf5 144 mV | 270.6 |
+| fs | 1.20 | 292 | 121 | 138 | m8 105 mV | 274.8 |
+| ss_125C_1.32V | 1.32 | 309 | 102 | 202 | m8 81 mV | 286.5 |
+| ff_-40C_1.08V | 1.08 | 301 | 154 | 101 | mf5 101 mV | 262.2 |
+| ss_cold_low | 1.08 | 380 | 235 | -33 | mf5 -33 mV | 217.8 |
+| ss_-40C_1.32V | 1.32 | 387 | 241 | 151 | mf5 151 mV | 264.5 |
+| ff_125C_1.08V | 1.08 | 223 | 15 | 159 | m8 -6 mV | 289.9 |
+| ff_hot_high | 1.32 | 231 | 22 | 346 | m8 2 mV | 326.2 |
 
 ## Candidates
 
-The search checked 64 candidates in 388 s. None reached the stability stage, and 64 stopped at the DC stage.
+The search judged 1152 candidates of a grid of 1152 in 12781 s of worker time, 0.0901 candidates per core-second. None reached the stability stage, and 1152 stopped at the DC stage.
 
 ## Verdicts
 
 | rule | kind | point | load | figure | limit | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| headroom | dc | tt |  | mf5 keeps 124 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ss_hot_low |  | mf5 keeps 6 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ff_cold_high |  | m8 keeps 149 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | sf |  | mf5 keeps 127 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | tt |  | m8 keeps 126 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ss_hot_low |  | mf5 keeps 24 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ff_cold_high |  | m8 keeps 148 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | sf |  | mf5 keeps 144 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
 | headroom | dc | fs |  | m8 keeps 105 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ss_125C_1.32V |  | m8 keeps 82 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ff_-40C_1.08V |  | mf5 keeps 88 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ss_cold_low |  | mf5 is 45 mV short of VDSsat + 50 mV | VDSsat + 50 mV | fail |
-| headroom | dc | ss_-40C_1.32V |  | mf5 keeps 138 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| headroom | dc | ff_125C_1.08V |  | m8 is 4 mV short of VDSsat + 50 mV | VDSsat + 50 mV | fail |
-| headroom | dc | ff_hot_high |  | m8 keeps 3 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ss_125C_1.32V |  | m8 keeps 81 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ff_-40C_1.08V |  | mf5 keeps 101 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ss_cold_low |  | mf5 is 33 mV short of VDSsat + 50 mV | VDSsat + 50 mV | fail |
+| headroom | dc | ss_-40C_1.32V |  | mf5 keeps 151 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| headroom | dc | ff_125C_1.08V |  | m8 is 6 mV short of VDSsat + 50 mV | VDSsat + 50 mV | fail |
+| headroom | dc | ff_hot_high |  | m8 keeps 2 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
 | n2_low | dc | ff_125C_1.08V |  | n2 at 223 mV: ms keeps 15 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| n2_low | dc | ff_hot_high |  | n2 at 230 mV: ms keeps 22 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
-| n2_high | dc | ss_cold_low |  | n2 at 380 mV: mf5 is 45 mV short of VDSsat + 50 mV | VDSsat + 50 mV | fail |
-| supply_current | spec | tt |  | 310.7 uA | 300 uA | fail |
-| supply_current | spec | ss_hot_low |  | 279.1 uA | 300 uA | pass |
-| supply_current | spec | ff_cold_high |  | 352.1 uA | 300 uA | fail |
-| supply_current | spec | sf |  | 308.0 uA | 300 uA | fail |
-| supply_current | spec | fs |  | 313.3 uA | 300 uA | fail |
-| supply_current | spec | ss_125C_1.32V |  | 327.8 uA | 300 uA | fail |
-| supply_current | spec | ff_-40C_1.08V |  | 297.8 uA | 300 uA | pass |
-| supply_current | spec | ss_cold_low |  | 244.7 uA | 300 uA | pass |
-| supply_current | spec | ss_-40C_1.32V |  | 300.4 uA | 300 uA | fail |
-| supply_current | spec | ff_125C_1.08V |  | 331.2 uA | 300 uA | fail |
-| supply_current | spec | ff_hot_high |  | 375.6 uA | 300 uA | fail |
-| dc_gain | spec | ss_hot_low |  | 79.1 dB (A1 28.6 dB, A2 (1 + A3) 25.6 dB, Af 24.9 dB), short by 10.9 dB; M2 gives 91 percent of the conductance at n1 and Mo2 89 percent of that at out | 90 dB | fail |
+| n2_low | dc | ff_hot_high |  | n2 at 231 mV: ms keeps 22 mV over VDSsat + 50 mV | VDSsat + 50 mV | pass |
+| n2_high | dc | ss_cold_low |  | n2 at 380 mV: mf5 is 33 mV short of VDSsat + 50 mV | VDSsat + 50 mV | fail |
+| supply_current | spec | tt |  | 272.7 uA | 300 uA | pass |
+| supply_current | spec | ss_hot_low |  | 247.3 uA | 300 uA | pass |
+| supply_current | spec | ff_cold_high |  | 306.7 uA | 300 uA | fail |
+| supply_current | spec | sf |  | 270.6 uA | 300 uA | pass |
+| supply_current | spec | fs |  | 274.8 uA | 300 uA | pass |
+| supply_current | spec | ss_125C_1.32V |  | 286.5 uA | 300 uA | pass |
+| supply_current | spec | ff_-40C_1.08V |  | 262.2 uA | 300 uA | pass |
+| supply_current | spec | ss_cold_low |  | 217.8 uA | 300 uA | pass |
+| supply_current | spec | ss_-40C_1.32V |  | 264.5 uA | 300 uA | pass |
+| supply_current | spec | ff_125C_1.08V |  | 289.9 uA | 300 uA | pass |
+| supply_current | spec | ff_hot_high |  | 326.2 uA | 300 uA | fail |
+| dc_gain | spec | ss_hot_low |  | 80.2 dB (A1 28.6 dB, A2 (1 + A3) 25.6 dB, Af 26.0 dB), short by 9.8 dB; M2 gives 91 percent of the conductance at n1 and Mo2 89 percent of that at out | 90 dB | fail |
 | offset_3sigma | spec | tt |  | 2.14 mV (mean -0.09 mV, sigma 0.685 mV) | 5 mV | pass |
-| cc_window | dc | ff_cold_high and ss_hot_low |  | 1.910 to 1.666 pF, -12.8 percent | 10 percent | fail |
-| gbw | spec | tt |  | 7.13 MHz | 5 MHz | pass |
-| phase_margin | spec | tt |  | 65.5 deg | 60 deg | pass |
-| gain_margin | spec | tt |  | 9.0 dB | 6 dB | pass |
-| cc | spec | tt |  | 1.91 pF | 2 pF | pass |
+| cc_window | dc | ff_cold_high and ss_hot_low |  | 2.076 to 1.694 pF, -18.4 percent | 10 percent | fail |
+| gbw | spec | tt |  | 6.67 MHz | 5 MHz | pass |
+| phase_margin | spec | tt |  | 65.6 deg | 60 deg | pass |
+| gain_margin | spec | tt |  | 8.1 dB | 6 dB | pass |
+| cc | spec | tt |  | 2.076 pF | 2 pF | fail |
 | crossings | stability | tt |  | 1 | 1 | pass |
 | routh | stability | tt |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | tt |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | tt | 100 pF | 55.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | tt | 100 pF | 6.08 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | pass |
+| robust_pm | stability | tt | 100 pF | 55 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | tt | 100 pF | 5.99 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | fail |
 | robust_crossings | stability | tt | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | tt | 100 pF | 0.0456 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | tt | 50 pF | 66 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | tt | 50 pF | 3.95 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB | fail |
-| robust_crossings | stability | tt | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | tt | 50 pF | -0.0964 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | tt |  | 2.89 V/us | 2 V/us | pass |
-| slew_fall | stretch | tt |  | 2.76 V/us | 2 V/us | pass |
-| pm_load_range | stretch | tt |  | 71.0 deg at 50 pF, 21.3 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | tt |  | 9.2 dB at 50 pF, 5.1 dB at 1 nF | 6 dB | fail |
-| gbw | spec | ss_hot_low |  | 4.79 MHz | 5 MHz | fail |
-| phase_margin | spec | ss_hot_low |  | 69.1 deg | 60 deg | pass |
-| gain_margin | spec | ss_hot_low |  | 10.0 dB | 6 dB | pass |
-| cc | spec | ss_hot_low |  | 2.1 pF | 2 pF | fail |
+| robust_damping | stability | tt | 100 pF | 0.0746 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | tt | 50 pF | 66.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | tt | 50 pF | -21.6 dB in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_crossings | stability | tt | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
+| robust_damping | stability | tt | 50 pF | -0.0612 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | tt |  | 2.26 V/us | 2 V/us | pass |
+| slew_fall | stretch | tt |  | 2.18 V/us | 2 V/us | pass |
+| pm_load_range | stretch | tt |  | 71.4 deg at 50 pF, 22.0 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | tt |  | 8.7 dB at 50 pF, 5.5 dB at 1 nF | 6 dB | fail |
+| gbw | spec | ss_hot_low |  | 4.46 MHz | 5 MHz | fail |
+| phase_margin | spec | ss_hot_low |  | 69.3 deg | 60 deg | pass |
+| gain_margin | spec | ss_hot_low |  | 9.2 dB | 6 dB | pass |
+| cc | spec | ss_hot_low |  | 2.283 pF | 2 pF | fail |
 | crossings | stability | ss_hot_low |  | 1 | 1 | pass |
 | routh | stability | ss_hot_low |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | ss_hot_low |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | ss_hot_low | 100 pF | 60.6 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ss_hot_low | 100 pF | 7.59 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | pass |
+| robust_pm | stability | ss_hot_low | 100 pF | 60.4 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | ss_hot_low | 100 pF | 7.31 dB in case C2 1.3 C3 1.3 A2 0.7 A3 1.3 | 6 dB | pass |
 | robust_crossings | stability | ss_hot_low | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | ss_hot_low | 100 pF | 0.0602 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | ss_hot_low | 50 pF | 69.6 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ss_hot_low | 50 pF | 6.71 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB | pass |
-| robust_crossings | stability | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | ss_hot_low | 50 pF | -0.0868 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | ss_hot_low |  | 2.44 V/us | 2 V/us | pass |
-| slew_fall | stretch | ss_hot_low |  | 2.41 V/us | 2 V/us | pass |
-| pm_load_range | stretch | ss_hot_low |  | 73.8 deg at 50 pF, 26.7 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | ss_hot_low |  | 10.9 dB at 50 pF, 6.4 dB at 1 nF | 6 dB | pass |
-| gbw | spec | ff_cold_high |  | 10.42 MHz | 5 MHz | pass |
+| robust_damping | stability | ss_hot_low | 100 pF | 0.0934 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | ss_hot_low | 50 pF | 69.8 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | ss_hot_low | 50 pF | -9.34 dB in case C2 1.3 C3 0.7 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_crossings | stability | ss_hot_low | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
+| robust_damping | stability | ss_hot_low | 50 pF | -0.0485 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | ss_hot_low |  | 1.92 V/us | 2 V/us | fail |
+| slew_fall | stretch | ss_hot_low |  | 1.92 V/us | 2 V/us | fail |
+| pm_load_range | stretch | ss_hot_low |  | 74.2 deg at 50 pF, 27.3 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | ss_hot_low |  | 10.0 dB at 50 pF, 6.9 dB at 1 nF | 6 dB | pass |
+| gbw | spec | ff_cold_high |  | 9.83 MHz | 5 MHz | pass |
 | phase_margin | spec | ff_cold_high |  | 60.0 deg | 60 deg | pass |
-| gain_margin | spec | ff_cold_high |  | 7.6 dB | 6 dB | pass |
-| cc | spec | ff_cold_high |  | 1.72 pF | 2 pF | pass |
+| gain_margin | spec | ff_cold_high |  | 6.7 dB | 6 dB | pass |
+| cc | spec | ff_cold_high |  | 1.869 pF | 2 pF | pass |
 | crossings | stability | ff_cold_high |  | 1 | 1 | pass |
 | routh | stability | ff_cold_high |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | ff_cold_high |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | ff_cold_high | 100 pF | 46.7 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | ff_cold_high | 100 pF | 4.91 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_pm | stability | ff_cold_high | 100 pF | 46.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | ff_cold_high | 100 pF | 4.61 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | fail |
 | robust_crossings | stability | ff_cold_high | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | ff_cold_high | 100 pF | 0.0436 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_damping | stability | ff_cold_high | 100 pF | 0.0665 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
 | robust_pm | stability | ff_cold_high | 50 pF | 60.6 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | ff_cold_high | 50 pF | 2.95 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB | fail |
+| robust_gm | stability | ff_cold_high | 50 pF | -38.3 dB in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 6 dB | fail |
 | robust_crossings | stability | ff_cold_high | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | ff_cold_high | 50 pF | -0.0979 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | ff_cold_high |  | 3.51 V/us | 2 V/us | pass |
-| slew_fall | stretch | ff_cold_high |  | 3.17 V/us | 2 V/us | pass |
-| pm_load_range | stretch | ff_cold_high |  | 66.9 deg at 50 pF, 14.2 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | ff_cold_high |  | 7.9 dB at 50 pF, 3.5 dB at 1 nF | 6 dB | fail |
-| gbw | spec | sf |  | 6.92 MHz | 5 MHz | pass |
-| phase_margin | spec | sf |  | 66.1 deg | 60 deg | pass |
-| gain_margin | spec | sf |  | 9.3 dB | 6 dB | pass |
-| cc | spec | sf |  | 1.91 pF | 2 pF | pass |
+| robust_damping | stability | ff_cold_high | 50 pF | -0.0657 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | ff_cold_high |  | 2.73 V/us | 2 V/us | pass |
+| slew_fall | stretch | ff_cold_high |  | 2.50 V/us | 2 V/us | pass |
+| pm_load_range | stretch | ff_cold_high |  | 67.3 deg at 50 pF, 15.3 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | ff_cold_high |  | 7.3 dB at 50 pF, 3.9 dB at 1 nF | 6 dB | fail |
+| gbw | spec | sf |  | 6.47 MHz | 5 MHz | pass |
+| phase_margin | spec | sf |  | 66.2 deg | 60 deg | pass |
+| gain_margin | spec | sf |  | 8.4 dB | 6 dB | pass |
+| cc | spec | sf |  | 2.076 pF | 2 pF | fail |
 | crossings | stability | sf |  | 1 | 1 | pass |
 | routh | stability | sf |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | sf |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | sf | 100 pF | 56.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | sf | 100 pF | 6.28 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | pass |
+| robust_pm | stability | sf | 100 pF | 56.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | sf | 100 pF | 6.23 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | pass |
 | robust_crossings | stability | sf | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | sf | 100 pF | 0.0445 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | sf | 50 pF | 66.5 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | sf | 50 pF | 3.89 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB | fail |
-| robust_crossings | stability | sf | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | sf | 50 pF | -0.0971 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | sf |  | 2.88 V/us | 2 V/us | pass |
-| slew_fall | stretch | sf |  | 2.71 V/us | 2 V/us | pass |
-| pm_load_range | stretch | sf |  | 71.3 deg at 50 pF, 22.1 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | sf |  | 9.3 dB at 50 pF, 5.3 dB at 1 nF | 6 dB | fail |
-| gbw | spec | fs |  | 7.34 MHz | 5 MHz | pass |
-| phase_margin | spec | fs |  | 65.0 deg | 60 deg | pass |
-| gain_margin | spec | fs |  | 8.7 dB | 6 dB | pass |
-| cc | spec | fs |  | 1.91 pF | 2 pF | pass |
+| robust_damping | stability | sf | 100 pF | 0.0736 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | sf | 50 pF | 66.7 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | sf | 50 pF | 5.8 dB in case C2 1.3 C3 1.3 A2 0.7 A3 1.3 | 6 dB | fail |
+| robust_crossings | stability | sf | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
+| robust_damping | stability | sf | 50 pF | -0.0625 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | sf |  | 2.26 V/us | 2 V/us | pass |
+| slew_fall | stretch | sf |  | 2.14 V/us | 2 V/us | pass |
+| pm_load_range | stretch | sf |  | 71.8 deg at 50 pF, 22.8 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | sf |  | 9.0 dB at 50 pF, 5.7 dB at 1 nF | 6 dB | fail |
+| gbw | spec | fs |  | 6.87 MHz | 5 MHz | pass |
+| phase_margin | spec | fs |  | 65.1 deg | 60 deg | pass |
+| gain_margin | spec | fs |  | 7.9 dB | 6 dB | pass |
+| cc | spec | fs |  | 2.076 pF | 2 pF | fail |
 | crossings | stability | fs |  | 1 | 1 | pass |
 | routh | stability | fs |  | 0 sign changes | no sign change | pass |
 | local_loop | stability | fs |  | 0 open-loop poles in the right half plane | none | pass |
-| robust_pm | stability | fs | 100 pF | 54.4 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
-| robust_gm | stability | fs | 100 pF | 5.83 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_pm | stability | fs | 100 pF | 54.1 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | fail |
+| robust_gm | stability | fs | 100 pF | 5.74 dB in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 6 dB | fail |
 | robust_crossings | stability | fs | 100 pF | 1 in case C2 0.7 C3 0.7 A2 0.7 A3 0.7 | 1 | pass |
-| robust_damping | stability | fs | 100 pF | 0.0457 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| robust_pm | stability | fs | 50 pF | 65.5 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
-| robust_gm | stability | fs | 50 pF | 3.83 dB in case fa 1.3 fb 1.3 fc 1.3 | 6 dB | fail |
-| robust_crossings | stability | fs | 50 pF | 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 | 1 | fail |
-| robust_damping | stability | fs | 50 pF | -0.0963 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
-| slew_rise | stretch | fs |  | 2.90 V/us | 2 V/us | pass |
-| slew_fall | stretch | fs |  | 2.82 V/us | 2 V/us | pass |
-| pm_load_range | stretch | fs |  | 70.6 deg at 50 pF, 20.5 deg at 1 nF | 45 deg | fail |
-| gm_load_range | stretch | fs |  | 9.0 dB at 50 pF, 4.9 dB at 1 nF | 6 dB | fail |
+| robust_damping | stability | fs | 100 pF | 0.0745 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| robust_pm | stability | fs | 50 pF | 65.6 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 | 60 deg | pass |
+| robust_gm | stability | fs | 50 pF | -13.9 dB in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 6 dB | fail |
+| robust_crossings | stability | fs | 50 pF | 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 | 1 | fail |
+| robust_damping | stability | fs | 50 pF | -0.0608 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 | 0.4 | fail |
+| slew_rise | stretch | fs |  | 2.27 V/us | 2 V/us | pass |
+| slew_fall | stretch | fs |  | 2.22 V/us | 2 V/us | pass |
+| pm_load_range | stretch | fs |  | 71.1 deg at 50 pF, 21.3 deg at 1 nF | 45 deg | fail |
+| gm_load_range | stretch | fs |  | 8.5 dB at 50 pF, 5.3 dB at 1 nF | 6 dB | fail |
 
 ## Pending rows
 
 Each failing rule stands in signoff/pending with this row.
 
 ```
-ravgm:size:sg13g2:headroom  fails at ss_cold_low, ff_125C_1.08V; worst mf5 is 45 mV short of VDSsat + 50 mV at ss_cold_low, limit VDSsat + 50 mV
-ravgm:size:sg13g2:n2_high  fails at ss_cold_low; worst n2 at 380 mV: mf5 is 45 mV short of VDSsat + 50 mV at ss_cold_low, limit VDSsat + 50 mV
-ravgm:size:sg13g2:supply_current  fails at tt, ff_cold_high, sf, fs, ss_125C_1.32V, ss_-40C_1.32V, ff_125C_1.08V, ff_hot_high; worst 375.6 uA at ff_hot_high, limit 300 uA
-ravgm:size:sg13g2:dc_gain  fails at ss_hot_low; worst 79.1 dB (A1 28.6 dB, A2 (1 + A3) 25.6 dB, Af 24.9 dB), short by 10.9 dB; M2 gives 91 percent of the conductance at n1 and Mo2 89 percent of that at out at ss_hot_low, limit 90 dB
-ravgm:size:sg13g2:cc_window  fails at ff_cold_high and ss_hot_low; worst 1.910 to 1.666 pF, -12.8 percent at ff_cold_high and ss_hot_low, limit 10 percent
-ravgm:size:sg13g2:robust_pm  fails at tt, ff_cold_high, sf, fs at 100 pF; worst 46.7 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 at ff_cold_high, 100 pF, limit 60 deg
-ravgm:size:sg13g2:robust_damping  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 100 pF; tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -0.0979 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 at ff_cold_high, 50 pF, limit 0.4
-ravgm:size:sg13g2:robust_gm  fails at tt, ff_cold_high, sf, fs at 50 pF; ff_cold_high, fs at 100 pF; worst 2.95 dB in case fa 1.3 fb 1.3 fc 1.3 at ff_cold_high, 50 pF, limit 6 dB
-ravgm:size:sg13g2:robust_crossings  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst 3 in case C2 0.7 C3 0.7 A2 1.3 A3 1.3 at tt, 50 pF, limit 1
-ravgm:size:sg13g2:pm_load_range  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 66.9 deg at 50 pF, 14.2 deg at 1 nF at ff_cold_high, limit 45 deg
-ravgm:size:sg13g2:gm_load_range  fails at tt, ff_cold_high, sf, fs; worst 7.9 dB at 50 pF, 3.5 dB at 1 nF at ff_cold_high, limit 6 dB
-ravgm:size:sg13g2:gbw  fails at ss_hot_low; worst 4.79 MHz at ss_hot_low, limit 5 MHz
-ravgm:size:sg13g2:cc  fails at ss_hot_low; worst 2.1 pF at ss_hot_low, limit 2 pF
+ravgm:size:sg13g2:headroom  fails at ss_cold_low, ff_125C_1.08V; worst mf5 is 33 mV short of VDSsat + 50 mV at ss_cold_low, limit VDSsat + 50 mV
+ravgm:size:sg13g2:n2_high  fails at ss_cold_low; worst n2 at 380 mV: mf5 is 33 mV short of VDSsat + 50 mV at ss_cold_low, limit VDSsat + 50 mV
+ravgm:size:sg13g2:supply_current  fails at ff_cold_high, ff_hot_high; worst 326.2 uA at ff_hot_high, limit 300 uA
+ravgm:size:sg13g2:dc_gain  fails at ss_hot_low; worst 80.2 dB (A1 28.6 dB, A2 (1 + A3) 25.6 dB, Af 26.0 dB), short by 9.8 dB; M2 gives 91 percent of the conductance at n1 and Mo2 89 percent of that at out at ss_hot_low, limit 90 dB
+ravgm:size:sg13g2:cc_window  fails at ff_cold_high and ss_hot_low; worst 2.076 to 1.694 pF, -18.4 percent at ff_cold_high and ss_hot_low, limit 10 percent
+ravgm:size:sg13g2:cc  fails at tt, ss_hot_low, sf, fs; worst 2.283 pF at ss_hot_low, limit 2 pF
+ravgm:size:sg13g2:robust_pm  fails at tt, ff_cold_high, sf, fs at 100 pF; worst 46.3 deg in case C2 1.3 C3 1.3 A2 0.7 A3 0.7 at ff_cold_high, 100 pF, limit 60 deg
+ravgm:size:sg13g2:robust_gm  fails at tt, ff_cold_high, fs at 100 pF; tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -38.3 dB in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 at ff_cold_high, 50 pF, limit 6 dB
+ravgm:size:sg13g2:robust_damping  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 100 pF; tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst -0.0657 in case C2 1.3 C3 1.3 A2 1.3 A3 1.3 at ff_cold_high, 50 pF, limit 0.4
+ravgm:size:sg13g2:robust_crossings  fails at tt, ss_hot_low, ff_cold_high, sf, fs at 50 pF; worst 3 in case C2 0.7 C3 1.3 A2 1.3 A3 1.3 at tt, 50 pF, limit 1
+ravgm:size:sg13g2:pm_load_range  fails at tt, ss_hot_low, ff_cold_high, sf, fs; worst 67.3 deg at 50 pF, 15.3 deg at 1 nF at ff_cold_high, limit 45 deg
+ravgm:size:sg13g2:gm_load_range  fails at tt, ff_cold_high, sf, fs; worst 7.3 dB at 50 pF, 3.9 dB at 1 nF at ff_cold_high, limit 6 dB
+ravgm:size:sg13g2:gbw  fails at ss_hot_low; worst 4.46 MHz at ss_hot_low, limit 5 MHz
+ravgm:size:sg13g2:slew_rise  fails at ss_hot_low; worst 1.92 V/us at ss_hot_low, limit 2 V/us
+ravgm:size:sg13g2:slew_fall  fails at ss_hot_low; worst 1.92 V/us at ss_hot_low, limit 2 V/us
 ```
