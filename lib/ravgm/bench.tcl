@@ -316,7 +316,6 @@ proc ravgm::bench::write {kit out spec command} {
 # than a subcircuit. The netlist must define no subcircuit, because signoff
 # supplies the cells, and must instantiate a cell by name.
 proc ravgm::bench::netlist {kit name folder out} {
-    set xschem $ravgm::schematic::xschem
     ravgm::schematic::Kit $kit
     set schematic [file join $folder tb_$name.sch]
     if {![file isfile $schematic]} {
@@ -326,35 +325,7 @@ proc ravgm::bench::netlist {kit name folder out} {
     if {![file isfile $rcfile]} {
         error "no xschemrc beside $schematic; remake the benches with ravgm write --kit $kit --benches"
     }
-    if {[auto_execok [lindex $xschem end]] eq ""} {
-        error "xschem is not on PATH"
-    }
-    if {[info exists ::env(HOME)]} {
-        file mkdir [file join $::env(HOME) .xschem]
-    }
-
-    # Clear the last run
-    set target [file join $out $name.spice]
-    set run [file join $out $name.xschem]
-    set log [file join $out $name.xschem.log]
-    file mkdir $out
-    file delete -force $target $run $log
-
-    # Run xschem and check what it wrote
-    set setup "set top_is_subckt 0; set undo_type memory"
-    set code [catch {exec {*}$xschem -n -s -q -x -l [file normalize $log] --rcfile [file normalize $rcfile] \
-        --tcl $setup -o [file normalize $run] [file normalize $schematic] < /dev/null 2>@1} output]
-    set written [file join $run tb_$name.spice]
-    if {[catch {
-        ravgm::schematic::Checked $schematic $code $output $log $written
-        Plain $schematic $written
-    } message]} {
-        file delete -force $run
-        error $message
-    }
-    file rename $written $target
-    file delete -force $run
-    return $target
+    return [ravgm::schematic::Batch $schematic $rcfile tb_$name [file join $out $name.spice] 0 ravgm::bench::Plain]
 }
 
 # Check that a bench netlist is a plain deck around the cells

@@ -434,7 +434,6 @@ proc ravgm::schematic::write {kit path out command} {
 # only a netlist that passes every check is moved into place, so that a
 # failed run leaves no netlist for make to take as made.
 proc ravgm::schematic::netlist {kit schematic out} {
-    variable xschem
     Kit $kit
     if {![file isfile $schematic]} {
         error "no schematic $schematic"
@@ -443,6 +442,16 @@ proc ravgm::schematic::netlist {kit schematic out} {
     if {![file isfile $rcfile]} {
         error "no xschemrc beside $schematic; remake the views with ravgm write --kit $kit"
     }
+    set name [file rootname [file tail $schematic]]
+    return [Batch $schematic $rcfile $name [file join $out $name.spice] 1]
+}
+
+# Run xschem in batch on a schematic and move the netlist to its target
+# The netlist goes into a folder of its own and moves to the target only
+# after every check, so a failed run leaves no netlist behind. The extra
+# words are a command that checks the netlist further.
+proc ravgm::schematic::Batch {schematic rcfile name target subckt {extra ""}} {
+    variable xschem
     if {[auto_execok [lindex $xschem end]] eq ""} {
         error "xschem is not on PATH"
     }
@@ -451,22 +460,27 @@ proc ravgm::schematic::netlist {kit schematic out} {
     }
 
     # Clear the last run
-    set name [file rootname [file tail $schematic]]
-    set target [file join $out $name.spice]
-    set run [file join $out $name.xschem]
-    set log [file join $out $name.xschem.log]
+    set out [file dirname $target]
+    set run [file rootname $target].xschem
+    set log [file rootname $target].xschem.log
     file mkdir $out
     file delete -force $target $run $log
 
     # Run xschem and check what it wrote
-    set setup "set top_is_subckt 1; set undo_type memory"
+    set setup "set top_is_subckt $subckt; set undo_type memory"
     set code [catch {exec {*}$xschem -n -s -q -x -l [file normalize $log] --rcfile [file normalize $rcfile] \
         --tcl $setup -o [file normalize $run] [file normalize $schematic] < /dev/null 2>@1} output]
-    if {[catch {Checked $schematic $code $output $log [file join $run $name.spice]} message]} {
+    set written [file join $run $name.spice]
+    if {[catch {
+        Checked $schematic $code $output $log $written
+        if {$extra ne ""} {
+            {*}$extra $schematic $written
+        }
+    } message]} {
         file delete -force $run
         error $message
     }
-    file rename $run/$name.spice $target
+    file rename $written $target
     file delete -force $run
     return $target
 }
