@@ -1,12 +1,13 @@
 * OTA operating point in a unity-gain follower
 .param vdd=1.8
 .param ibias=5u
+.param vinput={vdd/2}
 
 * follower at mid-supply
 xdut vdd 0 inp out out ibias ota
 vsupply vdd 0 {vdd}
 ib vdd ibias {ibias}
-vin inp 0 dc {vdd/2} ac 1
+vin inp 0 dc {vinput} ac 1
 
 .control
 set num_threads=1
