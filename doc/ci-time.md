@@ -1,6 +1,24 @@
 # CI time
 
-`.ci/run` prints the time of each step and the number of ngspice simulations that sign-off ran. The table below is from a fresh clone of commit a190ed4, run with an empty HOME on two cores (`taskset -c 0,1 .ci/run`).
+`.ci/run` prints the time of each step and the number of ngspice simulations that sign-off ran. The table below is from a fresh clone of commit d954b0e, run with an empty HOME and CI=true on two cores (`taskset -c 0,1 bash .ci/run`), with shared/ beside the clone so that the lock check runs.
+
+| step | time (s) |
+| --- | --- |
+| packages | 0 |
+| tools | 0 |
+| tests | 805 |
+| sizing | 14 |
+| schematics | 0 |
+| benches | 1 |
+| agree sky130 | 17 |
+| tables | 72 |
+| layout | 1 |
+| signoff sky130 | 1189 |
+| total | 2099 |
+
+The tests step ran 558 tests. tests/faults.test now runs its clean copies and its 21 planted bugs side by side, as many at once as `nproc` gives (two here), so the step grew from 365 s on commit a190ed4 with 7 planted bugs to 805 s with 21. In sign-off the spec check took 1113 s and the three faults 74 s, for 100 ngspice simulations. The same commit on all eight cores took 555 s for the tests and 415 s for sign-off, 1058 s in all.
+
+The previous table, from commit a190ed4 on two cores:
 
 | step | time (s) |
 | --- | --- |
