@@ -154,7 +154,7 @@ test bench_writer-1.4 {the written benches take the spec's values, not the templ
     ravgm::bench::write sky130 $folder/benches $path "ravgm write --kit sky130 --benches"
     list [writtenParams $folder/benches/tb_step.sch] [writtenParams $folder/benches/tb_slew.sch] \
         [writtenParams $folder/benches/tb_ac.sch]
-} -result {{vdd 1.8 cload 3.3e-11 ibias 7e-06 vstep 0.02 vinput {\{0.4*vdd\}}} {vdd 1.8 cload 3.3e-11 ibias 7e-06 vslew 0.3 vinput {\{0.4*vdd\}}} {vdd 1.8 cload 3.3e-11 ibias 7e-06 vinput {\{0.4*vdd\}} vac 1 iac 0}}
+} -result {{vdd 1.8 cload 3.3e-11 ibias 7e-06 vstep 0.02 vinput {\{0.4*vdd\}} tstop 11u hold 3u} {vdd 1.8 cload 3.3e-11 ibias 7e-06 vslew 0.3 vinput {\{0.4*vdd\}}} {vdd 1.8 cload 3.3e-11 ibias 7e-06 vinput {\{0.4*vdd\}} vac 1 iac 0}}
 
 test bench_writer-1.5 {an input share just inside 0 and 1 is taken, and one at either end is refused} -body {
     lmap share {0.001 0.999 0 1} {
@@ -177,6 +177,36 @@ test bench_writer-1.7 {a template that the writer cannot read fully is refused w
         string map [list $cases/ ""] $message
     }
 } -result {{writer_unknown_param.spice declares .param ib, which the bench writer neither sets nor keeps} {writer_include.spice: '.include "models.spice"' is refused, because signoff supplies models, cells and temperature} {writer_unknown_element.spice: element q1 is of a kind that the bench writer cannot draw: 'q1 out inp 0 npn'} {writer_no_control.spice has no control section} {writer_open_control.spice: the control section has no .endc} {writer_no_cell.spice instantiates no cell} {writer_two_params.spice: cannot read the line '.param vdd=1.8 cload=100p'; give one parameter a line} {writer_after_end.spice: line 'vin inp 0 1' follows .end}}
+
+# Run length and hold of the step bench
+# A sign-off row sets tstop and hold over the template's values, so the drawn bench must keep
+# them as parameters and never take them from the spec.
+test bench_writer-1.8 {the written step bench keeps tstop and hold at the template's values} -body {
+    set template [writtenParams $root/designs/ota/benches/step.spice]
+    set folder [cellFolder kept]
+    ravgm::bench::write sky130 $folder/benches [changedSpec kept_spec.tcl {load 50e-12}] \
+        "ravgm write --kit sky130 --benches"
+    set drawn [dict create committed $root/designs/ota/sky130/benches/tb_step.sch \
+        "written at 50 pF" $folder/benches/tb_step.sch]
+    set found {}
+    foreach name {tstop hold} {
+        if {![dict exists $template $name]} {
+            lappend found "the step template sets no $name"
+            continue
+        }
+        set value [dict get $template $name]
+        dict for {label path} $drawn {
+            set params [writtenParams $path]
+            if {![dict exists $params $name] || [dict get $params $name] ne $value} {
+                lappend found "$label tb_step.sch: $name is not the template's $value"
+            }
+            if {[string first ".csparam $name=\\{$name\\}" [slurp $path]] < 0} {
+                lappend found "$label tb_step.sch passes no $name to its control section"
+            }
+        }
+    }
+    set found
+} -result {}
 
 # Netlists
 set written $scratch/netlists

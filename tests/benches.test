@@ -185,6 +185,69 @@ test step-3.4 {step bench reads the last exit above the band} -body {
         [relative $found settle_ns 819.5 0.01]
 } -result {}
 
+# Settling window
+# A sign-off row runs the step bench to tstop = 3 us with hold = 1 us, so settle_ns is given
+# only where the last exit from the 1 percent band lies before 2 us, 1 us after the step.
+# The ringing models are one mode with damping 0.1 (step_ringing.spice). The extremes of its
+# error e(t) = exp(-sigma t)(cos wd t + sigma/wd sin wd t) are exp(-0.3157 k) of the step, so
+# the 14th (1.203 percent, below the final value) is the last outside the band and the 15th
+# (0.877 percent) is inside it. The last exit is on the way up from the 14th. Its overshoot
+# is 72.92 percent.
+proc windowed {run model tstop hold} {
+    set text [deck step $model]
+    if {[string range $text end-4 end] ne "\n.end"} {
+        error "the step deck does not end with .end"
+    }
+    set text "[string range $text 0 end-5]\n.param tstop=$tstop\n.param hold=$hold\n.end"
+    set output [simulate $run $text]
+    return [list [figures $output [dict get $::printed step]] $output]
+}
+
+proc unsettled {found output} {
+    return [report [absent $found settle_ns] \
+        [expr {[string match "*still outside the 1 percent band*settle_ns is not given*" $output] ? "" : "the bench does not say that the output is unsettled"}]]
+}
+
+# At f0 = 7.3 MHz (wd = 2 pi 7.2634 MHz, sigma = 4.587 per us) the 14th extreme lies at
+# 963.7 ns, and e(t) falls to 0.01 at 976.9 ns. The band is taken about vend at 3 us, where
+# e = -1.04e-4, which moves the exit to 977.2 ns, and the 1 ns input edge delays it by 0.5 ns
+# to 977.7 ns, 2.2 percent inside the limit.
+test step-3.5 {step bench gives settle_ns for a ring that leaves the band just inside 1 us} -body {
+    lassign [windowed step-3.5 step_ring_early 3u 1u] found
+    report [near $found overshoot_pct 72.92 0.2] \
+        [relative $found settle_ns 977.7 0.01]
+} -result {}
+
+# At f0 = 7.0 MHz the 14th extreme lies at 1005.0 ns and e(t) falls to 0.01 at 1018.7 ns.
+# Here e = 1.30e-4 at 3 us moves the exit to 1018.3 ns, and the input edge brings it to
+# 1018.7 ns, 1.9 percent past the limit. A hold of 0.9 us moves the limit to 1.1 us, where the
+# same exit is read.
+test step-3.6 {step bench gives no settle_ns for a ring that leaves the band just past 1 us} -body {
+    set late [unsettled {*}[windowed step-3.6 step_ring_late 3u 1u]]
+    lassign [windowed step-3.6-hold step_ring_late 3u 0.9u] found
+    report $late [relative $found settle_ns 1018.7 0.01]
+} -result {}
+
+# A lossless tank at 1.125 MHz (step_undamped.spice) swings the output between the old level
+# and twice the step for the whole run. The input edge lags the ring by 0.5 ns, so at 3 us,
+# 2.25 periods after the step, vend lies sin(3.53 mrad) = 0.35 percent of the step short of
+# the final value. The swing is then within 10 percent of the step, so the bench judges the
+# response and reads an overshoot of (2 - 0.9965)/0.9965 = 100.71 percent.
+test step-3.7 {step bench gives no settle_ns for an output that rings without decay} -body {
+    lassign [windowed step-3.7 step_undamped 3u 1u] found output
+    report [near $found overshoot_pct 100.71 0.05] [unsettled $found $output]
+} -result {}
+
+# The one-pole loop of step-3.2 (tau = 159.14 ns) run to tstop = 1.5 us, with hold = 0 so
+# that only the run length changes. At the end, 499.5 ns after the middle of the input edge,
+# the error is exp(-499.5/159.14) = 4.334 percent, so vend is 95.67 percent of the step and
+# the band edge lies where the error is 4.334 + 0.957 = 5.290 percent. The output enters the
+# band at 0.5 - 159.14 ln(0.05290) = 468.3 ns in place of the 732.9 ns of an 11 us run.
+test step-3.8 {step bench takes vend at the end of a run set by tstop} -body {
+    lassign [windowed step-3.8 one_pole 1.5u 0] found
+    report [relative $found settle_ns 468.3 0.01]
+} -result {}
+
 # The output stage sources at most 200 uA and sinks at most 100 uA into 100 pF, so it slews
 # at 2 V/us up and 1 V/us down. Its 10 mS leave the slewing region only within 20 mV (up)
 # and 10 mV (down) of the final value, well past the 90 percent point.

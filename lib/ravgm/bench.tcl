@@ -21,9 +21,11 @@ namespace eval ravgm::bench {
 
     # Parameters of a template
     # The writer sets the first group from the kit and spec files. The second
-    # group switches the ac sources of a bench between its runs and is kept.
+    # group keeps the template's value: the switches of the ac sources between
+    # runs, and the run length and settling hold of the step bench, which a
+    # sign-off row may set.
     variable written {vdd cload ibias vinput vstep vslew}
-    variable kept {vac iac vshift}
+    variable kept {vac iac vshift tstop hold}
 }
 
 # Read a bench template

@@ -4,7 +4,11 @@
 .param ibias=5u
 .param vinput={vdd/2}
 .param vstep=10m
+.param tstop=11u
+.param hold=3u
 .csparam vstep={vstep}
+.csparam tstop={tstop}
+.csparam hold={hold}
 
 * follower with a small step at 1 us
 xdut vdd 0 inp out out ibias ota
@@ -15,7 +19,7 @@ cl out 0 {cload}
 
 .control
 set num_threads=1
-tran 0.5n 11u 0 0.5n
+tran 0.5n $&tstop 0 0.5n
 
 * take the levels before the step and at the end
 meas tran vstart find v(out) at=0.99u
@@ -38,9 +42,9 @@ else
   let last = vecmax(outside*sample)
 
   * interpolate the entry into the band
-  * A response still outside the band after 8 us is taken as unsettled, because vend would not be its final value.
-  if time[last] gt 8u
-    echo "note: the output is still outside the 1 percent band at 8 us, so settle_ns is not given"
+  * A response still outside the band in the last hold seconds is taken as unsettled, because vend would not be its final value.
+  if time[last] gt tstop - hold
+    echo "note: the output is still outside the 1 percent band in the last hold of the run, so settle_ns is not given"
   else
     let a = (deviation[last] - 0.01*swing)/(deviation[last] - deviation[last+1])
     let settle_ns = (time[last] + a*(time[last+1] - time[last]) - 1u)*1e9

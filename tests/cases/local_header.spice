@@ -1,0 +1,2 @@
+* Temperature of the macromodel runs
+.temp 27

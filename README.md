@@ -68,7 +68,7 @@ The OTA uses sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__
 | designs/ota/spec.tcl | the specification's rows and the fixed choices that `ravgm size` reads |
 | designs/ota/sky130 | the signed-off OTA netlist (ota.spice), its Miller capacitor cell (ota_cc.spice), the first sizing script, the Magic layout script, the sizing and report of `ravgm size` and the schematics that `ravgm write` made of that sizing |
 | designs/ota/sg13g2 | the report of `ravgm size` |
-| designs/ota/benches | the ngspice testbenches that signoff runs |
+| designs/ota/benches | the ngspice testbenches that signoff runs, and local_loop.tcl, which cuts the local Miller loop at the n1 end of Cc and reads its margin with a Tian probe |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tcltest suites, their own inputs (tests/cases) and planted faults (tests/faults) |
 | doc | datasheet with its plots (doc/img, drawn by doc/plotdata.tcl and doc/plots.py), gm/ID tables, nodal model, design review table, crossing runs and CI time |
