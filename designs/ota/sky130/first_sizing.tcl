@@ -25,11 +25,21 @@ set sink 30e-6
 set stage3 32.5e-6
 set fbtail 20e-6
 set ratio_a3 5
-set nf_mirror1 2
 set load 100e-12
 set gbw_floor 5.9e6
 set mim_density 2e-15
 set mim_shrink 0.15
+
+# Stage 1 and the feedback pair
+# The input pair at L = 1 um and its mirror at L = 1.5 um keep the mirror's
+# pole at d1 well above GBW, and the pair's moderate inversion narrows the
+# spread of gm1 from ss at 125 C to ff at -40 C. Both set the phase margin
+# at ff_cold_high. The feedback pair is two short fingers, because its gates
+# load n2 and n3 inside the local Miller loop, whose margin at 50 pF decides
+# whether the follower settles there.
+set nf_pair1 6
+set nf_mirror1 3
+set nf_fbpair 2
 
 # Output mirrors
 # Mo2 copies Mf3 with the ratio B. Mo1 copies Mf4 at a ratio of 3 only, and
@@ -37,7 +47,8 @@ set mim_shrink 0.15
 # under a third of the output current. A smaller ratio puts the pole at fc,
 # on the gates of Mo3 and Mo4, too close to the local loop's crossing.
 # B above 10 lifts the local loop's crossing so far that the extracted OTA
-# loses its gain margin at 50 pF.
+# loses its gain margin at 50 pF. Mo3 and Mo4 are drawn at L = 0.5 um with
+# one finger a unit, so that fc stays far above that crossing.
 set ratio_out 10
 set ratio_fc 3
 
@@ -76,19 +87,19 @@ proc header {corner temp} {
 # One deck holds a finger of each device kind at its length, biased by a
 # current, so each answer is the gate voltage and gm/ID at that current.
 set kinds {
-    pair   nfet_01v8      2.0    n
-    mirror pfet_01v8      2.0    p
+    pair   nfet_01v8      1.0    n
+    mirror pfet_01v8      1.5    p
     m6     pfet_01v8      0.5    p
     diode  nfet_01v8      0.35   n
-    fbpair pfet_01v8_lvt  0.5    p
+    fbpair pfet_01v8_lvt  0.35   p
 }
 set i7 [expr {$stage3 / (1 + $ratio_a3)}]
 set i6 [expr {$i7 + $sink}]
 dict set current m6 [expr {$i6 / 6}]
 dict set current diode $i7
-dict set current pair [expr {$tail1 / 2 / 8}]
+dict set current pair [expr {$tail1 / 2 / $nf_pair1}]
 dict set current mirror [expr {$tail1 / 2 / $nf_mirror1}]
-dict set current fbpair [expr {$fbtail / 2 / 8}]
+dict set current fbpair [expr {$fbtail / 2 / $nf_fbpair}]
 
 set deck [header tt 27]
 foreach {kind model length type} $kinds {
@@ -120,11 +131,11 @@ append deck "\nvg g 0 [expr {1.8 - $target}]\nvs s 0 1.8\nvd d 0 0.6\nx6 d g s s
 set per_finger [dict get [spice m6 $deck] id6]
 set matched6 [expr {max(1, round($i6 / abs($per_finger)))}]
 
-# Widen M6 to twice the matched count
-# This raises gm6 and with it A2 and the local loop's crossing. It moves n1
-# about 75 mV above the mirror's diode node, a systematic offset of about
-# 0.6 mV after the gain of stage 1.
-set nf6 [expr {2 * $matched6}]
+# Widen M6 past the matched count
+# Six fingers against the five that match the mirror raise gm6 and with it
+# A2. n1 then sits about 17 mV above the mirror's diode node, a systematic
+# offset of about 0.1 mV after the gain of stage 1.
+set nf6 6
 puts [format "M6 matches the mirror with %d fingers and is drawn with %d" $matched6 $nf6]
 
 # Finger counts
@@ -133,9 +144,9 @@ set nf [dict create \
     m5 [expr {round($tail1 / $nfet_finger)}] ms [expr {round($sink / $nfet_finger)}] \
     mb3 [expr {round($ibias / $pfet_finger)}] m10 [expr {round($stage3 / $pfet_finger)}] \
     mf5 [expr {round($fbtail / $pfet_finger)}] \
-    m1 8 m2 8 m3 $nf_mirror1 m4 $nf_mirror1 m6 $nf6 m7 1 m8 $ratio_a3 m9 1 \
-    mf1 8 mf2 8 mf3 1 mf4 1 mo1 $ratio_fc mo2 $ratio_out \
-    mo3 [expr {2 * $ratio_fc}] mo4 [expr {2 * $ratio_out}]]
+    m1 $nf_pair1 m2 $nf_pair1 m3 $nf_mirror1 m4 $nf_mirror1 m6 $nf6 m7 1 m8 $ratio_a3 m9 1 \
+    mf1 $nf_fbpair mf2 $nf_fbpair mf3 1 mf4 1 mo1 $ratio_fc mo2 $ratio_out \
+    mo3 $ratio_fc mo4 $ratio_out]
 
 # Size Cc for the GBW floor at the slow, hot corner
 # gm1/Cc reads about 3 percent above the simulated crossing there, and the
@@ -143,7 +154,7 @@ set nf [dict create \
 # about 10 percent over the 5 MHz limit.
 puts "sizing Cc from gm1 at ss, 125 C"
 set deck [header ss 125]
-append deck "\ni1 0 g [expr {$tail1 / 2}]\nx1 g g 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8\n.control\nop\nlet gm1 = @m.x1.msky130_fd_pr__nfet_01v8\[gm\]\nprint gm1\n.endc\n.end"
+append deck "\ni1 0 g [expr {$tail1 / 2}]\nx1 g g 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6\n.control\nop\nlet gm1 = @m.x1.msky130_fd_pr__nfet_01v8\[gm\]\nprint gm1\n.endc\n.end"
 set gm1_slow [dict get [spice slow $deck] gm1]
 set cc_slow [expr {$gm1_slow / (2 * acos(-1) * $gbw_floor)}]
 set side [expr {sqrt($cc_slow / 1.115 / $mim_density) - $mim_shrink}]
