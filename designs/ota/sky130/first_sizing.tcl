@@ -47,7 +47,7 @@ set nf_fbpair 2
 # under a third of the output current. A smaller ratio puts the pole at fc,
 # on the gates of Mo3 and Mo4, too close to the local loop's crossing.
 # B above 10 lifts the local loop's crossing so far that the extracted OTA
-# loses its gain margin at 50 pF. Mo3 and Mo4 are drawn at L = 0.5 um with
+# loses its gain margin at 50 pF. Mo3 and Mo4 are drawn at L = 0.6 um with
 # one finger a unit, so that fc stays far above that crossing.
 set ratio_out 10
 set ratio_fc 3

@@ -39,8 +39,8 @@ xmf4 fb fb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.35 nf=1
 * loop's crossing at 50 pF.
 xmo1 fc fb vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.35 nf=3
 xmo2 out fa vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.35 nf=10
-xmo3 fc fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=3
-xmo4 out fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10
+xmo3 fc fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.6 nf=3
+xmo4 out fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 nf=10
 
 * compensation
 xcc n1 out ota_cc
