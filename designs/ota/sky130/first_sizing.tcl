@@ -31,10 +31,11 @@ set mim_density 2e-15
 set mim_shrink 0.15
 
 # Stage 1 and the feedback pair
-# The input pair at L = 1 um and its mirror at L = 1.5 um keep the mirror's
-# pole at d1 well above GBW, and the pair's moderate inversion narrows the
+# The input pair at L = 1 um and its mirror of 15/2 um keep the mirror's
+# pole at d1 above GBW, and the pair's moderate inversion narrows the
 # spread of gm1 from ss at 125 C to ff at -40 C. Both set the phase margin
-# at ff_cold_high. The feedback pair is two short fingers, because its gates
+# at ff_cold_high. The mirror's area keeps its share of the offset near
+# that of the pair. The feedback pair is two short fingers, because its gates
 # load n2 and n3 inside the local Miller loop, whose margin at 50 pF decides
 # whether the follower settles there.
 set nf_pair1 6
@@ -88,7 +89,7 @@ proc header {corner temp} {
 # current, so each answer is the gate voltage and gm/ID at that current.
 set kinds {
     pair   nfet_01v8      1.0    n
-    mirror pfet_01v8      1.5    p
+    mirror pfet_01v8      2.0    p
     m6     pfet_01v8      0.5    p
     diode  nfet_01v8      0.35   n
     fbpair pfet_01v8_lvt  0.35   p
@@ -132,9 +133,9 @@ set per_finger [dict get [spice m6 $deck] id6]
 set matched6 [expr {max(1, round($i6 / abs($per_finger)))}]
 
 # Widen M6 past the matched count
-# Six fingers against the five that match the mirror raise gm6 and with it
-# A2. n1 then sits about 17 mV above the mirror's diode node, a systematic
-# offset of about 0.1 mV after the gain of stage 1.
+# Six fingers against the four that match the mirror raise gm6 and with it
+# A2. n1 then sits about 44 mV above the mirror's diode node, a systematic
+# offset of about 0.3 mV after the gain of stage 1.
 set nf6 6
 puts [format "M6 matches the mirror with %d fingers and is drawn with %d" $matched6 $nf6]
 

@@ -12,8 +12,8 @@ xmb3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2
 xm5 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3
 xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6
 xm2 n1 inp tail vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6
-xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.5 nf=3
-xm4 n1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1.5 nf=3
+xm3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=3
+xm4 n1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 nf=3
 
 * stage 2, with the sink ms beside the diode m7
 xm6 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6
