@@ -8,7 +8,8 @@ cascode before it is built (B1 to B5). The local loop was reviewed after the
 first run of ``ravgm size`` refused SKY130 (C1 to C6), and a study of the
 signed-off netlist added C7. The PT100 read-out of release two was reviewed
 before any design work (D1 to D5), and the SG13G2 margin study after it (E1
-and E2). The table gives each
+and E2). The settling row at 50 pF, added to the SKY130 sign-off after the
+block was signed off, found F1. The table gives each
 finding, the fix, and the test or run that covers it in this repository. A
 pending row is named where the cover is not written yet; such a row stays in
 ``signoff/pending`` until it is.
@@ -45,11 +46,13 @@ pending row is named where the cover is not written yet; such a row stays in
        bench's fb_tail_mv, tail1_mv, pair1_mv and fb_pair_mv within 20 mV
        at the five sign-off corners and six crossings (size-6.1), and M1's
        VDS worked by hand from the nodes agrees with pair1_mv at tt within
-       15 mV (size-3.5) The VDS of M5, M1 and M2, Mf5, Mf1 and Mf2 that the
+       15 mV (size-3.5). The VDS of M5, M1 and M2, Mf5, Mf1 and Mf2 that the
        sizer works out is held against the op bench's own figures at all 11
        stored points within 15 mV (size-3.8), Mf5's gm and gds against a
        lookup at the bench's VSD (size-3.7), and every device's VDS and VSB
-       against its own nodes within 10 mV (size-3.10). The planted bug
+       against its own nodes within 10 mV (size-3.10, a known miss on the
+       present netlist, where Mf5, Mf1 and Mf2 lie 17 mV from their nodes
+       at ff, 125 C, 1.62 V). The planted bug
        mf5_drain_node, which looks Mf5 up with its drain at the wrong node,
        must fail size.test.
    * - R2
@@ -63,8 +66,9 @@ pending row is named where the cover is not written yet; such a row stays in
        denominator and slew rate by hand (paper-1.1 to paper-1.6), and
        ``bin/ravgm analyse`` prints them beside the nodal model's figures.
        The nodal model's effective P2 agrees with GBW / tan(90 - PM) of the
-       ac bench within 0.4 percent at tt, ss_hot_low and ff_cold_high
-       (``tests/block.test`` block-1.1, ``doc/model.md``). Its roots agree with
+       ac bench within 0.6 percent at 100 pF and 0.8 percent at 1 nF at
+       tt, ss_hot_low and ff_cold_high (``tests/block.test`` block-1.1,
+       ``doc/model.md``, commit 84f0ffc). Its roots agree with
        ngspice .pz on linear macromodels (``tests/nodal.test`` nodal-8.1 and
        nodal-8.3); the zeros of the 12-node macromodel are a known miss,
        because ngspice's zero search stops at its iteration limit (nodal-8.2).
@@ -112,11 +116,12 @@ pending row is named where the cover is not written yet; such a row stays in
        the rules just past each limit and the worst case in both
        orders (nodal-6.1 to nodal-6.3); the 17 robustness cases
        (nodal-9.1 to nodal-9.3). The SKY130 schematic fails the robustness
-       phase margin at tt and ff_cold_high and the robustness damping at
-       every corner that was run (``doc/model.md``). ``ravgm size`` judges
-       every candidate by these rules at every sign-off corner with the
-       wiring allowance, at 100 pF and 50 pF (C1), and refuses both kits: no
-       candidate of its search, and none of the attempts of
+       phase margin at 100 pF and the robustness damping at 50 pF at every
+       corner that was run (``doc/model.md``).
+       ``ravgm size`` judges every candidate by these rules at every
+       sign-off corner with the wiring allowance, at 100 pF and 50 pF (C1),
+       and refuses both kits: no candidate of its search, and none of the
+       attempts of
        ``doc/size_study.tcl`` up to 521 uA, meets both the robust_pm and the
        robust_damping cases (``doc/ota_sky130.md``, Sizing with ravgm size).
        The most robust SKY130 sizing of the study is committed with its
@@ -166,15 +171,20 @@ pending row is named where the cover is not written yet; such a row stays in
    * - R6
      - 90 dB at ss_hot_low conflicts with a short feedback pair.
      - medium
-     - Stage 1 carries the gain with L = 2 um devices, and the output mirrors
-       give the feedback stage a gain of about 50.
+     - Stage 1 carries the gain with the input pair at L = 1 um and its
+       mirror at L = 2 um, and the output mirrors give the feedback stage
+       a gain of about 28 at tt.
      - Row dc_gain at ss_hot_low after extraction (``doc/ota_sky130.md``).
        ``ravgm size`` refuses A1 A2 (1 + A3) Af under 90 dB at ss_hot_low,
        naming the shortfall and the shares of M2 and Mo2 in the output
        conductances (``tests/size.test`` size-1.7, just past the limit), and
-       reports every stage gain at every sign-off corner. Its A0, A2 and A3
-       of the SKY130 schematic agree with the ac and op benches within
-       1.5 dB and 5 percent at tt, ss_hot_low and ff_cold_high (size-6.2).
+       reports every stage gain at every sign-off corner. Its A2 and A3
+       of the SKY130 schematic agree with the op bench within 5 percent at
+       tt, ss_hot_low and ff_cold_high, and its A0 agrees with the ac
+       bench's within the 1.5 dB band of size-6.2, from 0.06 dB low at
+       ss_hot_low to 1.27 dB high at ff_cold_high. The case stays a known
+       miss on the gain margin (``doc/ota_sky130.md``, The sizer's model of
+       the signed-off schematic).
    * - R7
      - At 1 nF the phase margin falls far below 45 degrees.
      - medium
@@ -208,10 +218,12 @@ pending row is named where the cover is not written yet; such a row stays in
    * - S3
      - The local Miller loop crosses at a higher frequency at light load. At
        10 pF and tt the extracted follower does not settle: the step bench
-       finds out at 0.979 V before the step and a move of -143 mV for a
-       10 mV step, while the ac bench reads 75.6 degrees and 52.4 dB of
+       finds out at 0.929 V before the step and a move of 25 mV for a
+       10 mV step, while the ac bench reads 76.6 degrees and 68.9 dB of
        margin (``signoff sim signoff/ota_sky130.toml ac step --corner tt
-       --at cload=10p`` on commit c46df0c).
+       --at cload=10p --samples 0`` on commit 84f0ffc). The first
+       signed-off block (commit c46df0c) read 0.979 V, -143 mV, 75.6
+       degrees and 52.4 dB.
      - high
      - The OTA needs at least 50 pF on its output, the lower end of the
        specified load range. The read-out must state its load range and keep
@@ -254,10 +266,10 @@ pending row is named where the cover is not written yet; such a row stays in
        125 C) of ``signoff/ota_sky130.toml`` hold it after extraction at
        every process corner and both supply ends. Each limit is the largest
        VDSsat of Ms on the schematic at that temperature plus 50 mV. The
-       extracted SKY130 block keeps at least 658.7 mV and 555.5 mV
-       (``signoff run signoff/ota_sky130.toml --only spec`` on commit
-       84b7212). SG13G2 has no sign-off configuration yet, so its rows are
-       not written.
+       extracted SKY130 block keeps at least 658.8 mV and 554.7 mV
+       (``signoff sim signoff/ota_sky130.toml op`` on commit 84f0ffc).
+       SG13G2 has no sign-off configuration yet, so its rows are not
+       written.
    * - A2
      - A fault in the GBW equation stops the sizer, so the agreement test
        never sees it and never names GBW.
@@ -282,8 +294,9 @@ pending row is named where the cover is not written yet; such a row stays in
        linear macromodels only, and on the transistor netlist its loop gain
        is held against the ac bench point by point.
      - The nodal model has d1, pbias, tail, ftail and ibias as nodes and
-       puts the pbias pole at 7.47 MHz with its zero at 7.44 MHz at tt. Its
-       roots are held against .pz only on linear macromodels, with any .pz
+       puts the pbias pole at 7.48 MHz with its zero at 7.45 MHz at tt
+       (``bin/ravgm analyse`` on the signed-off schematic, commit 84f0ffc).
+       Its roots are held against .pz only on linear macromodels, with any .pz
        warning failing the run (``tests/nodal.test`` nodal-8.1 to nodal-8.7,
        ``tests/pz.test``). On the SKY130 schematic its loop gain is held
        against the ac bench at 10 points a decade from GBW / 100 to 10 GBW
@@ -388,8 +401,11 @@ pending row is named where the cover is not written yet; such a row stays in
        at 50 pF only (``tests/size.test`` size-11.1). Every load of the rules
        and of the report comes from the spec file (size-11.2, size-11.4).
        ``ravgm analyse`` prints the verdicts at both loads (nodal-9.4); the
-       signed-off schematic fails robust_gm, robust_crossings and
-       robust_damping at 50 pF (``doc/model.md``).
+       signed-off schematic fails robust_damping at 50 pF (0.16 to 0.22 at
+       tt, ss_hot_low and ff_cold_high), where the first signed-off block
+       also failed robust_gm and robust_crossings (``bin/ravgm analyse`` on
+       the files of ``doc/model_accuracy.tcl``, commit 84f0ffc,
+       ``doc/model.md``).
    * - C2
      - The table-built model reads the margins high by more than the
        sizer's best candidate passes by.
@@ -474,21 +490,24 @@ pending row is named where the cover is not written yet; such a row stays in
        not been run.
    * - C6
      - The damping figure takes the closed-loop pair nearest the imaginary
-       axis, which on the signed-off schematic at tt reads 0.96 while the
-       local loop's pair has 0.47.
+       axis, which on the first signed-off schematic (commit c46df0c) at tt
+       reads 0.96 while the local loop's pair has 0.47.
      - high
      - The damping is the least damping of every complex pair of the
        follower's closed-loop poles.
      - ``tests/nodal.test`` nodal-4.3: two pairs in both orders of their
        real parts, the lightly damped one farther from the axis, read the
        lighter one's damping; nodal-8.7 holds the figure against the least
-       damping of the ngspice .pz poles. The signed-off schematic now reads
-       0.47 at tt and 100 pF (``doc/model.md``).
+       damping of the ngspice .pz poles. The first signed-off schematic read
+       0.47 at tt and 100 pF, and the present one reads 0.82 there and 0.47
+       at 50 pF (``bin/ravgm analyse`` on commit 84f0ffc,
+       ``doc/model.md``).
    * - C7
      - The plan put C2 and C3 at 0.3 to 0.5 pF and aimed at the n2 and n3
-       poles, while the operating point of the signed-off schematic at tt
-       gives 139 fF on n2 and 78 fF on n3, and the lowest pole inside the
-       local loop is fc at 77 MHz (596 fF of Mo3 and Mo4).
+       poles, while the operating point of the first signed-off schematic
+       (commit c46df0c) at tt gave 139 fF on n2 and 78 fF on n3, and the
+       lowest pole inside the local loop was fc at 77 MHz (596 fF of Mo3
+       and Mo4).
      - medium
      - The plan's table of node capacitances and poles. The sizer's report
        gives every node inside the loop (n2, n3, fa, fb, fc) with its
@@ -502,8 +521,10 @@ pending row is named where the cover is not written yet; such a row stays in
        at tt and both extreme corners, size-17.2 the mark of the lowest pole
        in both orders and a node with no capacitance, and size-17.3 the
        sizer's node totals on the signed-off netlist against a sum over
-       ``ravgm opmodel``'s values within a factor of 1.4 (139, 78, 128, 50
-       and 596 fF at tt, fc lowest at 77 MHz). The planted bug
+       ``ravgm opmodel``'s values within a factor of 1.4 (104, 44, 123, 45
+       and 190 fF at tt on the present netlist, n2 lowest at 172 MHz,
+       ``ravgm opmodel`` on commit 84f0ffc). The sizer reads n3 1.59 times
+       high there, which size-17.3 keeps as a known miss. The planted bug
        nodes_pole_doubled of ``tests/faults.test`` must fail size.test.
    * - D1
      - A bridge hung from VB to ground puts the OTA's inputs near 0.13 V,
@@ -561,3 +582,11 @@ pending row is named where the cover is not written yet; such a row stays in
      - Each edge is predicted from its own side's ratio at every corner,
        and the pending row names the worst corner.
      - Not built yet (ravgm:agreement:sg13g2, ravgm:size:sg13g2:*).
+   * - F1
+     - At 50 pF the follower did not settle in 5 of 30 mismatch samples
+       at ss_hot_low, its local Miller loop at 4.6 degrees.
+     - high
+     - Two-finger 0.35 um feedback pair, shorter Mo3, Mo4, smaller
+       stage 1.
+     - Rows settle_50p, local_margin_50p (``signoff/ota_sky130.toml``),
+       ``tests/local_loop.test``.

@@ -12,6 +12,16 @@ ravgm::size::tables $kit $spec $points
 set plan [ravgm::size::Plan $spec $kit]
 set hand [ravgm::size::netlist $kit $root/designs/ota/sky130/ota.spice]
 
+# First signed-off block, commit c46df0c
+# The present netlist with stage 1, the feedback pair and the PMOS output
+# mirror put back to their sizes of that commit. The fast local loop rows were
+# run on this block, so they stay on it when the signed-off netlist changes.
+set original $hand
+foreach {device w l nf} {m1 40 2 8 m2 40 2 8 m3 10 2 2 m4 10 2 2
+        mf1 40 0.5 8 mf2 40 0.5 8 mo3 30 1 6 mo4 100 1 20} {
+    dict set original $device [dict merge [dict get $hand $device] [dict create w $w l $l nf $nf]]
+}
+
 # First sizing of the tool
 # The sizing that designs/ota/sky130/sizing.tcl held up to commit db301da.
 # The hand check and the attempts start from it, so the study does not move
@@ -109,13 +119,14 @@ dict for {node entry} $nodes {
 puts ""
 flush stdout
 
-# Variants of the signed-off and the first sizes of the tool
+# Variants of the signed-off blocks and the first sizing of the tool
 # Each is a name, the sizes it starts from, a list of device, key and value,
 # and a drawn Cc or nothing. The fast local loop shortens the PMOS output
-# mirror and the PMOS bias, narrows the input pair and doubles the current of
-# stage 3 and of the diodes M7 and M9, so that the n2, n3 and fc poles rise.
-# Two more rows add current to the feedback tail and the output mirrors on
-# top of it. The attempts start from the first sizing of the tool.
+# mirror and the PMOS bias of the first signed-off block, narrows its input
+# pair and doubles the current of stage 3 and of the diodes M7 and M9, so that
+# the n2, n3 and fc poles rise. Two more rows add current to the feedback tail
+# and the output mirrors on top of it. The attempts start from the first
+# sizing of the tool.
 set fast {mo3 l 0.5 mo4 l 0.5 m1 nf 3 m2 nf 3 mb3 l 1 m10 l 1 mf5 l 1
     m10 nf 26 m9 nf 2 m7 nf 2 m8 nf 8 ms nf 16}
 set output {mf3 nf 2 mf4 nf 2 mo2 nf 20 mo1 nf 6 mo3 nf 12 mo4 nf 40}
@@ -137,9 +148,11 @@ set lighter {ms l 0.5 ms nf 4 m10 l 1 m10 nf 7 m8 nf 4}
 set variants [list \
     "signed-off, drawn Cc" $hand {} 1.585e-12 \
     "signed-off" $hand {} "" \
-    "fast local loop" $hand $fast "" \
-    "fast local loop, Mf5 30 uA" $hand [concat $fast $output {mf5 nf 12 mf1 nf 12 mf2 nf 12}] "" \
-    "fast local loop, Mf5 40 uA" $hand [concat $fast $output {mf5 nf 16 mf1 nf 16 mf2 nf 16}] "" \
+    "first signed-off block, drawn Cc" $original {} 1.585e-12 \
+    "first signed-off block" $original {} "" \
+    "fast local loop" $original $fast "" \
+    "fast local loop, Mf5 30 uA" $original [concat $fast $output {mf5 nf 12 mf1 nf 12 mf2 nf 12}] "" \
+    "fast local loop, Mf5 40 uA" $original [concat $fast $output {mf5 nf 16 mf1 nf 16 mf2 nf 16}] "" \
     "first sizing of the tool" $chosen {} "" \
     "attempt 1, faster n2 and n3" $chosen $faster "" \
     "attempt 2, narrower pair, B of 8" $chosen $narrow "" \

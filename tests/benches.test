@@ -448,9 +448,12 @@ proc withoutCc {} {
     return [list [scratchFile ota_without_cc.spice [join $kept \n]] $::root/designs/ota/sky130/ota_cc.spice]
 }
 
-# Without Cc the follower oscillates at about 8.6 MHz and swings by 107 to
-# 185 mV over the last 2 us before each edge at every corner. At sf it still
-# follows both steps to within 50 mV, so only the ripple keeps the figures out.
+# Without Cc the follower oscillates, at tt at 6.9 to 7.2 MHz on the low level
+# and 11.3 MHz on the high one, and swings by 73 to 174 mV over the last 2 us
+# before each edge at every corner. At sf and fs it still follows both steps
+# to within 50 mV, so only the ripple keeps the figures out there. At tt the
+# output rises by 574.6 mV for the 500 mV step, so the follow check keeps
+# them out as well.
 test slew-6.1 {slew bench gives no figure for the SKY130 OTA without Cc at tt} -body {
     rippled {*}[kitSlew slew-6.1 tt [withoutCc]]
 } -result {}
@@ -459,13 +462,14 @@ test slew-6.2 {slew bench gives no figure for the SKY130 OTA without Cc at sf} -
     rippled {*}[kitSlew slew-6.2 sf [withoutCc]]
 } -result {}
 
-# Before the ripple check, the slew bench of commit 3cfd0d4 printed
-# rise_vus = 2.116210 and fall_vus = 1.950575 for this OTA at tt in this deck.
+# The slew bench of commit 3cfd0d4, before the ripple check, prints
+# rise_vus = 2.159749 and fall_vus = 1.946222 for the OTA of commit 84f0ffc at
+# tt in this deck.
 test slew-6.3 {slew bench reads the settled SKY130 OTA at tt as it did before the ripple check} -body {
     set cells [lmap cell {ota ota_cc} {file join $root designs ota sky130 $cell.spice}]
     lassign [kitSlew slew-6.3 tt $cells] found
-    report [relative $found rise_vus 2.116210 0.001] \
-        [relative $found fall_vus 1.950575 0.001]
+    report [relative $found rise_vus 2.159749 0.001] \
+        [relative $found fall_vus 1.946222 0.001]
 } -result {}
 
 # Headroom of the stage 2 sink
@@ -539,12 +543,12 @@ test kit-11.3 {noise bench reads the SKY130 OTA at tt within 10 to 100 uV from 0
 } -result {}
 
 # The range of this case is wrong, not the bench. It was written from a guess of tens of nV
-# per root hertz at 1 kHz, but the OTA's input noise at 1 kHz is flicker noise, 167 nV per
+# per root hertz at 1 kHz, but the OTA's input noise at 1 kHz is flicker noise, 253 nV per
 # root hertz at tt. Review finding D4 gives 10 uV per root hertz at 0.1 Hz, which a 1/f law
-# brings down to about 100 nV at 1 kHz. The spectrum of the same deck falls from 452 nV at
-# 100 Hz to 67 nV at 10 kHz and 30 nV at 1 MHz. The case stays a known miss with its range.
+# brings down to about 100 nV at 1 kHz. The spectrum of the same deck falls from 673 nV at
+# 100 Hz to 99 nV at 10 kHz and 31 nV at 1 MHz. The case stays a known miss with its range.
 miss kit-11.4 {noise bench reads the SKY130 OTA at tt within 10 to 100 nV per root hertz at 1 kHz} ravgm \
-    {*vn_nv = 167.* outside 10 to 100*} -body {
+    {*vn_nv = 253.* outside 10 to 100*} -body {
     named noise {
         set found [kitBench kit-11.4 noise]
         report [within $found vn_nv 10 100]

@@ -96,11 +96,11 @@ test block-1.2 {the phase margin at 1 nF agrees with the ac bench} -body {
 
 # The two-terminal capacitances alone, as the gm/ID tables give them, leave
 # out the drain charge's dependence on the gate voltage. The input pair's
-# right-half-plane zero then goes missing, and the model reads about 72
-# degrees where the bench reads 67, with its loop phase off by more than 10
-# degrees from twice GBW up.
+# right-half-plane zero then goes missing, and the model reads 68.2 degrees
+# where the bench reads 66.3, with its loop phase off by 10.5 to 25.5 degrees
+# from 32 to 80 MHz, four to ten times GBW.
 miss block-1.3 {the model without transcapacitances agrees with the ac bench} ravgm \
-    "result: 30 \{effective P2 (MHz): model *" -body {
+    "result: 30 \{3.162e+07 Hz: model *" -body {
     judge 100e-12 0
 } -result {30 {}}
 

@@ -17,19 +17,29 @@ signoff sim signoff/ota_sky130_crossings.toml op ac \
 
 ## Results
 
-Run on the layout of commit c46df0c, after extraction, at 100 pF.
+Run on the layout of commit 84f0ffc, after extraction, at 100 pF.
 
 | corner | gain_db | gbw_mhz | pm_deg | gm_db | idd_ua | fb_tail_mv | fb_pair_mv | tail1_mv | pair1_mv | stage2_gain |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_low | 100.8 | 8.04 | 67.5 | 9.62 | 223.4 | 229 | 654 | 153 | 215 | 3.93 |
-| ff_hot_low | 99.3 | 7.07 | 64.3 | 7.65 | 248.8 | 747 | 258 | 287 | 336 | 3.97 |
-| ff_hot_high | 100.8 | 7.28 | 64.8 | 7.89 | 264.8 | 1054 | 307 | 436 | 545 | 3.92 |
-| ss_hot_low_passives_low | 100.4 | 6.97 | 64.9 | 7.77 | 242.1 | 564 | 406 | 261 | 338 | 3.92 |
-| ff_cold_high_passives_high | 101.8 | 8.51 | 68.1 | 9.70 | 253.9 | 716 | 556 | 328 | 420 | 3.91 |
+| ss_cold_low | 94.6 | 7.61 | 68.1 | 13.61 | 224.0 | 253 | 630 | 154 | 241 | 4.01 |
+| ff_hot_low | 91.8 | 6.92 | 60.8 | 11.16 | 250.8 | 759 | 245 | 284 | 378 | 4.11 |
+| ff_hot_high | 93.5 | 7.15 | 61.5 | 11.40 | 267.5 | 1073 | 286 | 434 | 586 | 4.08 |
+| ss_hot_low_passives_low | 94.0 | 6.86 | 63.2 | 11.54 | 243.1 | 564 | 405 | 256 | 382 | 3.99 |
+| ff_cold_high_passives_high | 95.0 | 8.01 | 67.6 | 13.68 | 256.2 | 767 | 504 | 330 | 445 | 4.02 |
 
-Every binding row of the specification holds at these corners. The supply current comes closest, with 264.8 uA against 300 uA at ff, 125 C, 1.98 V. The crossing that sets the feedback tail's headroom (review finding R1) is ss_cold_low, where Mf5 keeps 229 mV against the 190 mV of the row fb_tail_headroom_cold. The crossing that sets the feedback pair's headroom (second review, case S2) is ff_hot_low, where Mf1 and Mf2 keep 258 mV against 160 mV.
+Every binding row of the specification holds at these corners. The phase margin comes closest, with 60.8 degrees against 60 at ff, 125 C, 1.62 V, and the DC gain has its least value there too, 91.8 dB against 90 dB. The supply current reaches 267.5 uA against 300 uA at ff, 125 C, 1.98 V. The crossing that sets the feedback tail's headroom (review finding R1) is ss_cold_low, where Mf5 keeps 253 mV against the 190 mV of the row fb_tail_headroom_cold. The crossing that sets the feedback pair's headroom (second review, case S2) is ff_hot_low, where Mf1 and Mf2 keep 245 mV against 160 mV.
 
-At 50 pF the gain margin lies between 7.2 and 10.1 dB at these corners. At 1 nF the phase margin lies between 20.0 and 25.9 degrees, as at the sign-off corners (stretch row pm_load_range).
+At 50 pF the gain margin lies between 13.5 and 16.2 dB at these corners. At 1 nF the phase margin lies between 20.0 and 27.3 degrees, as at the sign-off corners (stretch row pm_load_range).
+
+At 50 pF the local Miller loop and the step of the follower were run at these corners with `signoff sim signoff/ota_sky130_crossings.toml local step --corner ss_cold_low,ff_hot_low,ff_hot_high,ss_hot_low_passives_low,ff_cold_high_passives_high --at cload=50p --samples 0` on commit 84f0ffc. The local loop's margin is least at ss_cold_low, below that of every sign-off corner, so the settling rows also run there with mismatch outside CI (Three-stage OTA on SKY130, section Settling at the least load).
+
+| corner | local crossing (MHz) | local margin (deg) | local gain margin (dB) | settle_ns |
+| --- | --- | --- | --- | --- |
+| ss_cold_low | 58.8 | 27.0 | 6.21 | 62 |
+| ff_hot_low | 36.8 | 38.6 | 9.28 | 58 |
+| ff_hot_high | 39.4 | 37.6 | 8.98 | 57 |
+| ss_hot_low_passives_low | 41.2 | 31.1 | 7.30 | 60 |
+| ff_cold_high_passives_high | 59.9 | 32.1 | 7.39 | 59 |
 
 ## Headroom rows in CI
 

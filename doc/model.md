@@ -94,41 +94,41 @@ prints the paper's figures beside the nodal model's, the poles, zeros and closed
 
 On a linear macromodel of the SKY130 block (tests/cases/macro_ota.spice, with every device an ideal gm, gmbs, gds and five capacitors), the model's 12 poles agree with ngspice .pz to 1e-12, and its DC gain, GBW, phase margin and gain margin with ngspice ac to four digits. ngspice's own zero search stops at its iteration limit after 7 of the 12 zeros on this macromodel, and also when the zeros are sought as the poles of a loop closed with a gain of 1e12, so those zeros are held against .pz on the smaller macromodels of the plan and against the loop gain at nine frequencies instead (tests/nodal.test).
 
-On the SKY130 schematic the model built by `ravgm opmodel` agrees with the ac bench at every corner that was run. The table was printed by `tclsh doc/model_accuracy.tcl` on commit 5bc1814. tests/block.test holds the tt rows in CI, with the loop gain at 10 points a decade from GBW / 100 to 10 GBW.
+On the SKY130 schematic the model built by `ravgm opmodel` agrees with the ac bench at every corner that was run. The table was printed by `tclsh doc/model_accuracy.tcl` on commit 84f0ffc. tests/block.test holds the tt rows in CI, with the loop gain at 10 points a decade from GBW / 100 to 10 GBW.
 
 | corner, load | DC gain (dB) | GBW (MHz) | PM (deg) | GM (dB) | effective P2 (MHz) |
 | --- | --- | --- | --- | --- | --- |
-| tt, 100 pF, bench | 100.88 | 8.198 | 67.43 | 10.50 | 19.72 |
-| tt, 100 pF, model | 100.89 | 8.199 | 67.49 | 10.52 | 19.79 |
-| tt, 100 pF, two-terminal only | 100.89 | 8.122 | 72.03 | 13.02 | 25.05 |
-| tt, 1 nF, bench | 100.88 | 5.565 | 26.07 | 7.59 | 2.72 |
-| tt, 1 nF, model | 100.89 | 5.574 | 26.13 | 7.60 | 2.73 |
-| tt, 1 nF, two-terminal only | 100.89 | 5.554 | 29.32 | 9.49 | 3.12 |
-| ss_hot_low, 100 pF, bench | 100.49 | 6.430 | 69.91 | 10.77 | 17.58 |
-| ss_hot_low, 100 pF, model | 100.49 | 6.430 | 69.96 | 10.79 | 17.63 |
-| ss_hot_low, 100 pF, two-terminal only | 100.49 | 6.377 | 74.21 | 13.05 | 22.55 |
-| ss_hot_low, 1 nF, bench | 100.49 | 4.648 | 29.16 | 7.93 | 2.59 |
-| ss_hot_low, 1 nF, model | 100.49 | 4.654 | 29.22 | 7.93 | 2.60 |
-| ss_hot_low, 1 nF, two-terminal only | 100.49 | 4.635 | 32.45 | 9.79 | 2.95 |
-| ff_cold_high, 100 pF, bench | 101.14 | 9.860 | 66.27 | 10.43 | 22.43 |
-| ff_cold_high, 100 pF, model | 101.14 | 9.861 | 66.35 | 10.45 | 22.52 |
-| ff_cold_high, 100 pF, two-terminal only | 101.14 | 9.761 | 71.17 | 13.12 | 28.63 |
-| ff_cold_high, 1 nF, bench | 101.14 | 6.561 | 24.95 | 7.40 | 3.05 |
-| ff_cold_high, 1 nF, model | 101.14 | 6.573 | 25.02 | 7.41 | 3.07 |
-| ff_cold_high, 1 nF, two-terminal only | 101.14 | 6.549 | 28.30 | 9.36 | 3.53 |
+| tt, 100 pF, bench | 94.39 | 7.968 | 66.33 | 14.43 | 18.18 |
+| tt, 100 pF, model | 94.40 | 7.970 | 66.42 | 14.46 | 18.26 |
+| tt, 100 pF, two-terminal only | 94.40 | 7.911 | 68.19 | 16.82 | 19.77 |
+| tt, 1 nF, bench | 94.39 | 4.909 | 26.00 | 9.96 | 2.39 |
+| tt, 1 nF, model | 94.40 | 4.922 | 26.09 | 9.97 | 2.41 |
+| tt, 1 nF, two-terminal only | 94.40 | 4.911 | 27.17 | 10.97 | 2.52 |
+| ss_hot_low, 100 pF, bench | 94.09 | 6.405 | 68.54 | 14.85 | 16.30 |
+| ss_hot_low, 100 pF, model | 94.10 | 6.406 | 68.62 | 14.88 | 16.36 |
+| ss_hot_low, 100 pF, two-terminal only | 94.10 | 6.365 | 70.23 | 17.11 | 17.71 |
+| ss_hot_low, 1 nF, bench | 94.09 | 4.131 | 28.24 | 10.36 | 2.22 |
+| ss_hot_low, 1 nF, model | 94.10 | 4.140 | 28.32 | 10.37 | 2.23 |
+| ss_hot_low, 1 nF, two-terminal only | 94.10 | 4.131 | 29.38 | 11.35 | 2.33 |
+| ff_cold_high, 100 pF, bench | 94.40 | 9.245 | 65.96 | 14.50 | 20.72 |
+| ff_cold_high, 100 pF, model | 94.42 | 9.248 | 66.06 | 14.54 | 20.83 |
+| ff_cold_high, 100 pF, two-terminal only | 94.42 | 9.176 | 67.95 | 17.08 | 22.66 |
+| ff_cold_high, 1 nF, bench | 94.40 | 5.672 | 25.79 | 9.94 | 2.74 |
+| ff_cold_high, 1 nF, model | 94.42 | 5.689 | 25.89 | 9.95 | 2.76 |
+| ff_cold_high, 1 nF, two-terminal only | 94.42 | 5.676 | 27.03 | 11.02 | 2.90 |
 
-The rows marked two-terminal only leave out the transcapacitances, as a model built from the gm/ID tables did before the tables gained the columns of every transcapacitance. The input pair's right-half-plane zero near 120 MHz then goes missing, the phase margin reads 3.3 to 4.9 degrees high and the effective P2 up to 28 percent high, and the loop phase is more than 10 degrees off from twice GBW up. tests/block.test keeps that case as a known miss (block-1.3).
+The rows marked two-terminal only leave out the transcapacitances, as a model built from the gm/ID tables did before the tables gained the columns of every transcapacitance. The phase margin then reads 1.1 to 2.0 degrees high, the gain margin 1.0 to 2.6 dB high and the effective P2 up to 9.3 percent high, and the loop phase is more than 10 degrees off from about 4 GBW up (10.2 degrees at 30.9 MHz at tt and 100 pF). On the first signed-off block (commit c46df0c) the miss was larger, 3.3 to 4.9 degrees of phase margin and up to 28 percent of P2, and the input pair's right-half-plane zero near 120 MHz went missing. tests/block.test keeps the two-terminal case as a known miss (block-1.3).
 
 ## The SKY130 block under the rules
 
-At 100 pF, the full report of the schematic at tt, ss_hot_low and ff_cold_high (`bin/ravgm analyse` on the files that doc/model_accuracy.tcl writes into build/model_accuracy, run on commit bcf44e2) passes the Routh and local-loop rules, the robustness gain margin (8.5 dB at worst) and the one-crossing rule. It fails two robustness rules. With C2 and C3 at 1.3 and A2 and A3 at 0.7 times, the phase margin falls to 57.96 degrees at tt and 56.48 degrees at ff_cold_high (61.67 at ss_hot_low), against 60. With all four at 1.3 times, the local loop's closed-loop pair near 50 MHz reaches a damping of 0.19 at tt, 0.14 at ss_hot_low and 0.22 at ff_cold_high, against 0.4. At nominal values and 100 pF the least damped pair has a damping of 0.47 at tt (the local loop's pair at -19.25 plus or minus j35.83 MHz), 0.38 at ss_hot_low and 0.52 at ff_cold_high. Until commit bcf44e2 the damping was read from the pair nearest the imaginary axis, which gave 0.96 at tt and 0.92 at ff_cold_high and hid the local loop's pair.
+At 100 pF, the full report of the schematic at tt, ss_hot_low and ff_cold_high (`bin/ravgm analyse` on the files that doc/model_accuracy.tcl writes into build/model_accuracy, run on commit 84f0ffc) passes the Routh and local-loop rules, the robustness gain margin (11.8 dB at worst), the one-crossing rule and the robustness damping (0.44 at worst, at ss_hot_low with C2, C3, A2 and A3 all at 1.3 times). It fails the robustness phase margin at every corner that was run. With C2 and C3 at 1.3 and A2 and A3 at 0.7 times, the phase margin falls to 56.04 degrees at tt, 59.02 degrees at ss_hot_low and 55.77 degrees at ff_cold_high, against 60. At nominal values and 100 pF the least damped pair has a damping of 0.82 at tt (-13.74 plus or minus j9.71 MHz), 0.85 at ss_hot_low and 0.80 at ff_cold_high. Until commit bcf44e2 the damping was read from the pair nearest the imaginary axis, which on the first signed-off block (commit c46df0c) gave 0.96 at tt and 0.92 at ff_cold_high and hid the local loop's pair at 0.47.
 
-At 50 pF the same run fails more. The local loop's crossing rises as the load halves, and its pair's damping at nominal values falls to 0.19 at tt, 0.13 at ss_hot_low and 0.21 at ff_cold_high.
+At 50 pF the same run fails the robustness damping only. The local loop's crossing rises as the load halves, and its pair's damping at nominal values falls to 0.47 at tt (-35.31 plus or minus j66.04 MHz), 0.41 at ss_hot_low and 0.49 at ff_cold_high.
 
 | corner, 50 pF | robust_pm (deg) | robust_gm (dB) | robust_crossings | robust_damping |
 | --- | --- | --- | --- | --- |
-| tt | 67.89 | 1.63 (fail) | 3 (fail) | 0.001 (fail) |
-| ss_hot_low | 70.30 | 10.17 | 3 (fail) | -0.038 (fail) |
-| ff_cold_high | 66.80 | 9.28 | 3 (fail) | 0.019 (fail) |
+| tt | 66.96 | 14.04 | 1 | 0.203 (fail) |
+| ss_hot_low | 69.08 | 14.44 | 1 | 0.162 (fail) |
+| ff_cold_high | 66.67 | 14.14 | 1 | 0.218 (fail) |
 
-The worst damping and the tt gain margin come from the case with all four at 1.3 times. At ss_hot_low that case has a closed-loop pair in the right half plane, so a follower whose n2 and n3 carry 30 percent more capacitance and whose M6 and M8 have 30 percent more gm would oscillate at 50 pF. The sizer must find the margin that the hand-sized block lacks here.
+The worst damping comes from the case with all four at 1.3 times, in which the local loop's pair lies at -11.57 plus or minus j70.57 MHz at ss_hot_low. It stays in the left half plane at every corner that was run. The first signed-off block also failed robust_gm (1.63 dB at tt) and robust_crossings (3 at every corner) at 50 pF, and its pair in that case lay in the right half plane at ss_hot_low (damping -0.038), so its follower would oscillate there. The sizer must find the damping that the hand-sized block still lacks.

@@ -1,6 +1,6 @@
 # Three-stage OTA on SKY130
 
-The OTA is the three-stage amplifier of the reference paper, section 3 (circuit design), with a differential feedback stage and one Miller capacitor Cc of about 1.6 pF from out to n1. It runs from 1.8 V (1.62 V to 1.98 V) on 5 uA of bias current and is specified into 100 pF. It must not be used below 50 pF, because its inner Miller loop crosses higher at light load. At 10 pF and tt the extracted follower does not settle: out sits at 0.979 V before the step and moves by -143 mV for a 10 mV step, while the ac bench still reads 75.6 degrees of phase margin and 52.4 dB of gain margin (`signoff sim signoff/ota_sky130.toml ac step --corner tt --at cload=10p`, commit c46df0c).
+The OTA is the three-stage amplifier of the reference paper, section 3 (circuit design), with a differential feedback stage and one Miller capacitor Cc of about 1.6 pF from out to n1. It runs from 1.8 V (1.62 V to 1.98 V) on 5 uA of bias current and is specified into 100 pF. It must not be used below 50 pF, because its inner Miller loop crosses higher at light load. At 50 pF the follower settles in every mismatch sample at every corner (see Settling at the least load). At 10 pF and tt the extracted follower does not settle: out sits at 0.929 V before the step and moves by 25 mV for a 10 mV step, while the ac bench still reads 76.6 degrees of phase margin and 68.9 dB of gain margin (`signoff sim signoff/ota_sky130.toml ac step --corner tt --at cload=10p --samples 0`, commit 84f0ffc).
 
 The feedback pair Mf1, Mf2 does not drive out directly, as in the paper, but through NMOS and PMOS current mirrors of ratio 10. With out held at vdd/2, a pair whose gates sit near one NMOS gate-source voltage cannot keep its output transistor in saturation at any corner. The mirrors leave the small-signal form of the paper unchanged, with gf equal to 10 times the pair's transconductance.
 
@@ -25,8 +25,8 @@ Every device is drawn in fingers of 5 um. Widths are totals. The currents are th
 | Mb2 | bias to the PMOS diode | nfet_01v8 | 10 | 1 | 2 | 5 |
 | Mb3 | PMOS bias diode | pfet_01v8 | 10 | 2 | 2 | 5 |
 | M5 | stage 1 tail | nfet_01v8 | 15 | 1 | 3 | 7.5 |
-| M1, M2 | input pair | nfet_01v8 | 40 | 2 | 8 | 3.75 |
-| M3, M4 | stage 1 mirror | pfet_01v8 | 10 | 2 | 2 | 3.75 |
+| M1, M2 | input pair | nfet_01v8 | 30 | 1 | 6 | 3.75 |
+| M3, M4 | stage 1 mirror | pfet_01v8 | 15 | 2 | 3 | 3.75 |
 | M6 | stage 2 | pfet_01v8 | 30 | 0.5 | 6 | 35.4 |
 | M7 | stage 2 diode | nfet_01v8 | 5 | 0.35 | 1 | 5.4 |
 | Ms | stage 2 sink | nfet_01v8 | 60 | 1 | 12 | 30 |
@@ -34,61 +34,86 @@ Every device is drawn in fingers of 5 um. Widths are totals. The currents are th
 | M9 | stage 3 diode | nfet_01v8 | 5 | 0.35 | 1 | 5.4 |
 | M10 | stage 3 source | pfet_01v8 | 65 | 2 | 13 | 32.5 |
 | Mf5 | feedback tail | pfet_01v8 | 40 | 2 | 8 | 20 |
-| Mf1, Mf2 | feedback pair | pfet_01v8_lvt | 40 | 0.5 | 8 | 10 |
+| Mf1, Mf2 | feedback pair | pfet_01v8_lvt | 10 | 0.35 | 2 | 10 |
 | Mf3, Mf4 | mirror diodes | nfet_01v8 | 5 | 0.35 | 1 | 10 |
 | Mo1 | mirror to fc | nfet_01v8 | 15 | 0.35 | 3 | 30 |
 | Mo2 | output NMOS mirror | nfet_01v8 | 50 | 0.35 | 10 | 100 |
-| Mo3 | PMOS mirror diode | pfet_01v8_lvt | 30 | 1 | 6 | 30 |
-| Mo4 | output PMOS mirror | pfet_01v8_lvt | 100 | 1 | 20 | 100 |
+| Mo3 | PMOS mirror diode | pfet_01v8_lvt | 15 | 0.6 | 3 | 30 |
+| Mo4 | output PMOS mirror | pfet_01v8_lvt | 50 | 0.6 | 10 | 100 |
 | Cc | Miller capacitor (cell ota_cc) | cap_mim_m3_1 | 28 | 28 | | |
 
-The sizes come from `designs/ota/sky130/first_sizing.tcl`, which characterises single fingers with ngspice at tt and prints the finger counts and the paper's predictions. M6 is drawn with twice the finger count that matches the stage 1 mirror, to raise A2, and the script says so. Mo1 copies Mf4 at a ratio of 3 and the PMOS mirror Mo3, Mo4 multiplies by 10/3, so the branch at fc costs 30 uA instead of the 100 uA of a mirror of ratio 10 on both sides.
+The sizes come from `designs/ota/sky130/first_sizing.tcl`, which characterises single fingers with ngspice at tt, prints the finger counts and the paper's predictions, and stops where ota.spice has another finger count. M6 is drawn with six fingers, where four match the stage 1 mirror, to raise A2, and the script says so. Mo1 copies Mf4 at a ratio of 3 and the PMOS mirror Mo3, Mo4 multiplies by 10/3, so the branch at fc costs 30 uA instead of the 100 uA of a mirror of ratio 10 on both sides.
+
+The devices inside the local Miller loop are kept small, because that loop crosses 0 dB at 40 to 60 MHz at 50 pF. The feedback pair is two fingers at L = 0.35 um, so that its gates load n2 and n3 little, and Mo3 and Mo4 are at L = 0.6 um, so that the pole at fc lies far above that crossing. The input pair at 30/1 um and its mirror at 15/2 um keep the mirror's pole at d1 above GBW and narrow the spread of GBW between ss_hot_low and ff_cold_high, which sets the phase margin at ff_cold_high, while the mirror's area keeps the offset inside its row. The three fingers of each mirror device cannot share one centroid exactly, so the layout places them as BAABAB.
 
 ## Results after extraction
 
-`signoff run signoff/ota_sky130.toml` on commit c46df0c, every figure from the netlist that Magic extracts with resistance and capacitance (`parasitics = "rc"`), at 100 pF.
+`signoff run signoff/ota_sky130.toml` on commit 84f0ffc, every figure from the netlist that Magic extracts with resistance and capacitance (`parasitics = "rc"`), at 100 pF.
 
 | row | limit | tt | ss_hot_low | ff_cold_high | sf | fs | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain (dB) | at least 90 | 101.1 | 100.4 | 101.8 | 100.9 | 101.2 | met |
-| gbw (MHz) | at least 5 | 7.89 | 5.51 | 10.74 | 7.95 | 7.84 | met |
-| phase_margin (deg) | at least 60 | 65.8 | 70.3 | 62.1 | 66.0 | 65.4 | met |
-| gain_margin (dB) | at least 6 | 8.66 | 9.78 | 7.68 | 8.96 | 8.27 | met |
-| overshoot (%) | at most 20 | 1.51 | 0.02 | 3.52 | 1.39 | 1.72 | met |
-| supply_current (uA) | at most 300 | 245.9 | 242.1 | 253.9 | 243.8 | 247.9 | met |
+| dc_gain (dB) | at least 90 | 94.6 | 94.0 | 95.0 | 94.6 | 94.2 | met |
+| gbw (MHz) | at least 5 | 7.65 | 5.50 | 9.97 | 7.72 | 7.57 | met |
+| phase_margin (deg) | at least 60 | 64.5 | 68.7 | 61.9 | 65.4 | 63.2 | met |
+| gain_margin (dB) | at least 6 | 12.39 | 13.57 | 11.64 | 12.74 | 11.91 | met |
+| overshoot (%) | at most 20 | 1.58 | 0.10 | 3.13 | 1.25 | 2.16 | met |
+| supply_current (uA) | at most 300 | 247.4 | 243.1 | 256.2 | 244.7 | 249.9 | met |
 | cc (pF) | at most 2 | 1.657 | 1.851 | 1.473 | 1.657 | 1.657 | met |
-| slew_rise (V/us), stretch | at least 2 | 2.16 | 2.08 | 2.30 | 2.09 | 2.21 | met |
-| slew_fall (V/us), stretch | at least 2 | 1.97 | 1.92 | 2.05 | 1.98 | 1.96 | missed |
-| fb_tail_mv (mV) | | 614 | 564 | 716 | 521 | 711 | printed |
-| stage2_gain (V/V) | at least 3 | 3.84 | 3.92 | 3.91 | 3.81 | 3.87 | met |
+| slew_rise (V/us), stretch | at least 2 | 2.19 | 2.10 | 2.37 | 2.10 | 2.28 | met |
+| slew_fall (V/us), stretch | at least 2 | 1.97 | 1.92 | 2.04 | 1.98 | 1.96 | missed |
+| fb_tail_mv (mV) | | 640 | 564 | 767 | 546 | 736 | printed |
+| stage2_gain (V/V) | at least 3 | 3.92 | 3.99 | 4.02 | 3.86 | 4.00 | met |
 
-The offset over the 30 mismatch samples at tt lies between -2.62 mV and 3.17 mV as mean plus and minus 3 sigma, against 5 mV. A run of 100 samples (`signoff sim signoff/ota_sky130.toml offset --samples 100`, commit c46df0c) gave -2.68 mV to 3.73 mV, with a sigma of 1.07 mV. The stage 1 mirror M3, M4 carries most of it. Extraction raises the sigma by about 16 percent over the schematic, in runs of 200 samples outside the repository on an earlier sizing.
+The offset over the 30 mismatch samples at tt lies between -3.04 mV and 3.86 mV as mean plus and minus 3 sigma, against 5 mV. A run of 100 samples (`signoff sim signoff/ota_sky130.toml offset --samples 100`, commit 84f0ffc) gave -2.34 mV to 3.55 mV, with a sigma of 0.98 mV. The stage 1 pair and its mirror carry about equal shares. Extraction raises the sigma by about 16 percent over the schematic, in runs of 200 samples outside the repository on an earlier sizing.
 
 Phase margin and gain margin against load (stretch rows pm_load_range and gm_load_range):
 
 | load | tt | ss_hot_low | ff_cold_high | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| 50 pF | 71.3 deg, 9.1 dB | 74.6 deg, 9.0 dB | 68.5 deg, 8.2 dB | 71.4 deg, 9.4 dB | 71.2 deg, 8.7 dB |
-| 100 pF | 65.8 deg, 8.7 dB | 70.3 deg, 9.8 dB | 62.1 deg, 7.7 dB | 66.0 deg, 9.0 dB | 65.4 deg, 8.3 dB |
-| 220 pF | 52.9 deg, 7.2 dB | 60.1 deg, 8.5 dB | 47.3 deg, 6.2 dB | 53.4 deg, 7.4 dB | 52.0 deg, 7.0 dB |
-| 470 pF | 35.4 deg, 6.3 dB | 43.8 deg, 7.6 dB | 29.6 deg, 5.2 dB | 36.1 deg, 6.5 dB | 34.4 deg, 6.1 dB |
-| 1 nF | 22.4 deg, 5.8 dB | 28.8 deg, 7.1 dB | 18.1 deg, 4.7 dB | 22.9 deg, 5.9 dB | 21.7 deg, 5.7 dB |
+| 50 pF | 71.2 deg, 14.8 dB | 74.2 deg, 15.8 dB | 69.3 deg, 14.1 dB | 71.7 deg, 15.1 dB | 70.5 deg, 14.3 dB |
+| 100 pF | 64.5 deg, 12.4 dB | 68.7 deg, 13.6 dB | 61.9 deg, 11.6 dB | 65.4 deg, 12.7 dB | 63.2 deg, 11.9 dB |
+| 220 pF | 50.7 deg, 10.1 dB | 56.7 deg, 11.4 dB | 47.3 deg, 9.3 dB | 52.1 deg, 10.4 dB | 48.7 deg, 9.8 dB |
+| 470 pF | 34.9 deg, 8.8 dB | 41.0 deg, 10.0 dB | 31.6 deg, 7.9 dB | 36.2 deg, 9.0 dB | 33.1 deg, 8.6 dB |
+| 1 nF | 23.2 deg, 8.1 dB | 27.8 deg, 9.3 dB | 20.7 deg, 7.2 dB | 24.1 deg, 8.2 dB | 22.0 deg, 7.9 dB |
 
-The headroom rows and the crossing runs are in `doc/crossings.md`. The rows sink_headroom_cold and sink_headroom_hot hold the drain of the stage 2 sink Ms (sink_mv of the op bench) above 110 mV at -40 C and 145 mV at 125 C, at every process corner and both supply ends. After extraction its least value is 658.7 mV at -40 C and 555.5 mV at 125 C, both at sf and 1.62 V (`signoff run signoff/ota_sky130.toml --only spec` on commit 84b7212). The planted faults cc_cut (Cc drawn at half its length, caught by phase_margin) and cc_cut_lvs (caught by LVS of ota_cc) both fail the run as they must.
+The headroom rows and the crossing runs are in `doc/crossings.md`. The rows sink_headroom_cold and sink_headroom_hot hold the drain of the stage 2 sink Ms (sink_mv of the op bench) above 110 mV at -40 C and 145 mV at 125 C, at every process corner and both supply ends. After extraction its least value is 658.8 mV at -40 C and 554.7 mV at 125 C, both at sf and 1.62 V (the sign-off run above). The planted faults cc_cut (Cc drawn at half its length, caught by phase_margin) and cc_cut_lvs (caught by LVS of ota_cc) both fail the run as they must.
+
+## Settling at the least load
+
+At 50 pF the local Miller loop (Cc with stages 2 and 3, the feedback pair and the output mirrors) crosses 0 dB at 40 to 60 MHz, about twice as high as at 100 pF, while the poles at n2, n3, fa, fb and fc inside it stay where they are. The ac bench breaks only the follower's outer loop, where the local loop shows as a narrow resonance, so its margins at 50 pF say little about the local loop. Two rows of `signoff/ota_sky130.toml` judge it at ss_hot_low, where its margin is least, over 30 mismatch samples:
+
+| row | bench | limit | figure |
+| --- | --- | --- | --- |
+| settle_50p | step at 50 pF, a 3 us run | at most 1000 ns to the 1 percent band of a 10 mV step, in every sample | 85 to 100 ns |
+| local_margin_50p, stretch | local at 50 pF | the local loop's phase margin, mean less 3 sigma, at least 10 deg | 15.6 deg (mean 29.1, sigma 4.5) |
+
+The step bench gives no settle_ns where the output is still outside its band in the last microsecond of the run, or does not follow the step. The local bench (designs/ota/benches/local_loop.tcl) cuts Cc from n1 in the extracted netlist, holds the follower's outer loop closed at DC only and reads the local loop gain with a Tian probe.
+
+The same rows run at every sign-off corner outside CI with `signoff sim signoff/ota_sky130_settle.toml step local`, and the nominal margins with `signoff sim signoff/ota_sky130.toml local --corner tt,ss_hot_low,ff_cold_high,sf,fs --at cload=50p,100p --samples 0`, both on commit 84f0ffc. Every one of the 150 samples settles.
+
+| corner | local crossing at 50 pF (MHz) | local margin at 50 pF (deg) | at 100 pF (deg) | 30 samples at 50 pF: least, mean, sigma (deg) | settle_ns over 30 samples |
+| --- | --- | --- | --- | --- | --- |
+| tt | 49.0 | 33.1 | 54.4 | 19.3, 31.7, 5.3 | 51 to 64 |
+| ss_hot_low | 41.7 | 30.2 | 51.9 | 18.8, 29.1, 4.5 | 85 to 100 |
+| ff_cold_high | 59.0 | 33.0 | 54.6 | 17.3, 31.3, 6.0 | 36 to 58 |
+| sf | 52.1 | 31.1 | 52.9 | 16.6, 29.5, 5.7 | 51 to 74 |
+| fs | 45.1 | 35.8 | 56.4 | 22.8, 34.5, 4.9 | 50 to 66 |
+
+Among the crossings of the ranges (`doc/crossings.md`), the local loop's margin at 50 pF is least at ss, -40 C, 1.62 V: 27.0 degrees at 58.8 MHz, nominal. There the 30 samples (`signoff sim signoff/ota_sky130_settle.toml step local --corner ss_cold_low`, commit 84f0ffc) all settle, in 56 to 114 ns, but the margin spreads more, from 9.3 degrees with a mean of 25.0 and a sigma of 6.9 degrees, so its mean less 3 sigma is 4.4 degrees, short of the 10 degrees that local_margin_50p asks at ss_hot_low.
 
 ## PSRR, CMRR and noise
 
-The psrr, cmrr and noise benches run the follower of the op bench at 100 pF. psrr_db is the rejection from vdd to out at 1 kHz, and psrr_f3_hz is the frequency where it has fallen 20 dB below that. cmrr_db is the common-mode rejection at 1 kHz, with the operating point held by the follower. vn_nv is the input-referred noise at 1 kHz, and vn_uv is that noise integrated from 0.1 Hz to 1 MHz. The specification has no row for these figures, so they gate nothing. `signoff run` leaves out a bench that no row names, and says so in a note, so the figures below are from `signoff sim signoff/ota_sky130.toml psrr cmrr noise` on commit fbffd6f, on the netlists that Magic extracts with resistance and capacitance.
+The psrr, cmrr and noise benches run the follower of the op bench at 100 pF. psrr_db is the rejection from vdd to out at 1 kHz, and psrr_f3_hz is the frequency where it has fallen 20 dB below that. cmrr_db is the common-mode rejection at 1 kHz, with the operating point held by the follower. vn_nv is the input-referred noise at 1 kHz, and vn_uv is that noise integrated from 0.1 Hz to 1 MHz. The specification has no row for these figures, so they gate nothing. `signoff run` leaves out a bench that no row names, and says so in a note, so the figures below are from `signoff sim signoff/ota_sky130.toml psrr cmrr noise` on commit 84f0ffc, on the netlists that Magic extracts with resistance and capacitance.
 
 | figure | tt | ss_hot_low | ff_cold_high | sf | fs |
 | --- | --- | --- | --- | --- | --- |
-| psrr_db (dB) | 68.5 | 62.1 | 74.2 | 64.9 | 70.9 |
-| psrr_f3_hz (kHz) | 28.8 | 42.4 | 20.3 | 44.2 | 21.6 |
-| cmrr_db (dB) | 67.7 | 62.2 | 71.9 | 64.6 | 69.8 |
-| vn_nv (nV/rtHz) | 167 | 191 | 153 | 166 | 168 |
-| vn_uv (uV rms) | 36.1 | 45.7 | 30.1 | 35.9 | 36.3 |
+| psrr_db (dB) | 72.3 | 67.4 | 76.7 | 70.6 | 73.4 |
+| psrr_f3_hz (kHz) | 18.7 | 23.3 | 14.8 | 22.9 | 16.3 |
+| cmrr_db (dB) | 70.0 | 66.0 | 73.0 | 68.6 | 71.0 |
+| vn_nv (nV/rtHz) | 253 | 281 | 243 | 253 | 254 |
+| vn_uv (uV rms) | 43.5 | 52.3 | 39.0 | 43.4 | 43.7 |
 
-The noise at 1 kHz is flicker noise of the SKY130 models, which sets the spectrum up to about 30 kHz (see the noise plot below). Design review finding D4 gives 10 uV per root hertz at 0.1 Hz, and a 1/f law brings that to about 100 nV at 1 kHz. Both the flicker part and the flat part above 30 kHz add to vn_uv.
+The noise at 1 kHz is flicker noise of the SKY130 models, which sets the spectrum up to about 30 kHz (see the noise plot below). It comes mostly from stage 1. Its devices have less gate area than those of the first signed-off block (commit c46df0c, 167 nV at tt), on whose noise design review finding D4 based the read-out's noise estimate of release two, so that estimate rises by about 1.5 times. Both the flicker part and the flat part above 30 kHz add to vn_uv.
 
 ## Plots
 
@@ -101,34 +126,34 @@ The plots are drawn at tt from the netlists that Magic extracts, and are not mad
 
 ![Loop gain magnitude and phase at 50 pF, 100 pF and 1 nF](img/loop_gain.png)
 
-Loop gain of the ac bench's Tian probe at 50 pF, 100 pF and 1 nF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit f162123.
+Loop gain of the ac bench's Tian probe at 50 pF, 100 pF and 1 nF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit 84f0ffc.
 
 ![Step response](img/step.png)
 
-Output of the step bench for a 10 mV step at 1 us, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit f162123.
+Output of the step bench for a 10 mV step at 1 us, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit 84f0ffc.
 
 ![PSRR against frequency](img/psrr.png)
 
-Rejection from vdd to out of the psrr bench, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit f162123.
+Rejection from vdd to out of the psrr bench, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit 84f0ffc.
 
 ![Input noise against frequency](img/noise.png)
 
-Input-referred noise of the noise bench from 0.1 Hz to 10 MHz, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit f162123.
+Input-referred noise of the noise bench from 0.1 Hz to 10 MHz, at 100 pF. Made by `tclsh doc/plotdata.tcl` and `python3 doc/plots.py` on commit 84f0ffc.
 
 ## Predictions beside the figures
 
-The first sizing script predicts from operating points of the schematic at tt. The extracted figures are from the sign-off run above.
+The first sizing script predicts from operating points of the schematic at tt (`tclsh designs/ota/sky130/first_sizing.tcl` on commit 84f0ffc). The extracted figures are from the sign-off run above.
 
 | figure | paper's form | other form | extracted at tt | ratio |
 | --- | --- | --- | --- | --- |
-| A0 | 99.1 dB | 101.0 dB with (1 + A3) | 101.1 dB | 0.79 in V/V |
-| GBW = gm1 / Cc | 8.22 MHz | | 7.89 MHz | 1.04 |
-| P2 | 40.7 MHz | 50.4 MHz with (1 + A3) | 17.5 MHz, as GBW / tan(90 deg - PM) | 2.32 |
-| Z | 2.57 GHz, left half plane | | not measured | |
-| slew rate, I5 / Cc | 4.51 V/us | | 2.16 V/us rise, 1.97 V/us fall | 2.1 to 2.3 |
-| slew rate, min(I5 / Cc, B I_Mf5 / (CL + Cc)) | | 2.04 V/us | 2.16 V/us rise, 1.97 V/us fall | 0.95 to 1.03 |
+| A0 | 92.5 dB | 94.5 dB with (1 + A3) | 94.6 dB | 0.79 in V/V |
+| GBW = gm1 / Cc | 8.22 MHz | | 7.65 MHz | 1.07 |
+| P2 | 30.6 MHz | 38.5 MHz with (1 + A3) | 16.0 MHz, as GBW / tan(90 deg - PM) | 1.91 |
+| Z | 1.93 GHz, left half plane | | not measured | |
+| slew rate, I5 / Cc | 4.51 V/us | | 2.19 V/us rise, 1.97 V/us fall | 2.1 to 2.3 |
+| slew rate, min(I5 / Cc, B I_Mf5 / (CL + Cc)) | | 2.04 V/us | 2.19 V/us rise, 1.97 V/us fall | 0.93 to 1.04 |
 
-The paper's P2 and slew rate miss by more than a factor of 2, as the plan's review expected (findings R2 and R4). Its P2 leaves out the poles at n2 and n3 and the mirror poles of the feedback stage, and the capacitance at n1, all of which lie inside the inner Miller loop. Its slew rate assumes that the output can deliver more than its class-A range. These are known misses of the paper's simplified form. The agreement test below prints them with their ratios and does not gate on them.
+The paper's P2 misses by about a factor of 2 and its slew rate by more, as the plan's review expected (findings R2 and R4). Its P2 leaves out the poles at n2 and n3 and the mirror poles of the feedback stage, and the capacitance at n1, all of which lie inside the inner Miller loop. Its slew rate assumes that the output can deliver more than its class-A range. These are known misses of the paper's simplified form. The agreement test below prints them with their ratios and does not gate on them.
 
 ## Agreement of the sizing with its schematic
 
@@ -205,15 +230,15 @@ The model without wiring and the schematic with the case agree on the margins (1
 
 ## Nodal model
 
-The nodal model of ravgm (doc/model.md), built by `ravgm opmodel` from an operating point of the schematic, reproduces the ac bench on the same schematic. `tclsh doc/model_accuracy.tcl` on commit 5bc1814 gave these figures at 100 pF.
+The nodal model of ravgm (doc/model.md), built by `ravgm opmodel` from an operating point of the schematic, reproduces the ac bench on the same schematic. `tclsh doc/model_accuracy.tcl` on commit 84f0ffc gave these figures at 100 pF.
 
 | corner | GBW, model / bench (MHz) | PM, model / bench (deg) | GM, model / bench (dB) | effective P2, model / bench (MHz) |
 | --- | --- | --- | --- | --- |
-| tt | 8.199 / 8.198 | 67.49 / 67.43 | 10.52 / 10.50 | 19.79 / 19.72 |
-| ss_hot_low | 6.430 / 6.430 | 69.96 / 69.91 | 10.79 / 10.77 | 17.63 / 17.58 |
-| ff_cold_high | 9.861 / 9.860 | 66.35 / 66.27 | 10.45 / 10.43 | 22.52 / 22.43 |
+| tt | 7.970 / 7.968 | 66.42 / 66.33 | 14.46 / 14.43 | 18.26 / 18.18 |
+| ss_hot_low | 6.406 / 6.405 | 68.62 / 68.54 | 14.88 / 14.85 | 16.36 / 16.30 |
+| ff_cold_high | 9.248 / 9.245 | 66.06 / 65.96 | 14.54 / 14.50 | 20.83 / 20.72 |
 
-These are schematic figures, so they lie above the extracted ones of the table at the top. The model needs each device's transcapacitances. With the two-terminal capacitances alone it reads 4.6 degrees too much phase margin at tt. The model also judges the block by the sizer's robustness rules, which it fails in part: 57.96 degrees of phase margin at tt and 56.48 at ff_cold_high with C2 and C3 at 1.3 times and A2 and A3 at 0.7 times, and a damping of the local loop's closed-loop pair of 0.14 to 0.22 with all four at 1.3 times.
+These are schematic figures without wiring, so they differ from the extracted ones of the table at the top. The model needs each device's transcapacitances. With the two-terminal capacitances alone it reads 1.9 degrees too much phase margin at tt. The model also judges the block by the sizer's robustness rules (`bin/ravgm analyse` on the files that the script writes, on the same commit), which it fails in part. At 100 pF the phase margin falls to 56.04 degrees at tt, 59.02 at ss_hot_low and 55.77 at ff_cold_high with C2 and C3 at 1.3 times and A2 and A3 at 0.7 times. At 50 pF the damping of the local loop's closed-loop pair falls to 0.16 to 0.22 with all four at 1.3 times.
 
 ## Sizing with ravgm size
 
@@ -232,46 +257,47 @@ The first sizing of the tool, committed until commit db301da, also failed robust
 
 ### The sizer's model of the signed-off schematic
 
-The sizer takes its operating points and small-signal values from the gm/ID tables. Read on the signed-off netlist, without the wiring allowance and with Cc at 1.585 pF and each corner's capacitor corner, they agree with the schematic's op and ac benches. The sizer's figures are from `tclsh doc/size_accuracy.tcl` on commit 33054b2, the benches' from `signoff sim signoff/ota_sky130.toml op ac --schematic` on commit 8905a9e, whose netlist this commit keeps. Each cell gives the sizer's figure, then the bench's.
+The sizer takes its operating points and small-signal values from the gm/ID tables. Read on the signed-off netlist, without the wiring allowance and with Cc at 1.585 pF and each corner's capacitor corner, they agree with the schematic's op and ac benches. The sizer's figures are from `tclsh doc/size_accuracy.tcl` and the benches' from `signoff sim signoff/ota_sky130.toml op ac --schematic`, both run on commit 84f0ffc. Each cell gives the sizer's figure, then the bench's.
 
 | point | supply (uA) | fb_tail (mV) | tail1 (mV) | pair1 (mV) | fb_pair (mV) | A2 | A3 | A0 (dB) | GBW (MHz) | PM (deg) | GM (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 244.8 / 244.3 | 615 / 616 | 291 / 285 | 360 / 365 | 503 / 503 | 3.86 / 3.87 | 4.21 / 4.21 | 101.2 / 100.9 | 8.14 / 8.20 | 66.7 / 67.4 | 9.81 / 10.50 |
-| ss_hot_low | 241.1 / 243.5 | 564 / 567 | 265 / 261 | 335 / 339 | 408 / 405 | 3.95 / 4.00 | 4.28 / 4.36 | 100.1 / 100.5 | 5.64 / 5.72 | 70.9 / 72.2 | 11.00 / 11.80 |
-| ff_cold_high | 252.8 / 248.1 | 718 / 715 | 334 / 328 | 415 / 421 | 555 / 559 | 3.92 / 3.87 | 4.08 / 3.96 | 102.2 / 101.1 | 11.15 / 11.17 | 63.1 / 63.0 | 8.80 / 9.33 |
-| ss, -40 C, 1.62 V | 221.0 / 225.3 | 234 / 233 | 159 / 154 | 210 / 215 | 651 / 652 | | | | | | |
-| ff, 125 C, 1.98 V | 265.0 / 260.4 | 1053 / 1053 | 439 / 436 | 543 / 546 | 309 / 310 | | | | | | |
+| tt | 246.9 / 245.8 | 641 / 642 | 290 / 285 | 393 / 398 | 476 / 475 | 3.92 / 3.92 | 3.84 / 3.89 | 95.0 / 94.4 | 7.94 / 7.97 | 65.8 / 66.3 | 13.44 / 14.43 |
+| ss_hot_low | 242.4 / 244.6 | 563 / 568 | 261 / 257 | 379 / 382 | 408 / 403 | 3.99 / 4.05 | 4.01 / 4.09 | 94.0 / 94.1 | 5.67 / 5.72 | 69.8 / 70.9 | 14.56 / 15.89 |
+| ff_cold_high | 255.9 / 250.3 | 769 / 768 | 336 / 329 | 439 / 446 | 503 / 505 | 4.00 / 3.95 | 3.60 / 3.55 | 95.7 / 94.4 | 10.43 / 10.39 | 63.2 / 62.9 | 12.72 / 13.40 |
+| ss, -40 C, 1.62 V | 222.0 / 226.0 | 258 / 257 | 160 / 154 | 236 / 241 | 627 / 628 | | | | | | |
+| ff, 125 C, 1.98 V | 269.1 / 263.0 | 1067 / 1074 | 437 / 433 | 584 / 588 | 291 / 287 | | | | | | |
 
-`tests/size.test` holds these at the three corners and six crossings, and the op figures at sf and fs as well (size-6.1 and size-6.2). A test holds the hash of each netlist, bench and sign-off file that the stored bench outputs came from, so a changed bench fails until the outputs are made again (size-16.1). With every transcapacitance in the tables the gain margin reads 0.5 to 0.8 dB low, because the tables give each finger its own junctions, where it read 0.6 to 0.8 dB high with the drain's transcapacitance from the gate alone. The offset estimate is 1.056 mV of sigma with a mean of -0.59 mV, against 1.03 mV of sigma from 30 samples of the offset bench on the same schematic (`signoff sim signoff/ota_sky130.toml offset --schematic --samples 30`), a ratio of 1.03 (size-3.4).
+`tests/size.test` holds these at the three corners and six crossings, and the op figures at sf and fs as well (size-6.1 and size-6.2). The gain margin at ss_hot_low (1.33 dB low) lies outside the test's band of 1 dB and the one at tt (0.99 dB low) just inside it, so size-6.2 is kept as a known miss. The DC gain at ff_cold_high, 1.3 dB high, is inside its band of 1.5 dB. A test holds the hash of each netlist, bench and sign-off file that the stored bench outputs came from, so a changed bench fails until the outputs are made again (size-16.1). With every transcapacitance in the tables the gain margin reads 0.7 to 1.3 dB low, because the tables give each finger its own junctions, where it read 0.6 to 0.8 dB high with the drain's transcapacitance from the gate alone. The offset estimate is 1.218 mV of sigma with a mean of -0.39 mV, against 1.12 mV of sigma from 30 samples of the offset bench on the same schematic (`signoff sim signoff/ota_sky130.toml offset --schematic --samples 30` on commit 84f0ffc), a ratio of 1.09 (size-3.4).
 
 ### The closest candidate beside the signed-off block
 
 | | signed-off block | closest candidate |
 | --- | --- | --- |
-| input pair M1, M2 | 40/2, 8 fingers | 25/1, 5 fingers |
-| mirror M3, M4 | 10/2, 2 fingers | 20/2, 4 fingers |
+| input pair M1, M2 | 30/1, 6 fingers | 25/1, 5 fingers |
+| mirror M3, M4 | 15/2, 3 fingers | 20/2, 4 fingers |
 | M6 | 30/0.5, 6 fingers | 25/0.5, 5 fingers |
 | Mf5, feedback tail | 40/2, 8 fingers, 20 uA | 35/2, 7 fingers, 17.5 uA |
-| Mf1, Mf2 | 40/0.5, 8 fingers | 60/0.5, 12 fingers |
-| Mo3, Mo4 | L = 1 um | L = 0.5 um |
+| Mf1, Mf2 | 10/0.35, 2 fingers | 60/0.5, 12 fingers |
+| Mo3 | 15/0.6, 3 fingers | 30/0.5, 6 fingers |
+| Mo4 | 50/0.6, 10 fingers | 100/0.5, 20 fingers |
 | other devices | | as the signed-off block |
 | Cc | 1.585 pF | 1.630 pF, the top of a window from 1.443 pF |
 | window of Cc | 13.2 percent | 13.0 percent |
-| worst supply current | 265 uA at ff, 125 C, 1.98 V | 253.5 uA at ff, 125 C, 1.98 V |
-| DC gain at ss_hot_low | 100.1 dB | 93.3 dB |
-| GBW at ss_hot_low | 5.65 MHz | 5.50 MHz |
-| phase margin at ff_cold_high | 63.0 deg | 63.4 deg |
-| offset, mean plus 3 sigma | 3.76 mV | 3.81 mV |
-| worst robust_pm | 50.4 deg at ff_cold_high, 100 pF | 51.2 deg at ff_cold_high, 100 pF |
-| worst robust_damping | -0.11 at ss_hot_low, 50 pF | -0.069 at ss_hot_low, 50 pF |
+| worst supply current | 269.1 uA at ff, 125 C, 1.98 V | 253.5 uA at ff, 125 C, 1.98 V |
+| DC gain at ss_hot_low | 94.0 dB | 93.3 dB |
+| GBW at ss_hot_low | 5.73 MHz | 5.50 MHz |
+| phase margin at ff_cold_high | 62.4 deg | 63.4 deg |
+| offset, mean plus 3 sigma | 4.04 mV | 3.81 mV |
+| worst robust_pm | 49.7 deg at ff_cold_high, 100 pF | 51.2 deg at ff_cold_high, 100 pF |
+| worst robust_damping | 0.035 at ss_hot_low, 50 pF | -0.069 at ss_hot_low, 50 pF |
 
-The candidate's figures are from its report, and those of the signed-off block are the sizer's at its drawn Cc of 1.585 pF (`tclsh doc/size_study.tcl` on commit 58067ef), both with the wiring allowance. The candidate meets every binding row of the specification and every DC rule, with the least headroom 29 mV over VDSsat plus 50 mV (Mo3 at ff, 125 C). Among the six candidates that reached the stability stage it has the least shortfall summed over every rule and point, though it has the least feedback tail current of them and so misses slew_fall, which four of the other five meet. It misses pm_load_range at 1 nF and keeps gm_load_range, which the signed-off block misses at 1 nF.
+The candidate's figures are from its report, and those of the signed-off block are the sizer's at its drawn Cc of 1.585 pF (`tclsh doc/size_study.tcl` on commit 84f0ffc, with the script's rows of the first signed-off block added), both with the wiring allowance. The candidate meets every binding row of the specification and every DC rule, with the least headroom 29 mV over VDSsat plus 50 mV (Mo3 at ff, 125 C). Among the six candidates that reached the stability stage it has the least shortfall summed over every rule and point, though it has the least feedback tail current of them and so misses slew_fall, which four of the other five meet. It misses pm_load_range at 1 nF and keeps gm_load_range, as the signed-off block does.
 
 ### Why no candidate meets the robustness cases
 
 The robustness cases pull two ways. With A2 and A3 at 0.7 times, P2 falls to about 0.56 times, and the phase margin at 100 pF drops below 60 degrees at ff_cold_high. With A2, A3, C2 and C3 all at 1.3 times, the local Miller loop crosses higher while the n2 and n3 poles fall, and at 50 pF its closed-loop pair loses its damping. The first case wants a high P2 and the second a local loop far below its own poles. Lowering gf lowers P2 with it and closes the window of Cc, so the loop cannot simply be slowed. The poles inside it have to rise.
 
-The figures below are from `tclsh doc/size_study.tcl` on commit 323a294 (89 s on one core). The script was run again on the tree of commit d9da90f with its base sizing held as the first sizing of the tool, and every figure came out the same. The script prints the hand check and then the attempts.
+The figures below are from `tclsh doc/size_study.tcl` on commit 323a294 (89 s on one core). The script was run again on the tree of commit d9da90f with its base sizing held as the first sizing of the tool, and every figure came out the same. It was run once more on commit 84f0ffc (104 s), with the first signed-off block rebuilt inside the script and the rows of the present signed-off block added, and every other row came out the same. The script prints the hand check and then the attempts.
 
 #### What the poles inside the local loop must reach
 
@@ -305,8 +331,10 @@ Each attempt starts from the first sizing of the tool, and several values were t
 
 | sizing | supply (uA) | Cc (pF) | window (percent) | A0 at ss_hot_low (dB) | GBW at ss_hot_low (MHz) | PM at ff_cold_high (deg) | offset (mV) | worst robust_pm (deg) | worst robust_gm (dB) | most robust_crossings | worst robust_damping | n2, n3, fa, fb, fc at ss_hot_low (MHz) | failing rules |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| signed-off, drawn Cc | 265 | 1.585 | 11.6 | 100.1 | 5.70 | 62.5 | 3.76 | 49.5 at ff_cold_high, 100 pF | -1.57 at ss_hot_low, 50 pF | 3 at tt, 100 pF | -0.112 at ss_hot_low, 50 pF | 63, 93, 180, 357, 64 | robust_crossings, robust_damping, robust_gm, robust_pm |
-| signed-off | 265 | 1.639 | 11.6 | 100.1 | 5.50 | 63.5 | 3.76 | 51.1 at ff_cold_high, 100 pF | -1.65 at ss_hot_low, 50 pF | 3 at tt, 50 pF | -0.112 at ss_hot_low, 50 pF | 63, 93, 180, 357, 64 | robust_crossings, robust_damping, robust_gm, robust_pm |
+| signed-off, drawn Cc | 269 | 1.585 | 13.2 | 94.0 | 5.73 | 62.4 | 4.04 | 49.7 at ff_cold_high, 100 pF | 7.43 at sf, 50 pF | 1 at tt, 100 pF | 0.0345 at ss_hot_low, 50 pF | 75, 128, 205, 447, 173 | robust_damping, robust_pm |
+| signed-off | 269 | 1.651 | 13.2 | 94.0 | 5.50 | 63.6 | 4.04 | 51.4 at ff_cold_high, 100 pF | 7.73 at sf, 50 pF | 1 at tt, 100 pF | 0.0346 at ss_hot_low, 50 pF | 75, 128, 205, 447, 173 | robust_damping, robust_pm |
+| first signed-off block, drawn Cc | 265 | 1.585 | 11.6 | 100.1 | 5.70 | 62.5 | 3.76 | 49.5 at ff_cold_high, 100 pF | -1.57 at ss_hot_low, 50 pF | 3 at tt, 100 pF | -0.112 at ss_hot_low, 50 pF | 63, 93, 180, 357, 64 | robust_crossings, robust_damping, robust_gm, robust_pm |
+| first signed-off block | 265 | 1.639 | 11.6 | 100.1 | 5.50 | 63.5 | 3.76 | 51.1 at ff_cold_high, 100 pF | -1.65 at ss_hot_low, 50 pF | 3 at tt, 50 pF | -0.112 at ss_hot_low, 50 pF | 63, 93, 180, 357, 64 | robust_crossings, robust_damping, robust_gm, robust_pm |
 | fast local loop | 330 | 1.683 | -13.7 | 88.6 | 4.76 | 60.0 | 4.33 | 47.3 at ff_cold_high, 100 pF | 10.4 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.23 at ss_hot_low, 50 pF | 111, 184, 192, 334, 162 | cc_window, dc_gain, gbw, robust_damping, robust_pm, supply_current |
 | fast local loop, Mf5 30 uA | 429 | 1.467 | 10.2 | 88.0 | 5.50 | 62.9 | 4.33 | 51 at ff_cold_high, 100 pF | 9.46 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.0605 at ss_hot_low, 50 pF | 101, 171, 162, 288, 140 | dc_gain, robust_damping, robust_pm, supply_current |
 | fast local loop, Mf5 40 uA | 521 | 1.468 | 28.8 | 88.6 | 5.50 | 67.0 | 4.33 | 57 at ff_cold_high, 100 pF | -2.98 at ss_hot_low, 50 pF | 3 at ss_hot_low, 50 pF | -0.00244 at ss_hot_low, 50 pF | 94, 151, 195, 347, 165 | dc_gain, robust_crossings, robust_damping, robust_gm, robust_pm, supply_current |
@@ -317,7 +345,7 @@ Each attempt starts from the first sizing of the tool, and several values were t
 | attempt 3, lighter n2 and n3 | 250 | 2.427 | -35.8 | 86.0 | 3.62 | 60.0 | 4.22 | 47.9 at ff_cold_high, 100 pF | 11.7 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.228 at ss_hot_low, 50 pF | 96, 150, 163, 262, 150 | cc, cc_window, dc_gain, gbw, robust_damping, robust_pm |
 | attempts 1 and 2 | 292 | 1.617 | 13.6 | 95.2 | 5.50 | 63.4 | 4.29 | 52.3 at ff_cold_high, 100 pF | 9.8 at ff_cold_high, 100 pF | 1 at tt, 100 pF | 0.0598 at ss_hot_low, 50 pF | 87, 135, 240, 393, 266 | robust_damping, robust_pm |
 
-The first five rows start from the signed-off netlist. The fast local loop there shortens the PMOS output mirror and the PMOS bias, narrows the input pair and doubles the current of stage 3 and of the diodes M7 and M9, and two more rows add feedback tail current on top of it.
+The first two rows are the signed-off block. The next five start from the first signed-off block (commit c46df0c), which the script rebuilds from the present netlist with the input pair, its mirror, the feedback pair, Mo3 and Mo4 at their old sizes. The fast local loop there shortens the PMOS output mirror and the PMOS bias, narrows the input pair and doubles the current of stage 3 and of the diodes M7 and M9, and two more rows add feedback tail current on top of it.
 
 Attempt 1 lifts the n2 and n3 poles by about a third and gains 1.6 degrees of robust_pm, but the damping stays below zero. Attempt 2 lifts the fa, fb and fc poles and brings the damping just above zero. Attempt 3 gives the highest damping, 0.23, at lower stage gains, and it loses the GBW, DC gain, Cc and window rows. Attempts 1 and 2 together meet every rule but robust_damping and robust_pm, with one 0 dB crossing and at least 9.8 dB of gain margin in every case. Their damping of 0.06 is still far from 0.4, as the hand check predicts, because the poles rose by 1.4 to 1.8 times where about 8 times is needed.
 
@@ -342,7 +370,7 @@ The most robust sizing found is attempts 1 and 2 together, and it is the committ
 
 It fails robust_damping (0.060 at ss_hot_low and 50 pF) and robust_pm (52.3 degrees at ff_cold_high and 100 pF), where the first sizing also failed robust_gm and robust_crossings, and it takes 292 uA at the worst crossing.
 
-## Design iterations
+## Design iterations of the first block
 
 The first cut (commit b9b5087) missed phase_margin (57.8 degrees at ff_cold_high) and offset_3sigma (5.24 mV) after extraction. GBW at ss_hot_low was 5.07 MHz, so Cc could not grow, and the GBW at ff_cold_high is twice that at ss_hot_low because the input pair works in weak inversion. The sizing was then changed in the steps below. Schematic figures are from `signoff sim signoff/ota_sky130.toml ac op cc offset --schematic --samples 100`, extracted figures from the same benches without `--schematic`, each on a copy of the repository with the changed netlist. These copies are not kept.
 
@@ -357,10 +385,10 @@ The first cut (commit b9b5087) missed phase_margin (57.8 degrees at ff_cold_high
 | 7 | step 6 at 50 pF | 68.1 deg | -0.7 dB (-10.9 dB at sf) | | extracted |
 | 8 | ratio 10, mirror M3, M4 at 10/2 (commit c46df0c) | 62.1 deg | 7.68 dB (8.2 dB at 50 pF) | 3.17 mV (30 samples) | extracted |
 
-Extraction cost step 4 more than 3 dB of gain margin at ff_cold_high, because the wiring at n2 and n3 (about 55 fF each, 14 fF of it between the two) loads the poles inside the local Miller loop. Removing that wiring from the extracted netlist gave back 3.2 dB. The layout now places M8 and M9 at the spine end of their row and runs n1 between the n2 and n3 spines. With an output ratio of 12 the local loop crosses so high at 50 pF that its resonance near 55 MHz rises above 0 dB, so the ratio is 10. A pair Mf1, Mf2 at L = 0.35 um gave 0.8 dB more but left the pair 120 mV of headroom at 125 C against 160 mV, and a stage 3 gain of 3 lost about 4 degrees of phase margin.
+Extraction cost step 4 more than 3 dB of gain margin at ff_cold_high, because the wiring at n2 and n3 (about 55 fF each, 14 fF of it between the two) loads the poles inside the local Miller loop. Removing that wiring from the extracted netlist gave back 3.2 dB. The layout now places M8 and M9 at the spine end of their row and runs n1 between the n2 and n3 spines. With an output ratio of 12 the local loop crosses so high at 50 pF that its resonance near 55 MHz rises above 0 dB, so the ratio is 10. A pair Mf1, Mf2 of 40 um at L = 0.35 um gave 0.8 dB more but left the pair 120 mV of headroom at 125 C against 160 mV, and a stage 3 gain of 3 lost about 4 degrees of phase margin. The devices table above gives the present sizes, which hold the local Miller loop's margin at 50 pF (see Settling at the least load).
 
 ## Open items
 
-- pm_load_range is missed at 470 pF and 1 nF at every corner (stretch), down to 18.1 degrees. A larger load pulls the inner loop's crossing down towards GBW.
-- gm_load_range is missed at 470 pF at ff_cold_high and at 1 nF at every corner but ss_hot_low (stretch), down to 4.7 dB.
+- pm_load_range is missed at 470 pF and 1 nF at every corner (stretch), down to 20.7 degrees at ff_cold_high and 1 nF. A larger load pulls the inner loop's crossing down towards GBW.
+- At ss, -40 C, 1.62 V, a crossing outside CI, the local Miller loop's margin at 50 pF is 4.4 degrees as mean less 3 sigma over 30 samples, under the 10 degrees that the stretch row local_margin_50p asks at ss_hot_low. Every sample settles there.
 - slew_fall is missed at four corners, down to 1.92 V/us at ss_hot_low (stretch). The class-A output delivers at most B I_Mf5 = 200 uA, which sets 1.97 V/us into 101.7 pF.

@@ -105,7 +105,7 @@ The small-signal values of every device come from the same rows: gm, gds, gmbs, 
 
 The report gives every node inside the local loop (n2, n3, fa, fb and fc) at each sign-off corner with its capacitance, its conductance to ground and its own pole, and marks the lowest pole of each corner. The capacitance is the sum of the two-terminal capacitances on the node with the wiring allowance, as the robustness cases scale it, and leaves the transcapacitances out. The conductance is the node's own entry of the nodal model, which is the diode's gm plus the gds of every device on the node, and the own pole is the conductance over the capacitance.
 
-On the signed-off netlist at tt without wiring, `ravgm opmodel` (the command in the README, on commit 3cfd0d4) gives 139, 78, 128, 50 and 596 fF on n2, n3, fa, fb and fc, and fc has the lowest pole at 77 MHz. The sizer reads the same nodes from the tables 2 to 33 percent high, n3 the most, because the tables give each device the junction capacitance of one finger with its own diffusion. Test size-17.3 of `tclsh tests/size.test` prints each ratio and holds every capacitance and pole within a factor of 1.4.
+On the signed-off netlist at tt without wiring, `ravgm opmodel` (the command in the README, on commit 84f0ffc) gives 104, 44, 123, 45 and 190 fF on n2, n3, fa, fb and fc, and n2 has the lowest pole at 172 MHz. The sizer reads the same nodes from the tables 3 to 59 percent high, n3 the most, because the tables give each device the junction capacitance of one finger with its own diffusion. Test size-17.3 of `tclsh tests/size.test` prints each ratio and holds every capacitance and pole within a factor of 1.4. The node n3 falls outside that band (1.59 times high). The two-finger feedback pair adds only 9 fF of gate to n3, so the drain junctions of M8, M9 and M10 (14 of its 44 fF on the operating point) weigh more there, and the test is kept as a known miss.
 
 ## Rules
 
