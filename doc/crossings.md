@@ -41,6 +41,8 @@ At 50 pF the local Miller loop and the step of the follower were run at these co
 | ss_hot_low_passives_low | 41.2 | 31.1 | 7.30 | 60 |
 | ff_cold_high_passives_high | 59.9 | 32.1 | 7.39 | 59 |
 
+The slew bench misses both stretch rows at ss_cold_low: the follower slews at 1.83 V/us rising and 1.82 V/us falling into 100 pF with the bench's own 0.5 V step around vdd/2 (`signoff sim signoff/ota_sky130_crossings.toml slew --corner ss_cold_low --samples 0`, commit 84f0ffc), against 2 V/us. The top of that step, 1.06 V, lies just above the input range at that crossing, where the follower follows its input within 5 mV from about 0.30 V to 1.05 V. With steps from 0.40 V and 0.45 V (`--at vinput=0.65` and `0.7`) the bench gives no figure: after the falling edge to 0.45 V, out undershoots to 0.27 V and climbs back at about 10 mV/us, so it is still 90 mV low at the end of the run (the same deck with v(out) written out). The slew bench is not run at the other crossings.
+
 ## Headroom rows in CI
 
 The headroom crossings are also held in CI. The rows fb_tail_headroom, fb_pair_headroom, tail1_headroom and pair1_headroom of `signoff/ota_sky130.toml` run the op bench at every process corner at -40 C and 125 C, each with 1.62 V and 1.98 V. Their limits are the largest VDSsat of the device at that temperature in the schematic plus 50 mV. The ac crossings above are not run in CI.
