@@ -1,6 +1,24 @@
 # CI time
 
-`.ci/run` prints the time of each step and the number of ngspice simulations that sign-off ran. The table below is from a fresh clone of commit d954b0e, run with an empty HOME and CI=true on two cores (`taskset -c 0,1 bash .ci/run`), with shared/ beside the clone so that the lock check runs.
+`.ci/run` prints the time of each step and the number of ngspice simulations that sign-off ran. The table below is from a fresh clone of commit c69c6b4, run with an empty HOME and CI=true on two cores (`taskset -c 0,1 bash .ci/run`), with shared/ beside the clone so that the lock check runs.
+
+| step | time (s) |
+| --- | --- |
+| packages | 0 |
+| tools | 1 |
+| tests | 855 |
+| sizing | 16 |
+| schematics | 0 |
+| benches | 1 |
+| agree sky130 | 18 |
+| tables | 79 |
+| layout | 2 |
+| signoff sky130 | 1387 |
+| total | 2359 |
+
+The tests step ran 586 tests. In sign-off the spec check took 1328 s and the three faults 59 s, for 130 ngspice simulations. The 30 more than before are the 3 us step runs at 50 pF of the row settle_50p, one per mismatch sample at ss_hot_low. The row local_margin_50p runs the local loop bench 30 more times, which the count leaves out, because that bench writes its decks under another name than run.sp.
+
+The previous table, from commit d954b0e on two cores:
 
 | step | time (s) |
 | --- | --- |
