@@ -126,7 +126,6 @@ proc localloop::deck {header cells vdd cload} {
         "let loop = -1/(1 - 1/(2*(i1*v2 - v1*i2) - v1 - i2))" \
         "let tdb = db(loop)" \
         "let tph = cph(loop)*180/pi" \
-        "let logf = log10(real(frequency))" \
         "wrdata loop.txt tdb tph" \
         ".endc" \
         ".end"] \n]
