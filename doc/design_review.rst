@@ -9,7 +9,8 @@ first run of ``ravgm size`` refused SKY130 (C1 to C6), and a study of the
 signed-off netlist added C7. The PT100 read-out of release two was reviewed
 before any design work (D1 to D5), and the SG13G2 margin study after it (E1
 and E2). The settling row at 50 pF, added to the SKY130 sign-off after the
-block was signed off, found F1. The table gives each
+block was signed off, found F1, and a check of the datasheet's input
+range found F2. The table gives each
 finding, the fix, and the test or run that covers it in this repository. A
 pending row is named where the cover is not written yet; such a row stays in
 ``signoff/pending`` until it is.
@@ -590,3 +591,10 @@ pending row is named where the cover is not written yet; such a row stays in
        stage 1.
      - Rows settle_50p, local_margin_50p (``signoff/ota_sky130.toml``),
        ``tests/local_loop.test``.
+   * - F2
+     - Below about 0.66 V the datasheet's input range at ss, -40 C,
+       1.62 V held at DC only: M5 leaves saturation, and GBW and slew
+       collapse.
+     - medium
+     - The datasheet states that level and its cause.
+     - Crossing runs (tail1_mv); no row sets an input level.

@@ -41,7 +41,7 @@ At 50 pF the local Miller loop and the step of the follower were run at these co
 | ss_hot_low_passives_low | 41.2 | 31.1 | 7.30 | 60 |
 | ff_cold_high_passives_high | 59.9 | 32.1 | 7.39 | 59 |
 
-The slew bench misses both stretch rows at ss_cold_low: the follower slews at 1.83 V/us rising and 1.82 V/us falling into 100 pF with the bench's own 0.5 V step around vdd/2 (`signoff sim signoff/ota_sky130_crossings.toml slew --corner ss_cold_low --samples 0`, commit 84f0ffc), against 2 V/us. The top of that step, 1.06 V, lies just above the input range at that crossing, where the follower follows its input within 5 mV from about 0.30 V to 1.05 V. With steps from 0.40 V and 0.45 V (`--at vinput=0.65` and `0.7`) the bench gives no figure: after the falling edge to 0.45 V, out undershoots to 0.27 V and climbs back at about 10 mV/us, so it is still 90 mV low at the end of the run (the same deck with v(out) written out). The slew bench is not run at the other crossings.
+The slew bench misses both stretch rows at ss_cold_low: the follower slews at 1.83 V/us rising and 1.82 V/us falling into 100 pF with the bench's own 0.5 V step around vdd/2 (`signoff sim signoff/ota_sky130_crossings.toml slew --corner ss_cold_low --samples 0`, commit 84f0ffc), against 2 V/us. The top of that step, 1.06 V, lies just above the input range at that crossing, where the follower follows its input within 5 mV from about 0.30 V to 1.05 V. The lower part of that range holds at DC only: the tail node of the stage 1 pair falls with the input, so M5 leaves saturation before the input has fallen from vdd/2 by the 154 mV of tail1_mv in the table above, that is above about 0.66 V, and below that level the pair's current and gm1 collapse, and GBW and slew with them. With steps from 0.40 V and 0.45 V (`--at vinput=0.65` and `0.7`) the bench gives no figure: after the falling edge to 0.45 V, out undershoots to 0.27 V and climbs back at about 10 mV/us, so it is still 90 mV low at the end of the run (the same deck with v(out) written out). 0.45 V lies below the level where M5 leaves saturation, which is the cause of that slow recovery. The slew bench is not run at the other crossings.
 
 ## Headroom rows in CI
 

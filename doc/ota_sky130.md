@@ -15,7 +15,7 @@ The feedback pair Mf1, Mf2 does not drive out directly, as in the paper, but thr
 | out | output | output, 50 pF to 1 nF |
 | ibias | input | bias current, 5 uA into the pin |
 
-The input common-mode range narrows at slow process, low supply and cold, because the stage 1 mirror diode M3 takes more of the supply and M1 leaves saturation at a lower input. In the follower at ss, -40 C, 1.62 V the output follows its input within 5 mV only from about 0.30 V to 1.05 V, so an input of vdd/2 + 0.25 V (1.06 V) already lies above the range, where out sits 6 mV above inp. There M3 takes 1.23 V and leaves M1 37 mV of drain-source voltage. At tt the range reaches 1.30 V. The range is from the offset bench swept over its input level (`signoff sim signoff/ota_sky130_crossings.toml offset --corner ss_cold_low --samples 0 --at vinput=0.2,0.25,...,1.15`, and the same at tt with `signoff/ota_sky130.toml`), and the voltages of M3 and M1 from the op bench (`signoff sim signoff/ota_sky130_crossings.toml op --corner ss_cold_low --samples 0 --at vinput=1.06`), both on commit 84f0ffc.
+The input common-mode range narrows at slow process, low supply and cold, because the stage 1 mirror diode M3 takes more of the supply and M1 leaves saturation at a lower input. In the follower at ss, -40 C, 1.62 V the output follows its input within 5 mV only from about 0.30 V to 1.05 V, so an input of vdd/2 + 0.25 V (1.06 V) already lies above the range, where out sits 6 mV above inp. There M3 takes 1.23 V and leaves M1 37 mV of drain-source voltage. At tt the range reaches 1.30 V. The range is from the offset bench swept over its input level (`signoff sim signoff/ota_sky130_crossings.toml offset --corner ss_cold_low --samples 0 --at vinput=0.2,0.25,...,1.15`, and the same at tt with `signoff/ota_sky130.toml`), and the voltages of M3 and M1 from the op bench (`signoff sim signoff/ota_sky130_crossings.toml op --corner ss_cold_low --samples 0 --at vinput=1.06`), both on commit 84f0ffc. The lower part of that range holds at DC only. The tail node of the stage 1 pair falls with the input, and the tail M5 leaves saturation before the input has fallen from vdd/2 by the 154 mV that M5's drain keeps at vdd/2 at this crossing (tail1_mv in Crossings of the SKY130 OTA, section Results), so above about 0.66 V. Below that level the pair's current and gm1 collapse: the DC gain stays, so out still follows its input at DC, but GBW and slew fall far under their rows, and a step that ends at 0.45 V takes more than 10 us to recover (see Open items). No row sets an input level, and every row holds at vdd/2.
 
 ## Devices
 
@@ -395,4 +395,4 @@ Extraction cost step 4 more than 3 dB of gain margin at ff_cold_high, because th
 - slew_rise is missed at ss, -40 C, 1.62 V, a crossing outside CI, and so is slew_fall (stretch): 1.83 V/us rising and 1.82 V/us falling with the slew bench's own 0.5 V step around vdd/2 (`signoff sim signoff/ota_sky130_crossings.toml slew --corner ss_cold_low --samples 0`, commit 84f0ffc). The top of that step lies just above the input range there.
 - slew_fall is missed at four corners, down to 1.92 V/us at ss_hot_low (stretch). The class-A output delivers at most B I_Mf5 = 200 uA, which sets 1.97 V/us into 101.7 pF.
 - At ss, -40 C, 1.62 V, a crossing outside CI, the local Miller loop's margin at 50 pF is 4.4 degrees as mean less 3 sigma over 30 samples, under the 10 degrees that the stretch row local_margin_50p asks at ss_hot_low. Every sample settles there.
-- At ss, -40 C, 1.62 V a 0.5 V falling step to 0.45 V into 100 pF leaves out undershooting to 0.27 V, from where it climbs back at about 10 mV/us, still 90 mV low 10 us later. This recovery near the bottom of the input range at cold is recorded in the crossing runs and has not been examined further.
+- At ss, -40 C, 1.62 V a 0.5 V falling step to 0.45 V into 100 pF leaves out undershooting to 0.27 V, from where it climbs back at about 10 mV/us, still 90 mV low 10 us later. 0.45 V lies below the level where the stage 1 tail M5 leaves saturation (see Ports), so the pair's current and gm1, and with them GBW and slew, are far below their values at vdd/2.
