@@ -511,7 +511,8 @@ proc kitBench {run bench} {
 
 # Ranges of a working three-stage OTA at tt
 # These catch a bench that reads the wrong node, source or unit on the real netlist, and no
-# more. The 20 dB point of the PSRR must lie above 1 kHz and below the GBW of about 7 MHz.
+# more. The 20 dB point of the PSRR must lie above 1 kHz and below 7 MHz, under the GBW,
+# which the schematic's ac bench puts at 7.97 MHz at tt (tests/cases/bench_sky130_schematic.txt).
 proc within {found name low high} {
     set value [figure $found $name]
     if {$value < $low || $value > $high} {
